@@ -1,0 +1,56 @@
+"""Where things are: the repository, the kit, the build tree. Nothing is read at import time."""
+from __future__ import annotations
+
+import os
+import shutil
+from pathlib import Path
+
+from .errors import NoKit
+
+REPO = Path(__file__).resolve().parent.parent
+BUILD = REPO / "build"
+KIT_NAME = "sky130A"
+
+
+def kit() -> Path:
+    """$PDK_ROOT/sky130A, checked for the parts the flow uses; NoKit otherwise."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NoKit("PDK_ROOT is not set")
+    k = Path(root) / KIT_NAME
+    need = [
+        k / "libs.tech/combined/sky130.lib.spice",
+        k / "libs.tech/magic/sky130A.magicrc",
+        k / "libs.tech/netgen/sky130A_setup.tcl",
+        k / "libs.tech/klayout/drc/sky130A_mr.drc",
+        k / "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds",
+    ]
+    missing = [str(p) for p in need if not p.exists()]
+    if missing:
+        raise NoKit(f"PDK_ROOT={root} has no usable {KIT_NAME} (missing {missing[0]})")
+    return k
+
+
+def hd(*parts: str) -> Path:
+    """A file of the kit's sky130_fd_sc_hd library."""
+    return kit() / "libs.ref/sky130_fd_sc_hd" / Path(*parts)
+
+
+def run_dir(cell: str, step: str, worker: str | None = None, fresh: bool = True) -> Path:
+    """build/<cell>/<step>[/<worker>]: one clean folder per run (Magic prefers stale files)."""
+    d = BUILD / cell / step
+    if worker is not None:
+        d = d / worker
+    if fresh and d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def write_atomic(path: Path, text: str) -> Path:
+    """Write via a temporary file and rename, so nothing half-written is left behind."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(f".{path.name}.tmp{os.getpid()}")
+    tmp.write_text(text)
+    os.replace(tmp, path)
+    return path

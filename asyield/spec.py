@@ -1,0 +1,58 @@
+"""The library specification (spec/library.toml): supply, yield target, delay limit, SDC, limits."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+from typing import Any
+
+from .data import check_keys, load_toml, number
+from .paths import REPO
+
+SPEC_PATH = REPO / "spec" / "library.toml"
+
+
+@dataclass(frozen=True)
+class Spec:
+    library: str
+    vdd: float
+    vdd_provisional: bool
+    yield_target: float
+    snm_sigma: float
+    max_fail_fraction: float
+    ci_samples: int
+    full_samples: int
+    seed: int
+    sweep_temps: tuple[float, ...]
+    delay_corner: str
+    fo4_max_ns: float
+    char: dict[str, Any]
+    sdc: dict[str, float]
+    path: Path
+
+    def cell_name(self, cell: str) -> str:
+        return f"{self.library}__{cell}"
+
+
+@lru_cache(maxsize=None)
+def load_spec(path: Path = SPEC_PATH) -> Spec:
+    doc = load_toml(path, "asyield.spec/1")
+    check_keys(path, "top", doc, {"schema", "library", "kit", "supply", "yield", "delay", "char", "sdc"})
+    s, y, d = doc["supply"], doc["yield"], doc["delay"]
+    check_keys(path, "supply", s, {"vdd", "provisional"})
+    check_keys(path, "yield", y, {"target", "snm_sigma", "max_fail_fraction", "ci_samples", "full_samples",
+                                  "seed", "sweep_temps"})
+    check_keys(path, "delay", d, {"corner", "fo4_max_ns"})
+    check_keys(path, "char", doc["char"], {"time_unit", "cap_unit", "slews_ns", "loads_pf",
+                                           "max_transition_ns", "max_capacitance_pf"})
+    check_keys(path, "sdc", doc["sdc"], {"clock_period_ns", "input_delay_ns", "output_delay_ns",
+                                         "input_transition_ns", "output_load_pf", "derate_late", "derate_early"})
+    return Spec(library=doc["library"], vdd=number(path, "supply.vdd", s["vdd"]),
+                vdd_provisional=bool(s["provisional"]),
+                yield_target=number(path, "yield.target", y["target"]),
+                snm_sigma=number(path, "yield.snm_sigma", y["snm_sigma"]),
+                max_fail_fraction=number(path, "yield.max_fail_fraction", y["max_fail_fraction"], positive=False),
+                ci_samples=int(y["ci_samples"]), full_samples=int(y["full_samples"]), seed=int(y["seed"]),
+                sweep_temps=tuple(float(t) for t in y["sweep_temps"]),
+                delay_corner=d["corner"], fo4_max_ns=number(path, "delay.fo4_max_ns", d["fo4_max_ns"]),
+                char=doc["char"], sdc={k: float(v) for k, v in doc["sdc"].items()}, path=path)
