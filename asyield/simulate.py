@@ -29,7 +29,7 @@ def run_ngspice(deck: str, run_dir: Path, name: str = "deck") -> str:
     run_dir.mkdir(parents=True, exist_ok=True)
     path = write_atomic(run_dir / f"{name}.spice", deck)
     # .spiceinit in the run folder keeps any user's ~/.spiceinit out and pins one thread.
-    write_atomic(run_dir / ".spiceinit", "set num_threads=1\nset ngbehavior=hsa\n")
+    write_atomic(run_dir / ".spiceinit", "set num_threads=1\n")
     p = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, capture_output=True, text=True,
                        env=env_one_thread())
     (run_dir / f"{name}.out").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
