@@ -1,0 +1,43 @@
+# asyield: topology -> layout -> extraction -> simulation -> views.
+# `make lib` builds the library with its defaults; `make test` runs the tests.
+SHELL := /bin/bash
+VENV  ?= .venv
+PY    := $(VENV)/bin/python
+CELLS ?= $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/topology.toml))))
+export PDK_ROOT ?= /opt/pdk
+# Python packages the project imports (installed into the venv, pinned).
+PIP_PKGS := gdstk==1.0.2 numpy==2.4.6 scipy==1.17.1 pytest==9.2.0
+
+.PHONY: lib venv layout size drc extract lvs function mc char views lef liberty verilog cdl datasheet \
+        block xor bench test clean
+
+lib: views
+
+venv: $(VENV)/.done
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q $(PIP_PKGS)
+	touch $@
+
+layout size drc extract lvs function char lef liberty verilog cdl datasheet xor: venv
+	$(PY) -m asyield $@ $(CELLS)
+
+# The full Monte Carlo: spec.full_samples per corner and the temperature sweep.
+mc: venv
+	$(PY) -m asyield mc $(CELLS)
+
+# Every committed view, rebuilt from committed sources (topology, rules, sizing report).
+views: venv
+	$(PY) -m asyield views $(CELLS)
+
+block: venv
+	$(PY) -m asyield block inv_1
+
+bench: venv
+	$(PY) -m asyield bench inv_1
+
+test: venv
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

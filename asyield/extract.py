@@ -1,0 +1,334 @@
+"""Magic extraction of a cell's layout: the LVS netlist (devices) and the parasitic netlist
+(devices plus R from extresist and C to every node), with the .subckt ports in the kit's order."""
+from __future__ import annotations
+
+import fcntl
+import hashlib
+import re
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+from typing import Sequence
+
+from .errors import InputError, ToolError
+from .paths import BUILD, kit, run_dir as make_run_dir, write_atomic
+
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+MAGIC_TIMEOUT_S = 600          # a guard against a hung tool, not a result limit
+CACHE_VERSION = "1"            # bump when the way a netlist is written changes
+
+
+class _TclTemplate(Template):
+    delimiter = "@"
+
+
+def render(tool: str, name: str, **values: str) -> str:
+    """Fill templates/<tool>/<name> (placeholders @name or @{name}). Values go inside Tcl braces,
+    so a brace or backslash in one (e.g. in a path) is refused."""
+    for k, v in values.items():
+        if any(c in str(v) for c in "{}\\"):
+            raise InputError(k, str(v), "a brace or backslash cannot be passed to a Tcl script")
+    text = (TEMPLATES / tool / name).read_text()
+    try:
+        return _TclTemplate(text).substitute(values)
+    except KeyError as e:
+        raise ToolError(f"template {tool}/{name} needs a value for {e}") from None
+
+
+def run_magic(script: str, run_dir: Path, name: str) -> str:
+    """Run one Tcl script in Magic (no graphics, the kit's rc file) in `run_dir`; return the log.
+    Magic stops a script at its first Tcl error and still exits 0: the scripts end by printing
+    ASYIELD-DONE, and its absence is a failure."""
+    rc = kit() / "libs.tech/magic/sky130A.magicrc"
+    path = write_atomic(run_dir / f"{name}.tcl", script)
+    try:
+        p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), path.name],
+                           cwd=run_dir, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                           timeout=MAGIC_TIMEOUT_S)
+    except FileNotFoundError:
+        raise ToolError("magic is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise ToolError(f"magic did not finish {path} in {MAGIC_TIMEOUT_S} s") from None
+    log = p.stdout + "\n--- stderr ---\n" + p.stderr
+    (run_dir / f"{name}.log").write_text(log)
+    if p.returncode != 0 or "ASYIELD-DONE" not in p.stdout:
+        err = [l for l in log.splitlines() if "Error" in l or "error" in l][:3]
+        raise ToolError(f"magic failed on {path} (exit {p.returncode}): {' | '.join(err) or 'no ASYIELD-DONE'}; "
+                        f"see {run_dir / (name + '.log')}")
+    return log
+
+
+def magic_ports(log: str) -> list[str]:
+    """The ports Magic found on the cell (printed by extract_read.tcl)."""
+    m = re.search(r"^ASYIELD-PORTS: ?(.*)$", log, re.M)
+    if not m:
+        raise ToolError("magic log has no ASYIELD-PORTS line")
+    return m.group(1).split()
+
+
+# --------------------------------------------------------------------------- netlists
+
+@dataclass(frozen=True)
+class Device:
+    """One X card Magic wrote: a kit device subcircuit call."""
+    name: str
+    model: str
+    d: str
+    g: str
+    s: str
+    b: str
+    params: dict[str, float] = field(default_factory=dict, compare=False, hash=False)
+
+    @property
+    def w(self) -> float:
+        return self.params["w"]
+
+    @property
+    def l(self) -> float:
+        return self.params["l"]
+
+
+@dataclass(frozen=True)
+class Netlist:
+    top: str
+    ports: tuple[str, ...]
+    devices: tuple[Device, ...]
+    resistors: tuple[tuple[str, str, str, float], ...]     # (name, node1, node2, ohm)
+    capacitors: tuple[tuple[str, str, str, float], ...]    # (name, node1, node2, farad)
+
+
+@dataclass(frozen=True)
+class ExtractResult:
+    spice: Path
+    top: str
+    ports: tuple[str, ...]
+    devices: tuple[Device, ...]
+    parasitics: bool
+    resistors: int
+    capacitors: int
+    total_cap_f: float
+    run_dir: Path
+    seconds: float
+
+
+_UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12,
+          "a": 1e-18}
+
+
+def spice_number(text: str) -> float:
+    """A SPICE value with an optional scale suffix (0.1f, 2.5k, 1meg)."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text.strip())
+    if not m:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    suffix = m.group(2).lower()
+    for unit in ("meg", "f", "p", "n", "u", "m", "k", "g", "t", "a"):
+        if suffix.startswith(unit):
+            return float(m.group(1)) * _UNITS[unit]
+    return float(m.group(1))
+
+
+def _logical_lines(text: str) -> list[str]:
+    """Join '+' continuation lines; drop comments and blank lines."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and out:
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
+
+
+def parse_netlist(path: Path, top: str) -> Netlist:
+    """The .subckt `top` of a Magic (or CDL) netlist: ports, X device cards, R and C elements."""
+    lines = _logical_lines(Path(path).read_text())
+    ports: tuple[str, ...] | None = None
+    devs, res, caps = [], [], []
+    inside = False
+    for s in lines:
+        tok = s.split()
+        low = tok[0].lower()
+        if low == ".subckt":
+            inside = tok[1] == top
+            if inside:
+                ports = tuple(t for t in tok[2:] if "=" not in t)
+            continue
+        if low == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        kind = low[0]
+        if kind in "xm":
+            pos = [t for t in tok[1:] if "=" not in t]
+            params = {}
+            for t in tok[1:]:
+                if "=" in t:
+                    k, v = t.split("=", 1)
+                    try:
+                        params[k.lower()] = spice_number(v)
+                    except ValueError:
+                        pass
+            if len(pos) != 5:
+                raise ToolError(f"{path}: device card {tok[0]} has {len(pos)} positional fields, expected 4 nodes and a model")
+            devs.append(Device(tok[0], pos[4], pos[0], pos[1], pos[2], pos[3], params))
+        elif kind == "r":
+            res.append((tok[0], tok[1], tok[2], spice_number(tok[3])))
+        elif kind == "c":
+            caps.append((tok[0], tok[1], tok[2], spice_number(tok[3])))
+    if ports is None:
+        raise ToolError(f"{path}: no .subckt {top}")
+    return Netlist(top, ports, tuple(devs), tuple(res), tuple(caps))
+
+
+def reorder_ports(path: Path, top: str, order: Sequence[str], source: Path | str) -> tuple[str, ...]:
+    """Rewrite the `.subckt top ...` header of `path` with the ports in `order`, body untouched.
+    Every port in `order` must be one Magic wrote, and no other (InputError naming `source`,
+    the layout the netlist came from)."""
+    text = Path(path).read_text()
+    lines = text.splitlines(keepends=True)
+    start = next((i for i, l in enumerate(lines)
+                  if l.split()[:1] and l.split()[0].lower() == ".subckt" and l.split()[1:2] == [top]), None)
+    if start is None:
+        raise ToolError(f"{path}: no .subckt {top}")
+    end = start + 1
+    while end < len(lines) and lines[end].lstrip().startswith("+"):
+        end += 1
+    header = " ".join(l.strip().lstrip("+").strip() for l in lines[start:end]).split()
+    found = [t for t in header[2:] if "=" not in t]
+    missing = [p for p in order if p not in found]
+    extra = [p for p in found if p not in order]
+    if missing:
+        raise InputError(source, f"port {missing[0]}",
+                         f"the layout has no pin labelled {missing[0]} (Magic extracted ports {found})")
+    if extra:
+        raise InputError(source, f"port {extra[0]}",
+                         f"the layout has a pin {extra[0]} the cell does not declare (expected {list(order)})")
+    params = [t for t in header[2:] if "=" in t]
+    new = " ".join([header[0], top, *order, *params]) + "\n"
+    write_atomic(Path(path), "".join(lines[:start]) + new + "".join(lines[end:]))
+    return tuple(order)
+
+
+# --------------------------------------------------------------------------- extraction
+
+def extract(gds: Path, top: str, run_dir: Path, parasitics: bool,
+            ports: Sequence[str] | None = None) -> ExtractResult:
+    """Extract `top` from `gds` with Magic in `run_dir` (which should be clean: Magic prefers stale
+    files). Writes <top>.spice (LVS) or <top>.pex.spice (parasitics); ports in `ports` order
+    (default: the cell's pins in the kit's order, from the topology named by `top`)."""
+    gds = Path(gds).resolve()
+    if not gds.exists():
+        raise InputError(gds, "file", "GDS does not exist")
+    order = tuple(ports) if ports is not None else _cell_pins(top, gds)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    spice = run_dir / (f"{top}.pex.spice" if parasitics else f"{top}.spice")
+    preamble = write_atomic(run_dir / "extract_read.tcl", render("magic", "extract_read.tcl", gds=str(gds), top=top))
+    script = render("magic", "extract_pex.tcl" if parasitics else "extract.tcl",
+                    preamble=preamble.name, spice=spice.name)
+    t0 = time.monotonic()
+    run_magic(script, run_dir, "extract_pex" if parasitics else "extract")
+    seconds = time.monotonic() - t0
+    if not spice.exists():
+        raise ToolError(f"magic wrote no {spice}; see {run_dir}")
+    reorder_ports(spice, top, order, gds)
+    net = parse_netlist(spice, top)
+    if not net.devices:
+        raise ToolError(f"{spice}: Magic extracted no device from {gds}")
+    if parasitics and (not net.resistors or not net.capacitors):
+        raise ToolError(f"{spice}: the parasitic netlist carries {len(net.resistors)} R and "
+                        f"{len(net.capacitors)} C elements; both must be present")
+    return ExtractResult(spice=spice, top=top, ports=net.ports, devices=net.devices, parasitics=parasitics,
+                         resistors=len(net.resistors), capacitors=len(net.capacitors),
+                         total_cap_f=sum(c[3] for c in net.capacitors), run_dir=run_dir, seconds=seconds)
+
+
+def _cell_pins(top: str, source: Path) -> tuple[str, ...]:
+    from .spec import load_spec
+    from .topology import load_cell
+    prefix = load_spec().library + "__"
+    if not top.startswith(prefix):
+        raise InputError(source, top, f"is not a {prefix}* cell: pass the port order explicitly")
+    return load_cell(top[len(prefix):]).pins
+
+
+def gds_digest(gds: Path) -> str:
+    """sha256 of a GDS stream without its BGNLIB/BGNSTR timestamps (the same layout written twice
+    hashes the same)."""
+    data = Path(gds).read_bytes()
+    h = hashlib.sha256()
+    i = 0
+    while i + 4 <= len(data):
+        n = int.from_bytes(data[i:i + 2], "big")
+        rtype = data[i + 2]
+        if n < 4:
+            break
+        h.update(data[i:i + 4])
+        if rtype not in (0x01, 0x05):          # BGNLIB, BGNSTR carry modification/access dates
+            h.update(data[i + 4:i + n])
+        i += n
+    return h.hexdigest()
+
+
+def _cache_key(gds: Path, top: str, parasitics: bool, order: Sequence[str]) -> str:
+    h = hashlib.sha256()
+    for part in (CACHE_VERSION, gds_digest(gds), top, str(parasitics), " ".join(order),
+                 (TEMPLATES / "magic/extract_read.tcl").read_text(),
+                 (TEMPLATES / "magic" / ("extract_pex.tcl" if parasitics else "extract.tcl")).read_text(),
+                 str(kit())):
+        h.update(part.encode() + b"\0")
+    return h.hexdigest()
+
+
+def extract_cached(gds: Path, top: str, cell_name: str, parasitics: bool,
+                   ports: Sequence[str] | None = None) -> Path:
+    """Extraction of `gds` into build/<cell>/extract/{lvs,pex}/, redone only when the layout
+    (its content, not its timestamps) or the scripts changed. Safe to call from parallel workers."""
+    order = tuple(ports) if ports is not None else _cell_pins(top, Path(gds))
+    worker = "pex" if parasitics else "lvs"
+    lock_dir = BUILD / cell_name / "extract"
+    lock_dir.mkdir(parents=True, exist_ok=True)
+    with open(lock_dir / f".{worker}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        key = _cache_key(Path(gds), top, parasitics, order)
+        d = lock_dir / worker
+        stamp = d / "cache.key"
+        spice = d / (f"{top}.pex.spice" if parasitics else f"{top}.spice")
+        if stamp.exists() and spice.exists() and stamp.read_text().strip() == key:
+            return spice
+        d = make_run_dir(cell_name, "extract", worker)
+        res = extract(Path(gds), top, d, parasitics, order)
+        write_atomic(stamp, key + "\n")
+        return res.spice
+
+
+def extracted(cell_name: str, parasitics: bool = True) -> Path:
+    """The sized cell's layout (asyield.layout.build) extracted by Magic: a SPICE file defining
+    .subckt <library>__<cell> with ports in the kit's order. Cached by layout content."""
+    from .layout import build
+    lay = build(cell_name)
+    return extract_cached(Path(lay.gds), lay.top, cell_name, parasitics)
+
+
+def main(argv: Sequence[str] | None = None) -> int:
+    import argparse
+    from .topology import cell_names
+    ap = argparse.ArgumentParser(description="Magic extraction of cells (LVS and parasitic netlists)")
+    ap.add_argument("cells", nargs="*", help="cell names (default: every cell under cells/)")
+    args = ap.parse_args(argv)
+    for c in args.cells or cell_names():
+        for pex in (False, True):
+            t0 = time.monotonic()
+            p = extracted(c, parasitics=pex)
+            net = parse_netlist(p, p.name.split(".")[0])
+            print(f"{c}: {'parasitic' if pex else 'lvs'} netlist {p} ({len(net.devices)} devices, "
+                  f"{len(net.resistors)} R, {len(net.capacitors)} C) in {time.monotonic() - t0:.2f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

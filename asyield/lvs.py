@@ -1,0 +1,189 @@
+"""netgen LVS of the extracted layout against the CDL written from the topology (never from the
+layout). netgen exits 0 whatever the result: the report is parsed, and only
+"Final result: Circuits match uniquely." without "Property errors were found" passes."""
+from __future__ import annotations
+
+import re
+import subprocess
+import time
+from collections import Counter
+from pathlib import Path
+from typing import Sequence
+
+from .errors import InputError, ToolError
+from .extract import Netlist, parse_netlist, render
+from .paths import kit, run_dir as make_run_dir, write_atomic
+from .result import StepResult
+
+NETGEN_TIMEOUT_S = 600         # a guard against a hung tool, not a result limit
+MATCH = "Final result: Circuits match uniquely."
+PROPERTY_ERRORS = "Property errors were found"
+
+
+def write_setup(run_dir: Path, devices: Sequence[str]) -> Path:
+    """Our netgen setup (templates/netgen/setup.tcl): the kit's sky130A_setup.tcl plus our own lines."""
+    from .spec import load_spec
+    text = render("netgen", "setup.tcl", kit_setup=str(kit() / "libs.tech/netgen/sky130A_setup.tcl"),
+                  devices=" ".join(sorted(set(devices))), library=load_spec().library)
+    return write_atomic(run_dir / "setup.tcl", text)
+
+
+def parse_report(text: str) -> tuple[bool, str]:
+    """(passed, why) from a netgen LVS report. The final verdict is the last 'Final result:' line."""
+    finals = re.findall(r"^Final result:\s*(.*)$", text, re.M)
+    if not finals:
+        return False, "netgen wrote no 'Final result' (the comparison did not run)"
+    final = "Final result: " + finals[-1].strip()
+    if final != MATCH:
+        detail = _first_mismatch(text)
+        return False, final + (f" ({detail})" if detail else "")
+    if PROPERTY_ERRORS in text:
+        props = _property_errors(text)
+        return False, f"{MATCH} {PROPERTY_ERRORS}: {props or 'see the report'}"
+    return True, MATCH
+
+
+def _first_mismatch(text: str) -> str:
+    for pat in (r"^(Netlists do not match.*)$", r"^(Top level cell failed pin matching.*)$",
+                r"^(Cell pin lists for .* altered to match.*)$", r"^(.*mismatch.*)$"):
+        m = re.search(pat, text, re.M)
+        if m:
+            return m.group(1).strip()
+    return ""
+
+
+def _property_errors(text: str) -> str:
+    """The 'Property x in circuit1 (a) does not match ...' lines, joined."""
+    lines = [l.strip() for l in text.splitlines() if re.search(r"does not match|property .* mismatch", l, re.I)]
+    return "; ".join(dict.fromkeys(lines))[:400]
+
+
+def lvs(layout_spice: Path, schematic_cdl: Path, top: str, run_dir: Path) -> StepResult:
+    """Compare `top` in the layout netlist with `top` in the schematic netlist, in `run_dir`."""
+    for p, what in ((layout_spice, "layout netlist"), (schematic_cdl, "schematic netlist")):
+        if not Path(p).exists():
+            raise InputError(p, what, "does not exist")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    lay, sch = parse_netlist(Path(layout_spice), top), parse_netlist(Path(schematic_cdl), top)
+    setup = write_setup(run_dir, [d.model for d in lay.devices + sch.devices])
+    report = run_dir / "lvs.report"
+    report.unlink(missing_ok=True)
+    cmd = ["netgen", "-batch", "lvs", f"{Path(layout_spice).resolve()} {top}",
+           f"{Path(schematic_cdl).resolve()} {top}", setup.name, report.name]
+    t0 = time.monotonic()
+    try:
+        p = subprocess.run(cmd, cwd=run_dir, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                           timeout=NETGEN_TIMEOUT_S)
+    except FileNotFoundError:
+        raise ToolError("netgen is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise ToolError(f"netgen did not finish in {NETGEN_TIMEOUT_S} s in {run_dir}") from None
+    seconds = time.monotonic() - t0
+    (run_dir / "netgen.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    if not report.exists():
+        raise ToolError(f"netgen wrote no report (exit {p.returncode}); see {run_dir / 'netgen.log'}")
+    passed, why = parse_report(report.read_text())
+    return StepResult("netgen lvs", passed, why,
+                      {"report": str(run_dir / report.name), "layout": str(layout_spice),
+                       "schematic": str(schematic_cdl), "devices": len(lay.devices), "seconds": seconds})
+
+
+def _reduce(net: Netlist) -> Counter:
+    """Devices of a netlist with every R shorted and every C dropped, each node named by the net it
+    belongs to: (model, w, l, {d, s}, g, b) as a multiset (source and drain may swap)."""
+    parent: dict[str, str] = {}
+
+    def find(n: str) -> str:
+        parent.setdefault(n, n)
+        while parent[n] != n:
+            parent[n] = parent[parent[n]]
+            n = parent[n]
+        return n
+
+    for _, a, b, _ in net.resistors:
+        ra, rb = find(a), find(b)
+        if ra != rb:
+            parent[ra] = rb
+    names: dict[str, set[str]] = {}
+    for n in list(parent) + [t for d in net.devices for t in (d.d, d.g, d.s, d.b)] + list(net.ports):
+        names.setdefault(find(n), set()).add(_base(n))
+    label = {}
+    for root, bases in names.items():
+        # one net, one name: a parasitic node is <net>.t<k> or <net>.n<k>
+        label[root] = "|".join(sorted(bases))
+    out: Counter = Counter()
+    for d in net.devices:
+        sd = tuple(sorted((label[find(d.d)], label[find(d.s)])))
+        out[(d.model, round(d.w, 4), round(d.l, 4), sd, label[find(d.g)], label[find(d.b)])] += 1
+    return out
+
+
+def _base(node: str) -> str:
+    m = re.fullmatch(r"(.+)\.[tn]\d+", node)
+    return m.group(1) if m else node
+
+
+def same_devices(lvs_spice: Path, pex_spice: Path, top: str) -> StepResult:
+    """The parasitic netlist, with its resistors shorted and capacitors dropped, has the same
+    devices on the same nets (same model, W, L) as the LVS netlist."""
+    a, b = _reduce(parse_netlist(Path(lvs_spice), top)), _reduce(parse_netlist(Path(pex_spice), top))
+    if a == b:
+        return StepResult("parasitic reduction", True,
+                          f"the parasitic netlist reduces to the {sum(a.values())} devices of the LVS netlist")
+    only_lvs, only_pex = a - b, b - a
+    return StepResult("parasitic reduction", False,
+                      f"devices differ: only in the LVS netlist {sorted(only_lvs.elements())[:3]}, "
+                      f"only in the parasitic netlist {sorted(only_pex.elements())[:3]}")
+
+
+def schematic(cell_name: str, run_dir: Path) -> Path:
+    """The CDL of the sized cell, written from its topology (asyield.cdl), never from the layout."""
+    from .cdl import cdl
+    from .spec import load_spec
+    cell = _sized(cell_name)
+    return write_atomic(run_dir / f"{load_spec().cell_name(cell_name)}.cdl", cdl(cell))
+
+
+def _sized(cell_name: str):
+    """The cell at the widths the layout is drawn with (asyield.layout.build draws the sized cell)."""
+    from . import layout
+    sized = getattr(layout, "sized_cell", None)
+    if sized is not None:
+        return sized(cell_name)
+    from .topology import load_cell
+    return load_cell(cell_name)
+
+
+def lvs_cell(cell_name: str) -> StepResult:
+    """Sign-off: the sized cell's LVS extraction against its CDL from the topology, and the
+    parasitic extraction reducing to the same devices. Run folder build/<cell>/lvs/."""
+    from .extract import extracted
+    from .spec import load_spec
+    top = load_spec().cell_name(cell_name)
+    d = make_run_dir(cell_name, "lvs")
+    lay = extracted(cell_name, parasitics=False)
+    res = lvs(lay, schematic(cell_name, d), top, d)
+    if not res.passed:
+        return res
+    red = same_devices(lay, extracted(cell_name, parasitics=True), top)
+    if not red.passed:
+        return StepResult("netgen lvs", False, red.why, res.data)
+    return StepResult("netgen lvs", True, f"{res.why} {red.why}", res.data)
+
+
+def main(argv: Sequence[str] | None = None) -> int:
+    import argparse
+    from .topology import cell_names
+    ap = argparse.ArgumentParser(description="netgen LVS of every cell against its CDL from the topology")
+    ap.add_argument("cells", nargs="*", help="cell names (default: every cell under cells/)")
+    args = ap.parse_args(argv)
+    ok = True
+    for c in args.cells or cell_names():
+        r = lvs_cell(c)
+        print(f"{c}: {r}")
+        ok &= r.passed
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

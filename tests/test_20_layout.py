@@ -1,0 +1,78 @@
+"""Layout: the generator draws on the hd template from the rule table, on the grid, with pins on
+the kit's li1 tracks, and refuses (naming the rule) a size it cannot draw legally."""
+from __future__ import annotations
+
+import gdstk
+import pytest
+
+from asyield.layout import LayoutError, draw, rules_checked, rules_used
+from asyield.tech import load_tech
+from asyield.topology import load_cell
+
+
+def _draw(tmp_path, **widths):
+    cell = load_cell("inv_1").with_widths(widths) if widths else load_cell("inv_1")
+    return draw(cell, load_tech(), tmp_path / "inv.gds")
+
+
+def _shapes(gds, layer):
+    lib = gdstk.read_gds(str(gds))
+    (top,) = lib.top_level()
+    return [p.bounding_box() for p in top.polygons if (p.layer, p.datatype) == layer], top
+
+
+def test_template_footprint_and_markers(tmp_path):
+    r = _draw(tmp_path)
+    t = load_tech().template
+    assert r.height == t["height"] and r.width == pytest.approx(3 * t["site_width"])
+    for lay in ("areaid.standardc", "prBoundary.boundary"):
+        (bb,), _ = _shapes(r.gds, load_tech().layer(lay))
+        assert bb[0] == pytest.approx((0, 0)) and bb[1] == pytest.approx((r.width, r.height))
+    rails, _ = _shapes(r.gds, load_tech().layer("met1.drawing"))
+    assert sorted(round(b[0][1], 3) for b in rails) == [-0.24, 2.48]
+
+
+def test_everything_on_the_5nm_grid(tmp_path):
+    r = _draw(tmp_path, n=47, p=53)
+    lib = gdstk.read_gds(str(r.gds))
+    for p in lib.top_level()[0].polygons:
+        for x, y in p.points:
+            assert abs(round(x / 0.005) * 0.005 - x) < 1e-9 and abs(round(y / 0.005) * 0.005 - y) < 1e-9
+
+
+def test_pins_on_kit_tracks(tmp_path):
+    r = _draw(tmp_path)
+    t = load_tech().template
+    pins, top = _shapes(r.gds, load_tech().layer("li1.pin"))
+    labels = {l.text: l.origin for l in top.labels if (l.layer, l.texttype) == load_tech().layer("li1.label")}
+    assert set(labels) == {"A", "Y"}
+    for name, (x, y) in labels.items():
+        kx = (x - t["track_x0"]) / t["track_x_pitch"]
+        ky = (y - t["track_y0"]) / t["track_y_pitch"]
+        assert abs(kx - round(kx)) < 1e-6 and abs(ky - round(ky)) < 1e-6, name
+        assert any(b[0][0] <= x <= b[1][0] and b[0][1] <= y <= b[1][1] for b in pins), name
+
+
+def test_widths_are_drawn(tmp_path):
+    r = _draw(tmp_path, n=55, p=61)
+    diffs, _ = _shapes(r.gds, load_tech().layer("diff.drawing"))
+    heights = sorted(round(b[1][1] - b[0][1], 3) for b in diffs)
+    assert heights == [0.55, 0.61]
+
+
+@pytest.mark.parametrize("widths,rule", [({"p": 68}, "hvtp.4"), ({"n": 66}, "licon.14")])
+def test_refuses_what_it_cannot_draw(tmp_path, widths, rule):
+    """Just past the largest drawable width the generator names the rule; at it, it draws."""
+    with pytest.raises(LayoutError, match=rule.replace(".", r"\.")):
+        _draw(tmp_path, **widths)
+    assert not (tmp_path / "inv.gds").exists()           # nothing half-written
+    ok = {k: v - 1 for k, v in widths.items()}
+    assert _draw(tmp_path, **ok).gds.exists()
+
+
+def test_binding_and_checked_rules_partition_the_table():
+    cell = load_cell("inv_1")
+    used, checked = rules_used(cell), rules_checked(cell)
+    assert not used & checked
+    assert {"licon.11", "licon.5a", "poly.8", "lvtn.4b", "lvtn.9", "licon.15"} <= used
+    assert used | checked <= set(load_tech().rules)

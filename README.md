@@ -1,0 +1,30 @@
+# asyield: sky130_asy_sc_ulv
+
+SKY130 standard cells that work near 0.5 V and below, sized by the constant-yield method
+(Kwong 2006, sections 2.2, 3.3, 3.5): a search proposes device widths; gdstk draws the cell from
+the sky130A rule table; Magic extracts it with parasitics; one ngspice session per corner applies
+the kit's mismatch statistics and counts butterfly failures; the least-area passing design is kept.
+
+## On a fresh machine
+With the kit in `$PDK_ROOT/sky130A` and Magic, netgen, KLayout, ngspice, Yosys, OpenROAD and
+Icarus Verilog on `PATH`:
+
+    make lib      # build the library with its defaults: layouts and every view in views/
+    make test     # run the tests (what CI runs)
+
+## The flow
+| step | module | make target |
+|---|---|---|
+| committed inputs: rules, layers, template, devices, corners (`tech/sky130A/`), spec (`spec/`), topologies (`cells/`) | `tech`, `spec`, `topology` | |
+| layout (gdstk, from the rule table) | `layout` | `make layout` |
+| DRC: Magic full, the kit KLayout deck, our own rule script | `drc` | `make drc` |
+| extraction with parasitics (Magic), LVS (netgen) against the topology's CDL | `extract`, `lvs` | `make extract lvs` |
+| function (ngspice vs the Verilog model in Icarus) | `function` | `make function` |
+| Monte Carlo butterfly yield, FO4 delay | `montecarlo`, `delay` | `make mc` |
+| constant-yield sizing (writes `reports/<cell>/sizing.toml`) | `size` | `make size` |
+| characterisation and views (LEF, Liberty, Verilog, CDL, datasheet) | `characterise`, `liberty`, `lef`, `verilog`, `datasheet` | `make views` |
+| routed block (Yosys, OpenROAD, OpenSTA; Magic/KLayout DRC, netgen LVS) | `block` | `make block` |
+| kit XOR | `xor` | `make xor` |
+| step times | `bench` | `make bench` |
+
+Everything generated goes under `build/` (never committed). `UNMET.md` lists the figures not yet met.
