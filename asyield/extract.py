@@ -14,6 +14,7 @@ from typing import Sequence
 
 from .errors import InputError, ToolError
 from .paths import BUILD, kit, run_dir as make_run_dir, write_atomic
+from .result import StepResult
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 MAGIC_TIMEOUT_S = 600          # a guard against a hung tool, not a result limit
@@ -29,7 +30,7 @@ def render(tool: str, name: str, **values: str) -> str:
     so a brace or backslash in one (e.g. in a path) is refused."""
     for k, v in values.items():
         if any(c in str(v) for c in "{}\\"):
-            raise InputError(k, str(v), "a brace or backslash cannot be passed to a Tcl script")
+            raise InputError(str(v), k, "a brace or backslash cannot be passed to a Tcl script")
     text = (TEMPLATES / tool / name).read_text()
     try:
         return _TclTemplate(text).substitute(values)
@@ -53,11 +54,21 @@ def run_magic(script: str, run_dir: Path, name: str) -> str:
         raise ToolError(f"magic did not finish {path} in {MAGIC_TIMEOUT_S} s") from None
     log = p.stdout + "\n--- stderr ---\n" + p.stderr
     (run_dir / f"{name}.log").write_text(log)
+    m = re.search(r"^ASYIELD-NO-CELL: (.*)$", p.stdout, re.M)
+    if m:
+        raise ToolError(f"magic: {m.group(1).strip()}; see {run_dir / (name + '.log')}")
     if p.returncode != 0 or "ASYIELD-DONE" not in p.stdout:
         err = [l for l in log.splitlines() if "Error" in l or "error" in l][:3]
         raise ToolError(f"magic failed on {path} (exit {p.returncode}): {' | '.join(err) or 'no ASYIELD-DONE'}; "
                         f"see {run_dir / (name + '.log')}")
     return log
+
+
+def clean_for_magic(run_dir: Path) -> None:
+    """Remove Magic's products of an earlier run (.mag, .ext): Magic prefers stale files to new cells."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for p in list(run_dir.glob("*.mag")) + list(run_dir.glob("*.ext")):
+        p.unlink()
 
 
 def magic_ports(log: str) -> list[str]:
@@ -174,7 +185,8 @@ def parse_netlist(path: Path, top: str) -> Netlist:
                     except ValueError:
                         pass
             if len(pos) != 5:
-                raise ToolError(f"{path}: device card {tok[0]} has {len(pos)} positional fields, expected 4 nodes and a model")
+                raise ToolError(f"{path}: device card {tok[0]} has {len(pos)} positional fields, "
+                                "expected 4 nodes and a model")
             devs.append(Device(tok[0], pos[4], pos[0], pos[1], pos[2], pos[3], params))
         elif kind == "r":
             res.append((tok[0], tok[1], tok[2], spice_number(tok[3])))
@@ -225,8 +237,9 @@ def extract(gds: Path, top: str, run_dir: Path, parasitics: bool,
     if not gds.exists():
         raise InputError(gds, "file", "GDS does not exist")
     order = tuple(ports) if ports is not None else _cell_pins(top, gds)
-    run_dir.mkdir(parents=True, exist_ok=True)
+    clean_for_magic(run_dir)
     spice = run_dir / (f"{top}.pex.spice" if parasitics else f"{top}.spice")
+    spice.unlink(missing_ok=True)
     preamble = write_atomic(run_dir / "extract_read.tcl", render("magic", "extract_read.tcl", gds=str(gds), top=top))
     script = render("magic", "extract_pex.tcl" if parasitics else "extract.tcl",
                     preamble=preamble.name, spice=spice.name)
@@ -285,23 +298,22 @@ def _cache_key(gds: Path, top: str, parasitics: bool, order: Sequence[str]) -> s
 
 
 def extract_cached(gds: Path, top: str, cell_name: str, parasitics: bool,
-                   ports: Sequence[str] | None = None) -> Path:
-    """Extraction of `gds` into build/<cell>/extract/{lvs,pex}/, redone only when the layout
-    (its content, not its timestamps) or the scripts changed. Safe to call from parallel workers."""
+                   ports: Sequence[str] | None = None, worker: str | None = None) -> Path:
+    """Extraction of `gds` into build/<cell>/extract/[<worker>-]{lvs,pex}/, redone only when the
+    layout (its content, not its timestamps) or the scripts changed. Safe to call from parallel
+    workers: one lock per folder."""
     order = tuple(ports) if ports is not None else _cell_pins(top, Path(gds))
-    worker = "pex" if parasitics else "lvs"
-    lock_dir = BUILD / cell_name / "extract"
-    lock_dir.mkdir(parents=True, exist_ok=True)
-    with open(lock_dir / f".{worker}.lock", "w") as lock:
+    name = ("pex" if parasitics else "lvs") if worker is None else f"{worker}-{'pex' if parasitics else 'lvs'}"
+    base = BUILD / cell_name / "extract"
+    base.mkdir(parents=True, exist_ok=True)
+    with open(base / f".{name}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         key = _cache_key(Path(gds), top, parasitics, order)
-        d = lock_dir / worker
-        stamp = d / "cache.key"
-        spice = d / (f"{top}.pex.spice" if parasitics else f"{top}.spice")
+        stamp = base / name / "cache.key"
+        spice = base / name / (f"{top}.pex.spice" if parasitics else f"{top}.spice")
         if stamp.exists() and spice.exists() and stamp.read_text().strip() == key:
             return spice
-        d = make_run_dir(cell_name, "extract", worker)
-        res = extract(Path(gds), top, d, parasitics, order)
+        res = extract(Path(gds), top, make_run_dir(cell_name, "extract", name), parasitics, order)
         write_atomic(stamp, key + "\n")
         return res.spice
 
@@ -310,25 +322,24 @@ def extracted(cell_name: str, parasitics: bool = True) -> Path:
     """The sized cell's layout (asyield.layout.build) extracted by Magic: a SPICE file defining
     .subckt <library>__<cell> with ports in the kit's order. Cached by layout content."""
     from .layout import build
-    lay = build(cell_name)
-    return extract_cached(Path(lay.gds), lay.top, cell_name, parasitics)
+    base = BUILD / cell_name / "extract"
+    base.mkdir(parents=True, exist_ok=True)
+    # One drawing at a time per cell: parallel workers must not rewrite the GDS under each other.
+    with open(base / ".build.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        lay = build(cell_name)
+        return extract_cached(Path(lay.gds), lay.top, cell_name, parasitics)
 
 
-def main(argv: Sequence[str] | None = None) -> int:
-    import argparse
-    from .topology import cell_names
-    ap = argparse.ArgumentParser(description="Magic extraction of cells (LVS and parasitic netlists)")
-    ap.add_argument("cells", nargs="*", help="cell names (default: every cell under cells/)")
-    args = ap.parse_args(argv)
-    for c in args.cells or cell_names():
-        for pex in (False, True):
-            t0 = time.monotonic()
-            p = extracted(c, parasitics=pex)
-            net = parse_netlist(p, p.name.split(".")[0])
-            print(f"{c}: {'parasitic' if pex else 'lvs'} netlist {p} ({len(net.devices)} devices, "
-                  f"{len(net.resistors)} R, {len(net.capacitors)} C) in {time.monotonic() - t0:.2f} s")
-    return 0
-
-
-if __name__ == "__main__":
-    raise SystemExit(main())
+def extract_step(cell_name: str) -> list[StepResult]:
+    """For the command line: the sized cell's LVS and parasitic netlists, with what they carry."""
+    out = []
+    for pex in (False, True):
+        t0 = time.monotonic()
+        path = extracted(cell_name, parasitics=pex)
+        net = parse_netlist(path, path.name.split(".")[0])
+        out.append(StepResult("magic extract", True,
+                              f"{'parasitic' if pex else 'LVS'} netlist {path}: ports {' '.join(net.ports)}, "
+                              f"{len(net.devices)} devices, {len(net.resistors)} R, {len(net.capacitors)} C "
+                              f"({time.monotonic() - t0:.2f} s)"))
+    return out

@@ -18,6 +18,7 @@ width hvtp.1 along the VPWR rail so hvtp stays one strip along the rail in flipp
 from __future__ import annotations
 
 import math
+import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -290,7 +291,7 @@ def draw(cell: Cell, tech: Tech, out_gds: Path) -> LayoutResult:
         gc.add(gdstk.Label(lab.text, (lab.x / NM, lab.y / NM), layer=ly, texttype=dt))
     out_gds = Path(out_gds)
     out_gds.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out_gds.with_name(f".{out_gds.name}.tmp")
+    tmp = out_gds.with_name(f".{out_gds.name}.{os.getpid()}.tmp")
     lib.write_gds(str(tmp))
     tmp.replace(out_gds)
     return LayoutResult(gds=out_gds, top=top, width=width / NM, height=tech.template["height"],

@@ -44,17 +44,18 @@ def parse_report(text: str) -> tuple[bool, str]:
 
 
 def _first_mismatch(text: str) -> str:
-    for pat in (r"^(Netlists do not match.*)$", r"^(Top level cell failed pin matching.*)$",
-                r"^(Cell pin lists for .* altered to match.*)$", r"^(.*mismatch.*)$"):
-        m = re.search(pat, text, re.M)
-        if m:
-            return m.group(1).strip()
-    return ""
+    """Pins netgen paired wrongly (layout | schematic), or the count of its mismatch lines."""
+    pins = [" | ".join(p.replace("**Mismatch**", "").strip() for p in l.split("|"))
+            for l in text.splitlines() if "**Mismatch**" in l]
+    if pins:
+        return "pins paired layout | schematic: " + "; ".join(pins)
+    n = sum(1 for l in text.splitlines() if re.search(r"mismatch", l, re.I))
+    return f"{n} mismatch lines in the report" if n else ""
 
 
 def _property_errors(text: str) -> str:
-    """The 'Property x in circuit1 (a) does not match ...' lines, joined."""
-    lines = [l.strip() for l in text.splitlines() if re.search(r"does not match|property .* mismatch", l, re.I)]
+    """netgen's property lines ('w circuit1: 0.42 circuit2: 0.43 (delta=2.35%, cutoff=0.1%)'), joined."""
+    lines = [" ".join(l.split()) for l in text.splitlines() if "delta=" in l or re.search(r"does not match", l)]
     return "; ".join(dict.fromkeys(lines))[:400]
 
 
@@ -85,7 +86,8 @@ def lvs(layout_spice: Path, schematic_cdl: Path, top: str, run_dir: Path) -> Ste
     passed, why = parse_report(report.read_text())
     return StepResult("netgen lvs", passed, why,
                       {"report": str(run_dir / report.name), "layout": str(layout_spice),
-                       "schematic": str(schematic_cdl), "devices": len(lay.devices), "seconds": seconds})
+                       "schematic": str(schematic_cdl), "devices": len(lay.devices), "seconds": seconds,
+                       "returncode": p.returncode})
 
 
 def _reduce(net: Netlist) -> Counter:
@@ -140,27 +142,19 @@ def schematic(cell_name: str, run_dir: Path) -> Path:
     """The CDL of the sized cell, written from its topology (asyield.cdl), never from the layout."""
     from .cdl import cdl
     from .spec import load_spec
-    cell = _sized(cell_name)
-    return write_atomic(run_dir / f"{load_spec().cell_name(cell_name)}.cdl", cdl(cell))
-
-
-def _sized(cell_name: str):
-    """The cell at the widths the layout is drawn with (asyield.layout.build draws the sized cell)."""
-    from . import layout
-    sized = getattr(layout, "sized_cell", None)
-    if sized is not None:
-        return sized(cell_name)
-    from .topology import load_cell
-    return load_cell(cell_name)
+    from .size import sized_cell
+    cell = sized_cell(cell_name)      # the widths asyield.layout.build draws
+    # netgen reads a netlist by its extension: .cdl is not one it knows, .spice is (X cards only).
+    return write_atomic(run_dir / f"{load_spec().cell_name(cell_name)}.sch.spice", cdl(cell))
 
 
 def lvs_cell(cell_name: str) -> StepResult:
     """Sign-off: the sized cell's LVS extraction against its CDL from the topology, and the
-    parasitic extraction reducing to the same devices. Run folder build/<cell>/lvs/."""
+    parasitic extraction reducing to the same devices. Run folder build/<cell>/lvs/signoff/."""
     from .extract import extracted
     from .spec import load_spec
     top = load_spec().cell_name(cell_name)
-    d = make_run_dir(cell_name, "lvs")
+    d = make_run_dir(cell_name, "lvs", "signoff")
     lay = extracted(cell_name, parasitics=False)
     res = lvs(lay, schematic(cell_name, d), top, d)
     if not res.passed:
@@ -168,22 +162,9 @@ def lvs_cell(cell_name: str) -> StepResult:
     red = same_devices(lay, extracted(cell_name, parasitics=True), top)
     if not red.passed:
         return StepResult("netgen lvs", False, red.why, res.data)
-    return StepResult("netgen lvs", True, f"{res.why} {red.why}", res.data)
+    return StepResult("netgen lvs", True, f"{res.why} And {red.why}.", res.data)
 
 
-def main(argv: Sequence[str] | None = None) -> int:
-    import argparse
-    from .topology import cell_names
-    ap = argparse.ArgumentParser(description="netgen LVS of every cell against its CDL from the topology")
-    ap.add_argument("cells", nargs="*", help="cell names (default: every cell under cells/)")
-    args = ap.parse_args(argv)
-    ok = True
-    for c in args.cells or cell_names():
-        r = lvs_cell(c)
-        print(f"{c}: {r}")
-        ok &= r.passed
-    return 0 if ok else 1
-
-
-if __name__ == "__main__":
-    raise SystemExit(main())
+def lvs_step(cell_name: str) -> list[StepResult]:
+    """For the command line."""
+    return [lvs_cell(cell_name)]

@@ -1,2 +1,24 @@
 """Registers the flow's sign-off steps with the command line (one adapter per step)."""
 from __future__ import annotations
+
+from .cli import register
+
+
+def _extract(cell: str):
+    from .extract import extract_step
+    return extract_step(cell)
+
+
+def _lvs(cell: str):
+    from .lvs import lvs_step
+    return lvs_step(cell)
+
+
+def _lef(cell: str):
+    from .lef import lef_step
+    return lef_step(cell)
+
+
+register("extract", _extract)
+register("lvs", _lvs)
+register("lef", _lef)
