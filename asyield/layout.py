@@ -120,6 +120,13 @@ class Drawing:
         self.labels.append(Label(label_layer, net, *at))
 
 
+def half_down(v: int, grid: int) -> int:
+    """Half a spacing rule, rounded down to the grid: each of two abutting cells keeps this much
+    from the shared edge. The kit's values halve onto the grid (tests/test_20_layout.py); a
+    loosened value that does not is drawn short, so DRC sees it."""
+    return (v // 2) // grid * grid
+
+
 def _inverter(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int]:
     """Draw the inverter template; return the drawing and the cell width (nm)."""
     t = tech.template
@@ -134,7 +141,7 @@ def _inverter(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int]:
         raise InputError(cell.path, "group", "the inverter template draws one gate length")
     gate_l = nm(ndev.length)
     r.check("poly.1a", gate_l, what="gate length")
-    r.check("difftap.2", min(wn, wp), what="transistor width")
+    r.check("difftap.2b", min(wn, wp), what="transistor width")
     r.check("difftap.1", min(wn, wp), what="diffusion width")
 
     H, site = nm(t["height"]), nm(t["site_width"])
@@ -142,28 +149,10 @@ def _inverter(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int]:
     e5a, e5c = r.bind("licon.5a"), r.bind("licon.5c")
     c2g = r.bind("licon.11")
     li_w, li_enc = r.bind("li.1"), r.bind("li.5")
-    half_p2p = up(math.ceil(r.bind("poly.2") / 2), grid)
+    half_p2p = half_down(r.bind("poly.2"), grid)
     endcap = r.bind("poly.8")
     lvtn_enc = r.bind("lvtn.4b")
-
-    # --- x: lvtn inset from both side edges keeps lvtn.9 from a neighbour's hvtp at the edge.
-    inset = r.bind("lvtn.9")
-    r.check("lvtn.2", 2 * inset, what="lvtn to a neighbour's lvtn across the edge")
-    gx0 = inset + lvtn_enc                      # gate left edge
-    gx1 = gx0 + gate_l
-    ext = lic + e5a + c2g                       # diffusion beyond the gate, set by its contact
-    r.check("poly.7", ext, what="diffusion extension beyond the gate")
-    dx0, dx1 = gx0 - ext, gx1 + ext
-    src_x0 = dx0 + e5a                          # source licon column (left)
-    drn_x0 = gx1 + c2g                          # drain licon column (right)
-    track_x0, track_px = nm(t["track_x0"]), nm(t["track_x_pitch"])
-    # Output pin reaches the first li1 track right of the drain contact.
-    y_track_x = track_x0 + track_px * math.ceil((drn_x0 + lic - track_x0) / track_px)
-    y_li_x1 = y_track_x + li_w // 2
-    width = site * math.ceil(max(gx1 + lvtn_enc + inset, y_li_x1) / site)
-    r.check("difftap.3", 2 * min(dx0, width - dx1), what="diffusion to a neighbour's diffusion")
-    r.check("li.3", 2 * (width - y_li_x1), what="Y li1 to a neighbour's li1")
-    r.check("hvtp.4", min(gx0, width - gx1), what="pfet gate to a neighbour's hvtp")
+    half_lvtn = half_down(r.bind("lvtn.2"), grid)
 
     # --- y: npc band (template) holds the input poly contact; licon.15 sets the npc drawn.
     npc_y0, npc_y1 = nm(t["npc_y0"]), nm(t["npc_y1"])
@@ -174,31 +163,58 @@ def _inverter(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int]:
     npc = (pc_y0 - npc_enc, pc_y1 + npc_enc)
     r.check("npc.1", npc[1] - npc[0], what="npc band height")
     pad_y0, pad_y1 = pc_y0 - r.bind("licon.8"), pc_y1 + r.bind("licon.8")
-    pc_x0 = half_p2p + r.bind("licon.8a")       # poly pad keeps poly.2/2 from the cell edge
-    pc_x1 = pc_x0 + lic
 
-    nd_y0 = max(half_p2p + endcap, lvtn_enc)    # poly endcap keeps poly.2/2 from the VGND edge
+    # lvtn keeps lvtn.2/2 from the VGND edge: a mirrored row placed a site or two off would
+    # otherwise meet it across the rail in a neck or a narrow gap.
+    lv_y0 = half_lvtn
+    nd_y0 = max(half_p2p + endcap, lv_y0 + lvtn_enc)   # poly endcap keeps poly.2/2 from the edge
     nd_y1 = nd_y0 + wn
+    lv_y1 = nd_y1 + lvtn_enc
     r.check("licon.14", pc_y0 - nd_y1, what="input contact to n-diffusion")
     r.check("npc.4", npc[0] - nd_y1, what="npc to the nfet gate")
     r.check("poly.4", pad_y0 - nd_y1, what="input pad to n-diffusion")
     nwell_y0 = nm(t["nwell_y0"])
     r.check("difftap.9", nwell_y0 - nd_y1, what="n-diffusion to nwell")
+    psdm_y0 = nm(t["psdm_y0"])
     pd_y0 = nwell_y0 + r.bind("difftap.8")
     pd_y1 = pd_y0 + wp
-    r.check("licon.9", pd_y0 - pc_y1, what="input contact to p-diffusion")
+    r.check("licon.9", psdm_y0 - pc_y1, what="input contact to psdm")
+    r.check("psd.5a", pd_y0 - psdm_y0, what="psdm enclosure of p-diffusion")
     r.check("npc.4", pd_y0 - npc[1], what="npc to the pfet gate")
     r.check("poly.4", pd_y0 - pad_y1, what="input pad to p-diffusion")
+    r.check("lvtn.3a", pd_y0 - lv_y1, what="lvtn to the pfet gate")
+    r.check("nsd.5a", nm(t["nsdm_y1"]) - nd_y1, what="nsdm enclosure of n-diffusion")
     hv_y1 = nm(t["hvtp_band_y1"])
     hv_y0 = hv_y1 - r.bind("hvtp.1")
     r.check("hvtp.4", hv_y0 - pd_y1, what="hvtp band to the pfet gate (pfet too wide)")
+
+    # --- x: lvtn inset from both side edges: lvtn.2/2 from a neighbour's lvtn, and lvtn.9 (corner
+    # to corner) from a neighbour's hvtp, which kit taps and fills start at neighbour_hvtp_y0.
+    below = nm(t["neighbour_hvtp_y0"]) - lv_y1
+    l9 = r.bind("lvtn.9")
+    inset = max(half_lvtn, up(math.ceil(math.sqrt(max(l9 * l9 - max(below, 0) ** 2, 0))), grid))
+    r.check("lvtn.9", math.hypot(inset, max(below, 0)) if below > 0 else inset, what="lvtn to a neighbour's hvtp")
+    gx0 = inset + lvtn_enc                      # gate left edge
+    gx1 = gx0 + gate_l
+    ext = lic + e5a + c2g                       # diffusion beyond the gate, set by its contact
+    r.check("poly.7", ext, what="diffusion extension beyond the gate")
+    dx0, dx1 = gx0 - ext, gx1 + ext
+    src_x0 = dx0 + e5a                          # source licon column (left)
+    drn_x0 = gx1 + c2g                          # drain licon column (right)
+    track_x0, track_px = nm(t["track_x0"]), nm(t["track_x_pitch"])
+    li_half = up(math.ceil(li_w / 2), grid)
+    # Output pin reaches the first li1 track right of the drain contact.
+    y_track_x = track_x0 + track_px * math.ceil((drn_x0 + lic - track_x0) / track_px)
+    y_li_x1 = y_track_x - li_half + li_w
+    width = site * math.ceil(max(gx1 + lvtn_enc + inset, y_li_x1) / site)
+    r.check("difftap.3", 2 * min(dx0, width - dx1), what="diffusion to a neighbour's diffusion")
+    r.check("li.3", 2 * (width - y_li_x1), what="Y li1 to a neighbour's li1")
+    r.check("hvtp.4", min(gx0, width - gx1), what="pfet gate to a neighbour's hvtp")
     r.check("hvtp.5", (hv_y1 - hv_y0) * width, what="hvtp band area")
-    lv_y1 = nd_y1 + lvtn_enc
-    r.check("lvtn.3a", pd_y0 - lv_y1, what="lvtn to the pfet gate")
-    r.check("lvtn.1a", min(width - 2 * inset, lv_y1), what="lvtn width")
-    r.check("lvtn.9", nm(t["neighbour_hvtp_y0"]) - lv_y1 + inset, what="lvtn to a neighbour's hvtp")
-    r.check("nsd.5a", nm(t["nsdm_y1"]) - nd_y1, what="nsdm enclosure of n-diffusion")
-    r.check("psd.5a", pd_y0 - nm(t["psdm_y0"]), what="psdm enclosure of p-diffusion")
+    r.check("lvtn.1a", min(width - 2 * inset, lv_y1 - lv_y0), what="lvtn width")
+    r.check("lvtn.13", (width - 2 * inset) * (lv_y1 - lv_y0), what="lvtn area")
+    pc_x0 = half_p2p + r.bind("licon.8a")       # poly pad keeps poly.2/2 from the cell edge
+    pc_x1 = pc_x0 + lic
 
     d = Drawing()
     # Rails (template): li1 and met1 along VGND (y = 0) and VPWR (y = H), mcon on the site grid.
@@ -207,22 +223,23 @@ def _inverter(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int]:
         d.add("li1.drawing", 0, yc - li_h, width, yc + li_h)
         d.add("met1.drawing", 0, yc - m1_h, width, yc + m1_h)
     ct = r.bind("ct.1")
+    ct_half = up(math.ceil(ct / 2), grid)
     mx = nm(t["mcon_x0"])
     xs = list(range(mx, width, nm(t["mcon_pitch"])))
     r.check("ct.2", min(b - a for a, b in zip(xs, xs[1:])) - ct if len(xs) > 1 else 10**9, what="rail mcon spacing")
-    r.check("m1.4", m1_h - ct // 2, what="met1 rail enclosure of mcon")
-    r.check("m1.5", m1_h - ct // 2, what="met1 rail enclosure of mcon")
+    r.check("m1.4", m1_h - ct_half, what="met1 rail enclosure of mcon")
+    r.check("m1.5", m1_h - ct_half, what="met1 rail enclosure of mcon")
     for x in xs:
         for yc in (0, H):
-            d.add("mcon.drawing", x - ct // 2, yc - ct // 2, x + ct // 2, yc + ct // 2)
+            d.add("mcon.drawing", x - ct_half, yc - ct_half, x - ct_half + ct, yc - ct_half + ct)
 
     # Wells, implants, marker layers.
     nx = nm(t["nwell_x_ext"])
     d.add("nwell.drawing", -nx, nwell_y0, width + nx, nm(t["nwell_y1"]))
     d.add("nsdm.drawing", 0, nm(t["nsdm_y0"]), width, nm(t["nsdm_y1"]))
-    d.add("psdm.drawing", 0, nm(t["psdm_y0"]), width, nm(t["psdm_y1"]))
+    d.add("psdm.drawing", 0, psdm_y0, width, nm(t["psdm_y1"]))
     d.add("npc.drawing", 0, npc[0], width, npc[1])
-    d.add("lvtn.drawing", inset, 0, width - inset, lv_y1)
+    d.add("lvtn.drawing", inset, lv_y0, width - inset, lv_y1)
     d.add("hvtp.drawing", 0, hv_y0, width, hv_y1)
     d.add("areaid.standardc", 0, 0, width, H)
     d.add("prBoundary.boundary", 0, 0, width, H)
@@ -242,11 +259,11 @@ def _inverter(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int]:
         d.add("licon1.drawing", x, y, x + lic, y + lic)
 
     # li1: source straps to the rails, the Y strap from drain to drain out to a track, the A pad.
-    sx = src_x0 + lic // 2
-    vgnd = d.add("li1.drawing", sx - li_w // 2, 0, sx + li_w // 2, ns[1] + lic + li_enc)
-    vpwr = d.add("li1.drawing", sx - li_w // 2, ps[1] - li_enc, sx + li_w // 2, H)
+    sx0 = src_x0 + ((lic - li_w) // 2) // grid * grid   # strap centred on the contact, on the grid
+    vgnd = d.add("li1.drawing", sx0, 0, sx0 + li_w, ns[1] + lic + li_enc)
+    vpwr = d.add("li1.drawing", sx0, ps[1] - li_enc, sx0 + li_w, H)
     ybox = d.add("li1.drawing", drn_x0, nd[1] - li_enc, y_li_x1, pdn[1] + lic + li_enc)
-    a_x0 = min(track_x0 - li_w // 2, pc_x0)
+    a_x0 = min(track_x0 - li_half, pc_x0)
     abox = d.add("li1.drawing", a_x0, pc_y0 - li_enc, max(pc_x1, a_x0 + li_w), pc_y1 + li_enc)
     r.check("li.3", ybox.y0 - li_h, what="Y li1 to the VGND li1 rail")
     r.check("li.3", vpwr.y0 - abox.y1, what="VPWR strap to the A pad")
@@ -263,8 +280,9 @@ def _inverter(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int]:
     d.pin(y_in, ybox, "li1.pin", "li1.label", (y_track_x, ty))
     for net, yc in (("VGND", 0), ("VPWR", H)):
         d.pin(net, Box("met1.drawing", 0, yc - m1_h, width, yc + m1_h), "met1.pin", "met1.label", (mx, yc))
-    d.pin("VPB", Box("", mx - ct // 2, H - ct // 2, mx + ct // 2, H + ct // 2), "nwell.pin", "nwell.label", (mx, H))
-    d.pin("VNB", Box("", mx - ct // 2, -ct // 2, mx + ct // 2, ct // 2), "pwell.pin", "pwell.label", (mx, 0))
+    pb = (mx - ct_half, mx - ct_half + ct)
+    d.pin("VPB", Box("", pb[0], H - ct_half, pb[1], H - ct_half + ct), "nwell.pin", "nwell.label", (mx, H))
+    d.pin("VNB", Box("", pb[0], -ct_half, pb[1], -ct_half + ct), "pwell.pin", "pwell.label", (mx, 0))
     return d, width
 
 

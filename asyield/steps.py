@@ -22,3 +22,17 @@ def _lef(cell: str):
 register("extract", _extract)
 register("lvs", _lvs)
 register("lef", _lef)
+
+
+def _drc(cell: str):
+    from .drc import drc_step
+    return drc_step(cell)
+
+
+def _xor(cell: str):
+    from .xor import xor_step
+    return xor_step(cell)
+
+
+register("drc", _drc)
+register("xor", _xor)

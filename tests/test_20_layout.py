@@ -54,13 +54,13 @@ def test_pins_on_kit_tracks(tmp_path):
 
 
 def test_widths_are_drawn(tmp_path):
-    r = _draw(tmp_path, n=55, p=61)
+    r = _draw(tmp_path, n=49, p=61)
     diffs, _ = _shapes(r.gds, load_tech().layer("diff.drawing"))
     heights = sorted(round(b[1][1] - b[0][1], 3) for b in diffs)
-    assert heights == [0.55, 0.61]
+    assert heights == [0.49, 0.61]
 
 
-@pytest.mark.parametrize("widths,rule", [({"p": 68}, "hvtp.4"), ({"n": 66}, "licon.14")])
+@pytest.mark.parametrize("widths,rule", [({"p": 68}, "hvtp.4"), ({"n": 52}, "licon.14")])
 def test_refuses_what_it_cannot_draw(tmp_path, widths, rule):
     """Just past the largest drawable width the generator names the rule; at it, it draws."""
     with pytest.raises(LayoutError, match=rule.replace(".", r"\.")):
@@ -76,3 +76,26 @@ def test_binding_and_checked_rules_partition_the_table():
     assert not used & checked
     assert {"licon.11", "licon.5a", "poly.8", "lvtn.4b", "lvtn.9", "licon.15"} <= used
     assert used | checked <= set(load_tech().rules)
+
+
+def test_edge_rules_halve_onto_the_grid():
+    """Spacing rules split between two abutting cells halve exactly onto the grid at the kit value,
+    so rounding the half down (layout.half_down) never draws short at the kit value."""
+    t = load_tech()
+    for rid in ("poly.2", "lvtn.2", "difftap.3", "li.3"):
+        half = t.rule(rid) / 2
+        assert abs(round(half / t.grid) * t.grid - half) < 1e-9, rid
+
+
+def test_lvtn_clear_of_vgnd_edge_and_neighbour_hvtp(tmp_path):
+    """lvtn stays lvtn.2/2 above VGND (mirrored rows) and lvtn.9 from a neighbour's hvtp corner."""
+    import math
+    t = load_tech()
+    for n in (42, 51):
+        r = _draw(tmp_path, n=n)
+        (bb,), _ = _shapes(r.gds, t.layer("lvtn.drawing"))
+        (x0, y0), (x1, y1) = bb
+        assert y0 >= t.rule("lvtn.2") / 2 - 1e-9
+        below = t.template["neighbour_hvtp_y0"] - y1
+        d = math.hypot(x0, below) if below > 0 else x0
+        assert d >= t.rule("lvtn.9") - 1e-9 and r.width - x1 == pytest.approx(x0)

@@ -1,0 +1,365 @@
+"""DRC sign-off: Magic full DRC, the kit's KLayout deck, and our own KLayout rule script.
+
+Each runner works in its own clean folder, keeps the tool's script and output there, and returns a
+StepResult whose data holds the error count by rule id. The CI gate (run_drc) passes only when all
+three report zero errors.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+import xml.etree.ElementTree as ET
+from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+
+from . import arrays
+from .errors import AsyError, ToolError
+from . import paths
+from .paths import kit, write_atomic
+from .result import StepResult
+from .tech import TECH_DIR, Tech, load_tech
+from .topology import Cell
+
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+OWN_RULES = TECH_DIR / "asyield_rules.drc"
+# The kit deck checks nothing unless these are on (tool-facts); we also check its log for both sections.
+KIT_SWITCHES = {"feol": "true", "beol": "true", "offgrid": "true"}
+# Rule ids our script checks; each must appear as a category of its report, or the run is not trusted.
+OWN_RULE_IDS = ("licon.15", "npc.4", "lvtn.4b", "lvtn.3a", "lvtn.9", "hvtp.4", "hvtp.5", "nsd.5a", "psd.5a")
+TIMEOUT_S = 600
+
+
+def _clean_dir(run_dir: Path) -> Path:
+    """A run folder with nothing in it (Magic loads stale .mag files in preference to new cells)."""
+    run_dir = Path(run_dir)
+    if run_dir.exists() and any(run_dir.iterdir()):
+        raise ToolError(f"run folder {run_dir} is not empty; each DRC run needs a clean folder (paths.run_dir)")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    return run_dir
+
+
+def _run(cmd: list[str], cwd: Path, log: Path) -> subprocess.CompletedProcess:
+    try:
+        p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                           timeout=TIMEOUT_S)
+    except FileNotFoundError:
+        raise ToolError(f"{cmd[0]} is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise ToolError(f"{cmd[0]} did not finish in {TIMEOUT_S} s; see {cwd}") from None
+    write_atomic(log, f"$ {' '.join(cmd)}\n{p.stdout}\n--- stderr ---\n{p.stderr}")
+    return p
+
+
+def _rule_id(why: str) -> str:
+    """The rule id Magic puts in parentheses at the end of its text, e.g. 'li.3' or 'licon.9 + psdm.5a'."""
+    m = re.search(r"\(([^()]*)\)\s*$", why)
+    return m.group(1).strip() if m else why
+
+
+def _summary(tool: str, counts: Counter, texts: dict[str, str]) -> str:
+    n = sum(counts.values())
+    if not n:
+        return f"{tool}: no errors"
+    parts = [f"{rid} x{k} ({texts.get(rid, rid)})" for rid, k in counts.most_common()]
+    return f"{tool}: {n} error(s): " + "; ".join(parts)
+
+
+# ---------------------------------------------------------------------------------------------------
+# Magic
+
+
+def magic_drc(gds: Path, top: str, run_dir: Path) -> StepResult:
+    """Magic full DRC (drc style drc(full)) of `top` in `gds`, in the clean folder `run_dir`."""
+    d = _clean_dir(run_dir)
+    shutil.copy(TEMPLATES / "magic" / "drc.tcl", d / "drc.tcl")
+    report = d / "drc_report.txt"
+    write_atomic(d / "config.tcl", "".join(
+        f"set ::asy({k}) {{{v}}}\n" for k, v in (("gds", Path(gds).resolve()), ("top", top), ("report", report))))
+    rc = kit() / "libs.tech/magic/sky130A.magicrc"
+    p = _run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "drc.tcl"], d, d / "magic.log")
+    if not report.exists() or not report.read_text().rstrip().endswith("end"):
+        raise ToolError(f"Magic did not finish its DRC report (exit {p.returncode}); see {d / 'magic.log'}")
+    if f'Reading "{top}"' not in p.stdout + p.stderr:
+        raise ToolError(f"Magic did not read cell {top} from {gds}; see {d / 'magic.log'}")
+    counts: Counter = Counter()
+    texts: dict[str, str] = {}
+    boxes = []
+    magic_count = None
+    for line in report.read_text().splitlines():
+        f = line.split("\t")
+        if f[0] == "count":
+            magic_count = int(f[1])
+        elif f[0] == "error":
+            rid = _rule_id(f[1])
+            counts[rid] += 1
+            texts[rid] = f[1]
+            boxes.append((rid, tuple(float(v) for v in f[2].split())))
+    if magic_count is None:
+        raise ToolError(f"Magic's DRC report has no count; see {report}")
+    passed = magic_count == 0 and not boxes
+    why = _summary("Magic drc(full)", counts, texts)
+    if magic_count and not boxes:
+        why = f"Magic drc(full): drc list count total = {magic_count} but drc listall why lists nothing"
+    return StepResult("magic drc", passed, why,
+                      {"count": magic_count, "errors": sum(counts.values()), "by_rule": dict(counts),
+                       "boxes": boxes, "run_dir": str(d)})
+
+
+# ---------------------------------------------------------------------------------------------------
+# KLayout
+
+
+def parse_lyrdb(path: Path) -> tuple[Counter, dict[str, str], list[str]]:
+    """Items per category, each category's description, and every category declared."""
+    try:
+        root = ET.parse(path).getroot()
+    except (ET.ParseError, FileNotFoundError) as e:
+        raise ToolError(f"cannot read KLayout report {path}: {e}") from None
+    texts, declared = {}, []
+
+    def walk(cats, prefix=""):
+        for c in cats.findall("category"):
+            name = prefix + (c.findtext("name") or "")
+            declared.append(name)
+            texts[name] = c.findtext("description") or name
+            sub = c.find("categories")
+            if sub is not None:
+                walk(sub, name + ".")
+
+    cats = root.find("categories")
+    if cats is not None:
+        walk(cats)
+    counts: Counter = Counter()
+    items = root.find("items")
+    for it in (items.findall("item") if items is not None else []):
+        counts[(it.findtext("category") or "").strip("'")] += 1
+    return counts, texts, declared
+
+
+def _klayout(script: Path, gds: Path, top: str | None, d: Path, variables: dict[str, str], log: str) -> tuple[Path, str]:
+    report = d / f"{log}.lyrdb"
+    cmd = ["klayout", "-b", "-r", str(script), "-rd", f"input={Path(gds).resolve()}", "-rd", f"report={report}"]
+    if top:
+        cmd += ["-rd", f"top_cell={top}"]
+    for k, v in variables.items():
+        cmd += ["-rd", f"{k}={v}"]
+    p = _run(cmd, d, d / f"{log}.log")
+    if p.returncode != 0 or not report.exists():
+        raise ToolError(f"klayout failed on {script.name} (exit {p.returncode}); see {d / (log + '.log')}")
+    return report, p.stdout + p.stderr
+
+
+def kit_deck(gds: Path, run_dir: Path, top: str | None = None,
+             switches: dict[str, str] | None = None, threads: int = 1) -> tuple[Counter, dict[str, str], str]:
+    """Run the kit deck with the given switches; return items per category, texts, and the log."""
+    d = _clean_dir(run_dir)
+    deck = kit() / "libs.tech/klayout/drc/sky130A_mr.drc"
+    report, log = _klayout(deck, gds, top, d, {**(switches or {}), "thr": str(threads)}, "kit_deck")
+    counts, texts, _ = parse_lyrdb(report)
+    return counts, texts, log
+
+
+def klayout_drc(gds: Path, run_dir: Path, top: str | None = None, threads: int = 1) -> StepResult:
+    """The kit's KLayout deck (sky130A_mr.drc) with feol, beol and offgrid checks on."""
+    counts, texts, log = kit_deck(gds, run_dir, top, KIT_SWITCHES, threads)
+    missing = [s for s in ("FEOL section", "BEOL section") if s not in log]
+    if missing:
+        raise ToolError(f"the kit deck did not run its {' and '.join(missing)}; see {Path(run_dir) / 'kit_deck.log'}")
+    texts = {k: v.split(" : ", 1)[-1] for k, v in texts.items()}
+    return StepResult("klayout drc", not counts, _summary("KLayout sky130A_mr.drc", counts, texts),
+                      {"errors": sum(counts.values()), "by_rule": dict(counts), "run_dir": str(run_dir)})
+
+
+def own_rule_variables(tech: Tech | None = None) -> dict[str, str]:
+    """-rd variables for asyield_rules.drc: every rule value and every layer, from the committed table."""
+    t = tech or load_tech()
+    v = {"r_" + rid.replace(".", "_"): f"{r.value:g}" for rid, r in t.rules.items()}
+    v.update({"l_" + name.replace(".", "_"): f"{ly}/{dt}" for name, (ly, dt) in t.layers.items()})
+    return v
+
+
+def own_rules(gds: Path, run_dir: Path, top: str | None = None, tech: Tech | None = None) -> StepResult:
+    """Our own rule script (tech/sky130A/asyield_rules.drc), values from tech/sky130A/rules.toml.
+
+    `tech` defaults to the committed table; the rule-loosening tests draw with a loosened copy but
+    always check against the committed values."""
+    d = _clean_dir(run_dir)
+    report, log = _klayout(OWN_RULES, gds, top, d, {**own_rule_variables(tech), "thr": "1"}, "own_rules")
+    counts, texts, declared = parse_lyrdb(report)
+    absent = [r for r in OWN_RULE_IDS if r not in declared]
+    if absent:
+        raise ToolError(f"{OWN_RULES.name} did not check {', '.join(absent)}; see {report}")
+    texts = {k: v.split(" : ", 1)[-1] for k, v in texts.items()}
+    return StepResult("own rules", not counts, _summary(f"KLayout {OWN_RULES.name}", counts, texts),
+                      {"errors": sum(counts.values()), "by_rule": dict(counts), "run_dir": str(d)})
+
+
+# ---------------------------------------------------------------------------------------------------
+# The gate
+
+
+def run_drc(gds: Path, top: str, run_dir: Path, parallel: int = 1) -> StepResult:
+    """All three DRC runs on `top` in `gds`, each in its own folder under `run_dir`.
+
+    Passes only when Magic, the kit deck and our own rules all report zero errors."""
+    base = Path(run_dir)
+    jobs = {
+        "magic": lambda: magic_drc(gds, top, base / "magic"),
+        "klayout": lambda: klayout_drc(gds, base / "klayout", top),
+        "own": lambda: own_rules(gds, base / "own", top),
+    }
+    if parallel > 1:
+        with ThreadPoolExecutor(max_workers=parallel) as ex:
+            futs = {k: ex.submit(f) for k, f in jobs.items()}
+            results = {k: f.result() for k, f in futs.items()}
+    else:
+        results = {k: f() for k, f in jobs.items()}
+    passed = all(r.passed for r in results.values())
+    why = " | ".join(r.why for r in results.values())
+    return StepResult("drc", passed, why, {k: r for k, r in results.items()})
+
+
+
+
+def drc_step(cell_name: str) -> list[StepResult]:
+    """For the command line and CI: the sized cell between kit taps, abutted, and in flipped rows with
+    kit taps and fills (asyield/arrays.py), each through Magic full DRC, the kit deck and our own rules.
+    One StepResult per arrangement; the gate passes when every one passes."""
+    from .layout import build
+    lay = build(cell_name)
+    out = []
+    for arr in arrays.ARRANGEMENTS:
+        t0 = time.monotonic()
+        d = paths.run_dir(cell_name, "drc", arr.name)
+        gds, top = arrays.build(arr, lay.gds, lay.top, d / f"{arr.name}.gds")
+        r = run_drc(gds, top, d / "runs")
+        out.append(StepResult(f"drc {arr.name}", r.passed, f"{r.why} ({time.monotonic() - t0:.1f} s; {d})", r.data))
+    return out
+
+
+# ---------------------------------------------------------------------------------------------------
+# Rule loosening (issue #2 d): each rule the drawing binds to, one grid step below its kit value.
+
+
+def workers(jobs: int) -> int:
+    """Pool size: the CPUs this process may use (os.cpu_count()), capped by $ASYIELD_JOBS if set."""
+    try:
+        cpus = len(os.sched_getaffinity(0))
+    except AttributeError:
+        cpus = os.cpu_count() or 1
+    cap = os.environ.get("ASYIELD_JOBS")
+    if cap:
+        cpus = min(cpus, max(1, int(cap)))
+    return max(1, min(jobs, cpus))
+
+
+def loosened_value(tech: Tech, rid: str) -> float:
+    """One grid step below the kit value; for an area, the area of a square one grid step narrower."""
+    r = tech.rules[rid]
+    if r.kind == "area":
+        side = math.sqrt(r.value)
+        return round((side - tech.grid) ** 2, 6)
+    return round(r.value - tech.grid, 6)
+
+
+def shapes_of(cell: gdstk.Cell) -> frozenset:
+    """Every shape of `cell` (flattened) as (layer, datatype, corner points in nm), and its labels."""
+    out = set()
+    for p in cell.get_polygons():
+        pts = tuple(sorted((round(x * 1000), round(y * 1000)) for x, y in p.points))
+        out.add((p.layer, p.datatype, pts))
+    for lab in cell.get_labels():
+        out.add((lab.layer, lab.texttype, lab.text, round(lab.origin[0] * 1000), round(lab.origin[1] * 1000)))
+    return frozenset(out)
+
+
+def shapes(gds: Path, top: str) -> frozenset:
+    """shapes_of the cell `top` in `gds`, for telling whether two drawings differ."""
+    return shapes_of({c.name: c for c in gdstk.read_gds(str(gds)).cells}[top])
+
+
+@dataclass(frozen=True)
+class Loosened:
+    rule: str
+    kit_value: float
+    value: float
+    changed: bool              # the drawing differs from the one at the kit value
+    result: StepResult | None  # the three DRC runs on every arrangement (None when nothing changed)
+    refused: str = ""          # the generator refused to draw (its own check named a rule)
+    seconds: float = 0.0
+
+    def new_errors(self, at_kit_value: StepResult) -> dict[str, int]:
+        """Errors by '<tool>: <rule>' that the loosened drawing has beyond the drawing at the kit value."""
+        if self.result is None:
+            return {}
+        out = {}
+        for tool, r in self.result.data.items():
+            base = at_kit_value.data[tool].data["by_rule"]
+            for rule, k in r.data["by_rule"].items():
+                if k > base.get(rule, 0):
+                    out[f"{tool}: {rule}"] = k - base.get(rule, 0)
+        return out
+
+    def __str__(self) -> str:
+        head = f"{self.rule} {self.kit_value:g} -> {self.value:g}"
+        if self.refused:
+            return f"{head}: the generator refused: {self.refused}"
+        if not self.changed:
+            return f"{head}: the drawing did not change (the rule does not bind)"
+        return f"{head}: {'DRC FAILS' if not self.result.passed else 'DRC PASSES'}: {self.result.why}"
+
+
+def loosen(cell: Cell, rid: str, base: Path, tech: Tech | None = None, baseline: frozenset | None = None) -> Loosened:
+    """Draw `cell` with rule `rid` one grid step below its kit value into `base`/<rid>/ and run all
+    three DRC runs (at the committed values) on every arrangement side by side."""
+    from .layout import draw
+    t0 = time.monotonic()
+    t = tech or load_tech()
+    kit_v, v = t.rules[rid].value, loosened_value(t, rid)
+    d = Path(base) / rid
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    if baseline is None:
+        ref = draw(cell, t, d / "kit_value" / "cell.gds")
+        baseline = shapes(ref.gds, ref.top)
+    try:
+        lay = draw(cell, t.with_rule(rid, v), d / "cell.gds")
+    except AsyError as e:
+        return Loosened(rid, kit_v, v, False, None, refused=str(e), seconds=time.monotonic() - t0)
+    if shapes(lay.gds, lay.top) == baseline:
+        return Loosened(rid, kit_v, v, False, None, seconds=time.monotonic() - t0)
+    site = t.template["site_width"]
+    arr = arrays.combined(round(lay.width / site), site)
+    gds, top = arrays.build(arr, lay.gds, lay.top, d / "all.gds", site)
+    return Loosened(rid, kit_v, v, True, run_drc(gds, top, d / "runs"), seconds=time.monotonic() - t0)
+
+
+def loosen_all(cell: Cell, rule_ids, base: Path, jobs: int | None = None) -> tuple[StepResult, list[Loosened]]:
+    """The three DRC runs at the kit values, then `loosen` for every rule id; all in one pool of
+    `workers()` threads (each job runs its tools in turn). Returns (result at the kit values, loosened)."""
+    from .layout import draw
+    t = load_tech()
+    base = Path(base)
+    ref = draw(cell, t, base / "kit_value" / "cell.gds")
+    baseline = shapes(ref.gds, ref.top)
+    site = t.template["site_width"]
+
+    def at_kit_value() -> StepResult:
+        arr = arrays.combined(round(ref.width / site), site)
+        gds, top = arrays.build(arr, ref.gds, ref.top, base / "kit_value" / "all.gds", site)
+        return run_drc(gds, top, base / "kit_value" / "runs")
+
+    ids = sorted(rule_ids)
+    with ThreadPoolExecutor(max_workers=jobs or workers(len(ids) + 1)) as ex:
+        kit_job = ex.submit(at_kit_value)
+        out = list(ex.map(lambda rid: loosen(cell, rid, base, t, baseline), ids))
+        return kit_job.result(), out
