@@ -75,12 +75,16 @@ def gate_area_steps(widths: dict[str, int], cell: Cell) -> int:
 
 
 def evaluate(cell: Cell, widths: dict[str, int], vdd: float, corners: tuple[Corner, ...], samples: int,
-             seed: int, spec: Spec, tech: Tech, tag: str) -> Evaluation:
-    """Draw, extract with parasitics, and judge one candidate (yield at every corner, delay)."""
-    from .delay import fo4_delay
+             seed: int, spec: Spec, tech: Tech, tag: str, fo4_max_ns: float | None = None) -> Evaluation:
+    """Draw, extract with parasitics, and judge one candidate: the butterfly yield gate at the worst
+    of `corners` and the FO4 limit at the spec's delay corner (`fo4_max_ns` None: the spec's limit;
+    inf: no delay limit, for supplies other than the one the limit is specified at)."""
+    from dataclasses import replace as dc_replace
+
+    from .delay import delay_gate, fo4_delay
     from .extract import extract
     from .layout import LayoutError, draw
-    from .montecarlo import yield_at
+    from .montecarlo import yield_at, yield_gate
 
     c = cell.with_widths(widths)
     rd = run_dir(cell.name, "size", tag)
@@ -90,19 +94,21 @@ def evaluate(cell: Cell, widths: dict[str, int], vdd: float, corners: tuple[Corn
         return Evaluation(widths, False, f"not drawable: {e}", drawable=False)
     ext = extract(lay.gds, lay.top, rd / "extract", parasitics=True)
     mc = yield_at(ext.spice, c, vdd, corners, samples, seed)
-    ratio = mc.mean / mc.sd if mc.sd > 0 else float("inf")
-    yield_ok = ratio >= spec.snm_sigma and mc.fails <= spec.max_fail_fraction * samples
-    fo4 = fo4_delay(ext.spice, c, tech.corner(spec.delay_corner), vdd, rd / "delay")
-    fo4_ns = max(fo4.tplh_ns, fo4.tphl_ns)
-    delay_ok = fo4_ns <= spec.fo4_max_ns
-    why = (f"worst corner {mc.corner}: SNM mean/sd {ratio:.2f} (limit {spec.snm_sigma}), "
-           f"{mc.fails}/{samples} failures; FO4 {fo4_ns:.1f} ns at {spec.delay_corner} (limit {spec.fo4_max_ns})")
-    return Evaluation(widths, yield_ok and delay_ok, why, True, ratio, mc.fails, samples, mc.corner,
-                      mc.mean, mc.sd, fo4_ns, yield_ok, delay_ok)
+    yg = yield_gate(mc, spec)
+    limit = spec.fo4_max_ns if fo4_max_ns is None else fo4_max_ns
+    if limit == float("inf"):
+        fo4_ns, delay_ok, dwhy = float("nan"), True, "no delay limit at this supply"
+    else:
+        fo4 = fo4_delay(ext.spice, c, tech.corner(spec.delay_corner), vdd, rd / "delay")
+        dg = delay_gate(fo4, dc_replace(spec, fo4_max_ns=limit))
+        fo4_ns, delay_ok, dwhy = fo4.worst_ns, dg.passed, dg.why
+    return Evaluation(widths, yg.passed and delay_ok, f"{yg.why}; {dwhy}", True, mc.estimator, mc.fails,
+                      samples, mc.corner, mc.mean, mc.sd, fo4_ns, yg.passed, delay_ok)
 
 
 def search(cell_name: str, vdd: float | None = None, samples: int | None = None, seed: int | None = None,
-           corners: tuple[Corner, ...] | None = None, max_evals: int = 40) -> SizingResult:
+           corners: tuple[Corner, ...] | None = None, max_evals: int = 40,
+           fo4_max_ns: float | None = None) -> SizingResult:
     """Least gate-area widths that pass, locally minimal. Limits by count (max_evals)."""
     spec, tech = load_spec(), load_tech()
     cell = load_cell(cell_name)
@@ -119,7 +125,8 @@ def search(cell_name: str, vdd: float | None = None, samples: int | None = None,
         if key not in seen:
             if len(history) >= max_evals:
                 raise AsyError(f"sizing {cell_name}: no passing design within {max_evals} evaluations")
-            seen[key] = evaluate(cell, w, vdd, corners, samples, seed, spec, tech, f"e{len(history):03d}")
+            seen[key] = evaluate(cell, w, vdd, corners, samples, seed, spec, tech, f"e{len(history):03d}",
+                                     fo4_max_ns)
             history.append(seen[key])
         return seen[key]
 

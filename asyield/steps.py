@@ -36,3 +36,11 @@ def _xor(cell: str):
 
 register("drc", _drc)
 register("xor", _xor)
+
+
+def _block(cell: str):
+    from .block import block_step
+    return block_step(cell)
+
+
+register("block", _block)

@@ -19,7 +19,6 @@ read_sdc $::asy(sdc)
 initialize_floorplan -site $::asy(site) -die_area $::asy(die_area) -core_area $::asy(core_area)
 # Track pitches and offsets from the kit tech LEF.
 make_tracks
-place_pins -hor_layers $::asy(pin_h) -ver_layers $::asy(pin_v) -random_seed $::asy(seed)
 tapcell -distance $::asy(tap_distance) -tapcell_master $::asy(tap_master)
 
 proc asy_global_connect {} {
@@ -39,14 +38,15 @@ add_pdn_stripe -grid grid -layer $::asy(strap_layer) -width $::asy(strap_width) 
 add_pdn_connect -grid grid -layers [list $::asy(rail_layer) $::asy(strap_layer)]
 pdngen
 
+# Cells first without the ports, then the ports next to their cells, then legal rows.
 global_placement -density $::asy(density) -skip_io
+place_pins -hor_layers $::asy(pin_h) -ver_layers $::asy(pin_v)
 detailed_placement
 check_placement -verbose
 
 set_routing_layers -signal $::asy(route_bottom)-$::asy(route_top)
 global_route
-detailed_route -bottom_routing_layer $::asy(route_bottom) -top_routing_layer $::asy(route_top) \
-    -or_seed $::asy(seed) -output_drc route_drc.rpt -verbose 0
+detailed_route -or_seed $::asy(seed) -output_drc route_drc.rpt -verbose 0
 set drv [detailed_route_num_drvs]
 puts "asy: detailed_route violations $drv"
 
@@ -58,5 +58,6 @@ asy_global_connect
 write_db $::asy(odb)
 write_def $::asy(def)
 write_verilog -include_pwr_gnd $::asy(verilog_pwr)
-write_verilog $::asy(verilog)
+# For STA: the same netlist without the physical-only kit cells (they have no Liberty).
+write_verilog -remove_cells [concat $::asy(tap_master) $::asy(fill_masters)] $::asy(verilog)
 puts "asy: pnr done"
