@@ -21,3 +21,19 @@ def cdl(cell: Cell, tech: Tech | None = None, prefix: str = "X") -> str:
                          f"w={w:g} l={dev.length:g} mult=1 m=1")
     lines.append(f".ENDS {full}")
     return "\n".join(lines) + "\n"
+
+
+def library_cdl(cell_names: list[str]) -> str:
+    """views/<library>.cdl: every cell at its committed size (the sizing report)."""
+    from .size import sized_cell
+    spec = load_spec()
+    head = (f"* {spec.library}: CDL written from the topology files at the sizes of reports/<cell>/sizing.toml.\n"
+            "* Devices call the kit's sky130_fd_pr subcircuits (as Magic extracts them).\n")
+    return head + "\n".join(cdl(sized_cell(n)) for n in cell_names)
+
+
+def write_library_cdl(cell_names: list[str] | None = None):
+    from .paths import REPO, write_atomic
+    from .topology import cell_names as all_cells
+    spec = load_spec()
+    return write_atomic(REPO / "views" / f"{spec.library}.cdl", library_cdl(cell_names or all_cells()))
