@@ -44,3 +44,29 @@ def _block(cell: str):
 
 
 register("block", _block)
+
+
+def _mcgate(cell: str):
+    from .montecarlo import mc_gate_step
+    return mc_gate_step(cell)
+
+
+def _mc(cell: str):
+    from .montecarlo import mc_step
+    return mc_step(cell)
+
+
+def _function(cell: str):
+    from .function import function_step
+    return function_step(cell)
+
+
+def _delay(cell: str):
+    from .delay import delay_step
+    return delay_step(cell)
+
+
+register("mcgate", _mcgate)
+register("mc", _mc)
+register("function", _function)
+register("delay", _delay)

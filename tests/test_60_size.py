@@ -11,7 +11,8 @@ from asyield.spec import load_spec
 from asyield.tech import load_tech
 from asyield.topology import load_cell
 
-LOW_VDD = 0.42      # measured: the 0.42/0.42 floor fails here at sf_025C (SNM mean/sd 2.45, 4/300 fail)
+LOW_VDD = 0.47      # measured: the 0.42/0.42 floor fails here at sf_125C (SNM mean/sd 2.58, 1/300 fail)
+LOW_CORNER = "sf_125C"
 
 
 @pytest.fixture(scope="module")
@@ -60,11 +61,14 @@ def test_delay_limit_part_of_the_gate(report):
 
 
 def test_search_grows_past_a_failing_floor():
-    """At LOW_VDD, judged at the worst corner of the list there (sf_025C: slow nfet, fast pfet) and
-    with the delay limit lifted (it is specified at the library supply), the floor fails; the search
-    grows to a passing design whose every one-step shrink fails the yield gate or hits a floor."""
-    tech = load_tech()
-    res = search("inv_1", vdd=LOW_VDD, corners=(tech.corner("sf_025C"),), fo4_max_ns=float("inf"))
+    """At LOW_VDD, judged at the worst corner of the list there (sf_125C: slow nfet, fast pfet, hot)
+    and with the delay limit lifted (it is specified at the library supply), the floor fails; the
+    search grows to a passing design whose every one-step shrink fails the yield gate or hits a floor."""
+    tech, spec = load_tech(), load_spec()
+    floor_all = evaluate(load_cell("inv_1"), {"n": 42, "p": 42}, LOW_VDD, tech.corners, spec.ci_samples,
+                         spec.seed, spec, tech, "t_floor_all", fo4_max_ns=float("inf"))
+    assert floor_all.worst_corner == LOW_CORNER and not floor_all.passed, floor_all.why
+    res = search("inv_1", vdd=LOW_VDD, corners=(tech.corner(LOW_CORNER),), fo4_max_ns=float("inf"))
     floor = res.history[0]
     assert floor.widths == {"n": 42, "p": 42} and not floor.passed, floor.why
     assert res.chosen.passed and res.chosen.widths != floor.widths

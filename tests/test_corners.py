@@ -1,0 +1,68 @@
+"""The corner list's names say what each kit section does to OUR devices (first letter nfet_01v8_lvt,
+second pfet_01v8; tech/sky130A/corners.toml). Measured: drain current at W 0.42 L 0.15 um,
+|Vgs| = |Vds| = 0.3 V, every section at the same temperature, against the tt section."""
+from __future__ import annotations
+
+import re
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from asyield.montecarlo import workers
+from asyield.paths import run_dir
+from asyield.simulate import OPTIONS, model_lib, run_checked, template
+from asyield.tech import load_tech
+
+TECH = load_tech()
+W, L, V, TEMP = 0.42, 0.15, 0.3, 25.0
+# fast / slow: at least this factor from tt (the kit's sections differ by 3x to 20x at 0.3 V)
+FACTOR = 1.5
+
+
+def currents(section: str) -> tuple[float, float]:
+    deck = template("device_current.spice").substitute(
+        nmodel=TECH.devices["nfet"].model, pmodel=TECH.devices["pfet"].model, w=W, l=L, v=V,
+        section=section, temp=f"{TEMP:g}", lib=model_lib(section), options=OPTIONS)
+    out = run_checked(deck, run_dir("inv_1", "mc", f"corners/{section}"), "idrain")
+    vals = dict(re.findall(r"^\s*(id_[np])\s*=\s*([-+0-9.eE]+)", out, re.M))
+    return float(vals["id_n"]), float(vals["id_p"])
+
+
+@pytest.fixture(scope="module")
+def measured() -> dict[str, tuple[float, float]]:
+    sections = sorted({"tt"} | {k.section for k in TECH.corners})
+    with ThreadPoolExecutor(workers(len(sections))) as ex:
+        return dict(zip(sections, ex.map(currents, sections)))
+
+
+def speed(i: float, i_tt: float) -> str:
+    if i > FACTOR * i_tt:
+        return "f"
+    if i < i_tt / FACTOR:
+        return "s"
+    return "t" if i == pytest.approx(i_tt, rel=1e-6) else "?"
+
+
+def test_devices_conduct_in_every_section(measured):
+    print("\nsection  nfet_01v8_lvt (nA)  pfet_01v8 (nA)   at |Vgs|=|Vds|=%g V, %g C" % (V, TEMP))
+    for s, (n, p) in sorted(measured.items()):
+        print(f"{s:>7}  {n * 1e9:18.4g}  {p * 1e9:14.4g}")
+        assert n > 0 and p > 0
+
+
+@pytest.mark.parametrize("corner", [k.name for k in TECH.corners])
+def test_corner_name_matches_what_its_section_does(measured, corner):
+    k = TECH.corner(corner)
+    n_tt, p_tt = measured["tt"]
+    n, p = measured[k.section]
+    letters = speed(n, n_tt) + speed(p, p_tt)
+    assert k.name[:2] == letters, (f"{k.name} uses section {k.section}: nfet {n / n_tt:.3g}x tt, "
+                                   f"pfet {p / p_tt:.3g}x tt, i.e. '{letters}'")
+
+
+@pytest.mark.parametrize("corner", [k.name for k in TECH.corners])
+def test_corner_name_carries_its_temperature(corner):
+    k = TECH.corner(corner)
+    m = re.fullmatch(r"[tsf]{2}_(n?)(\d+)C", k.name)
+    assert m, k.name
+    assert (-1 if m.group(1) else 1) * int(m.group(2)) == k.temp
