@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 # Python packages the project imports (installed into the venv, pinned).
 PIP_PKGS := gdstk==1.0.2 numpy==2.4.6 scipy==1.17.1 pytest==9.2.0
 
-.PHONY: lib venv layout size drc extract lvs function mc char views lef liberty verilog cdl datasheet \
+.PHONY: lib venv layout size drc extract lvs function delay mcgate mc char views lef datasheet \
         block xor bench test clean
 
 lib: views
@@ -19,7 +19,7 @@ $(VENV)/.done:
 	$(VENV)/bin/pip install -q $(PIP_PKGS)
 	touch $@
 
-layout size drc extract lvs function char lef liberty verilog cdl datasheet xor: venv
+layout size drc extract lvs function delay mcgate char lef datasheet xor: venv
 	$(PY) -m asyield $@ $(CELLS)
 
 # The full Monte Carlo: spec.full_samples per corner and the temperature sweep.

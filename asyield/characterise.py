@@ -539,7 +539,8 @@ def build_views(cell_names: str | list[str] | None = None, pool: int | None = No
             per_corner.setdefault(cn, []).append(ch)
     written = [liberty.write_library(chs) for chs in per_corner.values()]
     from .size import sized_cell
-    typical = liberty.view_path(liberty_corners()[0].name)
+    conds = liberty_corners()
+    typical = liberty.view_path(next((c for c in conds if c.corner.section == "tt"), conds[0]).name)
     v = write_atomic(REPO / "views" / f"{load_spec().library}.v",
                      verilog.write_library_verilog([sized_cell(n) for n in names], typical))
     return written + [v]

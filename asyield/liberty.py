@@ -249,3 +249,321 @@ def units(lib: Group) -> Units:
     lk = unit_scale(str(lib.get("leakage_power_unit", "1nW")), "W")
     v = unit_scale(str(lib.get("voltage_unit", "1V")), "V")
     return Units(t, c, lk, v, c * v * v)
+
+
+# ----------------------------------------------------------------------------------------------
+# Writer
+# ----------------------------------------------------------------------------------------------
+
+TIME_UNIT = "1ns"
+CAP_UNIT = (1, "pf")
+LEAKAGE_UNIT = "1pW"                # a sub-threshold inverter leaks pW at 0.5 V
+VOLTAGE_UNIT = "1V"
+CURRENT_UNIT = "1uA"
+RES_UNIT = "1kohm"
+DELAY_TEMPLATE = "delay_{n1}x{n2}"
+POWER_TEMPLATE = "power_{n1}x{n2}"
+
+
+def _num(x: float) -> str:
+    return f"{x:.6g}"
+
+
+def _row(xs) -> str:
+    return ", ".join(_num(float(x)) for x in xs)
+
+
+def _q(s: str) -> str:
+    return f'"{s}"'
+
+
+def view_path(corner_full: str, views: Path | None = None) -> Path:
+    from .paths import REPO
+    from .spec import load_spec
+    return (views or REPO / "views") / f"{load_spec().library}__{corner_full}.lib"
+
+
+def _table(kind: str, tmpl: str, i1, i2, vals) -> Group:
+    return Group(kind, (_q(tmpl),), [("index_1", (_q(_row(i1)),)), ("index_2", (_q(_row(i2)),)),
+                                      ("values", tuple(_q(_row(r)) for r in vals))])
+
+
+def library_group(chars: list) -> Group:
+    """The Liberty library group for one corner from CornerChar results (asyield.characterise),
+    one per cell, all at the same corner and with the same index ranges."""
+    from .spec import load_spec
+    from .topology import load_cell
+    from .verilog import parse_function
+    c0 = chars[0]
+    for c in chars[1:]:
+        if (c.name, c.slews_ns, c.loads_pf) != (c0.name, c0.slews_ns, c0.loads_pf):
+            raise ValueError(f"cells characterised at different corners or indices: {c.cell} vs {c0.cell}")
+    spec = load_spec()
+    n1, n2 = len(c0.slews_ns), len(c0.loads_pf)
+    dt, pt = DELAY_TEMPLATE.format(n1=n1, n2=n2), POWER_TEMPLATE.format(n1=n1, n2=n2)
+    vdd = c0.vdd
+    a: list[tuple[str, object]] = [
+        ("comment", _q(f"asyield: ngspice on {c0.source}; kit model section {c0.section}, "
+                       f"{c0.temp:g} C, VDD {vdd:g} V. Delay 50 %-50 %, transition 20-80 %, linear input ramps. "
+                       f"Pin capacitance at input transition {c0.cap_point[0]:g} ns, load {c0.cap_point[1]:g} pF. "
+                       "Internal power: VPWR energy less leakage less 1/2 C_L VDD^2 per edge (pJ).")),
+        ("technology", (_q("cmos"),)),
+        ("delay_model", _q("table_lookup")),
+        ("time_unit", _q(TIME_UNIT)),
+        ("voltage_unit", _q(VOLTAGE_UNIT)),
+        ("current_unit", _q(CURRENT_UNIT)),
+        ("pulling_resistance_unit", _q(RES_UNIT)),
+        ("leakage_power_unit", _q(LEAKAGE_UNIT)),
+        ("capacitive_load_unit", (_num(CAP_UNIT[0]), _q(CAP_UNIT[1]))),
+        ("nom_process", "1"),
+        ("nom_temperature", _num(c0.temp)),
+        ("nom_voltage", _num(vdd)),
+        ("default_operating_conditions", _q(c0.name)),
+        ("input_threshold_pct_rise", "50"), ("input_threshold_pct_fall", "50"),
+        ("output_threshold_pct_rise", "50"), ("output_threshold_pct_fall", "50"),
+        ("slew_lower_threshold_pct_rise", "20"), ("slew_lower_threshold_pct_fall", "20"),
+        ("slew_upper_threshold_pct_rise", "80"), ("slew_upper_threshold_pct_fall", "80"),
+        ("slew_derate_from_library", "1"),
+        ("default_max_transition", _num(c0.max_transition_ns)),
+        ("default_max_capacitance", _num(c0.max_capacitance_pf)),
+        ("default_fanout_load", "1"),
+        ("default_input_pin_cap", "0"), ("default_output_pin_cap", "0"), ("default_inout_pin_cap", "0"),
+        ("default_cell_leakage_power", "0"), ("default_leakage_power_density", "0"),
+        ("voltage_map", (_q("VPWR"), _num(vdd))), ("voltage_map", (_q("VPB"), _num(vdd))),
+        ("voltage_map", (_q("VGND"), "0")), ("voltage_map", (_q("VNB"), "0")),
+    ]
+    lib = Group("library", (_q(f"{spec.library}__{c0.name}"),), a)
+    lib.groups.append(Group("operating_conditions", (_q(c0.name),), [
+        ("process", "1"), ("temperature", _num(c0.temp)), ("voltage", _num(vdd)),
+        ("tree_type", _q("balanced_tree"))]))
+    tvars = [("variable_1", "input_net_transition"), ("variable_2", "total_output_net_capacitance"),
+             ("index_1", (_q(_row(c0.slews_ns)),)), ("index_2", (_q(_row(c0.loads_pf)),))]
+    lib.groups.append(Group("lu_table_template", (_q(dt),), list(tvars)))
+    lib.groups.append(Group("power_lut_template", (_q(pt),), [("variable_1", "input_transition_time")] + tvars[1:]))
+    for ch in chars:
+        cell = load_cell(ch.cell)
+        f = parse_function(cell)
+        cg = Group("cell", (_q(spec.cell_name(ch.cell)),), [
+            ("area", _num(ch.area_um2)),
+            ("cell_footprint", _q(re.sub(r"_\d+$", "", ch.cell))),
+            ("cell_leakage_power", _num(ch.cell_leakage_pw))])
+        for when, v in ch.leakage_pw.items():
+            cg.groups.append(Group("leakage_power", (), [("value", _num(v)), ("when", _q(when))]))
+        for p, kind, bias in (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
+                              ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB")):
+            g = Group("pg_pin", (_q(p),), [("pg_type", _q(kind)), ("voltage_name", _q(p))])
+            if bias:
+                g.attrs.append(("related_bias_pin", _q(bias)))
+            else:
+                g.attrs.append(("physical_connection", _q("device_layer")))
+            cg.groups.append(g)
+        for p in cell.inputs:
+            rc, fc = ch.pin_cap_pf.get(p, (0.0, 0.0))
+            cg.groups.append(Group("pin", (_q(p),), [
+                ("direction", _q("input")), ("capacitance", _num((rc + fc) / 2)),
+                ("rise_capacitance", _num(rc)), ("fall_capacitance", _num(fc)),
+                ("max_transition", _num(ch.max_transition_ns)),
+                ("related_power_pin", _q("VPWR")), ("related_ground_pin", _q("VGND"))]))
+        for o in cell.outputs:
+            og = Group("pin", (_q(o),), [
+                ("direction", _q("output")), ("function", _q(f"({cell.function.split('=', 1)[1].strip()})")),
+                ("max_capacitance", _num(ch.max_capacitance_pf)), ("max_transition", _num(ch.max_transition_ns)),
+                ("power_down_function", _q("(!VPWR + VGND)")),
+                ("related_power_pin", _q("VPWR")), ("related_ground_pin", _q("VGND"))])
+            for arc in ch.arcs:
+                if arc.output != o:
+                    continue
+                tg = Group("timing", (), [("related_pin", _q(arc.pin)), ("timing_sense", _q(arc.sense)),
+                                          ("timing_type", _q("combinational"))])
+                if any(True for _ in arc.when):
+                    tg.attrs.append(("when", _q("&".join(p if v else f"!{p}" for p, v in arc.when.items()))))
+                for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    tg.groups.append(_table(k, dt, ch.slews_ns, ch.loads_pf, getattr(arc, k)))
+                og.groups.append(tg)
+                pg = Group("internal_power", (), [("related_pin", _q(arc.pin))])
+                for k in ("rise_power", "fall_power"):
+                    pg.groups.append(_table(k, pt, ch.slews_ns, ch.loads_pf, getattr(arc, k)))
+                og.groups.append(pg)
+            cg.groups.append(og)
+        lib.groups.append(cg)
+    return lib
+
+
+def _write_value(v: object) -> str:
+    if isinstance(v, tuple):
+        return "(" + ", ".join(v) + ")"
+    return f" : {v}"
+
+
+def format_group(g: Group, indent: int = 0) -> str:
+    """Liberty text of a group (values given as they must appear: strings already quoted)."""
+    pad = "  " * indent
+    out = [f"{pad}{g.kind} ({', '.join(g.args)}) {{"]
+    for k, v in g.attrs:
+        if k == "values" and isinstance(v, tuple) and len(v) > 1:
+            sep = ", \\\n" + pad + "    " + " " * len("values(")
+            out.append(f"{pad}  values({sep.join(v)});")
+        elif isinstance(v, tuple):
+            out.append(f"{pad}  {k}({', '.join(v)});")
+        else:
+            out.append(f"{pad}  {k} : {v};")
+    for sub in g.groups:
+        out.append(format_group(sub, indent + 1))
+    out.append(f"{pad}}}")
+    return "\n".join(out)
+
+
+def write_library(chars: list, views: Path | None = None) -> Path:
+    """Write one corner's Liberty file (atomically); return its path."""
+    from .paths import write_atomic
+    path = view_path(chars[0].name, views)
+    text = library_text(chars)
+    parse(text, path)           # what we write must read back
+    return write_atomic(path, text)
+
+
+# ----------------------------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------------------------
+
+TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+NUMERIC = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+def _is_num(s: object) -> bool:
+    return isinstance(s, str) and bool(NUMERIC.match(s.strip()))
+
+
+def _close(a: float, b: float, rel: float, abs_tol: float) -> bool:
+    return abs(a - b) <= max(rel * abs(b), abs_tol)
+
+
+def diff_libraries(ours: Group, ref: Group, rel: float = 0.01, abs_time_s: float = 0.5e-12) -> list[str]:
+    """Every difference between two Liberty groups: structure, text attributes, and numbers off
+    by more than `rel` (or, in delay and transition tables, by more than `abs_time_s`, whichever
+    is larger). `ref` is the fresh one; each difference names its place."""
+    t_unit = units(ref).time if ref.kind == "library" else 1e-9
+    out: list[str] = []
+
+    def walk(a: Group, b: Group, where: str, in_time: bool) -> None:
+        here = f"{where}/{b.kind}({','.join(b.args)})"
+        if (a.kind, a.args) != (b.kind, b.args):
+            out.append(f"{here}: found {a.kind}({','.join(a.args)})")
+            return
+        tt = in_time or b.kind in TIME_TABLES
+        abs_tol = abs_time_s / t_unit if tt else 1e-15
+        ka, kb = [k for k, _ in a.attrs], [k for k, _ in b.attrs]
+        if ka != kb:
+            out.append(f"{here}: attributes {ka} differ from {kb}")
+        for (k, va), (_, vb) in zip(a.attrs, b.attrs):
+            if isinstance(vb, tuple) and isinstance(va, tuple) and k in ("values", "index_1", "index_2"):
+                xa = [x for r in va for x in floats(r)]
+                xb = [x for r in vb for x in floats(r)]
+                if len(xa) != len(xb):
+                    out.append(f"{here}.{k}: {len(xa)} numbers, fresh has {len(xb)}")
+                    continue
+                for n, (x, y) in enumerate(zip(xa, xb)):
+                    if not _close(x, y, rel, abs_tol if k == "values" else 1e-15):
+                        out.append(f"{here}.{k}[{n}]: {x:g}, fresh {y:g}")
+            elif _is_num(va) and _is_num(vb):
+                if not _close(float(va), float(vb), rel, abs_tol):
+                    out.append(f"{here}.{k}: {va}, fresh {vb}")
+            elif va != vb:
+                out.append(f"{here}.{k}: {va!r}, fresh {vb!r}")
+        ga, gb = a.groups, b.groups
+        if [(g.kind, g.args) for g in ga] != [(g.kind, g.args) for g in gb]:
+            out.append(f"{here}: groups {[(g.kind, g.args) for g in ga]} differ from {[(g.kind, g.args) for g in gb]}")
+        for x, y in zip(ga, gb):
+            walk(x, y, here, tt)
+
+    walk(ours, ref, "", False)
+    return out
+
+
+def check_limits(lib: Group, max_transition: float, max_capacitance: float) -> list[str]:
+    """max_transition / max_capacitance of every pin against the spec's values (library units),
+    and whether they are realistic for the tables: inside the index ranges, and the worst output
+    transition a cell makes into max_capacitance (at any input transition up to max_transition)
+    within max_transition."""
+    bad = []
+    for key, want in (("default_max_transition", max_transition), ("default_max_capacitance", max_capacitance)):
+        v = lib.get(key)
+        if v is None or not _close(float(v), want, 1e-6, 0.0):
+            bad.append(f"library {key} {v}, spec {want:g}")
+    for cell in lib.sub("cell"):
+        for pin in cell.sub("pin"):
+            where = f"{cell.name}/{pin.name}"
+            mt = pin.get("max_transition")
+            if mt is None or not _close(float(mt), max_transition, 1e-6, 0.0):
+                bad.append(f"{where} max_transition {mt}, spec {max_transition:g}")
+            if pin.get("direction") == "output":
+                mc = pin.get("max_capacitance")
+                if mc is None or not _close(float(mc), max_capacitance, 1e-6, 0.0):
+                    bad.append(f"{where} max_capacitance {mc}, spec {max_capacitance:g}")
+                for t in pin.sub("timing"):
+                    for k in ("rise_transition", "fall_transition", "cell_rise", "cell_fall"):
+                        tab = table(t.one(k))
+                        if max_transition > tab.index_1[-1] * (1 + 1e-9):
+                            bad.append(f"{where} {k}: max_transition {max_transition:g} beyond the last "
+                                       f"input transition index {tab.index_1[-1]:g}")
+                        if max_capacitance > tab.index_2[-1] * (1 + 1e-9):
+                            bad.append(f"{where} {k}: max_capacitance {max_capacitance:g} beyond the last "
+                                       f"load index {tab.index_2[-1]:g}")
+                    for k in ("rise_transition", "fall_transition"):
+                        tab = table(t.one(k))
+                        slews = [s for s in tab.index_1 if s <= max_transition * (1 + 1e-9)] or [tab.index_1[0]]
+                        worst = max(tab.at(s, max_capacitance) for s in slews)
+                        if worst > max_transition * (1 + 1e-9):
+                            bad.append(f"{where} {k} into max_capacitance {max_capacitance:g} reaches {worst:g}, "
+                                       f"beyond max_transition {max_transition:g}")
+    return bad
+
+
+def library_text(chars: list) -> str:
+    return ("/* Generated by asyield (asyield.characterise, asyield.liberty); do not edit. */\n"
+            + format_group(library_group(chars)) + "\n")
+
+
+def limits_step(views: Path | None = None) -> "StepResult":
+    """Every committed Liberty's max_transition/max_capacitance against the spec, and realistic."""
+    from .characterise import liberty_corners
+    from .result import StepResult
+    bad, data = [], {}
+    for c in liberty_corners():
+        path = view_path(c.name, views)
+        lib = read(path)
+        u = units(lib)
+        b = check_limits(lib, c.max_transition_ns * 1e-9 / u.time, c.max_capacitance_pf * 1e-12 / u.cap)
+        data[c.name] = b
+        bad += [f"{path.name}: {x}" for x in b]
+    return StepResult("liberty limits", not bad, "; ".join(bad[:5]) + (f" (+{len(bad) - 5} more)" if len(bad) > 5 else "")
+                      if bad else "max_transition and max_capacitance equal the spec and fit the tables", data)
+
+
+def consistency_step(cell_names: list[str] | None = None, views: Path | None = None,
+                     pool: int | None = None) -> "StepResult":
+    """Re-characterise and compare every committed Liberty figure with the fresh one (1 % or
+    0.5 ps). The fresh files are written to build/<first cell>/char/fresh/ for inspection."""
+    from .characterise import STEP, characterise_cell
+    from .paths import run_dir, write_atomic
+    from .result import StepResult
+    from .topology import cell_names as all_cells
+    names = list(cell_names or all_cells())
+    per: dict[str, list] = {}
+    for n in names:
+        for cn, ch in characterise_cell(n, pool=pool).items():
+            per.setdefault(cn, []).append(ch)
+    bad, data = [], {}
+    for cn, chs in per.items():
+        text = library_text(chs)
+        fresh_path = write_atomic(run_dir(names[0], STEP, "fresh", fresh=False) / view_path(cn).name, text)
+        committed = view_path(cn, views)
+        if not committed.exists():
+            bad.append(f"{committed}: missing (run the views build)")
+            continue
+        d = diff_libraries(read(committed), parse(text, fresh_path))
+        data[cn] = d
+        bad += [f"{committed.name}{x}" for x in d]
+    why = (f"{len(bad)} difference(s): " + "; ".join(bad[:5])) if bad else \
+        f"every figure of {len(per)} Liberty file(s) within 1 % or 0.5 ps of a fresh characterisation"
+    return StepResult("liberty consistency", not bad, why, data)

@@ -70,3 +70,37 @@ register("mcgate", _mcgate)
 register("mc", _mc)
 register("function", _function)
 register("delay", _delay)
+
+
+def _char(cell: str):
+    from .liberty import consistency_step, limits_step
+    from .verilog import specify_step
+    return [consistency_step([cell]), limits_step(), specify_step()]
+
+
+def _views(cell: str):
+    """Every committed view of `cell`, rebuilt from committed sources (topology, rules, sizing)."""
+    from .cdl import write_library_cdl
+    from .characterise import build_views
+    from .datasheet import write_datasheet
+    from .lef import build_lef
+    from .result import StepResult
+    paths = [build_lef(), *build_views(cell), write_library_cdl(), write_datasheet(cell)]
+    return [StepResult("views", True, f"wrote {p}") for p in paths]
+
+
+def _datasheet(cell: str):
+    from .datasheet import write_datasheet
+    from .result import StepResult
+    return [StepResult("datasheet", True, f"wrote {write_datasheet(cell)}")]
+
+
+def _bench(cell: str):
+    from .bench import bench
+    return bench(cell)
+
+
+register("char", _char)
+register("views", _views)
+register("datasheet", _datasheet)
+register("bench", _bench)

@@ -267,7 +267,7 @@ def verilog_module(cell: Cell, specify: Specify | None = None) -> str:
     for p in cell.outputs:
         out.append(f"    output {p};")
     out.append("`ifdef USE_POWER_PINS")
-    out += [f"    inout  {p};" for p in SUPPLY_PINS]
+    out += [f"    input  {p};" for p in SUPPLY_PINS]          # as the kit's power-pin models
     out.append("`else")
     out += [f"    {_SUPPLY_NET[p]} {p};" for p in SUPPLY_PINS]
     out.append("`endif")
@@ -339,3 +339,45 @@ def write_library_verilog(cells: Iterable[Cell], liberty_path: Path | None) -> s
     for c in cells:
         body.append(verilog_module(c, specify_from_liberty(lib, c) if lib is not None else None))
     return "\n".join(head) + "\n".join(body) + "`default_nettype wire\n"
+
+
+def specify_step(verilog_path: Path | None = None, liberty_path: Path | None = None,
+                 tol_ns: float = PS_NS / 2) -> "StepResult":
+    """The committed Verilog's specify delays against the Liberty's (at the spec's SDC point):
+    equal to the specify block's 1 ps resolution (`tol_ns` = 0.5 ps)."""
+    from . import liberty as L
+    from .characterise import liberty_corners
+    from .result import StepResult
+    from .size import sized_cell
+    from .topology import cell_names
+    from .paths import REPO
+    spec = load_spec()
+    vp = Path(verilog_path or REPO / "views" / f"{spec.library}.v")
+    if liberty_path is None:
+        conds = liberty_corners()
+        liberty_path = L.view_path(next((c for c in conds if c.corner.section == "tt"), conds[0]).name)
+    text = vp.read_text() if vp.exists() else ""
+    if not text:
+        return StepResult("verilog specify", False, f"{vp}: missing or empty")
+    lib = L.read(Path(liberty_path))
+    bad, data = [], {}
+    for name in cell_names():
+        cell = sized_cell(name)
+        want = specify_from_liberty(lib, cell)
+        try:
+            got = read_specify(text, spec.cell_name(name))
+        except InputError as e:
+            bad.append(str(e))
+            continue
+        data[name] = {"verilog": got, "liberty": want}
+        if set(got) != set(want):
+            bad.append(f"{spec.cell_name(name)}: specify arcs {sorted(got)}, Liberty arcs {sorted(want)}")
+            continue
+        for arc, (r, f) in want.items():
+            gr, gf = got[arc]
+            for what, g, w in (("rise", gr, r), ("fall", gf, f)):
+                if abs(g - w) > tol_ns + 1e-12:
+                    bad.append(f"{spec.cell_name(name)} {arc[0]}->{arc[1]} {what}: specify {g:.3f} ns, "
+                               f"Liberty {w:.4f} ns")
+    why = "; ".join(bad) if bad else f"specify delays equal {Path(liberty_path).name} within {tol_ns * 1e3:g} ps"
+    return StepResult("verilog specify", not bad, why, data)

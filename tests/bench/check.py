@@ -1,0 +1,127 @@
+"""Comparisons of a Liberty cell (parsed) and a datasheet with the independent bench's results.
+Each returns the list of differences, each naming the entry, so a test can assert on it."""
+from __future__ import annotations
+
+from asyield import liberty as L
+
+from .inverter import Result
+
+REL = 0.05               # 5 % ...
+ABS_NS = 0.002           # ... or 2 ps, whichever is larger (delays and transitions)
+LEAK_FLOOR_W = 1e-16     # leakage below this is under what the simulation resolves (2e-16 A at 0.5 V)
+ENERGY_FLOOR_J = 1e-19
+
+
+def _near(x: float, ref: float, rel: float, floor: float) -> bool:
+    return abs(x - ref) <= max(rel * abs(ref), floor)
+
+
+def _sense(res: Result) -> str:
+    if not res.rise_in.output_rises and res.fall_in.output_rises:
+        return "negative_unate"
+    if res.rise_in.output_rises and not res.fall_in.output_rises:
+        return "positive_unate"
+    return "non_unate"
+
+
+def liberty_vs_bench(lib: L.Group, cell: str, res: Result, i: int, j: int) -> list[str]:
+    """Every Liberty entry type of `cell` at table point (i, j) against the bench run there:
+    timing_sense, cell_rise/fall, rise/fall_transition (5 % or 2 ps), rise/fall/pin capacitance,
+    leakage per state and the cell's default, internal rise/fall power (5 %)."""
+    u = L.units(lib)
+    c = lib.one("cell", cell)
+    bad: list[str] = []
+    y = c.one("pin", "Y")
+    t = y.one("timing")
+    if t.get("timing_sense") != _sense(res):
+        bad.append(f"timing_sense {t.get('timing_sense')}, bench {_sense(res)}")
+    tab = {k: L.table(t.one(k)) for k in L.TIME_TABLES}
+    s_ns = tab["cell_rise"].index_1[i] * u.time * 1e9
+    l_pf = tab["cell_rise"].index_2[j] * u.cap * 1e12
+    if abs(s_ns - res.case.slew_ns) > 1e-9 * s_ns or abs(l_pf - res.case.load_pf) > 1e-9 * l_pf:
+        bad.append(f"bench point ({res.case.slew_ns} ns, {res.case.load_pf} pF) is not table point ({s_ns}, {l_pf})")
+    want = {"cell_rise": res.output_rise().delay_ns, "cell_fall": res.output_fall().delay_ns,
+            "rise_transition": res.output_rise().transition_ns, "fall_transition": res.output_fall().transition_ns}
+    for k, b in want.items():
+        v = float(tab[k].values[i, j]) * u.time * 1e9
+        if not _near(v, b, REL, ABS_NS):
+            bad.append(f"{k}[{i}][{j}] {v:.6g} ns, bench {b:.6g} ns")
+    a = c.one("pin", "A")
+    caps = {"rise_capacitance": res.rise_in.charge_c / res.case.vdd, "fall_capacitance": res.fall_in.charge_c / res.case.vdd}
+    caps["capacitance"] = (caps["rise_capacitance"] + caps["fall_capacitance"]) / 2
+    for k, b in caps.items():
+        v = a.num(k) * u.cap
+        if not _near(v, b, REL, 0.0):
+            bad.append(f"pin A {k} {v * 1e15:.6g} fF, bench {b * 1e15:.6g} fF")
+    leaks = {g.get("when"): g.num("value") * u.leakage for g in c.sub("leakage_power")}
+    if set(leaks) != set(res.leak_w):
+        bad.append(f"leakage_power states {sorted(leaks)}, bench {sorted(res.leak_w)}")
+    for st, b in res.leak_w.items():
+        if st in leaks and not _near(leaks[st], b, REL, LEAK_FLOOR_W):
+            bad.append(f"leakage_power when {st} {leaks[st]:.6g} W, bench {b:.6g} W")
+    mean = sum(res.leak_w.values()) / len(res.leak_w)
+    if not _near(c.num("cell_leakage_power") * u.leakage, mean, REL, LEAK_FLOOR_W):
+        bad.append(f"cell_leakage_power {c.num('cell_leakage_power') * u.leakage:.6g} W, bench mean {mean:.6g} W")
+    p = y.one("internal_power")
+    for k, e in (("rise_power", res.output_rise()), ("fall_power", res.output_fall())):
+        v = float(L.table(p.one(k)).values[i, j]) * u.energy
+        if not _near(v, e.internal_j, REL, ENERGY_FLOOR_J):
+            bad.append(f"{k}[{i}][{j}] {v:.6g} J, bench {e.internal_j:.6g} J")
+    return bad
+
+
+def limits_vs_bench(lib: L.Group, cell: str, res_max: Result, max_transition_ns: float, max_capacitance_pf: float) -> list[str]:
+    """max_transition / max_capacitance equal the spec, and are realistic: the bench's output
+    transitions into max_capacitance with an input at max_transition stay within max_transition."""
+    u = L.units(lib)
+    bad = []
+    c = lib.one("cell", cell)
+    for pin in c.sub("pin"):
+        mt = pin.num("max_transition") * u.time * 1e9
+        if abs(mt - max_transition_ns) > 1e-6 * max_transition_ns:
+            bad.append(f"pin {pin.name} max_transition {mt:g} ns, spec {max_transition_ns:g} ns")
+        if pin.get("direction") == "output":
+            mc = pin.num("max_capacitance") * u.cap * 1e12
+            if abs(mc - max_capacitance_pf) > 1e-6 * max_capacitance_pf:
+                bad.append(f"pin {pin.name} max_capacitance {mc:g} pF, spec {max_capacitance_pf:g} pF")
+            for e in (res_max.rise_in, res_max.fall_in):
+                if e.transition_ns > mt * (1 + 1e-9):
+                    bad.append(f"pin {pin.name}: bench output {'rise' if e.output_rises else 'fall'} transition "
+                               f"{e.transition_ns:.6g} ns into {res_max.case.load_pf:g} pF exceeds max_transition {mt:g} ns")
+    return bad
+
+
+DATASHEET_ROWS = {  # row label -> (unit scale to the bench's SI value, how to read a Result)
+    "delay A->Y, output rising (cell_rise)": (1.0, lambda r: r.output_rise().delay_ns),
+    "delay A->Y, output falling (cell_fall)": (1.0, lambda r: r.output_fall().delay_ns),
+    "output rise transition (20-80 %)": (1.0, lambda r: r.output_rise().transition_ns),
+    "output fall transition (20-80 %)": (1.0, lambda r: r.output_fall().transition_ns),
+    "input capacitance A, rising": (1e-15, lambda r: r.rise_in.charge_c / r.case.vdd),
+    "input capacitance A, falling": (1e-15, lambda r: r.fall_in.charge_c / r.case.vdd),
+    "leakage, A = 0": (1e-12, lambda r: r.leak_w["!A"]),
+    "leakage, A = 1": (1e-12, lambda r: r.leak_w["A"]),
+    "leakage, mean of the states": (1e-12, lambda r: sum(r.leak_w.values()) / len(r.leak_w)),
+    "energy per output cycle (cell + load)": (
+        1e-15, lambda r: r.rise_in.internal_j + r.fall_in.internal_j + r.case.load_pf * 1e-12 * r.case.vdd ** 2),
+}
+
+
+def datasheet_vs_bench(table: dict, column: str, res: Result) -> list[str]:
+    """One column of a datasheet (read by asyield.datasheet.read_datasheet) against the bench:
+    5 % (or 2 ps); leakage shown as an upper bound must be below it on the bench too."""
+    bad = []
+    for row, (scale, get) in DATASHEET_ROWS.items():
+        if (row, column) not in table:
+            bad.append(f"{row} / {column}: missing")
+            continue
+        v, bound = table[(row, column)]
+        b = get(res)
+        if bound:
+            if abs(b) >= v * scale:
+                bad.append(f"{row} / {column}: < {v:g}, bench {b / scale:.4g}")
+            continue
+        floor = ABS_NS if scale == 1.0 else (LEAK_FLOOR_W if "leakage" in row else 0.0)
+        # the datasheet prints 4 significant digits: allow that rounding on top of the 5 %
+        if not _near(v * scale, b, REL + 5e-4, floor):
+            bad.append(f"{row} / {column}: {v:g}, bench {b / scale:.4g}")
+    return bad

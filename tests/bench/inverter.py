@@ -1,0 +1,156 @@
+"""Independent bench for a one-input cell (inv_1 and the kit's inv_1).
+
+One ngspice deck per (netlist, corner) holds separate copies of the cell, each with its own
+supply source: one driven by a rising input ramp, one by a falling ramp (each with its own load),
+one held at input 0 and one at input 1 (leakage). One transient run, `wrdata` of every node and
+supply current, and all figures measured here in numpy:
+- crossings by linear interpolation of the waveforms;
+- the input charge by an integrator in the circuit (a current-controlled current source copying
+  the input current into a capacitor), so the simulator integrates it with the same formula as
+  the device charges (no error at the ramp's breakpoints);
+- supply energy by the trapezoid rule on the waveform, less each state's DC leakage (an
+  operating point of the held copies before the transient) over the window, less 1/2 C_L VDD^2.
+The time step is a fixed fraction of the window; the window is given by the caller and the
+run fails loudly when an output has not settled.
+"""
+from __future__ import annotations
+
+import os
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+STEPS = 40000                  # tmax = window / STEPS
+INTEGRATOR_C = 1e-15           # F: the integrator node reads charge / 1 fF
+INTEGRATOR_R = 1e18            # ohm: a DC path for the operating point; tau = 1000 s
+
+
+@dataclass(frozen=True)
+class Case:
+    netlist: Path
+    subckt: str
+    pins: tuple[str, ...]      # port order, e.g. A VGND VNB VPB VPWR Y
+    section: str               # kit model section
+    temp: float
+    vdd: float
+    slew_ns: float             # input transition between lo and hi fractions of VDD
+    load_pf: float
+    window_s: float
+    lo: float = 0.2            # slew thresholds (fractions of VDD), read from the Liberty under test
+    hi: float = 0.8
+    mid: float = 0.5           # delay threshold
+
+
+@dataclass(frozen=True)
+class Edge:
+    input_rises: bool
+    output_rises: bool
+    delay_ns: float
+    transition_ns: float
+    charge_c: float            # charge the input source delivered (C, positive)
+    internal_j: float          # supply energy less leakage less 1/2 C_L VDD^2
+    settled: bool
+
+
+@dataclass(frozen=True)
+class Result:
+    case: Case
+    rise_in: Edge              # the input rises
+    fall_in: Edge
+    leak_w: dict[str, float]   # "!A" / "A" -> W
+
+    def output_rise(self) -> Edge:
+        return self.rise_in if self.rise_in.output_rises else self.fall_in
+
+    def output_fall(self) -> Edge:
+        return self.fall_in if self.rise_in.output_rises else self.rise_in
+
+
+def _pdk() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    return Path(root) / "sky130A"
+
+
+def _inst(name: str, c: Case, a: str, p: str, y: str) -> str:
+    conn = {"VGND": "0", "VNB": "0", "VPB": p, "VPWR": p}
+    nets = [conn.get(x, a if x == "A" else y) for x in c.pins]
+    return f"X{name} {' '.join(nets)} {c.subckt}"
+
+
+def deck(c: Case, out: str) -> str:
+    ramp = c.slew_ns * 1e-9 / (c.hi - c.lo)
+    td = 0.02 * c.window_s
+    v = c.vdd
+    L = [f"* independent bench: {c.subckt}, section {c.section}, {c.temp} C, {v} V",
+         f'.lib "{_pdk() / "libs.tech/combined/sky130.lib.spice"}" {c.section}',
+         ".options gmin=1e-18 abstol=1e-18 reltol=1e-5 vntol=1e-8",
+         f".temp {c.temp}",
+         f'.include "{c.netlist}"']
+    for tag, v0, v1 in (("r", 0.0, v), ("f", v, 0.0)):
+        L += [f"Vp{tag} p{tag} 0 {v}",
+              f"Vs{tag} s{tag} 0 pwl(0 {v0} {td} {v0} {td + ramp} {v1})",
+              f"Vi{tag} s{tag} a{tag} 0",                      # senses the input current
+              f"F{tag} 0 q{tag} Vi{tag} 1",
+              f"Cq{tag} q{tag} 0 {INTEGRATOR_C}",
+              f"Rq{tag} q{tag} 0 {INTEGRATOR_R}",
+              _inst(tag, c, f"a{tag}", f"p{tag}", f"y{tag}"),
+              f"Cl{tag} y{tag} 0 {c.load_pf}p"]
+    for tag, va in (("0", 0.0), ("1", v)):
+        L += [f"Vp{tag} p{tag} 0 {v}", f"Va{tag} a{tag} 0 {va}", _inst(tag, c, f"a{tag}", f"p{tag}", f"y{tag}")]
+    L += [".control", "op", "wrdata leak.dat i(vp0) i(vp1)",
+          f"tran {c.window_s / STEPS} {c.window_s} 0 {c.window_s / STEPS}",
+          f"wrdata {out} v(ar) v(yr) v(qr) i(vpr) v(af) v(yf) v(qf) i(vpf) i(vp0) i(vp1)",
+          ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def _cross(t: np.ndarray, y: np.ndarray, level: float) -> float:
+    s = np.sign(y - level)
+    idx = np.nonzero(s[:-1] * s[1:] <= 0)[0]
+    idx = [i for i in idx if y[i] != y[i + 1]]
+    if not idx:
+        raise AssertionError(f"no crossing of {level} V")
+    i = idx[0]
+    return float(t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i]))
+
+
+def _edge(c: Case, t, a, y, q, ip, leak_before: float, leak_after: float, input_rises: bool) -> Edge:
+    v = c.vdd
+    out_rises = y[-1] > y[0]
+    t_in = _cross(t, a, c.mid * v)
+    t_out = _cross(t, y, c.mid * v)
+    t_lo, t_hi = _cross(t, y, c.lo * v), _cross(t, y, c.hi * v)
+    charge = abs(q[-1] - q[0]) * INTEGRATOR_C
+    e_supply = v * float(np.trapezoid(-ip, t))
+    e_leak = leak_before * (t_in - t[0]) + leak_after * (t[-1] - t_in)
+    internal = e_supply - e_leak - 0.5 * c.load_pf * 1e-12 * v * v
+    final = v if out_rises else 0.0
+    return Edge(input_rises, bool(out_rises), (t_out - t_in) * 1e9, abs(t_hi - t_lo) * 1e9, charge, internal,
+                abs(y[-1] - final) < 0.002 * v)
+
+
+def run(c: Case, folder: Path) -> Result:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "bench.spice").write_text(deck(c, "bench.dat"))
+    env = {**os.environ, "OMP_NUM_THREADS": "1"}
+    p = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=folder, capture_output=True, text=True, env=env)
+    (folder / "bench.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0 or not (folder / "bench.dat").exists():
+        raise RuntimeError(f"bench ngspice failed in {folder}")
+    d = np.loadtxt(folder / "bench.dat")
+    t = d[:, 0]
+    col = lambda k: d[:, 2 * k + 1]         # wrdata writes (time, value) pairs
+    ar, yr, qr, ipr, af, yf, qf, ipf, ip0, ip1 = (col(k) for k in range(10))
+    lk = np.loadtxt(folder / "leak.dat").ravel()          # op: (index, i(vp0), index, i(vp1))
+    leak = {"!A": -float(lk[1]) * c.vdd, "A": -float(lk[3]) * c.vdd}
+    rise = _edge(c, t, ar, yr, qr, ipr, leak["!A"], leak["A"], True)
+    fall = _edge(c, t, af, yf, qf, ipf, leak["A"], leak["!A"], False)
+    if not (rise.settled and fall.settled):
+        raise AssertionError(f"bench window {c.window_s} s too short for {c.subckt} at {c.section} {c.temp} C: "
+                             f"outputs end at {yr[-1]:.4f} / {yf[-1]:.4f} V; see {folder}")
+    return Result(c, rise, fall, leak)

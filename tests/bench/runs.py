@@ -1,0 +1,28 @@
+"""Running bench cases: cached per case, several in a thread pool (one ngspice thread each)."""
+from __future__ import annotations
+
+import os
+from concurrent.futures import ThreadPoolExecutor
+from functools import lru_cache
+from pathlib import Path
+
+from .inverter import Case, Result, run
+
+WINDOW_DELAYS = 6.0      # window = ramp + this x (delay + transition) of the expected edge
+
+
+def window(slew_ns: float, delay_ns: float, transition_ns: float, lo: float = 0.2, hi: float = 0.8) -> float:
+    """A transient window (s) for an edge expected near delay + transition; the bench checks
+    that the outputs settled, so a short window fails loudly rather than measuring wrong."""
+    return (slew_ns / (hi - lo) + WINDOW_DELAYS * (delay_ns + transition_ns)) * 1e-9
+
+
+@lru_cache(maxsize=None)
+def cached(case: Case, folder: str) -> Result:
+    return run(case, Path(folder))
+
+
+def run_all(jobs: list[tuple[Case, Path]]) -> list[Result]:
+    n = max(1, min(len(jobs), int(os.environ.get("ASYIELD_JOBS") or os.cpu_count() or 1)))
+    with ThreadPoolExecutor(max_workers=n) as ex:
+        return list(ex.map(lambda j: cached(j[0], str(j[1])), jobs))

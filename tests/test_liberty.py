@@ -1,0 +1,288 @@
+"""Liberty views (issue #2 i, j and "Also"): the committed files against a fresh characterisation
+(1 % or 0.5 ps), every entry type against the independent bench (tests/bench/, 5 % or 2 ps),
+limits against the spec, and damaged copies that each check must reject."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import pytest
+
+from asyield import liberty as L
+from asyield.characterise import STEP, liberty_corners
+from asyield.extract import extracted
+from asyield.errors import InputError
+from asyield.paths import BUILD, REPO
+from asyield.spec import load_spec
+from asyield.topology import cell_names
+
+from bench.check import LEAK_FLOOR_W, limits_vs_bench, liberty_vs_bench
+from bench.inverter import Case
+from bench.runs import run_all, window
+
+SPEC = load_spec()
+CELL = SPEC.cell_name("inv_1")
+CONDS = liberty_corners()
+PINS = ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
+
+
+@pytest.fixture(scope="module")
+def committed() -> dict[str, tuple[Path, str, L.Group]]:
+    out = {}
+    for c in CONDS:
+        p = L.view_path(c.name)
+        assert p.exists(), f"{p} missing: run asyield.characterise.build_views"
+        out[c.name] = (p, p.read_text(), L.read(p))
+    return out
+
+
+@pytest.fixture(scope="module")
+def consistency(committed):
+    """One fresh characterisation of the library (both corners in parallel), compared."""
+    return L.consistency_step()
+
+
+@pytest.fixture(scope="module")
+def fresh(consistency) -> dict[str, L.Group]:
+    d = BUILD / cell_names()[0] / STEP / "fresh"
+    return {c.name: L.read(d / L.view_path(c.name).name) for c in CONDS}
+
+
+def _thresholds(lib: L.Group) -> tuple[float, float, float]:
+    return (float(lib.get("slew_lower_threshold_pct_rise")) / 100, float(lib.get("slew_upper_threshold_pct_rise")) / 100,
+            float(lib.get("input_threshold_pct_rise")) / 100)
+
+
+def _mid(lib: L.Group) -> tuple[int, int, L.Table]:
+    t = L.table(lib.one("cell", CELL).one("pin", "Y").one("timing").one("cell_rise"))
+    return len(t.index_1) // 2, len(t.index_2) // 2, t
+
+
+def _edge_time(lib: L.Group, slew: float, load: float) -> tuple[float, float]:
+    t = lib.one("cell", CELL).one("pin", "Y").one("timing")
+    d = max(L.table(t.one(k)).at(slew, load) for k in ("cell_rise", "cell_fall"))
+    tr = max(L.table(t.one(k)).at(slew, load) for k in ("rise_transition", "fall_transition"))
+    return d, tr
+
+
+@pytest.fixture(scope="module")
+def bench(committed):
+    """Per corner: the bench at the middle table point and at (max_transition, max_capacitance)."""
+    net = extracted("inv_1", parasitics=True).resolve()
+    jobs, keys = [], []
+    for c in CONDS:
+        lib = committed[c.name][2]
+        lo, hi, mid = _thresholds(lib)
+        i, j, t = _mid(lib)
+        for tag, slew, load in (("mid", t.index_1[i], t.index_2[j]),
+                                ("max", c.max_transition_ns, c.max_capacitance_pf)):
+            d, tr = _edge_time(lib, slew, load)
+            case = Case(net, CELL, PINS, c.corner.section, c.corner.temp, c.vdd, slew, load,
+                        window(slew, d, tr, lo, hi), lo, hi, mid)
+            jobs.append((case, BUILD / "inv_1" / STEP / f"bench_{c.name}_{tag}"))
+            keys.append((c.name, tag))
+    res = dict(zip(keys, run_all(jobs)))
+    out = {}
+    for c in CONDS:
+        i, j, _ = _mid(committed[c.name][2])
+        out[c.name] = (res[(c.name, "mid")], res[(c.name, "max")], i, j)
+    return out
+
+
+# --------------------------------------------------------------------------- the files
+
+@pytest.mark.parametrize("cond", CONDS, ids=[c.name for c in CONDS])
+def test_committed_liberty_header(committed, cond):
+    p, text, lib = committed[cond.name]
+    assert lib.kind == "library" and lib.name == f"{SPEC.library}__{cond.name}"
+    assert p.name == f"{SPEC.library}__{cond.name}.lib"
+    oc = lib.one("operating_conditions", cond.name)
+    assert float(oc.get("voltage")) == SPEC.vdd == float(lib.get("nom_voltage"))
+    assert float(oc.get("temperature")) == cond.corner.temp == float(lib.get("nom_temperature"))
+    assert lib.get("default_operating_conditions") == cond.name
+    u = L.units(lib)
+    assert (u.time, u.cap, u.voltage) == (1e-9, 1e-12, 1.0) and u.leakage == 1e-12
+    assert _thresholds(lib) == (0.2, 0.8, 0.5)
+    assert [c.name for c in lib.sub("cell")] == [SPEC.cell_name(n) for n in cell_names()]
+    assert "tapvpwrvgnd" not in text and "fill" not in text
+    assert L.parse(text).name == lib.name
+
+
+# --------------------------------------------------------------------------- j: fresh characterisation
+
+def test_every_committed_figure_matches_a_fresh_characterisation(consistency):
+    assert consistency.passed, consistency.why
+
+
+def _scale_table(text: str, kind: str, factor: float, at: tuple[int, int] | None = None) -> str:
+    m = re.search(rf'(\b{kind} \("[^"]*"\) \{{.*?values\()(.*?)(\);)', text, re.S)
+    assert m, kind
+    rows = re.findall(r'"([^"]*)"', m.group(2))
+    new = []
+    for r, row in enumerate(rows):
+        xs = [float(x) for x in row.split(",")]
+        xs = [x * factor if at is None or (r, k) == at else x for k, x in enumerate(xs)]
+        new.append('"' + ", ".join(f"{x:.6g}" for x in xs) + '"')
+    return text[:m.start(2)] + ", \\\n    ".join(new) + text[m.end(2):]
+
+
+def _swap_tables(text: str, a: str, b: str) -> str:
+    def block(k):
+        return re.search(rf'\b{k} \("[^"]*"\) \{{.*?values\((.*?)\);', text, re.S)
+    ma, mb = block(a), block(b)
+    va, vb = ma.group(1), mb.group(1)
+    spans = sorted([(ma.start(1), ma.end(1), vb), (mb.start(1), mb.end(1), va)], reverse=True)
+    for s, e, v in spans:
+        text = text[:s] + v + text[e:]
+    return text
+
+
+def _write(tmp_path: Path, name: str, text: str) -> L.Group:
+    p = tmp_path / name
+    p.write_text(text)
+    return L.read(p)
+
+
+@pytest.mark.parametrize("cond", CONDS, ids=[c.name for c in CONDS])
+def test_damaged_copy_fails_the_fresh_comparison(committed, fresh, tmp_path, cond):
+    p, text, lib = committed[cond.name]
+    ref = fresh[cond.name]
+    assert L.diff_libraries(lib, ref) == []
+    halved = L.diff_libraries(_write(tmp_path, "halved.lib", _scale_table(text, "cell_fall", 0.5)), ref)
+    assert halved and all("cell_fall" in d for d in halved)
+    i, j, _ = _mid(lib)
+    for f, ok in ((1.011, False), (0.989, False), (1.009, True), (0.991, True)):
+        d = L.diff_libraries(_write(tmp_path, f"s{f}.lib", _scale_table(text, "rise_transition", f, (i, j))), ref)
+        assert (d == []) == ok, (f, d)
+    gone = _write(tmp_path, "sense.lib", text.replace('"negative_unate"', '"positive_unate"'))
+    assert any("timing_sense" in d for d in L.diff_libraries(gone, ref))
+
+
+# --------------------------------------------------------------------------- j + Also: independent bench
+
+@pytest.mark.parametrize("cond", CONDS, ids=[c.name for c in CONDS])
+def test_every_entry_type_matches_the_independent_bench(committed, bench, cond):
+    lib = committed[cond.name][2]
+    res, _, i, j = bench[cond.name]
+    assert liberty_vs_bench(lib, CELL, res, i, j) == []
+
+
+DAMAGE = {
+    "delay halved": (lambda t: _scale_table(t, "cell_fall", 0.5), "cell_fall"),
+    "rise/fall delay swapped": (lambda t: _swap_tables(t, "cell_rise", "cell_fall"), "cell_rise"),
+    "rise/fall transition swapped": (lambda t: _swap_tables(t, "rise_transition", "fall_transition"), "rise_transition"),
+    "transition doubled": (lambda t: _scale_table(t, "rise_transition", 2.0), "rise_transition"),
+    "sense flipped": (lambda t: t.replace('"negative_unate"', '"positive_unate"'), "timing_sense"),
+    "pin cap halved": (lambda t: re.sub(r"(\brise_capacitance : )([0-9.e+-]+)",
+                                        lambda m: m.group(1) + f"{float(m.group(2)) / 2:.6g}", t), "rise_capacitance"),
+    "leakage states swapped": (lambda t: t.replace('when : "A"', 'when : "X"').replace('when : "!A"', 'when : "A"')
+                               .replace('when : "X"', 'when : "!A"'), "leakage_power when"),
+    "cell leakage doubled": (lambda t: re.sub(r"(cell_leakage_power : )([0-9.e+-]+)",
+                                              lambda m: m.group(1) + f"{float(m.group(2)) * 2:.6g}", t), "cell_leakage_power"),
+    "internal power swapped": (lambda t: _swap_tables(t, "rise_power", "fall_power"), "rise_power"),
+    "internal power doubled": (lambda t: _scale_table(t, "rise_power", 2.0), "rise_power"),
+}
+
+
+@pytest.mark.parametrize("cond", CONDS, ids=[c.name for c in CONDS])
+@pytest.mark.parametrize("damage", list(DAMAGE))
+def test_damaged_copy_fails_the_bench_comparison(committed, bench, tmp_path, cond, damage):
+    text = committed[cond.name][1]
+    res, _, i, j = bench[cond.name]
+    hurt, entry = DAMAGE[damage]
+    bad = liberty_vs_bench(_write(tmp_path, "damaged.lib", hurt(text)), CELL, res, i, j)
+    if "leakage" in damage and max(res.leak_w.values()) < 10 * LEAK_FLOOR_W:
+        # ss -40 C: the cell leaks less than ten times what the simulation resolves (2e-16 A), so
+        # no simulation can tell these states apart; the check must then accept both copies.
+        assert not any("leakage" in b for b in bad), bad
+        assert all(abs(v) < 10 * LEAK_FLOOR_W for v in res.leak_w.values())
+        return
+    assert bad and any(entry in b for b in bad), bad
+
+
+@pytest.mark.parametrize("cond", CONDS, ids=[c.name for c in CONDS])
+def test_bench_tolerance_edges(committed, bench, tmp_path, cond):
+    """5 % (the 2 ps floor is far below these delays): just past either side fails, inside passes."""
+    text = committed[cond.name][1]
+    res, _, i, j = bench[cond.name]
+    base = float(L.table(committed[cond.name][2].one("cell", CELL).one("pin", "Y").one("timing")
+                         .one("cell_rise")).values[i, j])
+    b = res.output_rise().delay_ns
+    assert abs(base - b) < 0.005 * b          # the margin the edge cases below rely on
+    for f in (1.06, 0.94, 1.04, 0.96):
+        lib = _write(tmp_path, f"e{f}.lib", _scale_table(text, "cell_rise", f * b / base, (i, j)))
+        bad = [x for x in liberty_vs_bench(lib, CELL, res, i, j) if x.startswith("cell_rise")]
+        assert (bad == []) == (abs(f - 1) < 0.05), (f, bad)
+
+
+# --------------------------------------------------------------------------- limits
+
+@pytest.mark.parametrize("cond", CONDS, ids=[c.name for c in CONDS])
+def test_limits_equal_the_spec_and_are_realistic(committed, bench, cond):
+    lib = committed[cond.name][2]
+    _, res_max, _, _ = bench[cond.name]
+    u = L.units(lib)
+    assert L.check_limits(lib, cond.max_transition_ns * 1e-9 / u.time, cond.max_capacitance_pf * 1e-12 / u.cap) == []
+    assert limits_vs_bench(lib, CELL, res_max, cond.max_transition_ns, cond.max_capacitance_pf) == []
+
+
+@pytest.mark.parametrize("cond", CONDS, ids=[c.name for c in CONDS])
+def test_min_for_max_fails(committed, bench, tmp_path, cond):
+    text, lib = committed[cond.name][1], committed[cond.name][2]
+    _, res_max, _, _ = bench[cond.name]
+    _, _, t = _mid(lib)
+    hurt = re.sub(r"(max_transition : )[0-9.e+-]+", lambda m: m.group(1) + f"{t.index_1[0]:g}", text)
+    hurt = re.sub(r"(max_capacitance : )[0-9.e+-]+", lambda m: m.group(1) + f"{t.index_2[0]:g}", hurt)
+    bad_lib = _write(tmp_path, "minmax.lib", hurt)
+    u = L.units(bad_lib)
+    spec_mt, spec_mc = cond.max_transition_ns * 1e-9 / u.time, cond.max_capacitance_pf * 1e-12 / u.cap
+    assert any("max_transition" in b for b in L.check_limits(bad_lib, spec_mt, spec_mc))
+    assert any("max_capacitance" in b for b in L.check_limits(bad_lib, spec_mt, spec_mc))
+    vs = limits_vs_bench(bad_lib, CELL, res_max, cond.max_transition_ns, cond.max_capacitance_pf)
+    assert any("exceeds max_transition" in b for b in vs) and any("max_capacitance" in b for b in vs)
+
+
+def test_limits_step_names_the_files(tmp_path, committed):
+    for c in CONDS:
+        (tmp_path / committed[c.name][0].name).write_text(committed[c.name][1])
+    assert L.limits_step(tmp_path).passed == L.limits_step().passed
+    c = CONDS[0]
+    p = tmp_path / committed[c.name][0].name
+    p.write_text(re.sub(r"(max_capacitance : )[0-9.e+-]+", r"\g<1>1e-05", committed[c.name][1]))
+    r = L.limits_step(tmp_path)
+    assert not r.passed and p.name in r.why and "max_capacitance" in r.why
+
+
+# --------------------------------------------------------------------------- the kit's tables
+
+def test_parser_reads_the_kit_liberty():
+    from asyield.paths import hd
+    c = L.read_cell(hd("lib", "sky130_fd_sc_hd__tt_025C_1v80.lib"), "sky130_fd_sc_hd__inv_1")
+    t = c.one("pin", "Y").one("timing")
+    assert t.get("timing_sense") == "negative_unate"
+    tab = L.table(t.one("cell_rise"))
+    assert tab.values.shape == (7, 7) and tab.at(tab.index_1[2], tab.index_2[3]) == tab.values[2, 3]
+    assert c.num("area") == pytest.approx(3.7536)
+    assert sorted(g.get("when") for g in c.sub("leakage_power")) == ["!A", "A"]
+
+
+def test_unreadable_liberty_names_the_file(tmp_path):
+    p = tmp_path / "broken.lib"
+    p.write_text('library ("x") {\n  time_unit : "1ns";\n  cell ("y") {\n')
+    with pytest.raises(InputError) as e:
+        L.read(p)
+    assert str(p) in str(e.value) and "end of file" in str(e.value)
+    with pytest.raises(InputError, match="does not exist"):
+        L.read(tmp_path / "missing.lib")
+    with pytest.raises(InputError, match="no such cell"):
+        L.read_cell(L.view_path(CONDS[0].name), "sky130_asy_sc_ulv__nand9_1")
+
+
+def test_written_library_reads_back_and_is_atomic(consistency, tmp_path):
+    from asyield.characterise import CornerChar
+    c = CONDS[0]
+    ch = CornerChar.from_json((BUILD / "inv_1" / STEP / c.name / "result.json").read_text())
+    p = L.write_library([ch], tmp_path)
+    assert p.read_text() == (BUILD / "inv_1" / STEP / "fresh" / p.name).read_text()
+    assert L.read(p).one("cell", CELL).one("pin", "Y").one("timing").get("timing_sense") == "negative_unate"
+    assert [x.name for x in tmp_path.iterdir()] == [p.name]       # no temporary left behind
