@@ -276,23 +276,24 @@ def test_real_gate_fails_at_a_low_supply(netlist):
 
 # ------------------------------------------------------------------ (d) a device width forced below its yield size
 
-YIELD_N_UM = 0.60        # an nfet width that passes every corner at LOW_VDD (measured: mean/sd 3.5 at sf_025C)
-DAMAGED_N_UM = 0.50      # below it: measured to fail at sf_025C
+YIELD_VDD = 0.47         # the floor fails here at sf_125C (measured: mean/sd 2.58, 1/300)
+YIELD_N_UM = 0.50        # an nfet width that passes every corner at YIELD_VDD
+DAMAGED_N_UM = 0.42      # below it (the floor): fails at the worst corner
 
 
 def test_nfet_below_its_yield_size_fails(netlist):
-    """At LOW_VDD the floor fails and a yield size exists: the extracted cell with its nfet card at
+    """At YIELD_VDD the floor fails and a yield size exists: the extracted cell with its nfet card at
     YIELD_N_UM passes every corner; forced below it, it fails. (Widths are forced on the card of the
     extracted netlist; its drain/source areas stay those of the drawn floor device.)"""
     d = _rd("yield_size")
     good_net = with_width(netlist, NFET, YIELD_N_UM, d / "yield_size.spice")
-    good = mc.yield_at(good_net, CELL, LOW_VDD, TECH.corners, SPEC.ci_samples, SPEC.seed)
+    good = mc.yield_at(good_net, CELL, YIELD_VDD, TECH.corners, SPEC.ci_samples, SPEC.seed)
     g = mc.yield_gate(good, SPEC)
     print("\nnfet at %.2f um: %s" % (YIELD_N_UM, g))
     assert g.passed, g.why
     # forced below that width: failing one corner (the worst above) fails the gate
     bad_net = with_width(netlist, NFET, DAMAGED_N_UM, d / "damaged.spice")
-    bad = mc.yield_at(bad_net, CELL, LOW_VDD, (TECH.corner(good.corner),), SPEC.ci_samples, SPEC.seed)
+    bad = mc.yield_at(bad_net, CELL, YIELD_VDD, (TECH.corner(good.corner),), SPEC.ci_samples, SPEC.seed)
     b = mc.yield_gate(bad, SPEC)
     print("nfet forced to %.2f um: %s" % (DAMAGED_N_UM, b))
     assert not b.passed
