@@ -3,12 +3,12 @@ machine, written to reports/bench.md (targets: the spine under 90 s on 2 cores, 
 butterfly under 20 s)."""
 from __future__ import annotations
 
-import os
 import platform
+import shutil
 import time
 from dataclasses import dataclass
 
-from .paths import REPO, write_atomic
+from .paths import BUILD, REPO, workers, write_atomic
 from .result import StepResult
 
 SPINE = ("layout", "drc", "extract", "lvs", "function", "mcgate", "char", "lef", "block")
@@ -25,7 +25,9 @@ class Timing:
 
 
 def time_steps(cell: str) -> list[Timing]:
+    """Each spine step from a clean build/<cell>/ (no cached layout or extraction)."""
     from .cli import STEPS
+    shutil.rmtree(BUILD / cell, ignore_errors=True)
     out = []
     for step in SPINE:
         t0 = time.monotonic()
@@ -57,7 +59,7 @@ def bench(cell: str) -> list[StepResult]:
     rows = [f"| {t.step} | {t.seconds:.1f} | {'pass' if t.passed else 'FAIL'} |" for t in timings]
     text = "\n".join([
         f"# Step times for {cell}", "",
-        f"Measured by `make bench` on {platform.node() or 'this machine'} ({os.cpu_count()} cores, "
+        f"Measured by `make bench` on {platform.node() or 'this machine'} ({workers()} cores available to it, "
         f"{platform.python_implementation()} {platform.python_version()}), {time.strftime('%Y-%m-%d')}.", "",
         "| step | wall s | result |", "|---|---|---|", *rows,
         f"| **spine total** | **{total:.1f}** | target {SPINE_TARGET_S:.0f} s on 2 cores |", "",

@@ -5,7 +5,7 @@ Per Liberty corner (tech corners with liberty = true) at the spec's supply:
   current of a copy whose output is held at VDD/2 (it sizes the transient windows);
 - one transient session per (arc, input edge): every (input slew x output load) point of the
   spec's index ranges, the models loaded once, the load and the input ramp changed with `alter`.
-The sessions run in a thread pool sized from os.cpu_count() (ASYIELD_JOBS overrides), one
+The sessions run in a thread pool sized from nproc (paths.workers; ASYIELD_JOBS caps it), one
 thread per ngspice run. The split into sessions does not depend on the pool size, so the figures
 do not either.
 
@@ -39,7 +39,7 @@ import numpy as np
 
 from .cdl import cdl
 from .errors import AsyError, InputError, ToolError
-from .paths import REPO, run_dir, write_atomic
+from .paths import workers, REPO, run_dir, write_atomic
 from .simulate import OPTIONS, model_lib, run_ngspice
 from .spec import Spec, load_spec
 from .tech import Corner, load_tech
@@ -73,14 +73,6 @@ def template(name: str) -> DeckTemplate:
     return DeckTemplate((TEMPLATES / name).read_text())
 
 
-def workers() -> int:
-    """Pool size: ASYIELD_JOBS if set (a count), else os.cpu_count()."""
-    env = os.environ.get("ASYIELD_JOBS")
-    if env:
-        if not env.isdigit() or int(env) < 1:
-            raise InputError("ASYIELD_JOBS", env, "must be a positive whole number")
-        return int(env)
-    return max(1, os.cpu_count() or 1)
 
 
 # ----------------------------------------------------------------------------------------------

@@ -23,7 +23,7 @@ import gdstk
 from . import arrays
 from .errors import AsyError, ToolError
 from . import paths
-from .paths import kit, write_atomic
+from .paths import workers, kit, write_atomic
 from .result import StepResult
 from .tech import TECH_DIR, Tech, load_tech
 from .topology import Cell
@@ -249,16 +249,6 @@ def drc_step(cell_name: str) -> list[StepResult]:
 # Rule loosening (issue #2 d): each rule the drawing binds to, one grid step below its kit value.
 
 
-def workers(jobs: int) -> int:
-    """Pool size: the CPUs this process may use (os.cpu_count()), capped by $ASYIELD_JOBS if set."""
-    try:
-        cpus = len(os.sched_getaffinity(0))
-    except AttributeError:
-        cpus = os.cpu_count() or 1
-    cap = os.environ.get("ASYIELD_JOBS")
-    if cap:
-        cpus = min(cpus, max(1, int(cap)))
-    return max(1, min(jobs, cpus))
 
 
 def loosened_value(tech: Tech, rid: str) -> float:

@@ -14,7 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import InputError, ToolError
-from .paths import run_dir, write_atomic
+from .paths import run_dir, workers, write_atomic
 from .result import StepResult
 from .simulate import OPTIONS, model_lib, run_checked, subckts, template
 from .spec import load_spec
@@ -205,7 +205,6 @@ def judge(runs: list[FunctionRun], swing: float = SWING_FRACTION, order_problem:
 def function_runs(netlist: Path, cell: Cell | str, vdd: float | None = None,
                   corners: tuple[Corner, ...] | None = None, tag: str = "gate") -> tuple[list[FunctionRun], str | None]:
     """Icarus expectations, then one transient per corner (the Liberty corners by default) in parallel."""
-    from .montecarlo import workers
     c = _cell(cell)
     vdd = load_spec().vdd if vdd is None else vdd
     corners = corners or tuple(k for k in load_tech().corners if k.liberty)

@@ -32,7 +32,7 @@ from pathlib import Path
 import numpy as np
 
 from .errors import InputError, ToolError
-from .paths import REPO, kit, run_dir, write_atomic
+from .paths import workers, REPO, kit, run_dir, write_atomic
 from .result import StepResult
 from .simulate import (OPTIONS, device_instances, model_lib, run_checked, subckts,
                        template)
@@ -430,17 +430,6 @@ def mm_reference(netlist: Path, cell: Cell | str, section: str, vdd: float, copi
 # ---------------------------------------------------------------------------------------------
 # Corners in parallel, the sizing loop's entry, the CI gate and `make mc`.
 
-def workers(jobs: int) -> int:
-    """Pool size: the CPUs this process may use (os.cpu_count() where affinity is unknown), capped by
-    $ASYIELD_JOBS if set, never more than the jobs. One ngspice run (one thread) per worker."""
-    try:
-        cpus = len(os.sched_getaffinity(0))
-    except AttributeError:
-        cpus = os.cpu_count() or 1
-    cap = os.environ.get("ASYIELD_JOBS")
-    if cap:
-        cpus = min(cpus, max(1, int(cap)))
-    return max(1, min(jobs, cpus))
 
 
 def _label(netlist: Path, vdd: float, samples: int, seed: int, extra: str = "") -> str:

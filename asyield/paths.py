@@ -54,3 +54,19 @@ def write_atomic(path: Path, text: str) -> Path:
     tmp.write_text(text)
     os.replace(tmp, path)
     return path
+
+
+def workers(jobs: int | None = None) -> int:
+    """Worker-pool size: the CPUs this process may use (as `nproc` counts them), capped by
+    $ASYIELD_JOBS if set, never more than `jobs`. One tool run (one thread) per worker."""
+    try:
+        cpus = len(os.sched_getaffinity(0))
+    except AttributeError:
+        cpus = os.cpu_count() or 1
+    cap = os.environ.get("ASYIELD_JOBS")
+    if cap:
+        if not cap.isdigit() or int(cap) < 1:
+            from .errors import InputError
+            raise InputError("$ASYIELD_JOBS", cap, "must be a positive whole number")
+        cpus = min(cpus, int(cap))
+    return max(1, cpus if jobs is None else min(jobs, cpus))

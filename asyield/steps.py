@@ -1,106 +1,57 @@
-"""Registers the flow's sign-off steps with the command line (one adapter per step)."""
+"""The flow's steps as the command line knows them: step name -> (module, function(cell) -> results).
+Modules are imported when their step runs, so a step's tools are only needed when it is used."""
 from __future__ import annotations
 
+import importlib
+
 from .cli import register
+from .result import StepResult
+
+STEP_FUNCTIONS = {
+    "extract": ("extract", "extract_step"),
+    "lvs": ("lvs", "lvs_step"),
+    "lef": ("lef", "lef_step"),
+    "drc": ("drc", "drc_step"),
+    "xor": ("xor", "xor_step"),
+    "block": ("block", "block_step"),
+    "mcgate": ("montecarlo", "mc_gate_step"),
+    "mc": ("montecarlo", "mc_step"),
+    "function": ("function", "function_step"),
+    "delay": ("delay", "delay_step"),
+    "bench": ("bench", "bench"),
+}
 
 
-def _extract(cell: str):
-    from .extract import extract_step
-    return extract_step(cell)
+def _lazy(module: str, function: str):
+    def run(cell: str):
+        return getattr(importlib.import_module(f"asyield.{module}"), function)(cell)
+    return run
 
 
-def _lvs(cell: str):
-    from .lvs import lvs_step
-    return lvs_step(cell)
-
-
-def _lef(cell: str):
-    from .lef import lef_step
-    return lef_step(cell)
-
-
-register("extract", _extract)
-register("lvs", _lvs)
-register("lef", _lef)
-
-
-def _drc(cell: str):
-    from .drc import drc_step
-    return drc_step(cell)
-
-
-def _xor(cell: str):
-    from .xor import xor_step
-    return xor_step(cell)
-
-
-register("drc", _drc)
-register("xor", _xor)
-
-
-def _block(cell: str):
-    from .block import block_step
-    return block_step(cell)
-
-
-register("block", _block)
-
-
-def _mcgate(cell: str):
-    from .montecarlo import mc_gate_step
-    return mc_gate_step(cell)
-
-
-def _mc(cell: str):
-    from .montecarlo import mc_step
-    return mc_step(cell)
-
-
-def _function(cell: str):
-    from .function import function_step
-    return function_step(cell)
-
-
-def _delay(cell: str):
-    from .delay import delay_step
-    return delay_step(cell)
-
-
-register("mcgate", _mcgate)
-register("mc", _mc)
-register("function", _function)
-register("delay", _delay)
-
-
-def _char(cell: str):
+def _char(cell: str) -> list[StepResult]:
+    """Liberty against a fresh characterisation, limits against the spec, specify against Liberty."""
     from .liberty import consistency_step, limits_step
     from .verilog import specify_step
     return [consistency_step([cell]), limits_step(), specify_step()]
 
 
-def _views(cell: str):
+def _views(cell: str) -> list[StepResult]:
     """Every committed view of `cell`, rebuilt from committed sources (topology, rules, sizing)."""
     from .cdl import write_library_cdl
     from .characterise import build_views
     from .datasheet import write_datasheet
     from .lef import build_lef
-    from .result import StepResult
     paths = [build_lef(), *build_views(cell), write_library_cdl(), write_datasheet(cell)]
     return [StepResult("views", True, f"wrote {p}") for p in paths]
 
 
-def _datasheet(cell: str):
+def _datasheet(cell: str) -> list[StepResult]:
     from .datasheet import write_datasheet
-    from .result import StepResult
     return [StepResult("datasheet", True, f"wrote {write_datasheet(cell)}")]
 
 
-def _bench(cell: str):
-    from .bench import bench
-    return bench(cell)
-
-
+for _name, (_module, _function) in STEP_FUNCTIONS.items():
+    register(_name, _lazy(_module, _function))
 register("char", _char)
 register("views", _views)
 register("datasheet", _datasheet)
-register("bench", _bench)

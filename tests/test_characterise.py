@@ -46,12 +46,13 @@ def test_bad_index_ranges_name_file_and_entry(tmp_path):
         C.liberty_corners(s)
 
 
-def test_workers_from_cpu_count_or_env(monkeypatch):
+def test_workers_from_nproc_or_env(monkeypatch):
     import os
+    nproc = len(os.sched_getaffinity(0))
     monkeypatch.delenv("ASYIELD_JOBS", raising=False)
-    assert C.workers() == os.cpu_count()
-    monkeypatch.setenv("ASYIELD_JOBS", "3")
-    assert C.workers() == 3
+    assert C.workers() == nproc and C.workers(1) == 1
+    monkeypatch.setenv("ASYIELD_JOBS", "1")
+    assert C.workers() == 1
     monkeypatch.setenv("ASYIELD_JOBS", "two")
     with pytest.raises(InputError, match="ASYIELD_JOBS"):
         C.workers()
