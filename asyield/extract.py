@@ -14,6 +14,7 @@ from typing import Sequence
 
 from .errors import InputError, ToolError
 from .paths import BUILD, kit, run_dir as make_run_dir, write_atomic
+from .simulate import logical_lines, spice_number
 from .result import StepResult
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -124,39 +125,9 @@ class ExtractResult:
     seconds: float
 
 
-_UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12,
-          "a": 1e-18}
-
-
-def spice_number(text: str) -> float:
-    """A SPICE value with an optional scale suffix (0.1f, 2.5k, 1meg)."""
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text.strip())
-    if not m:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    suffix = m.group(2).lower()
-    for unit in ("meg", "f", "p", "n", "u", "m", "k", "g", "t", "a"):
-        if suffix.startswith(unit):
-            return float(m.group(1)) * _UNITS[unit]
-    return float(m.group(1))
-
-
-def _logical_lines(text: str) -> list[str]:
-    """Join '+' continuation lines; drop comments and blank lines."""
-    out: list[str] = []
-    for raw in text.splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+") and out:
-            out[-1] += " " + s[1:].strip()
-        else:
-            out.append(s)
-    return out
-
-
 def parse_netlist(path: Path, top: str) -> Netlist:
     """The .subckt `top` of a Magic (or CDL) netlist: ports, X device cards, R and C elements."""
-    lines = _logical_lines(Path(path).read_text())
+    lines = logical_lines(Path(path).read_text())
     ports: tuple[str, ...] | None = None
     devs, res, caps = [], [], []
     inside = False

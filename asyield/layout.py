@@ -6,7 +6,7 @@ um only at the GDS boundary.
 
 Rules are read through a `Rules` recorder that tells the two ways a rule is used apart:
 - `bind`: the rule sets a drawn dimension (loosening it one grid step changes the drawing and
-  must make DRC fail: tests/test_drc.py);
+  must make DRC fail: tests/test_30_drc.py);
 - `check`: the drawing has slack against the rule; the generator verifies the slack and refuses
   to draw (LayoutError naming the rule) when it is gone.
 

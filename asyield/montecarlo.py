@@ -8,7 +8,7 @@ the `<section>_mm` block of sky130.lib.spice). We read those from the kit files,
 section once, read each device's base delvto there (it carries the corner shift), and per sample
 `alter` every delvto to base + sigma * z with z ~ N(0,1) drawn by numpy from a fixed seed, then rerun
 one DC sweep (one source drives both copies' inputs; the copies are independent, so one sweep gives
-both transfer curves). tests/test_montecarlo.py checks this against N copies in the kit's *_mm section.
+both transfer curves). tests/test_52_montecarlo.py checks this against N copies in the kit's *_mm section.
 
 Criterion (thesis 2.2.1, Seevinck's method). Two copies of the cell; the VTC of one and the mirrored
 VTC of the other form the butterfly; the SNM is the side of the largest square inscribed in the

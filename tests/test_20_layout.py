@@ -99,3 +99,14 @@ def test_lvtn_clear_of_vgnd_edge_and_neighbour_hvtp(tmp_path):
         below = t.template["neighbour_hvtp_y0"] - y1
         d = math.hypot(x0, below) if below > 0 else x0
         assert d >= t.rule("lvtn.9") - 1e-9 and r.width - x1 == pytest.approx(x0)
+
+
+@pytest.mark.parametrize("rid", sorted(rules_checked(load_cell("inv_1"))))
+def test_each_checked_rule_can_stop_the_generator(tmp_path, rid):
+    """Rules the drawing has slack against are verified, not assumed: made stricter than the
+    drawing allows, each one makes the generator refuse, naming it."""
+    t = load_tech()
+    r = t.rules[rid]
+    strict = t.with_rule(rid, r.value * 100 if r.kind == "area" else r.value + 2.0)
+    with pytest.raises(LayoutError, match=rid.replace(".", r"\.")):
+        draw(load_cell("inv_1"), strict, tmp_path / "inv.gds")

@@ -52,7 +52,7 @@ def test_fo4_measured_at_the_liberty_corners(measured):
 
 def test_rise_and_fall_are_not_swapped(measured):
     """With a slow nfet and a fast pfet (sf_025C) the output falls slower than it rises; with a fast
-    nfet and a slow pfet (fs_025C) the other way round (test_corners.py proves the corner names)."""
+    nfet and a slow pfet (fs_025C) the other way round (test_15_corners.py proves the corner names)."""
     sf, fs = measured["sf_025C"], measured["fs_025C"]
     assert sf.tphl_ns > sf.tplh_ns
     assert fs.tplh_ns > fs.tphl_ns

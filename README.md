@@ -28,3 +28,18 @@ Icarus Verilog on `PATH`:
 | step times | `bench` | `make bench` |
 
 Everything generated goes under `build/` (never committed). `UNMET.md` lists the figures not yet met.
+
+## Conventions
+- Names follow the kit's grammar: `sky130_asy_sc_ulv__<cell>_<drive>`, corners `<process>_<temp>_<supply>`
+  (`tt_025C_0v50`). The process letters say what a corner does to *our* devices, nfet first:
+  `sf_025C` is slow nfet_01v8_lvt, fast pfet_01v8, which is the kit's model section `fs`
+  (`tech/sky130A/corners.toml`; `tests/test_15_corners.py` measures it).
+- Devices: `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8` only, widths on a 0.01 um
+  grid; the floor that binds is the model's smallest bin (W = 0.42 um), above difftap.2b (0.36 um).
+- The yield gate: butterfly (inscribed-square) SNM with the kit's per-instance `delvto` mismatch,
+  at every corner of the list; pass when SNM mean / sd >= 3.0 and no sample fails (`spec/library.toml`).
+- Committed evidence: `reports/<cell>/sizing.toml` (the chosen widths and why each one-step shrink
+  fails), `reports/<cell>/mc.md` (`make mc`), `reports/bench.md` (`make bench`).
+- Adding a cell is adding `cells/<cell>/topology.toml`; `make size` then `make views` rebuild its
+  evidence and views. The layout generator has one template so far (`inverter`); a topology that
+  names another is refused with the file and the entry. Worker pools size themselves from `nproc` (`ASYIELD_JOBS` caps them).
