@@ -8,7 +8,6 @@ Run folders: build/block/<step>/.
 from __future__ import annotations
 
 import json
-import os
 import re
 import subprocess
 import time
@@ -20,6 +19,7 @@ from typing import Any, Callable, Sequence
 from .data import check_keys, load_toml, number
 from .errors import InputError, ToolError
 from .paths import REPO, hd, kit, run_dir, write_atomic
+from .tools import run_tool
 from .result import StepResult
 from .spec import Spec, load_spec
 from .tech import Corner, Tech, load_tech
@@ -148,20 +148,8 @@ def tcl_config(values: dict[str, Any]) -> str:
     return "".join(f"set ::asy({k}) {word(v)}\n" for k, v in values.items())
 
 
-def _run(cmd: list[str], cwd: Path, log: str, env: dict[str, str] | None = None,
-         timeout: float = 900) -> subprocess.CompletedProcess:
-    e = dict(os.environ)
-    e.update({"TMPDIR": TMPDIR, "OMP_NUM_THREADS": "1"})
-    e.update(env or {})
-    try:
-        p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, env=e, timeout=timeout,
-                           stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise ToolError(f"{cmd[0]} is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise ToolError(f"{cmd[0]} did not finish in {timeout:.0f} s in {cwd}") from None
-    (cwd / log).write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
-    return p
+def _run(cmd: list[str], cwd: Path, log: str, env: dict[str, str] | None = None) -> subprocess.CompletedProcess:
+    return run_tool(cmd, cwd, log, {"TMPDIR": TMPDIR, **(env or {})})
 
 
 def _tail(p: subprocess.CompletedProcess, n: int = 6) -> str:

@@ -28,7 +28,6 @@ its rail; otherwise the point is re-run with a window 4x longer (at most MAX_RET
 from __future__ import annotations
 
 import json
-import os
 import re
 import string
 from concurrent.futures import ThreadPoolExecutor

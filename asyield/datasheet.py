@@ -10,7 +10,6 @@ Monte Carlo figures are read from the committed reports (reports/<cell>/sizing.t
 """
 from __future__ import annotations
 
-import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path

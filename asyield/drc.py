@@ -7,7 +7,6 @@ three report zero errors.
 from __future__ import annotations
 
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -24,6 +23,7 @@ from . import arrays
 from .errors import AsyError, ToolError
 from . import paths
 from .paths import workers, kit, write_atomic
+from .tools import run_tool
 from .result import StepResult
 from .tech import TECH_DIR, Tech, load_tech
 from .topology import Cell
@@ -34,7 +34,6 @@ OWN_RULES = TECH_DIR / "asyield_rules.drc"
 KIT_SWITCHES = {"feol": "true", "beol": "true", "offgrid": "true"}
 # Rule ids our script checks; each must appear as a category of its report, or the run is not trusted.
 OWN_RULE_IDS = ("licon.15", "npc.4", "lvtn.4b", "lvtn.3a", "lvtn.9", "hvtp.4", "hvtp.5", "nsd.5a", "psd.5a")
-TIMEOUT_S = 600
 
 
 def _clean_dir(run_dir: Path) -> Path:
@@ -47,15 +46,7 @@ def _clean_dir(run_dir: Path) -> Path:
 
 
 def _run(cmd: list[str], cwd: Path, log: Path) -> subprocess.CompletedProcess:
-    try:
-        p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                           timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise ToolError(f"{cmd[0]} is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise ToolError(f"{cmd[0]} did not finish in {TIMEOUT_S} s; see {cwd}") from None
-    write_atomic(log, f"$ {' '.join(cmd)}\n{p.stdout}\n--- stderr ---\n{p.stderr}")
-    return p
+    return run_tool(cmd, cwd, log)
 
 
 def _rule_id(why: str) -> str:

@@ -5,7 +5,6 @@ from __future__ import annotations
 import fcntl
 import hashlib
 import re
-import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,11 +13,11 @@ from typing import Sequence
 
 from .errors import InputError, ToolError
 from .paths import BUILD, kit, run_dir as make_run_dir, write_atomic
+from .tools import run_tool
 from .simulate import logical_lines, spice_number
 from .result import StepResult
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
-MAGIC_TIMEOUT_S = 600          # a guard against a hung tool, not a result limit
 CACHE_VERSION = "1"            # bump when the way a netlist is written changes
 
 
@@ -45,16 +44,8 @@ def run_magic(script: str, run_dir: Path, name: str) -> str:
     ASYIELD-DONE, and its absence is a failure."""
     rc = kit() / "libs.tech/magic/sky130A.magicrc"
     path = write_atomic(run_dir / f"{name}.tcl", script)
-    try:
-        p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), path.name],
-                           cwd=run_dir, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                           timeout=MAGIC_TIMEOUT_S)
-    except FileNotFoundError:
-        raise ToolError("magic is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise ToolError(f"magic did not finish {path} in {MAGIC_TIMEOUT_S} s") from None
+    p = run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), path.name], run_dir, f"{name}.log")
     log = p.stdout + "\n--- stderr ---\n" + p.stderr
-    (run_dir / f"{name}.log").write_text(log)
     m = re.search(r"^ASYIELD-NO-CELL: (.*)$", p.stdout, re.M)
     if m:
         raise ToolError(f"magic: {m.group(1).strip()}; see {run_dir / (name + '.log')}")

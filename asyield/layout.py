@@ -28,7 +28,7 @@ from .errors import AsyError, InputError
 from .paths import run_dir
 from .spec import load_spec
 from .tech import Tech, load_tech
-from .topology import Cell, load_cell
+from .topology import Cell
 
 NM = 1000  # nm per um
 

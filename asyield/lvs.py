@@ -4,7 +4,6 @@ layout). netgen exits 0 whatever the result: the report is parsed, and only
 from __future__ import annotations
 
 import re
-import subprocess
 import time
 from collections import Counter
 from pathlib import Path
@@ -13,9 +12,9 @@ from typing import Sequence
 from .errors import InputError, ToolError
 from .extract import Netlist, parse_netlist, render
 from .paths import kit, run_dir as make_run_dir, write_atomic
+from .tools import run_tool
 from .result import StepResult
 
-NETGEN_TIMEOUT_S = 600         # a guard against a hung tool, not a result limit
 MATCH = "Final result: Circuits match uniquely."
 PROPERTY_ERRORS = "Property errors were found"
 
@@ -72,15 +71,8 @@ def lvs(layout_spice: Path, schematic_cdl: Path, top: str, run_dir: Path) -> Ste
     cmd = ["netgen", "-batch", "lvs", f"{Path(layout_spice).resolve()} {top}",
            f"{Path(schematic_cdl).resolve()} {top}", setup.name, report.name]
     t0 = time.monotonic()
-    try:
-        p = subprocess.run(cmd, cwd=run_dir, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                           timeout=NETGEN_TIMEOUT_S)
-    except FileNotFoundError:
-        raise ToolError("netgen is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise ToolError(f"netgen did not finish in {NETGEN_TIMEOUT_S} s in {run_dir}") from None
+    p = run_tool(cmd, run_dir, "netgen.log")
     seconds = time.monotonic() - t0
-    (run_dir / "netgen.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
     if not report.exists():
         raise ToolError(f"netgen wrote no report (exit {p.returncode}); see {run_dir / 'netgen.log'}")
     passed, why = parse_report(report.read_text())

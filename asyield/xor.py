@@ -6,17 +6,16 @@ from __future__ import annotations
 
 import json
 import shutil
-import subprocess
 from pathlib import Path
 
 from .errors import ToolError
 from .paths import hd, run_dir, write_atomic
+from .tools import run_tool
 from .result import StepResult
 from .tech import load_tech
 
 SCRIPT = Path(__file__).resolve().parent / "templates" / "klayout" / "xor.py"
 LAYERS = ("diff", "poly", "li1", "met1")      # the drawing layers compared (tech layer names + .drawing)
-TIMEOUT_S = 600
 
 
 def compare(gds: Path, top: str, out_dir: Path, library: Path | None = None) -> dict:
@@ -36,12 +35,7 @@ def compare(gds: Path, top: str, out_dir: Path, library: Path | None = None) -> 
     config = write_atomic(out_dir / "config.json", json.dumps(cfg, indent=1))
     shutil.copy(SCRIPT, out_dir / "xor.py")
     cmd = ["klayout", "-b", "-r", "xor.py", "-rd", f"config={config.name}"]
-    try:
-        p = subprocess.run(cmd, cwd=out_dir, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                           timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise ToolError("klayout is not on PATH") from None
-    write_atomic(out_dir / "xor.log", f"$ {' '.join(cmd)}\n{p.stdout}\n--- stderr ---\n{p.stderr}")
+    p = run_tool(cmd, out_dir, "xor.log")
     if p.returncode != 0 or not report.exists():
         raise ToolError(f"the KLayout XOR failed (exit {p.returncode}); see {out_dir / 'xor.log'}")
     return json.loads(report.read_text())

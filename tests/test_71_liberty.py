@@ -12,7 +12,7 @@ from asyield import liberty as L
 from asyield.characterise import STEP, liberty_corners
 from asyield.extract import extracted
 from asyield.errors import InputError
-from asyield.paths import BUILD, REPO
+from asyield.paths import BUILD
 from asyield.spec import load_spec
 from asyield.topology import cell_names
 

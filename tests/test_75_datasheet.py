@@ -9,7 +9,6 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from asyield import liberty as L
 from asyield.characterise import liberty_corners
 from asyield.datasheet import DATASHEETS, kit_dut, kit_name, mc_summary, read_datasheet
 from asyield.extract import extracted
