@@ -177,15 +177,17 @@ def disagreements(alt: mc.McResult, ref: mc.MmReference) -> list[str]:
     return out
 
 
-@pytest.fixture(scope="module")
-def alter_vs_mm(netlist):
-    tt = TECH.corner("tt_025C")
+@pytest.fixture(scope="module", params=["tt_025C", "sf_125C"])
+def alter_vs_mm(netlist, request):
+    """At the typical corner and at the gate's worst corner (the skewed section's delvto shift and
+    the temperature must carry over to the alter method too)."""
+    tt = TECH.corner(request.param)
     jobs = {f"alter x{s:.3f}": (lambda s=s: mc.run_mc(netlist, CELL, tt, SPEC.vdd, ALTER_SAMPLES, SPEC.seed,
-                                                         _rd(f"alter_{s:.3f}"), mismatch_scale=s))
+                                                         _rd(f"alter_{tt.name}_{s:.3f}"), mismatch_scale=s))
             for s in (1.0, math.sqrt(2), 1 / math.sqrt(2))}
     for sd in MM_SEEDS:
         jobs[f"mm {sd}"] = (lambda sd=sd: mc.mm_reference(netlist, CELL, tt.section, SPEC.vdd, MM_COPIES, (sd,),
-                                                          _rd(f"mm_{sd}"), temp=tt.temp))
+                                                          _rd(f"mm_{tt.name}_{sd}"), temp=tt.temp))
     with ThreadPoolExecutor(mc.workers(len(jobs))) as ex:
         futs = {k: ex.submit(f) for k, f in jobs.items()}
         res = {k: f.result() for k, f in futs.items()}
