@@ -25,6 +25,12 @@ OUTLINE = (81, 4)                               # areaid.standardc: the cell out
 NM = 1000
 
 
+def site_width() -> float:
+    """The template's site width (um), tech/sky130A/template.toml."""
+    from .tech import load_tech
+    return float(load_tech().template["site_width"])
+
+
 @dataclass(frozen=True)
 class Slot:
     master: str                 # CELL or a kit cell name
@@ -85,7 +91,7 @@ def _reference(cell, x: int, y: int, w: int, h: int, mirror_x: bool, mirror_y: b
     return gdstk.Reference(cell, (x / NM, y / NM))
 
 
-def build(arr: Arrangement, cell_gds: Path, cell_top: str, out_gds: Path, site: float = 0.46) -> tuple[Path, str]:
+def build(arr: Arrangement, cell_gds: Path, cell_top: str, out_gds: Path, site: float | None = None) -> tuple[Path, str]:
     """Write `arr` with `cell_top` (from `cell_gds`) as CELL into `out_gds`; return (path, top name)."""
     cell_gds = Path(cell_gds)
     ours = gdstk.read_gds(str(cell_gds))
@@ -98,7 +104,7 @@ def build(arr: Arrangement, cell_gds: Path, cell_top: str, out_gds: Path, site: 
         raise InputError(cell_gds, sorted(clash)[0], "has the name of a kit cell; rename it")
     cw, ch = outline(cell_gds, cell_top)
     kit_dims = _kit_outlines()
-    site_nm = _nm(site)
+    site_nm = _nm(site_width() if site is None else site)
 
     lib = gdstk.Library(name="asyield_arrays", unit=1e-6, precision=1e-9)
     for c in ours.cells:
@@ -172,12 +178,12 @@ FLIPPED_ROWS = Arrangement(
 ARRANGEMENTS = (LONE, ABUTMENT, FLIPPED_ROWS)
 
 
-def combined(cell_sites: int, site: float = 0.46, gap_sites: int = 12) -> Arrangement:
+def combined(cell_sites: int, site: float | None = None, gap_sites: int = 12) -> Arrangement:
     """All arrangements side by side in one layout, `gap_sites` apart (one DRC run covers them all).
 
     cell_sites: the width of the cell under test in sites."""
     kit = _kit_outlines()
-    site_nm = _nm(site)
+    site_nm = _nm(site_width() if site is None else site)
     rows: dict[int, list[Slot]] = {}
     x = 0
     for arr in ARRANGEMENTS:
