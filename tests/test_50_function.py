@@ -20,12 +20,6 @@ TECH = load_tech()
 
 
 @pytest.fixture(scope="module")
-def netlist() -> Path:
-    from asyield.extract import extracted
-    return extracted(CELL, parasitics=True)
-
-
-@pytest.fixture(scope="module")
 def good(netlist):
     return fn.function_runs(netlist, CELL, tag="test/good")
 

@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import dataclasses
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
@@ -17,12 +16,6 @@ from asyield.tech import load_tech
 CELL = "inv_1"
 SPEC = load_spec()
 TECH = load_tech()
-
-
-@pytest.fixture(scope="module")
-def netlist() -> Path:
-    from asyield.extract import extracted
-    return extracted(CELL, parasitics=True)
 
 
 @pytest.fixture(scope="module")

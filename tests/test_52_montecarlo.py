@@ -31,12 +31,6 @@ NFET = TECH.devices["nfet"].model
 PFET = TECH.devices["pfet"].model
 
 
-@pytest.fixture(scope="module")
-def netlist() -> Path:
-    from asyield.extract import extracted
-    return extracted(CELL, parasitics=True)
-
-
 def _rd(tag: str) -> Path:
     return run_dir(CELL, "mc", f"test/{tag}")
 
