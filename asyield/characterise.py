@@ -36,7 +36,6 @@ from pathlib import Path
 
 import numpy as np
 
-from .cdl import cdl
 from .errors import AsyError, InputError, ToolError
 from .paths import workers, REPO, run_dir, write_atomic
 from .simulate import OPTIONS, model_lib, run_ngspice
@@ -100,21 +99,11 @@ class Dut:
 
 
 def dut(cell_name: str) -> Dut:
-    """Our cell's netlist: Magic extraction with parasitics when asyield.extract exists, else the
-    CDL written from the sized topology (an equivalent stand-in without parasitics)."""
+    """Our cell at its committed size: Magic extraction with parasitics."""
+    from .extract import extracted
     from .size import sized_cell
-    cell = sized_cell(cell_name)
-    sub = load_spec().cell_name(cell_name)
-    try:
-        from .extract import extracted
-    except ImportError:
-        extracted = None
-    if extracted is not None:
-        return Dut(cell, Path(extracted(cell_name, parasitics=True)), sub,
-                   "Magic extraction with parasitics (asyield.extract)")
-    d = run_dir(cell_name, STEP, "netlist")
-    path = write_atomic(d / f"{sub}.spice", cdl(cell))
-    return Dut(cell, path, sub, "CDL from the sized topology (stand-in: asyield.extract not available)")
+    return Dut(sized_cell(cell_name), Path(extracted(cell_name, parasitics=True)), load_spec().cell_name(cell_name),
+               "Magic extraction with parasitics (asyield.extract)")
 
 
 @dataclass(frozen=True)
