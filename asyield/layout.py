@@ -286,7 +286,7 @@ def _inverter(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int]:
     return d, width
 
 
-TEMPLATES = {"inverter": _inverter}
+TEMPLATES = {"inverter": _inverter, "static_cmos": _inverter}   # static_cmos: the general generator replaces this
 
 
 def draw(cell: Cell, tech: Tech, out_gds: Path) -> LayoutResult:

@@ -8,13 +8,13 @@ from __future__ import annotations
 import os
 import re
 import string
-import subprocess
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
 from .errors import InputError, ToolError
 from .paths import kit, write_atomic
+from .tools import run_process
 
 # gmin 1e-15: the default 1e-12 corrupts sub-threshold levels (tool-facts: 0.405 V for a 0.5 V high).
 OPTIONS = ".options gmin=1e-15 reltol=1e-4 abstol=1e-15 vntol=1e-7 noinit"
@@ -40,8 +40,7 @@ def run_ngspice(deck: str, run_dir: Path, name: str = "deck") -> str:
     path = write_atomic(run_dir / f"{name}.spice", deck)
     # .spiceinit in the run folder keeps any user's ~/.spiceinit out and pins one thread.
     write_atomic(run_dir / ".spiceinit", "set num_threads=1\n")
-    p = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, capture_output=True, text=True,
-                       env=env_one_thread())
+    p = run_process(["ngspice", "-b", path.name], run_dir, env_one_thread())
     (run_dir / f"{name}.out").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
     if p.returncode != 0 or "Error" in p.stdout and "fatal" in p.stdout.lower():
         raise ToolError(f"ngspice failed on {path} (exit {p.returncode}); see {run_dir / (name + '.out')}")

@@ -17,3 +17,41 @@ def netlist() -> Path:
     """inv_1 at its committed size, drawn and extracted by Magic with parasitics (cached by layout)."""
     from asyield.extract import extracted
     return extracted("inv_1", parasitics=True)
+
+
+# --------------------------------------------------------------------------- per-cell sign-off
+# Every cell of the library goes through each sign-off step once. The first test that asks for a
+# step starts it for every cell at once (one thread per cell; asyield.tools holds the number of
+# running tool processes to the cores there are), so the suite grows by cells, not by cells x rules.
+
+import threading  # noqa: E402
+from concurrent.futures import Future, ThreadPoolExecutor  # noqa: E402
+
+
+class Signoff:
+    """step name -> callable(cell) -> result; results cached per (step, cell)."""
+
+    def __init__(self, cells: list[str]):
+        self.cells = cells
+        self.steps: dict[str, object] = {}
+        self.futures: dict[tuple[str, str], Future] = {}
+        self.lock = threading.Lock()
+        self.pool = ThreadPoolExecutor(max_workers=max(4, 2 * len(cells)))
+
+    def register(self, step: str, fn) -> None:
+        self.steps.setdefault(step, fn)
+
+    def get(self, step: str, cell: str):
+        with self.lock:
+            if (step, cell) not in self.futures:
+                for c in self.cells:
+                    self.futures[(step, c)] = self.pool.submit(self.steps[step], c)
+        return self.futures[(step, cell)].result()
+
+
+@pytest.fixture(scope="session")
+def signoff():
+    from asyield.topology import cell_names
+    s = Signoff(cell_names())
+    yield s
+    s.pool.shutdown(wait=True, cancel_futures=True)

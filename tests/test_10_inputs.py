@@ -14,7 +14,9 @@ from asyield.errors import InputError, NoKit
 from asyield.paths import REPO, kit
 from asyield.spec import load_spec
 from asyield.tech import TECH_DIR, load_tech
+from asyield import topology
 from asyield.topology import load_cell
+from asyield.verilog import truth_table
 
 CASES = REPO / "tests" / "cases" / "inputs"
 
@@ -114,16 +116,50 @@ def test_unknown_corner_and_cell():
 
 
 @pytest.mark.parametrize("case,entry", [
-    ("topology_floor_below_bin.toml", "floor_steps"),
-    ("topology_unknown_device.toml", "device"),
-    ("topology_bad_net.toml", "devices[0]"),
-    ("topology_unknown_key.toml", "top"),
+    ("inv_1_floor_below_bin.toml", "floor_steps"),
+    ("inv_1_unknown_network.toml", "network"),
+    ("inv_1_unknown_key.toml", "top"),
+    ("inv_1_bad_expression.toml", "pulldown"),
+    ("inv_1_expression_unknown_input.toml", "pulldown"),
+    ("inv_1_device_in_no_group.toml", "group"),
+    ("aoi21_1_device_in_two_groups.toml", "inputs"),
+    # the damage: A1 and B1 swapped in the network, the function line unchanged
+    ("aoi21_1_network_swapped.toml", "pulldown"),
 ])
 def test_bad_topology_names_file_and_entry(case, entry):
     p = CASES / case
     with pytest.raises(InputError) as e:
-        load_cell("inv_1", path=p)
+        load_cell(case.split("_", 2)[0] + "_" + case.split("_", 2)[1], path=p)
     assert str(p) in str(e.value) and entry in str(e.value)
+
+
+def test_swapped_network_names_the_vector_that_disagrees():
+    with pytest.raises(InputError, match=r"disagrees with function .*A1=\d A2=\d B1=\d"):
+        load_cell("aoi21_1", path=CASES / "aoi21_1_network_swapped.toml")
+
+
+@pytest.mark.parametrize("cell,pulldown,pullup,depth", [
+    ("inv_1", "A", "A", 1), ("nand2_1", "A & B", "A | B", 2), ("nor3_1", "A | B | C", "A & B & C", 1),
+    ("aoi21_1", "(A1 & A2) | B1", "(A1 | A2) & B1", 2),
+])
+def test_pullup_is_the_dual_and_matches_the_function(cell, pulldown, pullup, depth):
+    c = load_cell(cell)
+    assert topology.text(c.pulldown) == pulldown and topology.text(c.pullup) == pullup
+    assert topology.depth(c.pulldown) == depth
+    for v, y in truth_table(c):
+        assert topology.conducts(c.pulldown, v, True) == (not y)
+        assert topology.conducts(c.pullup, v, False) == y
+
+
+def test_groups_share_sizes_and_chains_run_from_the_output():
+    c = load_cell("aoi21_1")
+    assert {g.name: (g.network, g.inputs) for g in c.groups} == {
+        "n_a": ("pulldown", ("A1", "A2")), "n_b": ("pulldown", ("B1",)),
+        "p_a": ("pullup", ("A1", "A2")), "p_b": ("pullup", ("B1",))}
+    nets = {t.g: (t.d, t.s) for g in c.groups if g.network == "pulldown" for t in g.transistors}
+    assert nets == {"A1": ("Y", "sn1"), "A2": ("sn1", "VGND"), "B1": ("Y", "VGND")}
+    pnets = {t.g: (t.d, t.s) for g in c.groups if g.network == "pullup" for t in g.transistors}
+    assert pnets == {"A1": ("Y", "sp1"), "A2": ("Y", "sp1"), "B1": ("sp1", "VPWR")}
 
 
 def _run_cli(args: list[str], env: dict[str, str]) -> subprocess.CompletedProcess:
