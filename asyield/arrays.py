@@ -1,4 +1,16 @@
-"""Test placements for DRC: our cell among the kit's tap and fill cells, as a placer puts them.
+"""Test placements for DRC: our cells among the kit's tap, fill and logic cells, as a placer puts them.
+
+Every arrangement is a function of the width of the cell(s) under test in sites (read from the
+outline, `sites`), so one definition serves every cell of the library:
+
+- `lone(w)`: the cell between two kit taps;
+- `abutment(w)`: five copies in one row, mirrored copies among them (edges R|L, R|R, L|L), between taps;
+- `flipped_rows(w)`: three rows flipped on shared VPWR and VGND with kit taps and fills; kit hvtp
+  diagonally next to the cell across VPWR in both diagonals; the cell over the cell across VGND at
+  every site offset 0..w, in all four mirror combinations;
+- `mixed(widths)`: the library's cells abutting each other and the kit's inv_1, nand2_1 and nor2_1
+  on either side, every pair of abutting edges once, in rows flipped on shared rails;
+- `combined(w)`: lone, abutment and flipped rows side by side (one DRC run per tool covers a cell).
 
 Kit cells are placed by reference, copied byte for byte from the kit GDS (never redrawn). Rows are
 stacked as a placer stacks them: row r spans y = r*H .. (r+1)*H; even rows are N, odd rows FS
@@ -9,6 +21,7 @@ FS row): the cell mirrored about its vertical axis. GDS goes to build/ only.
 from __future__ import annotations
 
 import math
+from collections.abc import Mapping
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -21,6 +34,10 @@ from .paths import hd
 CELL = "cell"                                   # stands for the cell under test in a Slot
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 FILL = {n: f"sky130_fd_sc_hd__fill_{n}" for n in (1, 2, 4, 8)}
+# The kit's own logic cells our cells must abut in the mixed rows.
+KIT_NEIGHBOURS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nor2_1")
+TAP_RUN = 40        # sites: at most this many sites of cells between tap columns (LU.2/LU.3: 15 um)
+ROW_SITES = 120     # sites: the mixed rows are packed to about this length
 OUTLINE = (81, 4)                               # areaid.standardc: the cell outline (kit and ours)
 NM = 1000
 
@@ -33,7 +50,7 @@ def site_width() -> float:
 
 @dataclass(frozen=True)
 class Slot:
-    master: str                 # CELL or a kit cell name
+    master: str                 # CELL, a name given to `build_many`, or a kit cell name
     site: int                   # left edge, in sites
     mirrored: bool = False      # flipped about the vertical axis within its row
 
@@ -91,45 +108,79 @@ def _reference(cell, x: int, y: int, w: int, h: int, mirror_x: bool, mirror_y: b
     return gdstk.Reference(cell, (x / NM, y / NM))
 
 
+def sites(gds: Path, top: str, site: float | None = None) -> int:
+    """The width of `top` in `gds` in sites, from its outline; InputError if not a whole number."""
+    w, _ = outline(gds, top)
+    site_nm = _nm(site_width() if site is None else site)
+    if w % site_nm:
+        raise InputError(gds, top, f"outline width {w} nm is not a whole number of {site_nm} nm sites")
+    return w // site_nm
+
+
+def kit_sites(name: str, site: float | None = None) -> int:
+    """The width of a kit hd cell in sites."""
+    return -(-_kit_outlines()[name][0] // _nm(site_width() if site is None else site))
+
+
 def build(arr: Arrangement, cell_gds: Path, cell_top: str, out_gds: Path, site: float | None = None) -> tuple[Path, str]:
     """Write `arr` with `cell_top` (from `cell_gds`) as CELL into `out_gds`; return (path, top name)."""
-    cell_gds = Path(cell_gds)
-    ours = gdstk.read_gds(str(cell_gds))
-    ours_by_name = {c.name: c for c in ours.cells}
-    if cell_top not in ours_by_name:
-        raise InputError(cell_gds, cell_top, "cell not in the GDS")
+    return build_many(arr, {CELL: (cell_gds, cell_top)}, out_gds, site)
+
+
+def build_many(arr: Arrangement, ours: Mapping[str, tuple[Path, str]], out_gds: Path,
+               site: float | None = None) -> tuple[Path, str]:
+    """Write `arr` into `out_gds`; return (path, top name).
+
+    `ours` maps each slot master that is not a kit cell to the (GDS file, top cell) drawing it; all
+    of them must have the same height as the kit cells. Cells read from several files must not
+    share a name unless their shapes are the same."""
     raw = _kit_raw()
-    clash = set(ours_by_name) & set(raw)
-    if clash:
-        raise InputError(cell_gds, sorted(clash)[0], "has the name of a kit cell; rename it")
-    cw, ch = outline(cell_gds, cell_top)
     kit_dims = _kit_outlines()
     site_nm = _nm(site_width() if site is None else site)
-
     lib = gdstk.Library(name="asyield_arrays", unit=1e-6, precision=1e-9)
-    for c in ours.cells:
-        lib.add(c)
+    added: dict[str, tuple[gdstk.Cell, Path]] = {}
+    masters: dict[str, tuple[gdstk.Cell, tuple[int, int]]] = {}
+    for key, (gds, top) in ours.items():
+        gds = Path(gds)
+        cells = {c.name: c for c in gdstk.read_gds(str(gds)).cells}
+        if top not in cells:
+            raise InputError(gds, top, "cell not in the GDS")
+        clash = set(cells) & set(raw)
+        if clash:
+            raise InputError(gds, sorted(clash)[0], "has the name of a kit cell; rename it")
+        for name, c in cells.items():
+            if name in added:
+                if _shapes(added[name][0]) != _shapes(c):
+                    raise InputError(gds, name, f"differs from the cell of that name in {added[name][1]}")
+                continue
+            added[name] = (c, gds)
+            lib.add(c)
+        masters[key] = (added[top][0], outline(gds, top))
+    heights = {h for _, (_, h) in masters.values()}
+    if len(heights) > 1:
+        raise InputError(arr.name, "height", f"our cells differ in height: {sorted(heights)} nm")
+
     top = gdstk.Cell(f"asy_{arr.name}")
     used_kit: set[str] = set()
     for r, slots in arr.rows:
         flipped = r % 2 != 0
         taken: list[tuple[int, int, str]] = []
         for s in slots:
-            if s.master == CELL:
-                master, (w, h) = ours_by_name[cell_top], (cw, ch)
+            if s.master in masters:
+                master, (w, h) = masters[s.master]
             elif s.master in raw:
                 master, (w, h) = raw[s.master], kit_dims[s.master]
                 used_kit.add(s.master)
             else:
-                raise InputError(arr.name, s.master, "is neither the cell under test nor a kit hd cell")
-            if h != ch:
-                raise InputError(arr.name, s.master, f"height {h} nm differs from the cell's {ch} nm")
+                raise InputError(arr.name, s.master, "is neither one of our cells given to build nor a kit hd cell")
+            if h != kit_dims[TAP][1]:
+                raise InputError(arr.name, s.master, f"height {h} nm differs from the kit's {kit_dims[TAP][1]} nm")
             x0 = s.site * site_nm
             for a, b, other in taken:
                 if x0 < b and a < x0 + w:
                     raise InputError(arr.name, f"row {r} site {s.site}", f"{s.master} overlaps {other}")
             taken.append((x0, x0 + w, s.master))
-            top.add(_reference(master, x0, r * ch, w, h, flipped, s.mirrored))
+            top.add(_reference(master, x0, r * h, w, h, flipped, s.mirrored))
     for name in sorted(used_kit):
         lib.add(raw[name])
         for dep in raw[name].dependencies(True):
@@ -143,56 +194,240 @@ def build(arr: Arrangement, cell_gds: Path, cell_top: str, out_gds: Path, site: 
     return out_gds, top.name
 
 
-def _slots(*items: tuple) -> tuple[Slot, ...]:
-    """Slots from (master, site) or (master, site, mirrored) tuples."""
-    return tuple(Slot(*it) for it in items)
+def _shapes(cell: gdstk.Cell) -> frozenset:
+    out = {(p.layer, p.datatype, tuple(sorted((_nm(x), _nm(y)) for x, y in p.points))) for p in cell.polygons}
+    out |= {(lab.layer, lab.texttype, lab.text, _nm(lab.origin[0]), _nm(lab.origin[1])) for lab in cell.labels}
+    out |= {(ref.cell.name if isinstance(ref.cell, gdstk.Cell) else str(ref.cell), _nm(ref.origin[0]),
+             _nm(ref.origin[1]), ref.rotation, ref.x_reflection) for ref in cell.references}
+    return frozenset(out)
 
 
-C, F1, F2 = CELL, FILL[1], FILL[2]
+# ---------------------------------------------------------------------------------------------------
+# Arrangements. A row is written as a list of pieces: (master, mirrored) or an int n (n sites of
+# kit fill, widest first). Rows of one block are padded with fill to the block's width.
 
-LONE = Arrangement(
-    "lone", "the cell between two kit tap cells",
-    ((0, _slots((TAP, 0), (C, 1), (TAP, 4))),))
 
-ABUTMENT = Arrangement(
-    "abutment", "five copies abutted in one row, mirrored copies included (edges R|L, R|R, L|L), "
-                "between kit taps",
-    ((0, _slots((TAP, 0), (C, 1), (C, 4), (C, 7, True), (C, 10, True), (C, 13), (TAP, 16))),))
+def _fills(n: int) -> list[tuple[str, bool]]:
+    out = []
+    for k in (8, 4, 2, 1):
+        while n >= k:
+            out.append((FILL[k], False))
+            n -= k
+    return out
 
-# Rows flipped on shared rails. Row 1 (FS) shares VPWR with row 0, row -1 (FS) shares VGND.
-# Across VPWR: kit hvtp (taps, fills: y 1.25..2.72 of their own rows) diagonally next to our cell
-# in the other row, both diagonals (sites 3|4, 6|7 and 10|11): without hvtp at the cell's VPWR
-# edge these islands touch at corners. Across VGND: our cell on our cell at site offsets 0, 1, 2
-# and 3 (its lvtn meets the other row's lvtn at the shared rail), mirrored and not.
-FLIPPED_ROWS = Arrangement(
-    "flipped_rows", "three rows flipped on shared VPWR and VGND rails with kit taps and fills; "
-                    "kit hvtp diagonally next to the cell across VPWR, the cell at site offsets 0-3 across VGND",
-    ((1, _slots((TAP, 0), (C, 1), (TAP, 4), (F2, 5), (C, 7, True), (F1, 10), (C, 11), (C, 14, True),
-                (TAP, 17), (F2, 18))),
-     (0, _slots((TAP, 0), (F2, 1), (F1, 3), (C, 4), (F1, 7), (C, 8, True), (TAP, 11), (C, 12),
-                (C, 15, True), (F1, 18), (TAP, 19))),
-     (-1, _slots((TAP, 0), (F1, 1), (C, 2, True), (C, 5), (C, 8), (TAP, 11), (C, 12, True), (F2, 15),
-                 (C, 17), (TAP, 20))),
-     ))
 
-ARRANGEMENTS = (LONE, ABUTMENT, FLIPPED_ROWS)
+def _width(master: str, widths: Mapping[str, int]) -> int:
+    return widths[master] if master in widths else kit_sites(master)
+
+
+def _expand(pieces, widths: Mapping[str, int]) -> list[tuple[str, bool, int]]:
+    out = []
+    for p in pieces:
+        for m, mir in (_fills(p) if isinstance(p, int) else [p]):
+            out.append((m, mir, _width(m, widths)))
+    return out
+
+
+def _blocks_to_rows(blocks: list[dict[int, list]], rows: tuple[int, ...], widths: Mapping[str, int],
+                    tap_run: int = TAP_RUN) -> tuple[tuple[int, tuple[Slot, ...]], ...]:
+    """Lay blocks left to right in every row, each row of a block padded with fill to the block's
+    width, a tap column at both ends and between blocks so that no run between taps exceeds
+    `tap_run` sites (a block wider than that stands alone between two tap columns)."""
+    out: dict[int, list[Slot]] = {r: [] for r in rows}
+    x = 0
+    tap_w = kit_sites(TAP)
+
+    def tap_column() -> None:
+        nonlocal x
+        for r in rows:
+            out[r].append(Slot(TAP, x))
+        x += tap_w
+
+    tap_column()
+    run = 0
+    for blk in blocks:
+        exp = {r: _expand(blk.get(r, []), widths) for r in rows}
+        bw = max(sum(w for *_, w in e) for e in exp.values())
+        if run and run + bw > tap_run:
+            tap_column()
+            run = 0
+        for r in rows:
+            at = x
+            for m, mir, w in exp[r] + _expand([bw - sum(w for *_, w in exp[r])], widths):
+                out[r].append(Slot(m, at, mir))
+                at += w
+        x += bw
+        run += bw
+    tap_column()
+    return tuple((r, tuple(out[r])) for r in sorted(rows, reverse=True))
+
+
+def lone(w: int) -> Arrangement:
+    """The cell (w sites) between two kit tap cells."""
+    return Arrangement("lone", "the cell between two kit tap cells",
+                       ((0, (Slot(TAP, 0), Slot(CELL, 1), Slot(TAP, 1 + w))),))
+
+
+def abutment(w: int) -> Arrangement:
+    """Five copies in one row: N N M M N (edges R|L, R|R, R|L of the mirrored pair, L|L), between taps."""
+    orient = (False, False, True, True, False)
+    slots = [Slot(TAP, 0)] + [Slot(CELL, 1 + k * w, m) for k, m in enumerate(orient)] + [Slot(TAP, 1 + 5 * w)]
+    return Arrangement("abutment", "five copies abutted in one row, mirrored copies included (edges R|L, R|R, "
+                                   "L|L), between kit taps", ((0, tuple(slots)),))
+
+
+def flipped_rows(w: int) -> Arrangement:
+    """Rows 1 (FS), 0 (N), -1 (FS): row 1 shares VPWR with row 0, row -1 shares VGND with it.
+
+    Across VPWR: kit hvtp (a tap or fill_1) diagonally next to the cell in the other row, in both
+    diagonals, the cell plain and mirrored. Across VGND: the cell in row 0 over the cell in row -1
+    shifted by d = 0..w sites, for each of the four mirror combinations. Everything else is kit
+    fill; tap columns at least every TAP_RUN sites."""
+    C = CELL
+    blocks: list[dict[int, list]] = []
+    for kit, m in ((TAP, False), (FILL[1], True)):
+        # kit at column w-1 in row 0 and w in row 1, the cell at w.. in row 0 and ..w-1 in row 1
+        blocks.append({1: [(C, m), (kit, False)], 0: [w - 1, (kit, False), (C, m)]})
+        # the other diagonal: cell then kit in row 0, kit then cell in row 1
+        blocks.append({0: [(C, m), (kit, False)], 1: [w - 1, (kit, False), (C, m)]})
+    for d in range(w + 1):
+        for a, b in ((False, False), (False, True), (True, False), (True, True)):
+            blocks.append({0: [(C, a)], -1: [d, (C, b)]})
+    return Arrangement("flipped_rows", "three rows flipped on shared VPWR and VGND rails with kit taps and fills; "
+                                       "kit hvtp diagonally next to the cell across VPWR, the cell over the cell "
+                                       f"across VGND at site offsets 0-{w}, mirrored and not",
+                       _blocks_to_rows(blocks, (1, 0, -1), {C: w}))
+
+
+ARRANGEMENT_FUNCTIONS = (lone, abutment, flipped_rows)
+
+
+def arrangements(w: int) -> tuple[Arrangement, ...]:
+    """Every single-cell arrangement for a cell w sites wide."""
+    return tuple(f(w) for f in ARRANGEMENT_FUNCTIONS)
 
 
 def combined(cell_sites: int, site: float | None = None, gap_sites: int = 12) -> Arrangement:
-    """All arrangements side by side in one layout, `gap_sites` apart (one DRC run covers them all).
-
-    cell_sites: the width of the cell under test in sites."""
-    kit = _kit_outlines()
+    """All single-cell arrangements side by side in one layout, `gap_sites` apart (one DRC run
+    covers them all). cell_sites: the width of the cell under test in sites."""
     site_nm = _nm(site_width() if site is None else site)
     rows: dict[int, list[Slot]] = {}
     x = 0
-    for arr in ARRANGEMENTS:
+    for arr in arrangements(cell_sites):
         end = 0
         for r, slots in arr.rows:
             for s in slots:
                 rows.setdefault(r, []).append(Slot(s.master, s.site + x, s.mirrored))
-                w = cell_sites if s.master == CELL else -(-kit[s.master][0] // site_nm)
+                w = cell_sites if s.master == CELL else -(-_kit_outlines()[s.master][0] // site_nm)
                 end = max(end, s.site + w)
         x += end + gap_sites
     return Arrangement("all", "every arrangement side by side",
                        tuple((r, tuple(v)) for r, v in sorted(rows.items(), reverse=True)))
+
+
+# ---------------------------------------------------------------------------------------------------
+# The mixed rows.
+
+Edge = tuple[str, str]          # (master, "L" or "R"): a cell's edge as drawn (unmirrored)
+
+
+def _other(e: Edge) -> Edge:
+    return (e[0], "R" if e[1] == "L" else "L")
+
+
+def abutting_edges(left: Slot, right: Slot) -> tuple[Edge, Edge]:
+    """The drawn edges that meet where `left` abuts `right`, as a sorted pair (the same pair mirrored
+    as a whole is the same geometry mirrored)."""
+    a = (left.master, "L" if left.mirrored else "R")
+    b = (right.master, "R" if right.mirrored else "L")
+    return tuple(sorted((a, b)))
+
+
+def mixed_pairs(ours, kit=KIT_NEIGHBOURS) -> set[tuple[Edge, Edge]]:
+    """Every pair of edges the mixed rows must abut: each edge of our cells against each edge of our
+    cells (itself included) and of the kit's neighbours."""
+    mine = [(c, s) for c in ours for s in "LR"]
+    theirs = [(c, s) for c in kit for s in "LR"]
+    out = {tuple(sorted((a, b))) for i, a in enumerate(mine) for b in mine[i:]}
+    out |= {tuple(sorted((a, b))) for a in mine for b in theirs}
+    return out
+
+
+def mixed(widths: Mapping[str, int], kit=KIT_NEIGHBOURS, row_sites: int = ROW_SITES,
+          tap_run: int = TAP_RUN, min_rows: int = 3) -> Arrangement:
+    """The library's cells (name -> width in sites) abutting each other and the kit's `kit` cells,
+    every pair of edges of `mixed_pairs` at least once, plain and mirrored, in rows 0, 1, 2 ... flipped
+    on shared rails (odd rows FS; at least `min_rows` rows), each run of cells between kit tap columns,
+    rows padded with fill.
+
+    Built as walks: after a cell whose right-facing edge is e, the next cell is placed so that its
+    left-facing edge makes a pair with e not yet covered; a walk ends when no such pair is left or
+    the run would pass `tap_run` sites; the next walk starts after a tap."""
+    remaining = mixed_pairs(widths, kit)
+    all_w = {**{k: kit_sites(k) for k in kit}, **widths}
+
+    # short enough runs that a small library still fills `min_rows` rows
+    est = sum(all_w[b[0]] for _, b in remaining) + 2 * max(all_w.values())
+    tap_run = max(2 * max(all_w.values()), min(tap_run, -(-est // min_rows)))
+
+    def degree(e: Edge) -> int:
+        return sum(e in p for p in remaining)
+
+    walks: list[list[Slot]] = []
+    while remaining:
+        a, b = min(remaining, key=lambda p: (-degree(p[0]) - degree(p[1]), p))
+        remaining.discard((a, b))
+        walk = [Slot(a[0], 0, a[1] == "L"), Slot(b[0], 0, b[1] == "R")]
+        run = all_w[a[0]] + all_w[b[0]]
+        cur = _other(b)
+        while True:
+            cands = sorted(p for p in remaining if cur in p)
+            cands = [p for p in cands if run + all_w[(p[1] if p[0] == cur else p[0])[0]] <= tap_run]
+            if not cands:
+                break
+            p = max(cands, key=lambda p: (degree(_other(p[1] if p[0] == cur else p[0])), p))
+            f = p[1] if p[0] == cur else p[0]
+            remaining.discard(p)
+            walk.append(Slot(f[0], 0, f[1] == "R"))
+            run += all_w[f[0]]
+            cur = _other(f)
+        walks.append(walk)
+
+    # every cell also plain and mirrored (a walk of one cell between taps where the pairs did not)
+    placed = {(s.master, s.mirrored) for walk in walks for s in walk}
+    walks += [[Slot(m, 0, mir)] for m in all_w for mir in (False, True) if (m, mir) not in placed]
+
+    tap_w = kit_sites(TAP)
+    lengths = [sum(all_w[s.master] for s in walk) + tap_w for walk in walks]
+    # at least `min_rows` rows (so that rows are flipped on both rails), no row shorter than a walk
+    row_sites = max(min(row_sites, -(-(sum(lengths) + tap_w) // min_rows)), max(lengths) + tap_w)
+    rows: list[list[Slot]] = []
+    x = row_sites + 1
+    for walk in walks:
+        wlen = sum(all_w[s.master] for s in walk)
+        if not rows or x + wlen + tap_w > row_sites:
+            rows.append([Slot(TAP, 0)])
+            x = tap_w
+        for s in walk:
+            rows[-1].append(Slot(s.master, x, s.mirrored))
+            x += all_w[s.master]
+        rows[-1].append(Slot(TAP, x))
+        x += tap_w
+    # every cell in a plain (N, even) and a flipped (FS, odd) row
+    for m in all_w:
+        for parity in (0, 1):
+            if not any(s.master == m for i, r in enumerate(rows) if i % 2 == parity for s in r):
+                r = next(r for i, r in reversed(list(enumerate(rows))) if i % 2 == parity)
+                x = r[-1].site + tap_w
+                r += [Slot(m, x), Slot(TAP, x + all_w[m])]
+    end = max(s.site + all_w.get(s.master, tap_w) for r in rows for s in r)
+    out = []
+    for i, r in enumerate(rows):
+        last = r[-1].site + tap_w
+        for m, mir in _fills(end - last):
+            r.append(Slot(m, last, mir))
+            last += kit_sites(m)
+        out.append((i, tuple(r)))
+    return Arrangement("mixed", "the library's cells abutting each other and the kit's "
+                                f"{', '.join(k.split('__')[-1] for k in kit)} on either side, plain and mirrored, "
+                                "in rows flipped on shared rails", tuple(reversed(out)))

@@ -13,6 +13,7 @@ import subprocess
 import time
 import xml.etree.ElementTree as ET
 from collections import Counter
+from collections.abc import Callable, Mapping, Sequence
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -197,43 +198,131 @@ def own_rules(gds: Path, run_dir: Path, top: str | None = None, tech: Tech | Non
 # The gate
 
 
-def run_drc(gds: Path, top: str, run_dir: Path, parallel: int = 1) -> StepResult:
-    """All three DRC runs on `top` in `gds`, each in its own folder under `run_dir`.
-
-    Passes only when Magic, the kit deck and our own rules all report zero errors."""
+def drc_jobs(gds: Path, top: str, run_dir: Path) -> dict[str, Callable[[], StepResult]]:
+    """The three DRC runs on `top` in `gds` as separate jobs (for a pool), each in its own folder
+    under `run_dir`."""
     base = Path(run_dir)
-    jobs = {
+    return {
         "magic": lambda: magic_drc(gds, top, base / "magic"),
         "klayout": lambda: klayout_drc(gds, base / "klayout", top),
         "own": lambda: own_rules(gds, base / "own", top),
     }
+
+
+def gate(results: Mapping[str, StepResult]) -> StepResult:
+    """One StepResult from the three runs: passes only when all three report zero errors. data holds
+    each run's StepResult by tool (each with its own wall time in data['seconds'])."""
+    passed = all(r.passed for r in results.values())
+    why = " | ".join(r.why for r in results.values())
+    return StepResult("drc", passed, why, dict(results))
+
+
+def tool_seconds(r: StepResult) -> float:
+    """The summed wall time of the tool runs behind a `gate` result (a cell's share of a pool)."""
+    return sum(t.data.get("seconds", 0.0) for t in r.data.values())
+
+
+def _timed(job: Callable[[], StepResult]) -> Callable[[], StepResult]:
+    def run() -> StepResult:
+        t0 = time.monotonic()
+        r = job()
+        r.data["seconds"] = round(time.monotonic() - t0, 2)
+        return r
+    return run
+
+
+def run_drc(gds: Path, top: str, run_dir: Path, parallel: int = 1) -> StepResult:
+    """All three DRC runs on `top` in `gds`, each in its own folder under `run_dir`.
+
+    Passes only when Magic, the kit deck and our own rules all report zero errors."""
+    jobs = {k: _timed(f) for k, f in drc_jobs(gds, top, run_dir).items()}
     if parallel > 1:
         with ThreadPoolExecutor(max_workers=parallel) as ex:
             futs = {k: ex.submit(f) for k, f in jobs.items()}
-            results = {k: f.result() for k, f in futs.items()}
+            done = {k: f.result() for k, f in futs.items()}
     else:
-        results = {k: f() for k, f in jobs.items()}
-    passed = all(r.passed for r in results.values())
-    why = " | ".join(r.why for r in results.values())
-    return StepResult("drc", passed, why, {k: r for k, r in results.items()})
+        done = {k: f() for k, f in jobs.items()}
+    return gate(done)
 
 
+def run_many(prepare: Mapping[str, Callable[[], tuple[Path, str, Path]]],
+             jobs: int | None = None) -> dict[str, StepResult | Exception]:
+    """For each key, prepare() -> (gds, top, run_dir), then the three DRC runs on it; every tool run
+    of every key in one pool of `workers()` threads, all submitted together. A key whose preparation
+    or a tool failed maps to that exception (not raised here: the caller reports it per key)."""
+    out: dict[str, StepResult | Exception] = {}
+    ready: dict[str, tuple[Path, str, Path]] = {}
+    for key, prep in prepare.items():
+        try:
+            ready[key] = prep()
+        except (AsyError, OSError, KeyError, ValueError) as e:
+            out[key] = e
+    n = 3 * len(ready)
+    with ThreadPoolExecutor(max_workers=jobs or workers(max(n, 1))) as ex:
+        futs = {key: {k: ex.submit(_timed(f)) for k, f in drc_jobs(*args).items()} for key, args in ready.items()}
+        for key, tool_futs in futs.items():
+            try:
+                done = {k: f.result() for k, f in tool_futs.items()}
+            except AsyError as e:
+                out[key] = e
+                continue
+            out[key] = gate(done)
+    return {key: out[key] for key in prepare}
+
+
+def combined_gds(lay, out_gds: Path) -> tuple[Path, str]:
+    """Every single-cell arrangement of the drawn cell `lay` (a LayoutResult) side by side in one
+    GDS (arrays.combined at the cell's width in sites, read from its outline)."""
+    return arrays.build(arrays.combined(arrays.sites(lay.gds, lay.top)), lay.gds, lay.top, out_gds)
+
+
+def _signoff_prep(cell_name: str) -> Callable[[], tuple[Path, str, Path]]:
+    def prep() -> tuple[Path, str, Path]:
+        from .layout import build
+        lay = build(cell_name)
+        d = paths.run_dir(cell_name, "drc", "signoff")
+        gds, top = combined_gds(lay, d / "all.gds")
+        return gds, top, d / "runs"
+    return prep
+
+
+def signoff(cell_names: Sequence[str], jobs: int | None = None) -> dict[str, StepResult | Exception]:
+    """Per-cell DRC sign-off: each cell drawn at its size, its `combined` arrangements in one GDS
+    (build/<cell>/drc/signoff), Magic, the kit deck and our own rules on it; the runs of all cells
+    in one pool (run_many). A cell that cannot be drawn maps to the exception."""
+    return run_many({c: _signoff_prep(c) for c in cell_names}, jobs)
+
+
+LIBRARY_RUNS = "library"       # build/library/drc/...: runs that take the whole library
+
+
+def mixed_gds(cell_names: Sequence[str], out_gds: Path) -> tuple[Path, str]:
+    """The library's cells in mixed rows with the kit's neighbours (arrays.mixed), each cell drawn
+    at its size from its own GDS. Raises if any cell cannot be drawn."""
+    from .layout import build
+    lays = {c: build(c) for c in cell_names}
+    arr = arrays.mixed({c: arrays.sites(l.gds, l.top) for c, l in lays.items()})
+    return arrays.build_many(arr, {c: (l.gds, l.top) for c, l in lays.items()}, out_gds)
+
+
+def mixed_rows(cell_names: Sequence[str], jobs: int | None = None) -> StepResult:
+    """One DRC run (three tools, in parallel) of the whole library in mixed rows with the kit's
+    inv_1, nand2_1 and nor2_1 (build/library/drc/mixed)."""
+    d = paths.run_dir(LIBRARY_RUNS, "drc", "mixed")
+    gds, top = mixed_gds(cell_names, d / "mixed.gds")
+    return run_drc(gds, top, d / "runs", parallel=jobs or workers(3))
 
 
 def drc_step(cell_name: str) -> list[StepResult]:
     """For the command line and CI: the sized cell between kit taps, abutted, and in flipped rows with
-    kit taps and fills (asyield/arrays.py), each through Magic full DRC, the kit deck and our own rules.
-    One StepResult per arrangement; the gate passes when every one passes."""
-    from .layout import build
-    lay = build(cell_name)
-    out = []
-    for arr in arrays.ARRANGEMENTS:
-        t0 = time.monotonic()
-        d = paths.run_dir(cell_name, "drc", arr.name)
-        gds, top = arrays.build(arr, lay.gds, lay.top, d / f"{arr.name}.gds")
-        r = run_drc(gds, top, d / "runs")
-        out.append(StepResult(f"drc {arr.name}", r.passed, f"{r.why} ({time.monotonic() - t0:.1f} s; {d})", r.data))
-    return out
+    kit taps and fills (asyield/arrays.py, all in one layout), through Magic full DRC, the kit deck
+    and our own rules, the three runs in parallel. The gate passes when all three pass."""
+    t0 = time.monotonic()
+    r = signoff([cell_name])[cell_name]
+    if isinstance(r, Exception):
+        raise r
+    d = paths.BUILD / cell_name / "drc" / "signoff"
+    return [StepResult("drc all arrangements", r.passed, f"{r.why} ({time.monotonic() - t0:.1f} s; {d})", r.data)]
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -283,7 +372,7 @@ class Loosened:
             return {}
         out = {}
         for tool, r in self.result.data.items():
-            base = at_kit_value.data[tool].data["by_rule"]
+            base = at_kit_value.data[tool].data["by_rule"]   # data: tool -> StepResult (gate)
             for rule, k in r.data["by_rule"].items():
                 if k > base.get(rule, 0):
                     out[f"{tool}: {rule}"] = k - base.get(rule, 0)
@@ -318,29 +407,73 @@ def loosen(cell: Cell, rid: str, base: Path, tech: Tech | None = None, baseline:
         return Loosened(rid, kit_v, v, False, None, refused=str(e), seconds=time.monotonic() - t0)
     if shapes(lay.gds, lay.top) == baseline:
         return Loosened(rid, kit_v, v, False, None, seconds=time.monotonic() - t0)
-    site = t.template["site_width"]
-    arr = arrays.combined(round(lay.width / site), site)
-    gds, top = arrays.build(arr, lay.gds, lay.top, d / "all.gds", site)
+    gds, top = combined_gds(lay, d / "all.gds")
     return Loosened(rid, kit_v, v, True, run_drc(gds, top, d / "runs"), seconds=time.monotonic() - t0)
 
 
-def loosen_all(cell: Cell, rule_ids, base: Path, jobs: int | None = None) -> tuple[StepResult, list[Loosened]]:
-    """The three DRC runs at the kit values, then `loosen` for every rule id; all in one pool of
-    `workers()` threads (each job runs its tools in turn). Returns (result at the kit values, loosened)."""
+def first_cells(cell_names: Sequence[str], rules_of: Callable[[str], frozenset[str]]
+                ) -> tuple[dict[str, str], dict[str, Exception]]:
+    """rule id -> the first cell (in `cell_names` order) whose `rules_of(cell)` holds it, over the
+    union of all cells' rules; and cell -> the error for each cell whose rules could not be had
+    (its rules are then not in the map: the caller must fail that cell)."""
+    first: dict[str, str] = {}
+    errors: dict[str, Exception] = {}
+    for c in cell_names:
+        try:
+            rules = rules_of(c)
+        except (AsyError, KeyError, ValueError) as e:
+            errors[c] = e
+            continue
+        for rid in sorted(rules):
+            first.setdefault(rid, c)
+    return first, errors
+
+
+def binding_cells(cell_names: Sequence[str]) -> tuple[dict[str, str], dict[str, Exception]]:
+    """first_cells over layout.rules_used of each sized cell: the one cell each rule is loosened on."""
+    from .layout import rules_used
+    from .size import sized_cell
+    return first_cells(cell_names, lambda c: rules_used(sized_cell(c)))
+
+
+def loosen_library(rules_by_cell: Mapping[str, Sequence[str]], base: Path,
+                   at_kit: Mapping[str, StepResult] | None = None,
+                   jobs: int | None = None, cells: Mapping[str, Cell] | None = None
+                   ) -> dict[str, tuple[StepResult, dict[str, Loosened]]]:
+    """`loosen` for every (cell, rule) of `rules_by_cell` (cell name -> rule ids), into
+    `base`/<cell>/<rule>/, all in one pool of `workers()` threads (each job runs its three tools in
+    turn). `at_kit`: each cell's DRC result at the kit values (its `signoff`) where already run; the
+    others are run in the same pool. `cells`: the Cell to draw for a name (default: size.sized_cell).
+    Returns cell -> (result at the kit values, rule -> Loosened)."""
     from .layout import draw
+    from .size import sized_cell
     t = load_tech()
     base = Path(base)
-    ref = draw(cell, t, base / "kit_value" / "cell.gds")
-    baseline = shapes(ref.gds, ref.top)
-    site = t.template["site_width"]
+    at_kit = dict(at_kit or {})
+    cells = {c: (cells or {}).get(c) or sized_cell(c) for c in rules_by_cell}
+    baselines = {}
+    for c, cell in cells.items():
+        ref = draw(cell, t, base / c / "kit_value" / "cell.gds")
+        baselines[c] = (ref, shapes(ref.gds, ref.top))
 
-    def at_kit_value() -> StepResult:
-        arr = arrays.combined(round(ref.width / site), site)
-        gds, top = arrays.build(arr, ref.gds, ref.top, base / "kit_value" / "all.gds", site)
-        return run_drc(gds, top, base / "kit_value" / "runs")
+    def kit_run(c: str) -> StepResult:
+        ref = baselines[c][0]
+        gds, top = combined_gds(ref, base / c / "kit_value" / "all.gds")
+        return run_drc(gds, top, base / c / "kit_value" / "runs")
 
-    ids = sorted(rule_ids)
-    with ThreadPoolExecutor(max_workers=jobs or workers(len(ids) + 1)) as ex:
-        kit_job = ex.submit(at_kit_value)
-        out = list(ex.map(lambda rid: loosen(cell, rid, base, t, baseline), ids))
-        return kit_job.result(), out
+    pairs = [(c, rid) for c, ids in rules_by_cell.items() for rid in sorted(ids)]
+    missing = [c for c in cells if c not in at_kit]
+    with ThreadPoolExecutor(max_workers=jobs or workers(len(pairs) + len(missing))) as ex:
+        kit_jobs = {c: ex.submit(kit_run, c) for c in missing}
+        futs = {(c, rid): ex.submit(loosen, cells[c], rid, base / c, t, baselines[c][1]) for c, rid in pairs}
+        at_kit.update({c: f.result() for c, f in kit_jobs.items()})
+        done = {k: f.result() for k, f in futs.items()}
+    return {c: (at_kit[c], {rid: done[(c, rid)] for rid in sorted(rules_by_cell[c])}) for c in cells}
+
+
+def loosen_all(cell: Cell, rule_ids, base: Path, jobs: int | None = None) -> tuple[StepResult, list[Loosened]]:
+    """The three DRC runs at the kit values, then `loosen` for every rule id of one cell; all in one
+    pool of `workers()` threads. Returns (result at the kit values, loosened)."""
+    out = loosen_library({cell.name: list(rule_ids)}, base, jobs=jobs, cells={cell.name: cell})
+    at_kit, runs = out[cell.name]
+    return at_kit, [runs[rid] for rid in sorted(rule_ids)]

@@ -17,7 +17,7 @@ Icarus Verilog on `PATH`:
 |---|---|---|
 | committed inputs: rules, layers, template, devices, corners (`tech/sky130A/`), spec (`spec/`), topologies (`cells/`) | `tech`, `spec`, `topology` | |
 | layout (gdstk, from the rule table) | `layout` | `make layout` |
-| DRC: Magic full, the kit KLayout deck, our own rule script | `drc` | `make drc` |
+| DRC: Magic full, the kit KLayout deck, our own rule script; each cell between kit taps, abutted and in flipped rows (one layout), the library in mixed rows with kit cells (`arrays`) | `drc`, `arrays` | `make drc` |
 | extraction with parasitics (Magic), LVS (netgen) against the topology's CDL | `extract`, `lvs` | `make extract lvs` |
 | function (ngspice vs the Verilog model in Icarus) | `function` | `make function` |
 | Monte Carlo butterfly yield, FO4 delay | `montecarlo`, `delay` | `make mc` |
