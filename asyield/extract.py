@@ -1,5 +1,6 @@
-"""Magic extraction of a cell's layout: the LVS netlist (devices) and the parasitic netlist
-(devices plus R from extresist and C to every node), with the .subckt ports in the kit's order."""
+"""Magic extraction of a cell's layout: the LVS netlist (devices), the capacitance-only netlist
+(devices and C per net) and the parasitic netlist (devices, R from extresist, and the capacitors of
+the capacitance-only extraction), with the .subckt ports in the kit's order."""
 from __future__ import annotations
 
 import fcntl
@@ -18,7 +19,12 @@ from .simulate import logical_lines, spice_number
 from .result import StepResult
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
-CACHE_VERSION = "1"            # bump when the way a netlist is written changes
+CACHE_VERSION = "2"            # bump when the way a netlist is written changes (2: C from the C-only run)
+
+# What each kind of extraction runs and writes: "lvs" devices only, "cap" devices and C per net,
+# "pex" devices and extresist's R with the "cap" run's capacitors attached (attach_capacitors).
+_SCRIPTS = {"lvs": ("extract.tcl",), "cap": ("extract_cap.tcl",), "pex": ("extract_pex.tcl", "extract_cap.tcl")}
+_SUFFIX = {"lvs": ".spice", "cap": ".cap.spice", "pex": ".pex.spice"}
 
 
 class _TclTemplate(Template):
@@ -108,12 +114,13 @@ class ExtractResult:
     top: str
     ports: tuple[str, ...]
     devices: tuple[Device, ...]
-    parasitics: bool
+    parasitics: bool               # the netlist carries R and C ("pex")
     resistors: int
     capacitors: int
     total_cap_f: float
     run_dir: Path
     seconds: float
+    kind: str = "lvs"              # "lvs", "cap" or "pex"
 
 
 def parse_netlist(path: Path, top: str) -> Netlist:
@@ -195,31 +202,145 @@ def extract(gds: Path, top: str, run_dir: Path, parasitics: bool,
     """Extract `top` from `gds` with Magic in `run_dir` (which should be clean: Magic prefers stale
     files). Writes <top>.spice (LVS) or <top>.pex.spice (parasitics); ports in `ports` order
     (default: the cell's pins in the kit's order, from the topology named by `top`)."""
+    return _extract(gds, top, run_dir, "pex" if parasitics else "lvs", ports)
+
+
+def extract_capacitance(gds: Path, top: str, run_dir: Path,
+                        ports: Sequence[str] | None = None) -> ExtractResult:
+    """The capacitance-only netlist <top>.cap.spice (devices, C per net, no R) in `run_dir`."""
+    return _extract(gds, top, run_dir, "cap", ports)
+
+
+def _extract(gds: Path, top: str, run_dir: Path, kind: str, ports: Sequence[str] | None) -> ExtractResult:
     gds = Path(gds).resolve()
     if not gds.exists():
         raise InputError(gds, "file", "GDS does not exist")
     order = tuple(ports) if ports is not None else _cell_pins(top, gds)
+    t0 = time.monotonic()
+    spice = _magic_netlist(gds, top, run_dir, _SCRIPTS[kind][0], _SUFFIX[kind], order)
+    if kind == "pex":
+        # extresist's C cards count every coupling twice: take the capacitors from a capacitance-only
+        # run of Magic in a folder of its own (its .ext must not be the one extresist rewrote).
+        cap = _magic_netlist(gds, top, run_dir / "conly", _SCRIPTS["cap"][0], _SUFFIX["cap"], order)
+        attach_capacitors(spice, cap, top)
+    seconds = time.monotonic() - t0
+    net = parse_netlist(spice, top)
+    _check_kind(net, spice, gds, kind)
+    return ExtractResult(spice=spice, top=top, ports=net.ports, devices=net.devices, parasitics=kind == "pex",
+                         resistors=len(net.resistors), capacitors=len(net.capacitors),
+                         total_cap_f=sum(c[3] for c in net.capacitors), run_dir=run_dir, seconds=seconds,
+                         kind=kind)
+
+
+def _magic_netlist(gds: Path, top: str, run_dir: Path, script: str, suffix: str, order: tuple[str, ...]) -> Path:
+    """One Magic run of templates/magic/<script> in a cleaned `run_dir`: <top><suffix>, ports in `order`."""
     clean_for_magic(run_dir)
-    spice = run_dir / (f"{top}.pex.spice" if parasitics else f"{top}.spice")
+    spice = run_dir / f"{top}{suffix}"
     spice.unlink(missing_ok=True)
     preamble = write_atomic(run_dir / "extract_read.tcl", render("magic", "extract_read.tcl", gds=str(gds), top=top))
-    script = render("magic", "extract_pex.tcl" if parasitics else "extract.tcl",
-                    preamble=preamble.name, spice=spice.name)
-    t0 = time.monotonic()
-    run_magic(script, run_dir, "extract_pex" if parasitics else "extract")
-    seconds = time.monotonic() - t0
+    name = script.removesuffix(".tcl")
+    run_magic(render("magic", script, preamble=preamble.name, spice=spice.name), run_dir, name)
     if not spice.exists():
         raise ToolError(f"magic wrote no {spice}; see {run_dir}")
     reorder_ports(spice, top, order, gds)
-    net = parse_netlist(spice, top)
+    return spice
+
+
+def _check_kind(net: Netlist, spice: Path, gds: Path, kind: str) -> None:
+    """A netlist carries what its kind promises: devices; R and C (pex); C and no R (cap)."""
     if not net.devices:
         raise ToolError(f"{spice}: Magic extracted no device from {gds}")
-    if parasitics and (not net.resistors or not net.capacitors):
-        raise ToolError(f"{spice}: the parasitic netlist carries {len(net.resistors)} R and "
-                        f"{len(net.capacitors)} C elements; both must be present")
-    return ExtractResult(spice=spice, top=top, ports=net.ports, devices=net.devices, parasitics=parasitics,
-                         resistors=len(net.resistors), capacitors=len(net.capacitors),
-                         total_cap_f=sum(c[3] for c in net.capacitors), run_dir=run_dir, seconds=seconds)
+    want_r = {"lvs": False, "cap": False, "pex": True}[kind]
+    if kind != "lvs" and (bool(net.resistors) != want_r or not net.capacitors):
+        raise ToolError(f"{spice}: the {kind} netlist carries {len(net.resistors)} R and "
+                        f"{len(net.capacitors)} C elements; it must carry C{' and R' if want_r else ' and no R'}")
+
+
+# --------------------------------------------------------------------------- capacitors
+
+def net_of(node: str) -> str:
+    """The net a node of an extresist netlist belongs to: <net>.t<k> and <net>.n<k> are <net>."""
+    m = re.fullmatch(r"(.+)\.[tn]\d+", node)
+    return m.group(1) if m else node
+
+
+def _nodes(net: Netlist) -> list[str]:
+    """Every node a netlist names, in a fixed order: ports, device terminals, R ends, C ends."""
+    seen = list(net.ports) + [t for d in net.devices for t in (d.d, d.g, d.s, d.b)]
+    seen += [n for r in net.resistors for n in r[1:3]] + [n for c in net.capacitors for n in c[1:3]]
+    return list(dict.fromkeys(seen))
+
+
+def _node_for(net_name: str, nodes: Sequence[str], source: Path) -> str:
+    """The node of the R+C netlist a capacitor of net `net_name` is attached to. The capacitance-only
+    netlist has one node per net, so the net's capacitance is lumped on one node: the node named
+    like the net (the port node, where the pin label sits and a bench drives or loads the cell;
+    or the net itself where extresist did not split it), else the first node of the net in
+    `nodes` order. Lumping moves C across at most a few hundred ohms: sub-ps RC against ns delays."""
+    if net_name in nodes:
+        return net_name
+    for n in nodes:
+        if net_of(n) == net_name:
+            return n
+    raise ToolError(f"{source}: the capacitance-only netlist has a net {net_name} the R+C netlist does not")
+
+
+def _replace_caps(text: str, top: str, cards: Sequence[str]) -> str:
+    """`text` with the C cards (and their + continuations) of .subckt `top` replaced by `cards`."""
+    out: list[str] = []
+    inside = dropping = False
+    for line in text.splitlines(keepends=True):
+        tok = line.split()
+        first = tok[0].lower() if tok else ""
+        if first == ".subckt":
+            inside = tok[1:2] == [top]
+        if inside and first == ".ends":
+            out += [c + "\n" for c in cards]
+            inside = False
+        if first.startswith("+") and dropping:
+            continue
+        dropping = inside and first.startswith("c")
+        if not dropping:
+            out.append(line)
+    return "".join(out)
+
+
+def attach_capacitors(rc_spice: Path, cap_spice: Path, top: str) -> int:
+    """Rewrite `rc_spice` (extresist's, whose C cards count every coupling capacitor twice) with
+    the capacitors of the capacitance-only netlist `cap_spice` instead, each end on one node of
+    its net (_node_for). Returns the number of capacitors written."""
+    rc, cap = parse_netlist(rc_spice, top), parse_netlist(cap_spice, top)
+    nodes = _nodes(rc)
+    cards = [f"C{i} {_node_for(a, nodes, rc_spice)} {_node_for(b, nodes, rc_spice)} {v:.7g}"
+             for i, (_, a, b, v) in enumerate(cap.capacitors)]
+    write_atomic(Path(rc_spice), _replace_caps(Path(rc_spice).read_text(), top, cards))
+    return len(cards)
+
+
+def cap_totals(net: Netlist) -> dict[str, float]:
+    """Each net's total capacitance (F): every capacitor touching one of its nodes, a coupling
+    capacitor counted on both of its nets (once if both ends are on the same net)."""
+    out: dict[str, float] = {}
+    for _, a, b, v in net.capacitors:
+        for n in {net_of(a), net_of(b)}:
+            out[n] = out.get(n, 0.0) + v
+    return out
+
+
+def caps_agree(pex_spice: Path, conly_spice: Path, top: str, rel: float = 0.01) -> StepResult:
+    """Every net's total capacitance in the parasitic netlist is the capacitance-only extraction's
+    within `rel` (a coupling counted again to substrate, or one lost, shows on its nets)."""
+    got = cap_totals(parse_netlist(Path(pex_spice), top))
+    want = cap_totals(parse_netlist(Path(conly_spice), top))
+    rows = {n: (got.get(n, 0.0), want.get(n, 0.0)) for n in sorted(set(got) | set(want))}
+    bad = [f"{n} {g * 1e15:.4f} fF vs {w * 1e15:.4f} fF" for n, (g, w) in rows.items() if abs(g - w) > rel * w]
+    if bad:
+        return StepResult("capacitance totals", False,
+                          f"{len(bad)} net(s) differ from the capacitance-only extraction by more than "
+                          f"{rel:.0%}: {'; '.join(bad)}", {"totals": rows})
+    return StepResult("capacitance totals", True,
+                      f"all {len(rows)} nets' total capacitance within {rel:.0%} of the capacitance-only "
+                      "extraction", {"totals": rows})
 
 
 def _cell_pins(top: str, source: Path) -> tuple[str, ...]:
@@ -249,12 +370,10 @@ def gds_digest(gds: Path) -> str:
     return h.hexdigest()
 
 
-def _cache_key(gds: Path, top: str, parasitics: bool, order: Sequence[str]) -> str:
+def _cache_key(gds: Path, top: str, kind: str, order: Sequence[str]) -> str:
     h = hashlib.sha256()
-    for part in (CACHE_VERSION, gds_digest(gds), top, str(parasitics), " ".join(order),
-                 (TEMPLATES / "magic/extract_read.tcl").read_text(),
-                 (TEMPLATES / "magic" / ("extract_pex.tcl" if parasitics else "extract.tcl")).read_text(),
-                 str(kit())):
+    scripts = [(TEMPLATES / "magic" / s).read_text() for s in ("extract_read.tcl", *_SCRIPTS[kind])]
+    for part in (CACHE_VERSION, gds_digest(gds), top, kind, " ".join(order), *scripts, str(kit())):
         h.update(part.encode() + b"\0")
     return h.hexdigest()
 
@@ -264,18 +383,23 @@ def extract_cached(gds: Path, top: str, cell_name: str, parasitics: bool,
     """Extraction of `gds` into build/<cell>/extract/[<worker>-]{lvs,pex}/, redone only when the
     layout (its content, not its timestamps) or the scripts changed. Safe to call from parallel
     workers: one lock per folder."""
+    return _cached(gds, top, cell_name, "pex" if parasitics else "lvs", ports, worker)
+
+
+def _cached(gds: Path, top: str, cell_name: str, kind: str,
+            ports: Sequence[str] | None = None, worker: str | None = None) -> Path:
     order = tuple(ports) if ports is not None else _cell_pins(top, Path(gds))
-    name = ("pex" if parasitics else "lvs") if worker is None else f"{worker}-{'pex' if parasitics else 'lvs'}"
+    name = kind if worker is None else f"{worker}-{kind}"
     base = BUILD / cell_name / "extract"
     base.mkdir(parents=True, exist_ok=True)
     with open(base / f".{name}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        key = _cache_key(Path(gds), top, parasitics, order)
+        key = _cache_key(Path(gds), top, kind, order)
         stamp = base / name / "cache.key"
-        spice = base / name / (f"{top}.pex.spice" if parasitics else f"{top}.spice")
+        spice = base / name / f"{top}{_SUFFIX[kind]}"
         if stamp.exists() and spice.exists() and stamp.read_text().strip() == key:
             return spice
-        res = extract(Path(gds), top, make_run_dir(cell_name, "extract", name), parasitics, order)
+        res = _extract(Path(gds), top, make_run_dir(cell_name, "extract", name), kind, order)
         write_atomic(stamp, key + "\n")
         return res.spice
 
@@ -283,6 +407,16 @@ def extract_cached(gds: Path, top: str, cell_name: str, parasitics: bool,
 def extracted(cell_name: str, parasitics: bool = True) -> Path:
     """The sized cell's layout (asyield.layout.build) extracted by Magic: a SPICE file defining
     .subckt <library>__<cell> with ports in the kit's order. Cached by layout content."""
+    return _extracted(cell_name, "pex" if parasitics else "lvs")
+
+
+def extracted_capacitance(cell_name: str) -> Path:
+    """The sized cell's capacitance-only netlist, from a Magic run of its own (build/<cell>/extract/cap),
+    not the one the parasitic netlist took its capacitors from."""
+    return _extracted(cell_name, "cap")
+
+
+def _extracted(cell_name: str, kind: str) -> Path:
     from .layout import build
     base = BUILD / cell_name / "extract"
     base.mkdir(parents=True, exist_ok=True)
@@ -290,7 +424,7 @@ def extracted(cell_name: str, parasitics: bool = True) -> Path:
     with open(base / ".build.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         lay = build(cell_name)
-        return extract_cached(Path(lay.gds), lay.top, cell_name, parasitics)
+        return _cached(Path(lay.gds), lay.top, cell_name, kind)
 
 
 def extract_step(cell_name: str) -> list[StepResult]:
@@ -304,4 +438,7 @@ def extract_step(cell_name: str) -> list[StepResult]:
                               f"{'parasitic' if pex else 'LVS'} netlist {path}: ports {' '.join(net.ports)}, "
                               f"{len(net.devices)} devices, {len(net.resistors)} R, {len(net.capacitors)} C "
                               f"({time.monotonic() - t0:.2f} s)"))
+    from .spec import load_spec
+    top = load_spec().cell_name(cell_name)
+    out.append(caps_agree(extracted(cell_name, parasitics=True), extracted_capacitance(cell_name), top))
     return out

@@ -10,7 +10,7 @@ from pathlib import Path
 from typing import Sequence
 
 from .errors import InputError, ToolError
-from .extract import Netlist, parse_netlist, render
+from .extract import Netlist, net_of, parse_netlist, render
 from .paths import kit, run_dir as make_run_dir, write_atomic
 from .tools import run_tool
 from .result import StepResult
@@ -100,7 +100,7 @@ def _reduce(net: Netlist) -> Counter:
             parent[ra] = rb
     names: dict[str, set[str]] = {}
     for n in list(parent) + [t for d in net.devices for t in (d.d, d.g, d.s, d.b)] + list(net.ports):
-        names.setdefault(find(n), set()).add(_base(n))
+        names.setdefault(find(n), set()).add(net_of(n))
     label = {}
     for root, bases in names.items():
         # one net, one name: a parasitic node is <net>.t<k> or <net>.n<k>
@@ -110,11 +110,6 @@ def _reduce(net: Netlist) -> Counter:
         sd = tuple(sorted((label[find(d.d)], label[find(d.s)])))
         out[(d.model, round(d.w, 4), round(d.l, 4), sd, label[find(d.g)], label[find(d.b)])] += 1
     return out
-
-
-def _base(node: str) -> str:
-    m = re.fullmatch(r"(.+)\.[tn]\d+", node)
-    return m.group(1) if m else node
 
 
 def same_devices(lvs_spice: Path, pex_spice: Path, top: str) -> StepResult:

@@ -1,5 +1,5 @@
 """Magic extraction of inv_1: ports in the kit's order, real devices at the topology's widths, and
-a parasitic netlist that carries R and C."""
+a parasitic netlist that carries R and C, each net's capacitance that of a capacitance-only run."""
 from __future__ import annotations
 
 import shutil
@@ -9,7 +9,8 @@ import gdstk
 import pytest
 
 from asyield.errors import InputError, ToolError
-from asyield.extract import extract, extract_cached, extracted, gds_digest, parse_netlist, reorder_ports
+from asyield.extract import (cap_totals, caps_agree, extract, extract_cached, extracted, extracted_capacitance,
+                             gds_digest, net_of, parse_netlist, reorder_ports)
 from asyield.layout import build
 from asyield.paths import run_dir
 from asyield.size import sized_cell
@@ -117,3 +118,69 @@ def test_unknown_top_cell_is_an_error_naming_the_layout():
     with pytest.raises(ToolError, match=r"inv_1\.gds: no cell sky130_asy_sc_ulv__nosuch"):
         extract(Path(lay.gds), "sky130_asy_sc_ulv__nosuch", run_dir(CELL, "extract", "case-notop"),
                 parasitics=False, ports=("A",))
+
+
+# --------------------------------------------------------------------------- capacitance per net
+# extresist writes each net's coupling capacitance once more to substrate (tool-facts); the
+# parasitic netlist must carry each net's capacitance once, as a capacitance-only Magic run has it.
+
+@pytest.fixture(scope="module")
+def conly() -> Path:
+    return extracted_capacitance(CELL)
+
+
+def test_capacitance_only_is_a_run_of_its_own(conly, top):
+    pex = extracted(CELL, parasitics=True)
+    assert conly.parent != pex.parent and conly.parent.parent == pex.parent.parent
+    assert (conly.parent / "extract_cap.log").exists() and (conly.parent / f"{top}.ext").exists()
+    net = parse_netlist(conly, top)
+    assert net.capacitors and not net.resistors
+
+
+def test_each_net_s_capacitance_is_the_capacitance_only_run_s(conly, top):
+    pex = extracted(CELL, parasitics=True)
+    r = caps_agree(pex, conly, top, rel=0.01)
+    assert r.passed, r.why
+    totals = r.data["totals"]
+    for n in ("A", "Y", "VPWR", "VGND"):
+        got, want = totals[n]
+        assert want > 1e-17 and abs(got - want) <= 0.01 * want, (n, got, want)
+
+
+def _couplings(spice: Path, top: str, net: str) -> list[tuple[str, str, str, float]]:
+    """The capacitors between `net` and another net that is not the substrate (VNB)."""
+    return [c for c in parse_netlist(spice, top).capacitors
+            if net in {net_of(c[1]), net_of(c[2])} and "VNB" not in {net_of(c[1]), net_of(c[2])}
+            and net_of(c[1]) != net_of(c[2])]
+
+
+def _failing(r) -> set[str]:
+    return {n for n, (got, want) in r.data["totals"].items() if abs(got - want) > 0.01 * want}
+
+
+def _with_ends_line(spice: Path, dst: Path, extra: str = "", drop: str | None = None) -> Path:
+    """A copy of `spice` with the card named `drop` removed and `extra` added before .ends."""
+    lines = [l for l in spice.read_text().splitlines(keepends=True) if not (drop and l.split()[:1] == [drop])]
+    i = max(k for k, l in enumerate(lines) if l.strip().lower() == ".ends")
+    dst.write_text("".join(lines[:i]) + extra + "".join(lines[i:]))
+    return dst
+
+
+def test_coupling_added_back_to_substrate_is_caught(conly, top, tmp_path):
+    pex = extracted(CELL, parasitics=True)
+    cc = sum(c[3] for c in _couplings(pex, top, "A"))
+    assert cc > 1e-16                                  # A's couplings: about 0.15 fF
+    bad = _with_ends_line(pex, tmp_path / "double.spice", f"Cdouble A VNB {cc:.6g}\n")
+    assert cap_totals(parse_netlist(bad, top))["A"] == pytest.approx(
+        cap_totals(parse_netlist(pex, top))["A"] + cc)
+    r = caps_agree(bad, conly, top)
+    assert not r.passed and _failing(r) == {"A", "VNB"}, r.why
+
+
+def test_coupling_removed_is_caught(conly, top, tmp_path):
+    pex = extracted(CELL, parasitics=True)
+    name, a, b, _ = max(_couplings(pex, top, "A"), key=lambda c: c[3])
+    bad = _with_ends_line(pex, tmp_path / "lost.spice", drop=name)
+    assert len(parse_netlist(bad, top).capacitors) == len(parse_netlist(pex, top).capacitors) - 1
+    r = caps_agree(bad, conly, top)
+    assert not r.passed and _failing(r) == {net_of(a), net_of(b)}, r.why

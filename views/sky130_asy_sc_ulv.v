@@ -34,7 +34,7 @@ module sky130_asy_sc_ulv__inv_1 (
     assign Y = ~A;
 `endif
     specify
-        (A => Y) = (149.558, 107.868);  // (rise, fall) ns, negative_unate
+        (A => Y) = (147.118, 106.810);  // (rise, fall) ns, negative_unate
     endspecify
 endmodule
 `endcelldefine

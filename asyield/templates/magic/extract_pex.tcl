@@ -1,5 +1,6 @@
-# asyield.extract: the parasitic netlist (devices, R from extresist, C to every node) of one cell.
-# Rendered per run into a clean folder.
+# asyield.extract: the resistive netlist (devices, R from extresist) of one cell. Rendered per run
+# into a clean folder. Its C cards are replaced by those of extract_cap.tcl (asyield.extract):
+# extresist counts every coupling capacitor twice (once more to substrate).
 source {@preamble}
 extract all
 extresist tolerance 10

@@ -7,16 +7,16 @@ Supply 0.50 V (provisional, see UNMET.md). Each figure at input transition 100 n
 | figure | unit | ours tt_025C_0v50 | sky130_fd_sc_hd__inv_1 tt_025C_0v50 | ours ss_n40C_0v50 | sky130_fd_sc_hd__inv_1 ss_n40C_0v50 |
 |---|---|---|---|---|---|
 | area | um2 | 3.754 | 3.754 | 3.754 | 3.754 |
-| delay A->Y, output rising (cell_rise) | ns | 149.5 | 1283 | 1.088e+04 | 3.816e+06 |
-| delay A->Y, output falling (cell_fall) | ns | 107.9 | 222.4 | 3635 | 6580 |
-| output rise transition (20-80 %) | ns | 115.4 | 1678 | 1.393e+04 | 5.155e+06 |
-| output fall transition (20-80 %) | ns | 52.46 | 216.1 | 5103 | 9536 |
-| input capacitance A, rising | fF | 1.235 | 1.956 | 1.157 | 1.929 |
-| input capacitance A, falling | fF | 1.235 | 1.954 | 1.158 | 1.929 |
-| leakage, A = 0 | pW | 0.1139 | 0.01252 | < 0.0001 | < 0.0001 |
+| delay A->Y, output rising (cell_rise) | ns | 147.1 | 1234 | 1.059e+04 | 3.664e+06 |
+| delay A->Y, output falling (cell_fall) | ns | 106.8 | 216.3 | 3538 | 6319 |
+| output rise transition (20-80 %) | ns | 112.1 | 1606 | 1.353e+04 | 4.937e+06 |
+| output fall transition (20-80 %) | ns | 50.96 | 206.8 | 4958 | 9130 |
+| input capacitance A, rising | fF | 1.089 | 1.77 | 1.011 | 1.743 |
+| input capacitance A, falling | fF | 1.089 | 1.768 | 1.012 | 1.743 |
+| leakage, A = 0 | pW | 0.1139 | 0.01258 | < 0.0001 | < 0.0001 |
 | leakage, A = 1 | pW | 1.437 | 0.0009035 | < 0.0001 | < 0.0001 |
-| leakage, mean of the states | pW | 0.7753 | 0.006714 | < 0.0001 | < 0.0001 |
-| energy per output cycle (cell + load) | fJ | 1.546 | 1.785 | 1.555 | 1.791 |
+| leakage, mean of the states | pW | 0.7753 | 0.006741 | < 0.0001 | < 0.0001 |
+| energy per output cycle (cell + load) | fJ | 1.503 | 1.712 | 1.512 | 1.718 |
 
 ## Yield
 
