@@ -9,6 +9,7 @@ import pytest
 from asyield import layout, xor
 from asyield.paths import hd, run_dir
 from asyield.tech import load_tech
+from asyield.topology import cell_names
 
 CELL = "inv_1"
 KIT_INV = "sky130_fd_sc_hd__inv_1"
@@ -18,13 +19,24 @@ def _kit_cells() -> dict[str, gdstk.Cell]:
     return {c.name: c for c in gdstk.read_gds(str(hd("gds", "sky130_fd_sc_hd.gds"))).cells}
 
 
-def test_our_cell_equals_no_kit_cell():
-    lay = layout.build(CELL)
-    r = xor.result(xor.compare(lay.gds, lay.top, run_dir(CELL, "xor", "ours")))
+def _xor(cell: str):
+    lay = layout.build(cell)
+    return xor.result(xor.compare(lay.gds, lay.top, run_dir(cell, "xor", "ours")))
+
+
+@pytest.mark.parametrize("cell", cell_names())
+def test_cell_equals_no_kit_cell(signoff, cell):
+    signoff.register("xor", _xor)
+    r = signoff.get("xor", cell)
     print(r)
     assert r.passed, r.why
     assert sorted(r.data["cells"]) == sorted(_kit_cells())      # every kit cell was compared
-    assert r.data["xor_runs"] > 0                               # some bounding boxes agreed, so XORs ran
+
+
+def test_some_bounding_boxes_agreed_so_xors_ran(signoff):
+    """At least one of our cells has the outline of some kit cell, so the XOR itself was exercised."""
+    signoff.register("xor", _xor)
+    assert sum(signoff.get("xor", c).data["xor_runs"] for c in cell_names()) > 0
 
 
 def _copy(name: str, tag: str, mirror: str = "", shift: tuple[float, float] = (0.0, 0.0),

@@ -16,6 +16,7 @@ from asyield.paths import run_dir
 from asyield.size import sized_cell
 from asyield.spec import load_spec
 from asyield.tech import load_tech
+from asyield.topology import cell_names
 
 CELL = "inv_1"
 
@@ -184,3 +185,16 @@ def test_coupling_removed_is_caught(conly, top, tmp_path):
     assert len(parse_netlist(bad, top).capacitors) == len(parse_netlist(pex, top).capacitors) - 1
     r = caps_agree(bad, conly, top)
     assert not r.passed and _failing(r) == {net_of(a), net_of(b)}, r.why
+
+
+def _caps(cell: str):
+    top = load_spec().cell_name(cell)
+    return caps_agree(extracted(cell, parasitics=True), extracted_capacitance(cell), top, rel=0.01)
+
+
+@pytest.mark.parametrize("cell", cell_names())
+def test_cell_capacitance_agrees_by_a_second_route(signoff, cell):
+    """Every cell: each net's capacitance in the R+C netlist is its capacitance-only extraction's."""
+    signoff.register("caps", _caps)
+    r = signoff.get("caps", cell)
+    assert r.passed, r.why

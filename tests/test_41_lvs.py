@@ -9,13 +9,14 @@ import gdstk
 import pytest
 
 from asyield.cdl import cdl
-from asyield.extract import extract, extracted
+from asyield.extract import extract, extracted, parse_netlist
 from asyield.layout import build
 from asyield.lvs import MATCH, lvs, lvs_cell, same_devices, schematic
 from asyield.paths import run_dir
 from asyield.size import sized_cell
 from asyield.spec import load_spec
 from asyield.tech import load_tech
+from asyield.topology import cell_names
 
 CELL = "inv_1"
 
@@ -72,10 +73,17 @@ def only_contacts(c: gdstk.Cell) -> list[tuple[str, gdstk.Polygon]]:
     return out
 
 
-def test_inv_1_matches_uniquely():
-    r = lvs_cell(CELL)
+@pytest.mark.parametrize("cell", cell_names())
+def test_cell_matches_uniquely(signoff, cell):
+    signoff.register("lvs", lvs_cell)
+    r = signoff.get("lvs", cell)
     assert r.passed, r.why
-    assert r.why.startswith(MATCH) and "reduces to the 2 devices" in r.why
+    n = len(parse_netlist(extracted(cell, parasitics=False), load_spec().cell_name(cell)).devices)
+    assert r.why.startswith(MATCH) and f"reduces to the {n} devices" in r.why
+
+
+def test_inv_1_has_two_devices():
+    assert len(parse_netlist(extracted(CELL, parasitics=False), load_spec().cell_name(CELL)).devices) == 2
 
 
 def test_schematic_comes_from_the_topology(sch, top):
@@ -161,7 +169,7 @@ def test_width_property_error_fails(sch, top, factor, passes):
         factor = (wn + tech.width_step) / wn
     lay = extracted(CELL, parasitics=False)
     d = run_dir(CELL, "lvs", case)
-    bad = _scaled_schematic(sch, "XMN", factor, d)
+    bad = _scaled_schematic(sch, "XMN_A", factor, d)
     r = lvs(lay, bad, top, d)
     assert r.passed is passes, r.why
     if not passes:

@@ -12,7 +12,7 @@ from asyield import function as fn
 from asyield.paths import run_dir, write_atomic
 from asyield.spec import load_spec
 from asyield.tech import load_tech
-from asyield.topology import load_cell
+from asyield.topology import cell_names, load_cell
 
 CELL = "inv_1"
 SPEC = load_spec()
@@ -41,6 +41,15 @@ def test_inv_1_passes_at_the_liberty_corners(good):
     assert sorted(x.corner for x in runs) == sorted(k.name for k in TECH.corners if k.liberty)
     assert all(x.settled for x in runs)
     assert all(len(x.vectors) == 3 for x in runs)          # A=0, A=1, and A=0 again after an edge
+
+
+@pytest.mark.parametrize("cell", cell_names())
+def test_cell_passes_at_the_liberty_corners(signoff, cell):
+    """Every cell's extracted netlist does the function Icarus computes from its Verilog model."""
+    signoff.register("function", fn.function_gate)
+    r = signoff.get("function", cell)
+    print("\n" + str(r))
+    assert r.passed, r.why
 
 
 @pytest.mark.parametrize("side", ["just past", "just inside"])
