@@ -1,24 +1,32 @@
-"""Monte Carlo yield (issue #2, step g): the butterfly static noise margin under the kit's local
-mismatch, in ONE ngspice session per corner with the models loaded once.
+"""Monte Carlo yield (issue #2 step g, issue #5 item 4): the butterfly static noise margin under the
+kit's local mismatch, judged against the library's references, in ONE ngspice session per corner
+with the models loaded once.
 
 Method. The kit's `*_mm` sections give nfet_01v8_lvt and pfet_01v8 one mismatch term, in delvto:
     sw_mm_vth0_<device> * mismatch_factor * MC_MM_SWITCH * AGAUSS(0,1.0,1) / sqrt(l*w*mult)
 (continuous/models_fet.spice; the coefficient in continuous/models_global.spice; mismatch_factor in
 the `<section>_mm` block of sky130.lib.spice). We read those from the kit files, load the plain corner
 section once, read each device's base delvto there (it carries the corner shift), and per sample
-`alter` every delvto to base + sigma * z with z ~ N(0,1) drawn by numpy from a fixed seed, then rerun
-one DC sweep (one source drives both copies' inputs; the copies are independent, so one sweep gives
-both transfer curves). tests/test_52_montecarlo.py checks this against N copies in the kit's *_mm section.
+`alter` every delvto to base + sigma * z with z ~ N(0,1) drawn by numpy from a fixed stream, then rerun
+one DC sweep: every copy in the deck sits on the one swept input, so one sweep gives every curve.
+tests/test_52_montecarlo.py checks this against N copies in the kit's *_mm section.
 
-Criterion (thesis 2.2.1, Seevinck's method). Two copies of the cell; the VTC of one and the mirrored
-VTC of the other form the butterfly; the SNM is the side of the largest square inscribed in the
-smaller lobe. A butterfly without two lobes is a failure (its SNM is reported as minus the gap the
-missing lobe would have to close). Until NAND3 and NOR3 exist, a cell is judged against a second
-copy of itself (for inv_1: inv_1 against inv_1), not against the NAND3/NOR3 references.
+Criterion (thesis 2.2.1, Seevinck's method). A cell's VTC and a reference's mirrored VTC form a
+butterfly; its SNM is the side of the largest square inscribed in the smaller lobe (a butterfly
+without two lobes is a failure, its SNM minus the gap the missing lobe would have to close). Each
+cell is judged against two references, the library's nand3_1 (the V_IH side) and nor3_1 (the V_IL
+side; spec/library.toml [yield] reference_high / reference_low), inputs of the references tied; per
+sample the smaller SNM counts. The cell's VTC is taken with all inputs tied and, for a function not
+symmetric in its inputs, with each input swept alone at each sensitising assignment of the others
+(`conditions`); every condition copy carries the cell's one set of draws (it is one physical cell),
+each reference its own, drawn from a stream keyed by the reference alone, so every cell judged at a
+corner sees the same reference samples. The gate applies to the worst (corner, condition). The
+references themselves are sized by `pair_mc`: nand3_1 against mirrored nor3_1, both passing.
 """
 from __future__ import annotations
 
 import argparse
+import itertools
 import os
 import re
 import sys
@@ -34,11 +42,12 @@ import numpy as np
 from .errors import InputError, ToolError
 from .paths import workers, REPO, kit, run_dir, write_atomic
 from .result import StepResult
-from .simulate import (OPTIONS, device_instances, model_lib, run_checked, subckts,
-                       template)
+from .simulate import (OPTIONS, DeviceInstance, device_instances, model_lib, run_checked,
+                       subckts, template)
 from .spec import Spec, load_spec
 from .tech import Corner, load_tech, vdd_tag
 from .topology import Cell, load_cell
+from .verilog import Function, parse_function
 
 STEP = "monte carlo yield"
 # DC sweep of the common input: from 10 % below ground to 10 % above the supply, so that both stable
@@ -166,12 +175,145 @@ def butterfly_snm(vin: np.ndarray, y1: np.ndarray, y2: np.ndarray, n: int = SNM_
 
 
 # ---------------------------------------------------------------------------------------------
+# Input conditions of the cell under test (from its boolean function).
+
+@dataclass(frozen=True)
+class Condition:
+    """How the cell's inputs are driven while its VTC is taken: `swept` inputs ride the DC sweep,
+    the others are held at VDD (True) or ground (False)."""
+    name: str                                 # "tied", or e.g. "B1 (A1=1 A2=0)"
+    swept: tuple[str, ...]
+    fixed: tuple[tuple[str, bool], ...] = ()
+
+    def net(self, pin: str) -> str:
+        """The deck net an input pin connects to under this condition."""
+        if pin in self.swept:
+            return "in"
+        held = dict(self.fixed)
+        if pin not in held:
+            raise KeyError(f"input {pin} is neither swept nor held in condition {self.name!r}")
+        return "vpwr" if held[pin] else "vgnd"
+
+
+def tied(cell: Cell) -> Condition:
+    """Every input on the sweep: the thesis's worst case for a gate symmetric in its inputs."""
+    return Condition("tied", tuple(cell.inputs))
+
+
+def is_symmetric(f: Function, inputs: tuple[str, ...]) -> bool:
+    """True if swapping any two inputs leaves the truth table unchanged (transpositions generate
+    every permutation, so this is full symmetry)."""
+    for a, b in itertools.combinations(inputs, 2):
+        for bits in itertools.product((False, True), repeat=len(inputs)):
+            v = dict(zip(inputs, bits))
+            if f(v) != f({**v, a: v[b], b: v[a]}):
+                return False
+    return True
+
+
+def _inverting(f: Function, cond: Condition, inputs: tuple[str, ...]) -> bool:
+    """The output is high with the swept inputs low and low with them high (a falling VTC)."""
+    held = dict(cond.fixed)
+    lo = f({**held, **{p: False for p in cond.swept}})
+    hi = f({**held, **{p: True for p in cond.swept}})
+    return lo and not hi
+
+
+def conditions(cell: Cell) -> list[Condition]:
+    """The input conditions a cell's VTC is judged under: all inputs tied to the sweep; and, for a
+    function not symmetric in its inputs, each input swept alone at every assignment of the others
+    under which the output depends on it (its sensitising assignments). InputError if a condition
+    does not give a falling VTC (no butterfly for a non-inverting stage)."""
+    f = parse_function(cell)
+    ins = tuple(cell.inputs)
+    out = [tied(cell)]
+    if not is_symmetric(f, ins):
+        for pin in ins:
+            others = tuple(p for p in ins if p != pin)
+            for bits in itertools.product((False, True), repeat=len(others)):
+                held = dict(zip(others, bits))
+                if f({**held, pin: False}) != f({**held, pin: True}):
+                    name = f"{pin} ({' '.join(f'{p}={int(v)}' for p, v in held.items())})"
+                    out.append(Condition(name, (pin,), tuple(held.items())))
+    for c in out:
+        if not _inverting(f, c, ins):
+            raise InputError(cell.path, "function", f"{cell.function!r} does not fall as the swept input(s) "
+                             f"rise in condition {c.name!r}: no butterfly for a non-inverting stage")
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# The references: the library's NAND3 (V_IH side) and NOR3 (V_IL side).
+
+SIDES = ("high", "low")
+SIDE_WHAT = {"high": "V_IH side", "low": "V_IL side"}
+
+
+@dataclass(frozen=True)
+class Reference:
+    """One butterfly reference: its cell (inputs tied to the sweep) and its parasitic netlist.
+    mismatch_scale and delvto_shift (model -> V added to every sample) exist only so tests can
+    weaken one reference and watch the binding side follow; the library's references use neither."""
+    side: str                                    # "high" (nand3_1) | "low" (nor3_1)
+    cell: Cell
+    netlist: Path
+    mismatch_scale: float = 1.0
+    delvto_shift: tuple[tuple[str, float], ...] = ()
+
+    @property
+    def name(self) -> str:
+        return self.cell.name
+
+    @property
+    def stream(self) -> str:
+        """The draws' key: the reference alone, so every cell judged at a corner sees the same
+        reference samples (the side is in the key so that two stand-ins of one cell differ)."""
+        return f"ref:{self.side}:{self.cell.name}"
+
+
+def reference_names(spec: Spec | None = None) -> dict[str, str]:
+    spec = spec or load_spec()
+    return {"high": spec.reference_high, "low": spec.reference_low}
+
+
+def reference_cells(spec: Spec | None = None) -> dict[str, Cell]:
+    """The committed reference cells, by side; InputError naming the spec key if one is missing."""
+    spec = spec or load_spec()
+    out = {}
+    for side, name in reference_names(spec).items():
+        try:
+            out[side] = load_cell(name)
+        except InputError as e:
+            raise InputError(spec.path, f"yield.reference_{side}", f"reference cell {name!r} is not in the "
+                             f"library ({e})") from None
+    return out
+
+
+def reference_netlists(spec: Spec | None = None) -> dict[str, Path]:
+    """The references' extracted (parasitic) netlists, by side (asyield.extract.extracted)."""
+    from .extract import extracted
+    reference_cells(spec)                     # a clear error before any drawing
+    return {side: extracted(name, parasitics=True) for side, name in reference_names(spec).items()}
+
+
+def references(netlists: dict[str, Path] | None = None, cells: dict[str, Cell | str] | None = None,
+               spec: Spec | None = None) -> tuple[Reference, Reference]:
+    """(high, low) References; each argument defaults to the library's (spec yield.reference_*)."""
+    cells = cells or reference_cells(spec)
+    netlists = netlists or reference_netlists(spec)
+    return tuple(Reference(s, _cell(cells[s]), Path(netlists[s]).resolve()) for s in SIDES)  # type: ignore[return-value]
+
+
+# ---------------------------------------------------------------------------------------------
 # Results and the gate.
 
 @dataclass(frozen=True, eq=False)
 class McResult:
+    """One input condition of one cell at one corner and temperature. snm is per sample the
+    smaller of the two butterflies (against each reference); side names the reference side with
+    the lower mean SNM ("pair" for the references' own rule)."""
     cell: str
-    corner: str              # our corner name, e.g. "sf_025C"
+    corner: str              # our corner name, e.g. "sf_125C"
     section: str             # the kit section simulated, e.g. "fs"
     temp: float
     vdd: float
@@ -179,10 +321,18 @@ class McResult:
     seed: int
     snm: np.ndarray          # V per sample (negative: no two-lobe butterfly)
     bistable: np.ndarray     # bool per sample
+    condition: str = "tied"
+    side: str = ""           # binding side: "high" | "low" | "pair"
+    reference: str = ""      # the binding side's reference cell
+    references: tuple[str, ...] = ()          # (high, low) reference names
+    snm_sides: dict = field(default_factory=dict)    # side -> SNM per sample against that reference
     netlist: str = ""
-    sigma_vth: dict = field(default_factory=dict)   # device path -> sigma of its delvto offset (V)
+    sigma_vth: dict = field(default_factory=dict)    # device path -> sigma of its delvto offset (V)
     base_delvto: dict = field(default_factory=dict)  # device path -> delvto at the corner (V)
     device_models: dict = field(default_factory=dict)  # device path -> kit model
+    device_owner: dict = field(default_factory=dict)   # device path -> "cell" | "high" | "low"
+    last_delvto: dict = field(default_factory=dict)    # device path -> delvto ngspice held at the last sample
+    delvto_trace: dict = field(default_factory=dict)   # device path -> delvto per sample (trace=True)
     wall_s: float = float("nan")
 
     @property
@@ -207,10 +357,20 @@ class McResult:
     def full_corner(self) -> str:
         return f"{self.corner}_{vdd_tag(self.vdd)}"
 
+    def judged(self) -> str:
+        """What the SNM was measured against, in words."""
+        if self.side == "pair":
+            return f"the reference pair {self.cell} (tied) against mirrored {self.reference} (tied)"
+        if self.side in SIDE_WHAT:
+            refs = " and ".join(self.references) or "the references"
+            return (f"input condition {self.condition}, judged against {refs}; binding: the "
+                    f"{SIDE_WHAT[self.side]} ({self.reference})")
+        return f"input condition {self.condition}"
+
     def summary(self) -> str:
-        return (f"{self.corner} (kit section {self.section}, {self.temp:g} C) at {self.vdd:.2f} V: SNM mean "
-                f"{self.mean * 1e3:.1f} mV, sd {self.sd * 1e3:.1f} mV, mean/sd {self.estimator:.2f}; "
-                f"{self.fails}/{self.samples} samples fail (SNM <= 0 or one lobe)")
+        return (f"{self.corner} (kit section {self.section}, {self.temp:g} C) at {self.vdd:.2f} V, "
+                f"{self.judged()}: SNM mean {self.mean * 1e3:.1f} mV, sd {self.sd * 1e3:.1f} mV, mean/sd "
+                f"{self.estimator:.2f}; {self.fails}/{self.samples} samples fail (SNM <= 0 or one lobe)")
 
 
 def yield_gate(result: McResult, spec: Spec | None = None) -> StepResult:
@@ -220,19 +380,20 @@ def yield_gate(result: McResult, spec: Spec | None = None) -> StepResult:
     ok_est, ok_cnt = est >= spec.snm_sigma, frac <= spec.max_fail_fraction
     allowed = int(np.floor(spec.max_fail_fraction * result.samples + 1e-9))
     why = (f"{result.cell} at {result.corner} (kit section {result.section}, {result.temp:g} C), "
-           f"{result.vdd:.2f} V, judged against itself: SNM mean/sd {est:.2f} "
+           f"{result.vdd:.2f} V, {result.judged()}: SNM mean/sd {est:.2f} "
            f"({'>=' if ok_est else '<'} {spec.snm_sigma:g}; mean {result.mean * 1e3:.1f} mV, "
            f"sd {result.sd * 1e3:.1f} mV); {result.fails}/{result.samples} samples fail "
            f"({'within' if ok_cnt else 'over'} the limit of {allowed}, "
            f"{spec.max_fail_fraction * 100:g} % of samples)")
     return StepResult(STEP, ok_est and ok_cnt, why,
-                      {"corner": result.corner, "vdd": result.vdd, "samples": result.samples,
+                      {"corner": result.corner, "condition": result.condition, "side": result.side,
+                       "reference": result.reference, "vdd": result.vdd, "samples": result.samples,
                        "seed": result.seed, "mean_v": result.mean, "sd_v": result.sd,
                        "estimator": est, "fails": result.fails})
 
 
 def worst(results: list[McResult]) -> McResult:
-    """The corner the gate is most likely to fail: most failures, then the lowest mean/sd."""
+    """The (corner, condition) the gate is most likely to fail: most failures, then the lowest mean/sd."""
     if not results:
         raise ValueError("no Monte Carlo results")
     return min(results, key=lambda r: (-r.fails / r.samples, r.estimator))
@@ -241,24 +402,26 @@ def worst(results: list[McResult]) -> McResult:
 # ---------------------------------------------------------------------------------------------
 # The deck and the run.
 
-def corner_rng(seed: int, corner: str) -> np.random.Generator:
-    """The fixed stream of one corner: seeded from the spec's seed and the corner name (stable
-    across runs and machines; the same draws at every temperature, width and supply)."""
-    return np.random.default_rng([int(seed), zlib.crc32(corner.encode())])
+def stream(seed: int, corner: str, who: str) -> np.random.Generator:
+    """The fixed stream of one party at one corner, seeded from the spec's seed, the corner name and
+    `who` ("cell:<name>" or a Reference.stream): stable across runs and machines, the same draws at
+    every temperature, width and supply, and row s is sample s whatever the sample count."""
+    return np.random.default_rng([int(seed), zlib.crc32(corner.encode()), zlib.crc32(who.encode())])
 
 
 def _cell(cell: Cell | str) -> Cell:
     return cell if isinstance(cell, Cell) else load_cell(cell)
 
 
-def port_map(netlist: Path, subckt: str, cell: Cell, out_net: str) -> str:
-    """Nets for one copy, by port name: inputs -> in, ground/bulk -> vgnd, supply/well -> vpwr."""
-    subs = subckts(netlist)
-    ports = subs[subckt.lower()].ports
+def port_map(netlist: Path, subckt: str, cell: Cell, out_net: str, cond: Condition | None = None) -> str:
+    """Nets for one copy, by port name: inputs -> the condition's net (default: all on `in`),
+    ground/bulk -> vgnd, supply/well -> vpwr, the output -> out_net."""
+    cond = cond or tied(cell)
+    ports = subckts(netlist)[subckt.lower()].ports
     nets = []
     for p in ports:
         if p in cell.inputs:
-            nets.append("in")
+            nets.append(cond.net(p))
         elif p in cell.outputs:
             nets.append(out_net)
         elif p in ("VGND", "VNB"):
@@ -286,85 +449,249 @@ def _parse_prints(out: str) -> dict[str, float]:
             for m in re.finditer(r"^\s*([\w.@\[\]]+)\s*=\s*([-+0-9.eE]+)\s*$", out, re.M)}
 
 
-def run_mc(netlist: Path, cell: Cell | str, corner: Corner, vdd: float, samples: int, seed: int,
-           out_dir: Path, temp: float | None = None, sweep_step: float | None = None,
-           mismatch_scale: float = 1.0) -> McResult:
-    """One ngspice session: `samples` mismatch draws of the butterfly at one corner and temperature.
-    mismatch_scale multiplies the kit's sigma (1.0 = the kit; other values only for sensitivity
-    studies and for showing that the check against the kit's *_mm copies can fail)."""
-    t0 = time.monotonic()
-    if samples < 2:
-        raise ValueError(f"a Monte Carlo run needs at least 2 samples, asked for {samples}")
-    tech, spec = load_tech(), load_spec()
-    c = _cell(cell)
-    subckt = spec.cell_name(c.name)
+@dataclass(frozen=True)
+class Party:
+    """Whose draws drive a set of copies: the cell under test (all its condition copies share the
+    draws: it is one physical cell) or one reference."""
+    owner: str                        # "cell" | "high" | "low"
+    who: str                          # the stream key
+    cell: Cell
+    netlist: Path
+    subckt: str
+    devices: tuple[DeviceInstance, ...]
+    sigma: np.ndarray                 # per device (V)
+    offsets: np.ndarray               # samples x devices (V)
+
+
+@dataclass(frozen=True)
+class Copy:
+    inst: str                         # top-level instance, e.g. "XC0"
+    party: Party
+    cond: Condition
+    out: str                          # its output net
+
+
+@dataclass(frozen=True)
+class Curves:
+    """One session's transfer curves and what ngspice held for every device."""
+    vin: np.ndarray
+    out: dict                         # output net -> samples x points
+    sigma: dict                       # device path -> V
+    base: dict
+    models: dict
+    owner: dict
+    last: dict
+    trace: dict
+
+
+def party(owner: str, who: str, cell: Cell, netlist: Path, corner: Corner, samples: int, seed: int,
+          scale: float = 1.0, shift: tuple[tuple[str, float], ...] = ()) -> Party:
+    """The devices of one party, their kit sigma at the corner's section and their fixed draws."""
     netlist = Path(netlist).resolve()
-    temp = corner.temp if temp is None else temp
-    models = {d.model for d in tech.devices.values()}
-    devs = device_instances(netlist, subckt, models)
-    # a stable order (copy, model, instance path): the same stream column drives the same device
-    copies = [(top, d) for top in ("X1", "X2") for d in sorted(devs, key=lambda d: (d.model, d.path))]
-    paths = [d.ngspice_path(top) for top, d in copies]
-    mm = {m: kit_mismatch(m, corner.section) for m in models}
-    sig = mismatch_scale * np.array([mm[d.model].sigma(d.w, d.l, d.mult) for _, d in copies])
-    z = corner_rng(seed, corner.name).standard_normal((samples, len(copies)))
-    off = z * sig
-    lo, hi, step = sweep(vdd)
-    if sweep_step:
-        step = sweep_step
-        hi = vdd * (1 + SWEEP_MARGIN) + step / 2
-    readback = []
-    for i, p in enumerate(paths):
-        readback += [f"let b{i} = @{p}[delvto]", f"let w{i} = @{p}[w]", f"let l{i} = @{p}[l]",
-                     f"print b{i}", f"print w{i}", f"print l{i}"]
-    body = []
-    for s in range(samples):
-        body += [f"alter @{p}[delvto] = b{i} + {off[s, i]:.9e}" for i, p in enumerate(paths)]
-        body += [f"dc VIN {lo:.6g} {hi:.6g} {step:.6g}", "wrdata mc.dat v(y1) v(y2)", "destroy all"]
-    last = []
-    for i, p in enumerate(paths):
+    subckt = load_spec().cell_name(cell.name)
+    models = {d.model for d in load_tech().devices.values()}
+    # a stable order (model, instance path): the same stream column drives the same device
+    devs = tuple(sorted(device_instances(netlist, subckt, models), key=lambda d: (d.model, d.path)))
+    sig = scale * np.array([kit_mismatch(d.model, corner.section).sigma(d.w, d.l, d.mult) for d in devs])
+    off = stream(seed, corner.name, who).standard_normal((samples, len(devs))) * sig
+    sh = dict(shift)
+    off = off + np.array([sh.get(d.model, 0.0) for d in devs])
+    return Party(owner, who, cell, netlist, subckt, devs, sig, off)
+
+
+def _includes(copies: list[Copy], out_dir: Path) -> tuple[list[str], dict[Path, str]]:
+    """Each distinct netlist file once; a file whose subckt names clash with an earlier file's (a
+    candidate of a reference cell against the committed reference) is included as a renamed copy.
+    Returns the .include lines and the subckt name to call per file."""
+    lines, call, seen = [], {}, set()
+    for k, c in enumerate(copies):
+        src = c.party.netlist
+        if src in call:
+            continue
+        names = set(subckts(src))
+        path, top = src, c.party.subckt
+        if names & seen:
+            text = src.read_text(errors="replace")
+            for n in names:
+                text = re.sub(rf"(?<![\w.]){re.escape(n)}(?![\w.])", f"{n}__v{k}", text, flags=re.I)
+            path = write_atomic(out_dir / f"{src.stem}__v{k}.spice", text)
+            top = f"{top}__v{k}"
+            names = {f"{n}__v{k}" for n in names}
+        seen |= names
+        call[src] = top
+        lines.append(f'.include "{path}"')
+    return lines, call
+
+
+def _deck_lines(copies: list[Copy], samples: int, vdd: float, trace: bool) -> dict[str, str]:
+    """The readback, per-sample and last-check blocks of the deck."""
+    paths = [(c, d, d.ngspice_path(c.inst), j) for c in copies for j, d in enumerate(c.party.devices)]
+    rb, body, last = [], [], []
+    for i, (_, _, p, _) in enumerate(paths):
+        rb += [f"let b{i} = @{p}[delvto]", f"let w{i} = @{p}[w]", f"let l{i} = @{p}[l]",
+               f"print b{i}", f"print w{i}", f"print l{i}"]
         last += [f"let e{i} = @{p}[delvto]", f"print e{i}"]
+    lo, hi, step = sweep(vdd)
+    outs = " ".join(f"v({c.out})" for c in copies)
+    for s in range(samples):
+        body += [f"alter @{p}[delvto] = b{i} + {c.party.offsets[s, j]:.9e}" for i, (c, _, p, j) in enumerate(paths)]
+        if trace:
+            body += [x for i, (_, _, p, _) in enumerate(paths) for x in (f"let t{s}_{i} = @{p}[delvto]", f"print t{s}_{i}")]
+        body += [f"dc VIN {lo:.6g} {hi:.6g} {step:.6g}", f"wrdata mc.dat {outs}", "destroy all"]
+    return {"readback": "\n".join(rb), "body": "\n".join(body), "lastcheck": "\n".join(last)}
+
+
+def _readback(copies: list[Copy], vals: dict[str, float], samples: int, trace: bool, log: Path) -> dict[str, dict]:
+    """What ngspice held per device: base, sigma, model, owner, last and traced delvto; checked
+    against the card's w, l and the last offset asked for."""
+    r = {k: {} for k in ("sigma", "base", "models", "owner", "last", "trace")}
+    i = 0
+    for c in copies:
+        for j, d in enumerate(c.party.devices):
+            p = d.ngspice_path(c.inst)
+            try:
+                b, w, l, e = vals[f"b{i}"], vals[f"w{i}"], vals[f"l{i}"], vals[f"e{i}"]
+                tr = np.array([vals[f"t{s}_{i}"] for s in range(samples)]) if trace else None
+            except KeyError as k:
+                raise ToolError(f"ngspice did not print {k} for {p}; see {log}") from None
+            # ngspice holds w, l in metres (the kit sets scale=1u): they must be the card's um values.
+            if abs(w - d.w * 1e-6) > 1e-12 or abs(l - d.l * 1e-6) > 1e-12:
+                raise ToolError(f"{p}: ngspice has w={w:g} l={l:g} m, the netlist says w={d.w} l={d.l} um")
+            want = b + c.party.offsets[-1, j]
+            if abs(e - want) > 1e-9:
+                raise ToolError(f"{p}: last delvto {e:.9g} V is not base {b:.9g} + offset {c.party.offsets[-1, j]:.9g}")
+            r["sigma"][p], r["base"][p], r["models"][p] = float(c.party.sigma[j]), b, d.model
+            r["owner"][p], r["last"][p] = c.party.owner, e
+            if trace:
+                r["trace"][p] = tr
+            i += 1
+    return r
+
+
+def _curves(data: Path, copies: list[Copy], samples: int, log: Path) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+    """vin and every copy's output (samples x points) from the appended wrdata file."""
+    raw = np.loadtxt(data)
+    os.remove(data)               # ~samples x points rows; the deck and log stay in the run folder
+    npts = raw.shape[0] // samples if raw.ndim == 2 else 0
+    if raw.ndim != 2 or raw.shape[1] != 1 + len(copies) or npts * samples != raw.shape[0] or npts < 10:
+        raise ToolError(f"ngspice wrote {raw.shape} rows for {samples} sweeps of {len(copies)} outputs; see {log}")
+    raw = raw.reshape(samples, npts, 1 + len(copies))
+    vin = raw[0, :, 0]
+    if not np.allclose(raw[:, :, 0], vin):
+        raise ToolError(f"sweeps of unequal length; a DC sweep failed (see {log})")
+    out = {}
+    for k, c in enumerate(copies):
+        y = raw[:, :, 1 + k]
+        if np.median(y[:, 0]) <= np.median(y[:, -1]):
+            raise InputError(c.party.netlist, c.party.subckt, f"output does not fall as the swept input(s) "
+                             f"rise in condition {c.cond.name!r}: no butterfly for a non-inverting cell")
+        out[c.out] = y
+    return vin, out
+
+
+def session(copies: list[Copy], corner: Corner, vdd: float, samples: int, seed: int, out_dir: Path,
+            temp: float, title: str, trace: bool = False) -> Curves:
+    """One ngspice session, models loaded once: every copy on the common swept input, `samples`
+    DC sweeps, each after altering every device's delvto to its base plus its party's offset."""
+    inc, call = _includes(copies, out_dir)
+    inst = [f"{c.inst} {port_map(c.party.netlist, c.party.subckt, c.party.cell, c.out, c.cond)} "
+            f"{call[c.party.netlist]}" for c in copies]
     deck = template("butterfly.spice").substitute(
-        cell=subckt, corner=corner.name, section=corner.section, temp=f"{temp:g}", vdd=f"{vdd:g}",
-        samples=samples, seed=seed, lib=model_lib(corner.section), netlist=netlist, options=OPTIONS,
-        ports1=port_map(netlist, subckt, c, "y1"), ports2=port_map(netlist, subckt, c, "y2"),
-        subckt=subckt, readback="\n".join(readback), body="\n".join(body), lastcheck="\n".join(last))
+        title=title, corner=corner.name, section=corner.section, temp=f"{temp:g}", vdd=f"{vdd:g}",
+        samples=samples, seed=seed, lib=model_lib(corner.section), includes="\n".join(inc), options=OPTIONS,
+        instances="\n".join(inst), **_deck_lines(copies, samples, vdd, trace))
     data = out_dir / "mc.dat"
     if data.exists():
         data.unlink()
-    out = run_checked(deck, out_dir, "mc")
-    vals = _parse_prints(out)
-    base = {}
-    for i, ((top, d), p) in enumerate(zip(copies, paths)):
-        try:
-            b, w, l, e = vals[f"b{i}"], vals[f"w{i}"], vals[f"l{i}"], vals[f"e{i}"]
-        except KeyError as k:
-            raise ToolError(f"ngspice did not print {k} for {p}; see {out_dir / 'mc.out'}") from None
-        # ngspice holds w, l in metres (the kit sets scale=1u): they must be the card's um values.
-        if abs(w - d.w * 1e-6) > 1e-12 or abs(l - d.l * 1e-6) > 1e-12:
-            raise ToolError(f"{p}: ngspice has w={w:g} l={l:g} m, the netlist says w={d.w} l={d.l} um")
-        if abs(e - (b + off[-1, i])) > 1e-9:
-            raise ToolError(f"{p}: last delvto {e:.9g} V is not base {b:.9g} + offset {off[-1, i]:.9g}")
-        base[p] = b
-    raw = np.loadtxt(data)
-    os.remove(data)               # ~samples x points rows; the deck and log stay in the run folder
-    npts = raw.shape[0] // samples if samples else 0
-    if raw.ndim != 2 or raw.shape[1] != 3 or npts * samples != raw.shape[0] or npts < 10:
-        raise ToolError(f"ngspice wrote {raw.shape} rows for {samples} sweeps; see {out_dir / 'mc.out'}")
-    raw = raw.reshape(samples, npts, 3)
-    vin = raw[0, :, 0]
-    if not np.allclose(raw[:, :, 0], vin):
-        raise ToolError(f"sweeps of unequal length in {out_dir}; a DC sweep failed (see mc.out)")
-    if np.median(raw[:, 0, 1]) <= np.median(raw[:, -1, 1]):
-        raise InputError(netlist, subckt, "output does not fall as the (tied) inputs rise: "
-                         "no butterfly for a non-inverting cell")
-    snm = np.empty(samples)
-    bist = np.empty(samples, dtype=bool)
-    for s in range(samples):
-        snm[s], bist[s] = butterfly_snm(vin, raw[s, :, 1], raw[s, :, 2])
-    return McResult(c.name, corner.name, corner.section, float(temp), float(vdd), samples, int(seed), snm, bist,
-                    str(netlist), {p: float(s) for p, s in zip(paths, sig)}, base,
-                    {p: d.model for p, (_, d) in zip(paths, copies)}, time.monotonic() - t0)
+    log = out_dir / "mc.out"
+    vals = _parse_prints(run_checked(deck, out_dir, "mc"))
+    rb = _readback(copies, vals, samples, trace, log)
+    vin, out = _curves(data, copies, samples, log)
+    return Curves(vin, out, rb["sigma"], rb["base"], rb["models"], rb["owner"], rb["last"], rb["trace"])
+
+
+def _check_samples(samples: int) -> None:
+    if samples < 2:
+        raise ValueError(f"a Monte Carlo run needs at least 2 samples, asked for {samples}")
+
+
+def ref_parties(refs: tuple[Reference, ...], corner: Corner, samples: int, seed: int,
+                mismatch_scale: float = 1.0) -> dict[str, Party]:
+    """Each reference's draws: from its own stream, the same whatever cell is judged."""
+    return {r.side: party(r.side, r.stream, r.cell, r.netlist, corner, samples, seed,
+                          mismatch_scale * r.mismatch_scale, r.delvto_shift) for r in refs}
+
+
+def _snm(vin: np.ndarray, y1: np.ndarray, y2: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Per sample: the butterfly SNM of curve 1 against mirrored curve 2, and bistability."""
+    res = [butterfly_snm(vin, a, b) for a, b in zip(y1, y2)]
+    return np.array([r[0] for r in res]), np.array([r[1] for r in res], dtype=bool)
+
+
+def _result(name: str, corner: Corner, temp: float, vdd: float, samples: int, seed: int, cv: Curves,
+            netlist: Path, t0: float, **kw) -> McResult:
+    return McResult(name, corner.name, corner.section, float(temp), float(vdd), samples, int(seed), netlist=str(netlist),
+                    sigma_vth=cv.sigma, base_delvto=cv.base, device_models=cv.models, device_owner=cv.owner,
+                    last_delvto=cv.last, delvto_trace=cv.trace, wall_s=time.monotonic() - t0, **kw)
+
+
+def run_corner(netlist: Path, cell: Cell | str, corner: Corner, vdd: float, samples: int, seed: int,
+               out_dir: Path, temp: float | None = None, refs: tuple[Reference, ...] | None = None,
+               conds: list[Condition] | None = None, mismatch_scale: float = 1.0,
+               trace: bool = False) -> list[McResult]:
+    """One ngspice session at one corner: a copy of the cell per input condition (all with the
+    cell's one set of draws), one copy of each reference (with its own draws); per sample and
+    condition SNM = min(butterfly vs the high reference, butterfly vs the low reference). One
+    McResult per condition. mismatch_scale multiplies every sigma (1.0 = the kit)."""
+    t0 = time.monotonic()
+    _check_samples(samples)
+    c = _cell(cell)
+    refs = refs or references()
+    conds = conds or conditions(c)
+    temp = corner.temp if temp is None else temp
+    me = party("cell", f"cell:{c.name}", c, netlist, corner, samples, seed, mismatch_scale)
+    rp = ref_parties(refs, corner, samples, seed, mismatch_scale)
+    copies = [Copy(f"XC{k}", me, k_, f"yc{k}") for k, k_ in enumerate(conds)]
+    copies += [Copy(f"XR{s[0].upper()}", rp[s], tied(rp[s].cell), f"yr{s[0]}") for s in SIDES]
+    cv = session(copies, corner, vdd, samples, seed, out_dir, temp, f"{c.name} against {refs[0].name} and "
+                 f"{refs[1].name}, {len(conds)} input condition(s)", trace)
+    out = []
+    for k, cond in enumerate(conds):
+        sides = {s: _snm(cv.vin, cv.out[f"yc{k}"], cv.out[f"yr{s[0]}"]) for s in SIDES}
+        snm = np.minimum(sides["high"][0], sides["low"][0])
+        bist = sides["high"][1] & sides["low"][1]
+        side = min(SIDES, key=lambda s: float(np.mean(sides[s][0])))
+        ref = {r.side: r.name for r in refs}
+        out.append(_result(c.name, corner, temp, vdd, samples, seed, cv, me.netlist, t0, snm=snm, bistable=bist,
+                           condition=cond.name, side=side, reference=ref[side],
+                           references=(ref["high"], ref["low"]), snm_sides={s: v[0] for s, v in sides.items()}))
+    return out
+
+
+def run_mc(netlist: Path, cell: Cell | str, corner: Corner, vdd: float, samples: int, seed: int,
+           out_dir: Path, temp: float | None = None, refs: tuple[Reference, ...] | None = None,
+           mismatch_scale: float = 1.0, trace: bool = False) -> McResult:
+    """run_corner's worst input condition."""
+    return worst(run_corner(netlist, cell, corner, vdd, samples, seed, out_dir, temp, refs,
+                            mismatch_scale=mismatch_scale, trace=trace))
+
+
+def pair_mc(high: Reference, low: Reference, corner: Corner, vdd: float, samples: int, seed: int,
+            out_dir: Path, temp: float | None = None, mismatch_scale: float = 1.0,
+            trace: bool = False) -> McResult:
+    """The references' own rule: the butterfly of the high reference (nand3_1, inputs tied) against
+    the mirrored low reference (nor3_1, tied), both with their own draws (the same streams every
+    cell is judged against); one SNM per sample."""
+    t0 = time.monotonic()
+    _check_samples(samples)
+    temp = corner.temp if temp is None else temp
+    rp = ref_parties((high, low), corner, samples, seed, mismatch_scale)
+    copies = [Copy(f"XR{s[0].upper()}", rp[s], tied(rp[s].cell), f"yr{s[0]}") for s in SIDES]
+    cv = session(copies, corner, vdd, samples, seed, out_dir, temp, f"reference pair {high.name} / {low.name}", trace)
+    snm, bist = _snm(cv.vin, cv.out["yrh"], cv.out["yrl"])
+    return _result(high.name, corner, temp, vdd, samples, seed, cv, high.netlist, t0, snm=snm, bistable=bist,
+                   condition="tied", side="pair", reference=low.name, references=(high.name, low.name),
+                   snm_sides={"pair": snm})
 
 
 # ---------------------------------------------------------------------------------------------
@@ -428,40 +755,73 @@ def mm_reference(netlist: Path, cell: Cell | str, section: str, vdd: float, copi
 
 
 # ---------------------------------------------------------------------------------------------
-# Corners in parallel, the sizing loop's entry, the CI gate and `make mc`.
-
-
+# Corners in parallel, the sizing loop's entries, the CI gate and `make mc`.
 
 def _label(netlist: Path, vdd: float, samples: int, seed: int, extra: str = "") -> str:
     key = f"{Path(netlist).resolve()}|{vdd}|{samples}|{seed}|{extra}"
     return f"{vdd_tag(vdd)}_{samples}_{zlib.crc32(key.encode()):08x}"
 
 
-def run_corners(netlist: Path, cell: Cell | str, vdd: float, corners: tuple[Corner, ...], samples: int,
-                seed: int, temps: tuple[float | None, ...] = (None,), label: str | None = None) -> list[McResult]:
-    """Every corner (x temperature; None = the corner's own) in a worker pool, one run folder each:
-    build/<cell>/mc/<label>/<corner>[_<temp>C]."""
-    c = _cell(cell)
-    label = label or _label(netlist, vdd, samples, seed, ",".join(map(str, temps)))
-    jobs = [(k, t) for k in corners for t in temps]
+def _refs_key(refs: tuple[Reference, ...]) -> str:
+    return ",".join(f"{r.side}={r.name}@{r.netlist}*{r.mismatch_scale}+{r.delvto_shift}" for r in refs)
 
-    def one(job: tuple[Corner, float | None]) -> McResult:
-        k, t = job
-        tag = k.name if t is None else f"{k.name}_{t:g}C"
-        d = run_dir(c.name, "mc", f"{label}/{tag}")
-        return run_mc(netlist, c, k, vdd, samples, seed, d, temp=t)
+
+def _jobs(corners: tuple[Corner, ...], temps: tuple[float | None, ...]) -> list[tuple[Corner, float | None, str]]:
+    """(corner, temperature, run-folder tag) for every corner x temperature (None = the corner's own)."""
+    return [(k, t, k.name if t is None else f"{k.name}_{t:g}C") for k in corners for t in temps]
+
+
+def run_corners(netlist: Path, cell: Cell | str, vdd: float, corners: tuple[Corner, ...], samples: int,
+                seed: int, temps: tuple[float | None, ...] = (None,), label: str | None = None,
+                refs: tuple[Reference, ...] | None = None) -> list[McResult]:
+    """Every corner (x temperature) in a worker pool, one session and run folder each
+    (build/<cell>/mc/<label>/<corner>[_<temp>C]); every input condition of each, flattened."""
+    c = _cell(cell)
+    refs = refs or references()
+    label = label or _label(netlist, vdd, samples, seed, ",".join(map(str, temps)) + "|" + _refs_key(refs))
+    jobs = _jobs(corners, temps)
+
+    def one(job: tuple[Corner, float | None, str]) -> list[McResult]:
+        k, t, tag = job
+        return run_corner(netlist, c, k, vdd, samples, seed, run_dir(c.name, "mc", f"{label}/{tag}"), temp=t, refs=refs)
+
+    with ThreadPoolExecutor(max_workers=workers(len(jobs))) as ex:
+        return [r for rs in ex.map(one, jobs) for r in rs]
+
+
+def yield_at(netlist_path: Path, cell: Cell | str, vdd: float, corners: tuple[Corner, ...] | None = None,
+             samples: int | None = None, seed: int | None = None,
+             refs: tuple[Reference, ...] | None = None) -> McResult:
+    """The sizing loop's judge: every corner and input condition against the references; the worst
+    McResult (gate it with yield_gate; it names the corner, the condition and the binding side)."""
+    spec, tech = load_spec(), load_tech()
+    return worst(run_corners(netlist_path, cell, vdd, tuple(corners or tech.corners),
+                             spec.ci_samples if samples is None else samples,
+                             spec.seed if seed is None else seed, refs=refs))
+
+
+def pair_corners(vdd: float, corners: tuple[Corner, ...], samples: int, seed: int,
+                 refs: tuple[Reference, ...] | None = None, label: str | None = None) -> list[McResult]:
+    """pair_mc at every corner in a worker pool (run folders under build/<high>/mc/pair_<label>/)."""
+    high, low = refs or references()
+    label = label or _label(high.netlist, vdd, samples, seed, _refs_key((high, low)))
+    jobs = _jobs(corners, (None,))
+
+    def one(job: tuple[Corner, float | None, str]) -> McResult:
+        k, _, tag = job
+        return pair_mc(high, low, k, vdd, samples, seed, run_dir(high.name, "mc", f"pair_{label}/{tag}"))
 
     with ThreadPoolExecutor(max_workers=workers(len(jobs))) as ex:
         return list(ex.map(one, jobs))
 
 
-def yield_at(netlist_path: Path, cell: Cell | str, vdd: float, corners: tuple[Corner, ...] | None = None,
-             samples: int | None = None, seed: int | None = None) -> McResult:
-    """The sizing loop's judge: run every corner, return the worst McResult (gate it with yield_gate)."""
+def pair_at(vdd: float, corners: tuple[Corner, ...] | None = None, samples: int | None = None,
+            seed: int | None = None, refs: tuple[Reference, ...] | None = None) -> McResult:
+    """The references' sizing judge (each against the other): the worst corner of pair_mc; gate it
+    with yield_gate like any cell's."""
     spec, tech = load_spec(), load_tech()
-    return worst(run_corners(netlist_path, cell, vdd, tuple(corners or tech.corners),
-                             spec.ci_samples if samples is None else samples,
-                             spec.seed if seed is None else seed))
+    return worst(pair_corners(vdd, tuple(corners or tech.corners), spec.ci_samples if samples is None else samples,
+                              spec.seed if seed is None else seed, refs))
 
 
 def cell_netlist(cell_name: str) -> Path:
@@ -470,27 +830,70 @@ def cell_netlist(cell_name: str) -> Path:
     return extracted(cell_name, parasitics=True)
 
 
+def per_corner(results: list[McResult]) -> dict[str, McResult]:
+    """The worst input condition at each corner (and temperature), by corner label."""
+    out: dict[str, list[McResult]] = {}
+    for r in results:
+        out.setdefault(r.corner if r.temp == load_tech().corner(r.corner).temp else f"{r.corner} at {r.temp:g} C",
+                       []).append(r)
+    return {k: worst(v) for k, v in out.items()}
+
+
 def mc_gate(cell_name: str, netlist: Path | None = None, vdd: float | None = None,
-            samples: int | None = None) -> StepResult:
-    """CI gate: spec.ci_samples at every corner of the list at the supply, gated on the worst."""
+            samples: int | None = None, refs: tuple[Reference, ...] | None = None) -> StepResult:
+    """CI gate: spec.ci_samples at every corner of the list and every input condition at the
+    supply, against the references; gated on the worst (corner, condition)."""
     spec, tech = load_spec(), load_tech()
     netlist = netlist or cell_netlist(cell_name)
     res = run_corners(netlist, cell_name, spec.vdd if vdd is None else vdd, tech.corners,
-                      spec.ci_samples if samples is None else samples, spec.seed)
+                      spec.ci_samples if samples is None else samples, spec.seed, refs=refs)
     g = yield_gate(worst(res), spec)
-    return StepResult(g.step, g.passed, f"worst of {len(res)} corners: {g.why}",
-                      {**g.data, "corners": {r.corner: r.summary() for r in res}})
+    return StepResult(g.step, g.passed, f"worst of {len(tech.corners)} corners x "
+                      f"{len(res) // len(tech.corners)} input condition(s): {g.why}",
+                      {**g.data, "corners": {k: r.summary() for k, r in per_corner(res).items()},
+                       "conditions": {f"{r.corner} / {r.condition}": r.summary() for r in res}})
 
 
 def mc_report(cell: str, samples: int | None = None, temps: tuple[float, ...] | None = None,
-              netlist: Path | None = None, vdd: float | None = None) -> Path:
+              netlist: Path | None = None, vdd: float | None = None,
+              refs: tuple[Reference, ...] | None = None) -> Path:
     """`make mc`: `samples` (>= 1000) at every corner of the list over the temperature sweep (each
     corner's own temperature included), into reports/<cell>/mc.md (written atomically)."""
-    return full_mc(cell, samples, temps, netlist, vdd)[0]
+    return full_mc(cell, samples, temps, netlist, vdd, refs)[0]
+
+
+def _report_lines(cell: str, netlist: Path, vdd: float, samples: int, gate: StepResult,
+                  res: list[McResult], own: list[McResult]) -> list[str]:
+    spec = load_spec()
+    refs = res[0].references
+    lines = [f"# Monte Carlo yield: {spec.cell_name(cell)}", "",
+             "Generated by `asyield.montecarlo.mc_report` (`make mc`); do not edit.", "",
+             f"- Netlist: `{Path(netlist).relative_to(REPO) if Path(netlist).is_relative_to(REPO) else netlist}`",
+             f"- Supply {vdd:.2f} V; {samples} samples per corner and temperature; seed {spec.seed} "
+             "(numpy stream per corner name and party; the same draws at every temperature; the "
+             "references' draws are the same for every cell judged).",
+             "- Mismatch: the kit's `*_mm` delvto term applied by `alter` in one ngspice session per run "
+             "(coefficients read from the kit files), to the cell and to both references.",
+             f"- Criterion (thesis 2.2.1): butterfly SNM (Seevinck inscribed square) of {cell}'s VTC against the "
+             f"mirrored VTC of {refs[0]} (V_IH side) and of {refs[1]} (V_IL side), inputs of the references "
+             "tied; the smaller SNM counts. Input conditions of the cell: "
+             + ", ".join(sorted({r.condition for r in res}, key=lambda n: (n != "tied", n))) + ".",
+             f"- Gate at each corner's own temperature: {gate}",
+             f"- Worst over the temperature sweep: {worst(res).summary()}", "",
+             "| corner | section | temp (C) | own temp | SNM mean (mV) | SNM sd (mV) | mean/sd | min (mV) | fails "
+             "| condition | binding side |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in sorted(res, key=lambda r: (r.corner, r.temp, r.condition != "tied", r.condition)):
+        lines.append(f"| {r.corner} | {r.section} | {r.temp:g} | {'yes' if r in own else ''} | "
+                     f"{r.mean * 1e3:.1f} | {r.sd * 1e3:.2f} | {r.estimator:.2f} | "
+                     f"{r.snm.min() * 1e3:.1f} | {r.fails}/{r.samples} | {r.condition} | "
+                     f"{r.side} ({r.reference}) |")
+    return lines
 
 
 def full_mc(cell: str, samples: int | None = None, temps: tuple[float, ...] | None = None,
-            netlist: Path | None = None, vdd: float | None = None) -> tuple[Path, StepResult, list[McResult]]:
+            netlist: Path | None = None, vdd: float | None = None,
+            refs: tuple[Reference, ...] | None = None) -> tuple[Path, StepResult, list[McResult]]:
     """mc_report's runs: the report path, the gate at each corner's own temperature, every result."""
     spec, tech = load_spec(), load_tech()
     samples = spec.full_samples if samples is None else samples
@@ -499,33 +902,18 @@ def full_mc(cell: str, samples: int | None = None, temps: tuple[float, ...] | No
     netlist = Path(netlist or cell_netlist(cell))
     all_t = tuple(sorted(set(temps) | {k.temp for k in tech.corners}))
     t0 = time.monotonic()
-    res = run_corners(netlist, cell, vdd, tech.corners, samples, spec.seed, temps=all_t, label=f"report_{vdd_tag(vdd)}")
+    res = run_corners(netlist, cell, vdd, tech.corners, samples, spec.seed, temps=all_t,
+                      label=f"report_{vdd_tag(vdd)}", refs=refs)
     wall = time.monotonic() - t0
     own = [r for r in res if r.temp == tech.corner(r.corner).temp]
     g = yield_gate(worst(own), spec)
     n = len(res) * samples
-    gate = StepResult(g.step, g.passed, g.why, {**g.data, "wall_s": wall, "runs": len(res),
-                                                "samples_per_s": n / wall, "workers": workers(len(res))})
-    sweep_worst = worst(res)
-    lines = [f"# Monte Carlo yield: {spec.cell_name(cell)}", "",
-             f"Generated by `asyield.montecarlo.mc_report` (`make mc`); do not edit.", "",
-             f"- Netlist: `{Path(netlist).relative_to(REPO) if Path(netlist).is_relative_to(REPO) else netlist}`",
-             f"- Supply {vdd:.2f} V; {samples} samples per corner and temperature; seed {spec.seed} "
-             f"(numpy stream per corner name; the same draws at every temperature).",
-             "- Mismatch: the kit's `*_mm` delvto term applied by `alter` in one ngspice session per run "
-             "(coefficients read from the kit files).",
-             f"- Criterion: butterfly SNM (Seevinck inscribed square). {cell} is judged against a second copy "
-             "of itself until NAND3/NOR3 exist (UNMET).",
-             f"- Gate at each corner's own temperature: {gate}", 
-             f"- Worst over the temperature sweep: {sweep_worst.summary()}", "",
-             "| corner | section | temp (C) | own temp | SNM mean (mV) | SNM sd (mV) | mean/sd | min (mV) | fails |",
-             "|---|---|---|---|---|---|---|---|---|"]
-    for r in sorted(res, key=lambda r: (r.corner, r.temp)):
-        lines.append(f"| {r.corner} | {r.section} | {r.temp:g} | {'yes' if r in own else ''} | "
-                     f"{r.mean * 1e3:.1f} | {r.sd * 1e3:.2f} | {r.estimator:.2f} | "
-                     f"{r.snm.min() * 1e3:.1f} | {r.fails}/{r.samples} |")
+    runs = len(tech.corners) * len(all_t)
+    gate = StepResult(g.step, g.passed, g.why, {**g.data, "wall_s": wall, "runs": runs,
+                                                "samples_per_s": runs * samples / wall, "curves": n,
+                                                "workers": workers(runs)})
     path = REPORTS / cell / "mc.md"
-    write_atomic(path, "\n".join(lines) + "\n")
+    write_atomic(path, "\n".join(_report_lines(cell, netlist, vdd, samples, gate, res, own)) + "\n")
     return path, gate, res
 
 
@@ -558,7 +946,7 @@ def main(argv: list[str] | None = None) -> int:
         return 0 if gate.passed else 1
     r = mc_gate(a.cell, vdd=a.vdd, samples=a.samples)
     print(r)
-    for k, v in r.data["corners"].items():
+    for v in r.data["conditions"].values():
         print(f"  {v}")
     return 0 if r.passed else 1
 

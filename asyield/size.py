@@ -1,8 +1,9 @@
 """Sizing: the constant-yield search over a cell's device groups.
 
 A candidate is a width (in grid steps) per device group. Each candidate is drawn, extracted with
-parasitics and judged: the Monte Carlo butterfly gate at every corner of the list (the worst one
-decides) and the FO4 delay limit at the spec's delay corner. The search starts at the floors, grows
+parasitics and judged: the Monte Carlo butterfly gate against the references nand3_1 and nor3_1 at
+every corner of the list and every input condition (the worst (corner, condition) decides; the report
+names it and the binding reference side) and the FO4 delay limit at the spec's delay corner. The search starts at the floors, grows
 the group that buys the most SNM margin per unit of gate area until the gate passes, then shrinks
 each group one grid step at a time while it still passes. The result is locally minimal: every
 one-step shrink either goes below a floor or fails the yield or delay limit, and the evidence for
@@ -34,6 +35,9 @@ class Evaluation:
     fails: int = -1                  # raw failures at the worst corner
     samples: int = 0
     worst_corner: str = ""
+    worst_condition: str = ""        # the input condition that binds there (e.g. "tied")
+    binding_side: str = ""           # "high" (V_IH, nand3_1) | "low" (V_IL, nor3_1) | "pair"
+    binding_reference: str = ""      # the reference cell of that side
     snm_mean: float = float("nan")
     snm_sd: float = float("nan")
     fo4_ns: float = float("nan")     # max(tpLH, tpHL) at the delay corner
@@ -51,6 +55,7 @@ class SizingResult:
     chosen: Evaluation
     minimality: dict[str, str] = field(default_factory=dict)   # group -> why one step smaller fails
     history: list[Evaluation] = field(default_factory=list)
+    references: dict[str, str] = field(default_factory=dict)     # side -> reference cell judged against
 
 
 def sizing_report_path(cell_name: str) -> Path:
@@ -75,10 +80,13 @@ def gate_area_steps(widths: dict[str, int], cell: Cell) -> int:
 
 
 def evaluate(cell: Cell, widths: dict[str, int], vdd: float, corners: tuple[Corner, ...], samples: int,
-             seed: int, spec: Spec, tech: Tech, tag: str, fo4_max_ns: float | None = None) -> Evaluation:
+             seed: int, spec: Spec, tech: Tech, tag: str, fo4_max_ns: float | None = None,
+             refs: tuple | None = None) -> Evaluation:
     """Draw, extract with parasitics, and judge one candidate: the butterfly yield gate at the worst
-    of `corners` and the FO4 limit at the spec's delay corner (`fo4_max_ns` None: the spec's limit;
-    inf: no delay limit, for supplies other than the one the limit is specified at)."""
+    (corner, input condition) of `corners` against the references (`refs`: montecarlo.Reference
+    pair, default the library's nand3_1/nor3_1) and the FO4 limit at the spec's delay corner
+    (`fo4_max_ns` None: the spec's limit; inf: no delay limit, for supplies other than the one the
+    limit is specified at)."""
     from dataclasses import replace as dc_replace
 
     from .delay import delay_gate, fo4_delay
@@ -93,7 +101,7 @@ def evaluate(cell: Cell, widths: dict[str, int], vdd: float, corners: tuple[Corn
     except LayoutError as e:
         return Evaluation(widths, False, f"not drawable: {e}", drawable=False)
     ext = extract(lay.gds, lay.top, rd / "extract", parasitics=True)
-    mc = yield_at(ext.spice, c, vdd, corners, samples, seed)
+    mc = yield_at(ext.spice, c, vdd, corners, samples, seed, refs=refs)
     yg = yield_gate(mc, spec)
     limit = spec.fo4_max_ns if fo4_max_ns is None else fo4_max_ns
     if limit == float("inf"):
@@ -102,14 +110,18 @@ def evaluate(cell: Cell, widths: dict[str, int], vdd: float, corners: tuple[Corn
         fo4 = fo4_delay(ext.spice, c, tech.corner(spec.delay_corner), vdd, rd / "delay")
         dg = delay_gate(fo4, dc_replace(spec, fo4_max_ns=limit))
         fo4_ns, delay_ok, dwhy = fo4.worst_ns, dg.passed, dg.why
-    return Evaluation(widths, yg.passed and delay_ok, f"{yg.why}; {dwhy}", True, mc.estimator, mc.fails,
-                      samples, mc.corner, mc.mean, mc.sd, fo4_ns, yg.passed, delay_ok)
+    return Evaluation(widths, yg.passed and delay_ok, f"{yg.why}; {dwhy}", drawable=True, snm_ratio=mc.estimator,
+                      fails=mc.fails, samples=samples, worst_corner=mc.corner, worst_condition=mc.condition,
+                      binding_side=mc.side, binding_reference=mc.reference, snm_mean=mc.mean, snm_sd=mc.sd,
+                      fo4_ns=fo4_ns, yield_ok=yg.passed, delay_ok=delay_ok)
 
 
 def search(cell_name: str, vdd: float | None = None, samples: int | None = None, seed: int | None = None,
            corners: tuple[Corner, ...] | None = None, max_evals: int = 40,
-           fo4_max_ns: float | None = None) -> SizingResult:
-    """Least gate-area widths that pass, locally minimal. Limits by count (max_evals)."""
+           fo4_max_ns: float | None = None, refs: tuple | None = None) -> SizingResult:
+    """Least gate-area widths that pass, locally minimal. Limits by count (max_evals). `refs`: the
+    butterfly references (montecarlo.Reference pair), default the library's."""
+    from .montecarlo import reference_names
     spec, tech = load_spec(), load_tech()
     cell = load_cell(cell_name)
     vdd = spec.vdd if vdd is None else vdd
@@ -126,7 +138,7 @@ def search(cell_name: str, vdd: float | None = None, samples: int | None = None,
             if len(history) >= max_evals:
                 raise AsyError(f"sizing {cell_name}: no passing design within {max_evals} evaluations")
             seen[key] = evaluate(cell, w, vdd, corners, samples, seed, spec, tech, f"e{len(history):03d}",
-                                     fo4_max_ns)
+                                     fo4_max_ns, refs)
             history.append(seen[key])
         return seen[key]
 
@@ -158,7 +170,8 @@ def search(cell_name: str, vdd: float | None = None, samples: int | None = None,
         else:
             m = ev(w)
             minimality[g] = f"one step smaller fails: {m.why}"
-    return SizingResult(cell_name, vdd, samples, seed, [c.name for c in corners], cur, minimality, history)
+    names = {r.side: r.name for r in refs} if refs else reference_names(spec)
+    return SizingResult(cell_name, vdd, samples, seed, [c.name for c in corners], cur, minimality, history, names)
 
 
 def _toml_value(v) -> str:
@@ -180,7 +193,10 @@ def report_text(res: SizingResult) -> str:
     lines = ["# Sizing evidence written by `make size` (asyield.size); the views are built from `chosen.widths`.",
              'schema = "asyield.sizing/1"', f'cell = "{res.cell}"', f"vdd = {res.vdd}",
              f"samples = {res.samples}", f"seed = {res.seed}", f"corners = {_toml_value(res.corners)}",
-             f"width_step_um = {tech.width_step}", f"evaluations = {len(res.history)}", "", "[chosen]"]
+             f"width_step_um = {tech.width_step}", f"evaluations = {len(res.history)}",
+             f"references = {_toml_value(res.references)}",
+             f'binding = "{ch.worst_corner} / {ch.worst_condition} / {ch.binding_side} ({ch.binding_reference})"',
+             "", "[chosen]"]
     for k, v in asdict(ch).items():
         if isinstance(v, float) and v != v:
             continue

@@ -1,12 +1,14 @@
 """The library specification (spec/library.toml): supply, yield target, delay limit, SDC, limits."""
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 from typing import Any
 
 from .data import check_keys, load_toml, number
+from .errors import InputError
 from .paths import REPO
 
 SPEC_PATH = REPO / "spec" / "library.toml"
@@ -24,6 +26,8 @@ class Spec:
     full_samples: int
     seed: int
     sweep_temps: tuple[float, ...]
+    reference_high: str          # the V_IH-side butterfly reference (nand3_1)
+    reference_low: str           # the V_IL-side butterfly reference (nor3_1)
     delay_corner: str
     fo4_max_ns: float
     char: dict[str, Any]
@@ -41,7 +45,12 @@ def load_spec(path: Path = SPEC_PATH) -> Spec:
     s, y, d = doc["supply"], doc["yield"], doc["delay"]
     check_keys(path, "supply", s, {"vdd", "provisional"})
     check_keys(path, "yield", y, {"target", "snm_sigma", "max_fail_fraction", "ci_samples", "full_samples",
-                                  "seed", "sweep_temps"})
+                                  "seed", "sweep_temps", "reference_high", "reference_low"})
+    for k in ("reference_high", "reference_low"):
+        if not isinstance(y[k], str) or not re.fullmatch(r"[a-z][a-z0-9_]*", y[k]):
+            raise InputError(path, f"yield.{k}", f"must be a cell name, found {y[k]!r}")
+    if y["reference_high"] == y["reference_low"]:
+        raise InputError(path, "yield.reference_low", "the two references must be different cells")
     check_keys(path, "delay", d, {"corner", "fo4_max_ns"})
     check_keys(path, "char", doc["char"], {"time_unit", "cap_unit", "slews_ns", "loads_pf",
                                            "max_transition_ns", "max_capacitance_pf"})
@@ -54,5 +63,6 @@ def load_spec(path: Path = SPEC_PATH) -> Spec:
                 max_fail_fraction=number(path, "yield.max_fail_fraction", y["max_fail_fraction"], positive=False),
                 ci_samples=int(y["ci_samples"]), full_samples=int(y["full_samples"]), seed=int(y["seed"]),
                 sweep_temps=tuple(float(t) for t in y["sweep_temps"]),
+                reference_high=y["reference_high"], reference_low=y["reference_low"],
                 delay_corner=d["corner"], fo4_max_ns=number(path, "delay.fo4_max_ns", d["fo4_max_ns"]),
                 char=doc["char"], sdc={k: float(v) for k, v in doc["sdc"].items()}, path=path)

@@ -1,7 +1,12 @@
-"""Step g: the Monte Carlo yield gate (butterfly SNM under the kit's local mismatch).
+"""Step g / issue 5 item 4: the Monte Carlo yield judge (butterfly SNM under the kit's local mismatch,
+against the library's references nand3_1 (V_IH side) and nor3_1 (V_IL side)).
 
-inv_1 is judged against a second copy of itself (NAND3/NOR3 do not exist yet). Runs on the extracted
-netlist with parasitics (asyield.extract); each ngspice run loads the models once.
+STAND-INS. nand3_1 and nor3_1 do not exist in this tree yet, so the tests of the judge's mechanics
+pass explicit stand-in references: inv_1's extracted netlist and cell as both references (and, where
+the references must themselves pass the pair rule, inv_1 with its nfet card widened). The figures
+these tests print are stand-in figures, not the library's. The one test that uses the library's own
+references (test_library_gate_at_the_supply) cannot pass until those cells exist.
+Runs on the extracted netlist with parasitics (asyield.extract); each ngspice run loads the models once.
 """
 from __future__ import annotations
 
@@ -20,6 +25,7 @@ from asyield.errors import InputError
 from asyield.paths import kit, run_dir, write_atomic
 from asyield.spec import load_spec
 from asyield.tech import load_tech
+from asyield.topology import load_cell
 
 CELL = "inv_1"
 SPEC = load_spec()
@@ -27,12 +33,21 @@ TECH = load_tech()
 # A supply where the minimum pair fails at the corner with a slow nfet and a fast pfet
 # (tool-facts: 16/300 failures at 0.40 V in the kit's fs section; our corner sf_025C uses it).
 LOW_VDD = 0.40
+FEW = 40                 # samples for the mechanics tests (CI cost); the gate tests use spec.ci_samples
 NFET = TECH.devices["nfet"].model
 PFET = TECH.devices["pfet"].model
 
 
 def _rd(tag: str) -> Path:
     return run_dir(CELL, "mc", f"test/{tag}")
+
+
+@pytest.fixture(scope="module")
+def standins(netlist) -> tuple[mc.Reference, mc.Reference]:
+    """STAND-INS for nand3_1 / nor3_1 (not in the library yet): inv_1's extracted netlist and cell as
+    both references, each with its own draws. They test the judge's mechanics, not the library."""
+    inv = load_cell(CELL)
+    return mc.references({"high": netlist, "low": netlist}, {"high": inv, "low": inv})
 
 
 def with_width(src: Path, model: str, w_um: float, dst: Path) -> Path:
@@ -155,7 +170,7 @@ def disagreements(alt: mc.McResult, ref: mc.MmReference) -> list[str]:
         paths = [p for p, m in alt.device_models.items() if m == model]
         sig = {round(alt.sigma_vth[p], 12) for p in paths}
         base = {round(alt.base_delvto[p], 12) for p in paths}
-        assert len(sig) == 1 and len(base) == 1, "one size and base per model in inv_1"
+        assert len(sig) == 1 and len(base) == 1, "one size and base per model in the inv_1 stand-ins"
         off = ref.delvto[model] - base.pop()
         ratio = off.std(ddof=1) / sig.pop()
         if abs(ratio - 1) > SIGMA_TOL:
@@ -172,12 +187,14 @@ def disagreements(alt: mc.McResult, ref: mc.MmReference) -> list[str]:
 
 
 @pytest.fixture(scope="module", params=["tt_025C", "sf_125C"])
-def alter_vs_mm(netlist, request):
+def alter_vs_mm(netlist, standins, request):
     """At the typical corner and at the gate's worst corner (the skewed section's delvto shift and
-    the temperature must carry over to the alter method too)."""
+    the temperature must carry over to the alter method too). Like with like: the *_mm decks hold
+    pairs of independent inv_1 copies, so the alter side is pair_mc on the two inv_1 stand-ins (two
+    independently drawn copies in one butterfly, the judge's own session code)."""
     tt = TECH.corner(request.param)
-    jobs = {f"alter x{s:.3f}": (lambda s=s: mc.run_mc(netlist, CELL, tt, SPEC.vdd, ALTER_SAMPLES, SPEC.seed,
-                                                         _rd(f"alter_{tt.name}_{s:.3f}"), mismatch_scale=s))
+    jobs = {f"alter x{s:.3f}": (lambda s=s: mc.pair_mc(*standins, tt, SPEC.vdd, ALTER_SAMPLES, SPEC.seed,
+                                                          _rd(f"alter_{tt.name}_{s:.3f}"), mismatch_scale=s))
             for s in (1.0, math.sqrt(2), 1 / math.sqrt(2))}
     for sd in MM_SEEDS:
         jobs[f"mm {sd}"] = (lambda sd=sd: mc.mm_reference(netlist, CELL, tt.section, SPEC.vdd, MM_COPIES, (sd,),
@@ -211,20 +228,145 @@ def test_the_comparison_catches_a_sqrt2_error_in_sigma(alter_vs_mm, scale):
     assert any("offset sd" in f for f in found) and any("SNM sd" in f for f in found), found
 
 
-# ------------------------------------------------------------------ (b) the CI gate passes for inv_1 at the supply
+# ------------------------------------------------------------------ input conditions (no ngspice)
 
-def test_gate_passes_at_the_worst_corner_at_the_supply(netlist):
-    r = mc.mc_gate(CELL, netlist=netlist)
-    print("\n" + str(r) + "\n  " + "\n  ".join(r.data["corners"].values()))
-    assert len(r.data["corners"]) == len(TECH.corners)
-    assert r.passed, r.why
-    assert r.data["samples"] == SPEC.ci_samples and r.data["fails"] == 0
-    assert r.data["estimator"] >= SPEC.snm_sigma
+def fake_cell(name: str, function: str, inputs: tuple[str, ...]):
+    """A cell with another function and pins (only what the judge reads: name, pins, function)."""
+    return dataclasses.replace(load_cell(CELL), name=name, function=function, inputs=inputs, groups=())
 
 
-# ------------------------------------------------------------------ (c) the gate's limits on each side
+AOI21 = fake_cell("aoi21_standin", "Y = !((A1&A2)|B1)", ("A1", "A2", "B1"))
+NAND2 = fake_cell("nand2_standin", "Y = !(A&B)", ("A", "B"))
 
-def synthetic(estimator: float, fails: int = 0, n: int = 300, mean: float = 0.08) -> mc.McResult:
+
+def test_conditions_of_a_symmetric_gate_are_tied_only():
+    for c in (NAND2, fake_cell("nor3_standin", "Y = !(A|B|C)", ("A", "B", "C")), load_cell(CELL)):
+        conds = mc.conditions(c)
+        assert [k.name for k in conds] == ["tied"]
+        assert conds[0].swept == c.inputs and conds[0].fixed == ()
+
+
+def test_conditions_of_aoi21_sweep_each_input_at_each_sensitising_assignment():
+    conds = {k.name: k for k in mc.conditions(AOI21)}
+    # A1 and A2 matter only with the other at 1 and B1 at 0; B1 whenever A1&A2 is 0 (three ways)
+    assert list(conds) == ["tied", "A1 (A2=1 B1=0)", "A2 (A1=1 B1=0)",
+                           "B1 (A1=0 A2=0)", "B1 (A1=0 A2=1)", "B1 (A1=1 A2=0)"]
+    b = conds["B1 (A1=1 A2=0)"]
+    assert b.swept == ("B1",) and dict(b.fixed) == {"A1": True, "A2": False}
+    assert [b.net(p) for p in ("A1", "A2", "B1")] == ["vpwr", "vgnd", "in"]
+    assert all(k.net(p) == "in" for k in [conds["tied"]] for p in AOI21.inputs)
+
+
+def test_conditions_refuse_a_non_inverting_function():
+    with pytest.raises(InputError, match="non-inverting"):
+        mc.conditions(fake_cell("and2_standin", "Y = A&B", ("A", "B")))
+
+
+# ------------------------------------------------------------------ the judge's mechanics (stand-in references)
+
+AOI21_NETLIST = """* hand-written aoi21 stand-in (minimum devices), for the judge's mechanics only
+.subckt sky130_asy_sc_ulv__aoi21_standin A1 A2 B1 VGND VNB VPB VPWR Y
+X0 Y A1 n0 VNB {n} w=0.42 l=0.15
+X1 n0 A2 VGND VNB {n} w=0.42 l=0.15
+X2 Y B1 VGND VNB {n} w=0.42 l=0.15
+X3 n1 A1 VPWR VPB {p} w=0.42 l=0.15
+X4 n1 A2 VPWR VPB {p} w=0.42 l=0.15
+X5 Y B1 n1 VPB {p} w=0.42 l=0.15
+.ends
+"""
+
+
+@pytest.fixture(scope="module")
+def two_cells(netlist, standins):
+    """inv_1 and the aoi21 stand-in judged at one corner against the same stand-in references,
+    with every device's delvto read back from ngspice at every sample."""
+    k = TECH.corner("tt_025C")
+    aoi = write_atomic(_rd("aoi_net") / "aoi21.spice", AOI21_NETLIST.format(n=NFET, p=PFET))
+    jobs = [(netlist, load_cell(CELL), "two_inv"), (aoi, AOI21, "two_aoi")]
+    with ThreadPoolExecutor(mc.workers(len(jobs))) as ex:
+        return list(ex.map(lambda j: mc.run_corner(j[0], j[1], k, SPEC.vdd, FEW, SPEC.seed, _rd(j[2]),
+                                                   refs=standins, trace=True), jobs))
+
+
+def _owned(r: mc.McResult, owner: str) -> dict[str, np.ndarray]:
+    return {p: v for p, v in r.delvto_trace.items() if r.device_owner[p] == owner}
+
+
+def test_reference_draws_are_the_same_for_every_cell_judged(two_cells):
+    inv, aoi = two_cells[0][0], two_cells[1][0]
+    for side in mc.SIDES:
+        a, b = _owned(inv, side), _owned(aoi, side)
+        assert a and a.keys() == b.keys()
+        for p in a:
+            assert a[p].shape == (FEW,) and np.array_equal(a[p], b[p]), p
+            assert a[p].std() > 0
+    # and the two stand-ins (the same cell in both roles) do not share draws
+    hi, lo = _owned(inv, "high"), _owned(inv, "low")
+    assert not np.array_equal(np.stack(list(hi.values())), np.stack(list(lo.values())))
+
+
+def test_condition_copies_of_the_cell_share_their_offsets(two_cells):
+    aoi = two_cells[1]
+    assert [r.condition for r in aoi] == [k.name for k in mc.conditions(AOI21)]
+    r = aoi[0]
+    cell = _owned(r, "cell")
+    by_copy: dict[str, dict[str, np.ndarray]] = {}
+    for p, v in cell.items():
+        top, dev = p.split(".", 2)[1], p.split(".", 2)[2]
+        by_copy.setdefault(top, {})[dev] = v - r.base_delvto[p]
+    assert len(by_copy) == 6 and all(len(d) == 6 for d in by_copy.values())
+    first = by_copy["xc0"]
+    for top, offs in by_copy.items():
+        for dev in first:
+            np.testing.assert_allclose(offs[dev], first[dev], atol=1e-12, err_msg=f"{top} {dev}")
+    # the cell's own draws differ from the references' and from inv_1's (another cell's stream)
+    ref = _owned(r, "high")
+    assert not any(np.allclose(v - r.base_delvto[p], first[d]) for p, v in ref.items() for d in first)
+    inv = _owned(two_cells[0][0], "cell")
+    assert not any(np.allclose(v - two_cells[0][0].base_delvto[p], first[d]) for p, v in inv.items() for d in first)
+
+
+def test_every_condition_is_judged_on_both_sides(two_cells):
+    for r in two_cells[1]:
+        assert set(r.snm_sides) == set(mc.SIDES)
+        np.testing.assert_array_equal(r.snm, np.minimum(r.snm_sides["high"], r.snm_sides["low"]))
+        assert r.side in mc.SIDES and r.reference == CELL and r.references == (CELL, CELL)
+        assert r.bistable.all() and r.mean > 0
+        print(f"\n{r.summary()}")
+
+
+# A deliberately weak reference: its nfet delvto raised by WEAK_SHIFT at every sample (a weaker
+# pull-down, like a NAND3's stack: its low level rises and its switching point moves up); the
+# butterfly against it shrinks, so that side must bind, whichever side it is.
+WEAK_SHIFT = 0.04
+
+
+@pytest.mark.parametrize("weak", mc.SIDES)
+def test_a_weakened_reference_binds(netlist, standins, weak):
+    refs = tuple(dataclasses.replace(r, delvto_shift=((NFET, WEAK_SHIFT),)) if r.side == weak else r
+                 for r in standins)
+    r = mc.run_mc(netlist, CELL, TECH.corner("tt_025C"), SPEC.vdd, FEW, SPEC.seed, _rd(f"weak_{weak}"), refs=refs)
+    other = next(s for s in mc.SIDES if s != weak)
+    print(f"\n{weak} weakened: {r.summary()}; mean SNM high {r.snm_sides['high'].mean() * 1e3:.1f} mV, "
+          f"low {r.snm_sides['low'].mean() * 1e3:.1f} mV")
+    assert r.side == weak
+    assert r.snm_sides[weak].mean() < r.snm_sides[other].mean() - 0.01
+    assert mc.SIDE_WHAT[weak] in mc.yield_gate(r, SPEC).why
+
+
+def test_a_mismatch_scaled_reference_binds(netlist, standins):
+    """The other way to weaken one reference: three times the kit's sigma on the low one widens its spread
+    and lowers the mean of the smaller lobe against it."""
+    refs = (standins[0], dataclasses.replace(standins[1], mismatch_scale=3.0))
+    r = mc.run_mc(netlist, CELL, TECH.corner("sf_125C"), SPEC.vdd, FEW, SPEC.seed, _rd("weak_scale"), refs=refs)
+    assert r.side == "low", r.summary()
+    assert r.snm_sides["low"].std() > r.snm_sides["high"].std()
+
+
+# ------------------------------------------------------------------ the gate's limits on each side (synthetic)
+
+def synthetic(estimator: float, fails: int = 0, n: int = SPEC.ci_samples, mean: float = 0.08,
+              corner: str = "sf_125C", condition: str = "tied", side: str = "low") -> mc.McResult:
     """n samples with exactly this mean/sd, no sample <= 0, then `fails` samples replaced by a
     failing one (SNM -1 mV, one lobe)."""
     z = np.where(np.arange(n) % 2 == 0, 1.0, -1.0)
@@ -234,7 +376,10 @@ def synthetic(estimator: float, fails: int = 0, n: int = 300, mean: float = 0.08
     if fails:
         snm[:fails] = -0.001
         bist[:fails] = False
-    return mc.McResult(CELL, "sf_025C", "fs", 25.0, SPEC.vdd, n, SPEC.seed, snm, bist)
+    k = TECH.corner(corner)
+    ref = {"high": SPEC.reference_high, "low": SPEC.reference_low}.get(side, "")
+    return mc.McResult(CELL, k.name, k.section, k.temp, SPEC.vdd, n, SPEC.seed, snm, bist, condition=condition,
+                       side=side, reference=ref, references=(SPEC.reference_high, SPEC.reference_low))
 
 
 def test_synthetic_estimator_construction():
@@ -250,9 +395,12 @@ def test_synthetic_estimator_construction():
 ])
 def test_gate_limits(est, fails, passes):
     s = synthetic(est, fails)
+    assert s.samples == SPEC.ci_samples
     g = mc.yield_gate(s, SPEC)
     assert g.passed is passes, g.why
     assert f"{s.estimator:.2f}" in g.why and f"{s.fails}/{s.samples}" in g.why
+    assert "sf_125C" in g.why and "input condition tied" in g.why and f"V_IL side ({SPEC.reference_low})" in g.why
+    assert g.data["condition"] == "tied" and g.data["side"] == "low" and g.data["reference"] == SPEC.reference_low
 
 
 @pytest.mark.parametrize("fails,passes", [(3, True), (4, False)])
@@ -261,47 +409,101 @@ def test_gate_count_limit_with_a_nonzero_allowance(fails, passes):
     assert mc.yield_gate(synthetic(50.0, fails), spec).passed is passes
 
 
-def test_real_gate_fails_at_a_low_supply(netlist):
+def test_gate_judges_the_worst_condition_at_the_worst_corner():
+    """Of several (corner, condition) results the gate takes the one with the most failures, then the
+    lowest estimator, and names its corner, condition and side."""
+    ok = [synthetic(8.0, corner=k, condition=c) for k in ("tt_025C", "fs_n40C") for c in ("tied", "A1 (A2=1 B1=0)")]
+    low_est = synthetic(SPEC.snm_sigma * 0.997, corner="sf_125C", condition="B1 (A1=0 A2=1)", side="high")
+    one_fail = synthetic(40.0, fails=1, corner="sf_n40C", condition="A2 (A1=1 B1=0)", side="low")
+    w = mc.worst(ok + [low_est])
+    assert w is low_est
+    g = mc.yield_gate(w, SPEC)
+    assert not g.passed and "B1 (A1=0 A2=1)" in g.why and f"V_IH side ({SPEC.reference_high})" in g.why
+    assert mc.worst(ok + [low_est, one_fail]) is one_fail
+    assert mc.yield_gate(mc.worst(ok), SPEC).passed
+
+
+# ------------------------------------------------------------------ the references' own rule (pair_mc)
+
+# STAND-INS sized by the pair rule: inv_1 with its nfet card widened to SIZED_N_UM (measured with
+# these stand-ins at YIELD_VDD, sf_125C, 300 samples: the minimum pair fails, this one passes).
+YIELD_VDD = 0.47
+SIZED_N_UM = 0.64
+
+
+@pytest.fixture(scope="module")
+def sized_standins(netlist) -> tuple[mc.Reference, mc.Reference]:
+    inv = load_cell(CELL)
+    wide = with_width(netlist, NFET, SIZED_N_UM, _rd("sized_standin") / "inv_1_wide.spice")
+    return mc.references({"high": wide, "low": wide}, {"high": inv, "low": inv})
+
+
+def test_pair_rule_refuses_minimum_references_and_passes_sized_ones(standins, sized_standins):
+    k = TECH.corner("sf_125C")
+    with ThreadPoolExecutor(2) as ex:
+        lo, hi = ex.map(lambda j: mc.pair_mc(*j[0], k, YIELD_VDD, SPEC.ci_samples, SPEC.seed, _rd(j[1])),
+                        [(standins, "pair_min"), (sized_standins, "pair_sized")])
+    g_lo, g_hi = mc.yield_gate(lo, SPEC), mc.yield_gate(hi, SPEC)
+    print(f"\nminimum stand-ins: {g_lo}\nsized stand-ins: {g_hi}")
+    assert lo.side == "pair" and "reference pair" in g_lo.why
+    assert not g_lo.passed and g_hi.passed
+
+
+# ------------------------------------------------------------------ real gates on stand-in references
+
+def test_real_gate_fails_at_a_low_supply(netlist, standins):
     k = TECH.corner("sf_025C")
-    r = mc.run_mc(netlist, CELL, k, LOW_VDD, SPEC.ci_samples, SPEC.seed, _rd("low_vdd"))
+    r = mc.run_mc(netlist, CELL, k, LOW_VDD, SPEC.ci_samples, SPEC.seed, _rd("low_vdd"), refs=standins)
     g = mc.yield_gate(r, SPEC)
     print("\n" + str(g))
     assert not g.passed
     assert r.fails > 0 and r.estimator < SPEC.snm_sigma
 
 
-# ------------------------------------------------------------------ (d) a device width forced below its yield size
-
-YIELD_VDD = 0.47         # the floor fails here at sf_125C (measured: mean/sd 2.58, 1/300)
-YIELD_N_UM = 0.50        # an nfet width that passes every corner at YIELD_VDD
+YIELD_N_UM = 0.50        # an nfet width that passes every corner at YIELD_VDD against the sized stand-ins
 DAMAGED_N_UM = 0.42      # below it (the floor): fails at the worst corner
 
 
-def test_nfet_below_its_yield_size_fails(netlist):
-    """At YIELD_VDD the floor fails and a yield size exists: the extracted cell with its nfet card at
-    YIELD_N_UM passes every corner; forced below it, it fails. (Widths are forced on the card of the
-    extracted netlist; its drain/source areas stay those of the drawn floor device.)"""
+def test_nfet_below_its_yield_size_fails(netlist, sized_standins):
+    """At YIELD_VDD, against stand-in references that pass the pair rule, the floor fails and a yield
+    size exists: the extracted cell with its nfet card at YIELD_N_UM passes every corner; forced below
+    it, it fails. (Widths are forced on the card of the extracted netlist; its drain/source areas stay
+    those of the drawn floor device. The cell and the references then define the same subckt name in
+    two files: the judge includes one of them renamed.)"""
     d = _rd("yield_size")
     good_net = with_width(netlist, NFET, YIELD_N_UM, d / "yield_size.spice")
-    good = mc.yield_at(good_net, CELL, YIELD_VDD, TECH.corners, SPEC.ci_samples, SPEC.seed)
+    good = mc.yield_at(good_net, CELL, YIELD_VDD, TECH.corners, SPEC.ci_samples, SPEC.seed, refs=sized_standins)
     g = mc.yield_gate(good, SPEC)
     print("\nnfet at %.2f um: %s" % (YIELD_N_UM, g))
     assert g.passed, g.why
-    # forced below that width: failing one corner (the worst above) fails the gate
     bad_net = with_width(netlist, NFET, DAMAGED_N_UM, d / "damaged.spice")
-    bad = mc.yield_at(bad_net, CELL, YIELD_VDD, (TECH.corner(good.corner),), SPEC.ci_samples, SPEC.seed)
+    bad = mc.yield_at(bad_net, CELL, YIELD_VDD, (TECH.corner(good.corner),), SPEC.ci_samples, SPEC.seed,
+                      refs=sized_standins)
     b = mc.yield_gate(bad, SPEC)
     print("nfet forced to %.2f um: %s" % (DAMAGED_N_UM, b))
     assert not b.passed
 
 
-# ------------------------------------------------------------------ (e) determinism
+def test_gate_over_every_corner_names_the_binding_case(netlist, standins):
+    """mc_gate at the supply on the minimum stand-ins: every corner of the list is run and the verdict
+    is the gate of the worst (corner, condition). (Stand-in figure: inv_1 against two minimum inv_1
+    copies fails 1/300 at sf_125C at 0.50 V; widening inv_1 does not help there, the failing
+    lobe is the minimum reference's own: the reason references are sized first.)"""
+    r = mc.mc_gate(CELL, netlist=netlist, refs=standins)
+    print("\n" + str(r) + "\n  " + "\n  ".join(r.data["corners"].values()))
+    assert set(r.data["corners"]) == {k.name for k in TECH.corners}
+    assert r.data["samples"] == SPEC.ci_samples and r.data["condition"] == "tied" and r.data["side"] in mc.SIDES
+    assert r.data["corner"] in r.data["corners"] and r.data["corner"] in r.why
+    assert r.passed is (r.data["fails"] == 0 and r.data["estimator"] >= SPEC.snm_sigma)
 
-def test_same_seed_same_snm(netlist):
+
+# ------------------------------------------------------------------ determinism
+
+def test_same_seed_same_snm(netlist, standins):
     k = TECH.corner("ff_125C")
     runs = [("det_a", SPEC.seed), ("det_b", SPEC.seed), ("det_c", SPEC.seed + 1)]
     with ThreadPoolExecutor(mc.workers(len(runs))) as ex:
-        a, b, c = ex.map(lambda r: mc.run_mc(netlist, CELL, k, SPEC.vdd, 40, r[1], _rd(r[0])), runs)
+        a, b, c = ex.map(lambda r: mc.run_mc(netlist, CELL, k, SPEC.vdd, FEW, r[1], _rd(r[0]), refs=standins), runs)
     assert np.array_equal(a.snm, b.snm)
     assert not np.array_equal(a.snm, c.snm)
 
@@ -311,3 +513,16 @@ def test_device_paths_found_in_the_netlist(netlist):
     devs = device_instances(netlist, SPEC.cell_name(CELL), {NFET, PFET})
     assert sorted(d.model for d in devs) == sorted([NFET, PFET])
     assert all(d.ngspice_path("X1").startswith("m.x1.") for d in devs)
+
+
+# ------------------------------------------------------------------ the library's gate (its own references)
+
+def test_library_gate_at_the_supply(netlist):
+    """The CI gate as the library runs it: inv_1 against the library's nand3_1 and nor3_1 at every
+    corner. Needs those cells (issue 5); until they exist this fails, naming the missing reference."""
+    r = mc.mc_gate(CELL, netlist=netlist)
+    print("\n" + str(r) + "\n  " + "\n  ".join(r.data["corners"].values()))
+    assert len(r.data["corners"]) == len(TECH.corners)
+    assert r.passed, r.why
+    assert r.data["samples"] == SPEC.ci_samples and r.data["fails"] == 0
+    assert r.data["estimator"] >= SPEC.snm_sigma

@@ -37,7 +37,12 @@ Everything generated goes under `build/` (never committed). `UNMET.md` lists the
 - Devices: `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8` only, widths on a 0.01 um
   grid; the floor that binds is the model's smallest bin (W = 0.42 um), above difftap.2b (0.36 um).
 - The yield gate: butterfly (inscribed-square) SNM with the kit's per-instance `delvto` mismatch,
-  at every corner of the list; pass when SNM mean / sd >= 3.0 and no sample fails (`spec/library.toml`).
+  each cell's VTC against the mirrored VTC of the library's `nand3_1` (V_IH side) and `nor3_1` (V_IL
+  side), the smaller SNM counting; inputs tied and, for a cell not symmetric in its inputs, each input
+  swept alone at each sensitising assignment of the others; at every corner of the list (both skews
+  at -40 C and 125 C, tt, ss, ff); the worst (corner, condition) must pass SNM mean / sd >= 3.0 with no
+  sample failing (`spec/library.toml`). The references are sized first so that nand3_1 against
+  nor3_1 passes the same gate (`montecarlo.pair_mc`).
 - Committed evidence: `reports/<cell>/sizing.toml` (the chosen widths and why each one-step shrink
   fails), `reports/<cell>/mc.md` (`make mc`), `reports/bench.md` (`make bench`).
 - Adding a cell is adding `cells/<cell>/topology.toml`; `make size` then `make views` rebuild its
