@@ -21,7 +21,7 @@ TECH = load_tech()
 @pytest.fixture(scope="module")
 def measured(netlist):
     """FO4 at every Liberty corner (the delay corner among them) and at the two skewed corners."""
-    names = {k.name for k in TECH.corners if k.liberty} | {SPEC.delay_corner, "sf_025C", "fs_025C"}
+    names = {k.name for k in TECH.corners if k.liberty} | {SPEC.delay_corner, "sf_n40C", "fs_n40C"}
     jobs = {n: (netlist, TECH.corner(n)) for n in sorted(names)}
     with ThreadPoolExecutor(workers(len(jobs))) as ex:
         futs = {name: ex.submit(dl.fo4_delay, n, CELL, k, SPEC.vdd, run_dir(CELL, "delay", f"test/{name.replace(' ', '_')}"))
@@ -44,9 +44,9 @@ def test_fo4_measured_at_the_liberty_corners(measured):
 
 
 def test_rise_and_fall_are_not_swapped(measured):
-    """With a slow nfet and a fast pfet (sf_025C) the output falls slower than it rises; with a fast
-    nfet and a slow pfet (fs_025C) the other way round (test_15_corners.py proves the corner names)."""
-    sf, fs = measured["sf_025C"], measured["fs_025C"]
+    """With a slow nfet and a fast pfet (sf_n40C) the output falls slower than it rises; with a fast
+    nfet and a slow pfet (fs_n40C) the other way round (test_15_corners.py proves the corner names)."""
+    sf, fs = measured["sf_n40C"], measured["fs_n40C"]
     assert sf.tphl_ns > sf.tplh_ns
     assert fs.tplh_ns > fs.tphl_ns
 

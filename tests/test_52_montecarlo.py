@@ -31,7 +31,7 @@ CELL = "inv_1"
 SPEC = load_spec()
 TECH = load_tech()
 # A supply where the minimum pair fails at the corner with a slow nfet and a fast pfet
-# (tool-facts: 16/300 failures at 0.40 V in the kit's fs section; our corner sf_025C uses it).
+# (tool-facts: 16/300 failures at 0.40 V in the kit's fs section; our corners sf_n40C and sf_125C use it).
 LOW_VDD = 0.40
 FEW = 40                 # samples for the mechanics tests (CI cost); the gate tests use spec.ci_samples
 NFET = TECH.devices["nfet"].model
@@ -452,7 +452,7 @@ def test_pair_rule_refuses_minimum_references_and_passes_sized_ones(standins, si
 # ------------------------------------------------------------------ real gates on stand-in references
 
 def test_real_gate_fails_at_a_low_supply(netlist, standins):
-    k = TECH.corner("sf_025C")
+    k = TECH.corner("sf_125C")
     r = mc.run_mc(netlist, CELL, k, LOW_VDD, SPEC.ci_samples, SPEC.seed, _rd("low_vdd"), refs=standins)
     g = mc.yield_gate(r, SPEC)
     print("\n" + str(g))

@@ -53,7 +53,7 @@ def test_delay_limit_part_of_the_gate(report):
     spec, tech = load_spec(), load_tech()
     cell, w = load_cell("inv_1"), report["chosen"]["widths"]
     fo4 = report["chosen"]["fo4_ns"]
-    sf = (tech.corner("sf_025C"),)
+    sf = (tech.corner("tt_025C"),)
     tight = evaluate(cell, w, spec.vdd, sf, 100, spec.seed, spec, tech, "t_tight", fo4_max_ns=fo4 * 0.99)
     loose = evaluate(cell, w, spec.vdd, sf, 100, spec.seed, spec, tech, "t_loose", fo4_max_ns=fo4 * 1.01)
     assert tight.yield_ok and not tight.delay_ok and not tight.passed
