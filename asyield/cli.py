@@ -8,6 +8,7 @@ from __future__ import annotations
 import argparse
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from collections.abc import Callable, Iterable
 
 from .errors import AsyError, InputError, NoKit
@@ -22,13 +23,26 @@ def _layout(cell: str) -> list[StepResult]:
     return [StepResult("layout", True, f"{r.top}: {r.width:.2f} x {r.height:.2f} um, widths {r.widths}, GDS {r.gds}")]
 
 
+_PAIR_DONE: dict[str, object] = {}
+
+
 def _size(cell: str) -> list[StepResult]:
-    from .size import search, write_report
-    res = search(cell)
+    """One cell's constant-yield search; the references nand3_1 and nor3_1 are sized together by
+    their own rule (each against the other), once for both."""
+    from .montecarlo import reference_names
+    from .size import search, search_references, write_report
+    if cell in reference_names().values():
+        if not _PAIR_DONE:
+            for r in search_references():
+                _PAIR_DONE[r.cell] = r
+                write_report(r)
+        res = _PAIR_DONE[cell]
+    else:
+        res = search(cell)
     path = write_report(res)
-    ok = res.chosen.passed
+    ok = res.chosen.passed and not any("NOT MINIMAL" in w for w in res.minimality.values())
     return [StepResult("size", ok, f"{res.chosen.widths} steps: {res.chosen.why}; report {path}")] + [
-        StepResult(f"minimality {g}", True, why) for g, why in res.minimality.items()]
+        StepResult(f"minimality {g}", "NOT MINIMAL" not in why, why) for g, why in res.minimality.items()]
 
 
 STEPS: dict[str, Callable[[str], Iterable[StepResult]]] = {
@@ -46,6 +60,27 @@ def _load_step_modules() -> None:
     from . import steps  # noqa: F401
 
 
+PARALLEL_STEPS = {"size", "lvs", "function", "mcgate", "drc", "xor", "extract", "delay", "layout"}
+
+
+def _batches(step: str, cells: list[str]) -> list[list[str]]:
+    """The order cells run in: sizing takes the references (nand3_1, nor3_1) first, since every other
+    cell is judged against them; steps in PARALLEL_STEPS run the remaining cells side by side."""
+    if step not in PARALLEL_STEPS:
+        return [[c] for c in cells]
+    if step == "size":
+        from .montecarlo import reference_names
+        refs = [c for c in cells if c in reference_names().values()]
+        rest = [c for c in cells if c not in refs]
+        return [b for b in ([refs[:1]] + [refs[1:]] + [rest]) if b]
+    return [cells]
+
+
+def _timed(fn, cell: str):
+    t0 = time.monotonic()
+    return list(fn(cell)), time.monotonic() - t0
+
+
 def main(argv: list[str] | None = None) -> int:
     _load_step_modules()
     ap = argparse.ArgumentParser(prog="asyield", description=__doc__)
@@ -55,13 +90,17 @@ def main(argv: list[str] | None = None) -> int:
     failed = False
     try:
         kit()
-        for cell in a.cells or cell_names():
+        cells = a.cells or cell_names()
+        for cell in cells:
             load_cell(cell)
-            t0 = time.monotonic()
-            for r in STEPS[a.step](cell):
-                print(f"{cell}: {r}")
-                failed |= not r.passed
-            print(f"{cell}: {a.step} took {time.monotonic() - t0:.1f} s")
+        for batch in _batches(a.step, cells):
+            # cells of one batch run side by side (asyield.tools keeps the tool processes to the cores)
+            with ThreadPoolExecutor(max_workers=len(batch)) as ex:
+                for cell, (results, took) in zip(batch, ex.map(lambda c: _timed(STEPS[a.step], c), batch)):
+                    for r in results:
+                        print(f"{cell}: {r}")
+                        failed |= not r.passed
+                    print(f"{cell}: {a.step} took {took:.1f} s")
     except NoKit as e:
         print(e, file=sys.stderr)
         return 3

@@ -116,11 +116,135 @@ def evaluate(cell: Cell, widths: dict[str, int], vdd: float, corners: tuple[Corn
                       fo4_ns=fo4_ns, yield_ok=yg.passed, delay_ok=delay_ok)
 
 
+# ---------------------------------------------------------------------------------------------
+# Drawable widths. A group wider than one finger is drawn as k equal fingers (asyield.layout), and
+# full columns give both devices of an input the same finger count, so not every width is drawable
+# (e.g. an nfet between one finger's 0.51 um and two fingers of 0.42 um) and growing one group can
+# oblige its partner (the other network's group of the same inputs) to grow too.
+
+def drawable(cell: Cell, widths: dict[str, int]) -> str:
+    """'' when the layout generator can draw `cell` at `widths`, else its reason."""
+    from .layout import LayoutError, plan_cell
+    try:
+        plan_cell(cell.with_widths(widths), load_tech())
+    except LayoutError as e:
+        return str(e)
+    return ""
+
+
+def _limits():
+    from .layout import Rules, finger_limits
+    t = load_tech()
+    return finger_limits(t, Rules(t))
+
+
+def _row(g) -> str:
+    return "n" if g.network == "pulldown" else "p"
+
+
+def grow_to_drawable(cell: Cell, widths: dict[str, int], group: str, tries: int = 12) -> dict[str, int] | None:
+    """The least-area drawable widths with `group` at least widths[group] and every other group at
+    least its width: `group` goes to its next drawable finger widths, partners sharing its inputs
+    rise to the same finger count where they must. None within `tries` candidates (limit by count)."""
+    from .layout.plan import drawable_widths, finger_options
+    lim = _limits()
+    g0 = cell.group(group)
+    cands = [w for w in drawable_widths(lim.lo[_row(g0)], lim.hi[_row(g0)]) if w >= widths[group]][:tries]
+    for wg in cands:
+        w = {**widths, group: wg}
+        f = finger_options(wg, lim.lo[_row(g0)], lim.hi[_row(g0)])[0]
+        for g in cell.groups:
+            if g.name != group and set(g.inputs) & set(g0.inputs):
+                lo, hi = lim.lo[_row(g)], lim.hi[_row(g)]
+                if not (w[g.name] % f == 0 and lo <= w[g.name] // f <= hi):
+                    w[g.name] = max(w[g.name], lo * f)
+                    w[g.name] += (-w[g.name]) % f
+        if not drawable(cell, w):
+            return w
+    return None
+
+
+def next_smaller(cell: Cell, widths: dict[str, int], group: str, floor: int) -> tuple[dict[str, int] | None, str]:
+    """The largest drawable width of `group` below its current one (others unchanged), or None and why:
+    the floor, or no drawable width between the floor and the current one (the finger gap)."""
+    w0 = widths[group]
+    if w0 - 1 < floor:
+        return None, f"one step smaller ({w0 - 1} steps) is below the floor ({floor} steps)"
+    first_why = ""
+    for w in range(w0 - 1, floor - 1, -1):
+        c = {**widths, group: w}
+        why = drawable(cell, c)
+        if not why:
+            return c, ""
+        first_why = first_why or why
+    return None, (f"no drawable width from the floor ({floor} steps) to {w0 - 1} steps; one step smaller: "
+                  f"{first_why}")
+
+
+# ---------------------------------------------------------------------------------------------
+# The search (one cell, or the reference pair: variables are "cell.group" there).
+
+def _search(floors: dict[str, int], ev, area, grow, smaller, max_evals: int, who: str):
+    """Grow from the floors the variable buying the most SNM margin per unit of gate area until the
+    candidate passes, then shrink one drawable step at a time while it passes. ev(widths) -> Evaluation;
+    grow(widths, var) and smaller(widths, var) give drawable neighbours (or None). Limits by count."""
+    history: list[Evaluation] = []
+    seen: dict[tuple, Evaluation] = {}
+
+    def run(w: dict[str, int]) -> Evaluation:
+        key = tuple(sorted(w.items()))
+        if key not in seen:
+            if len(history) >= max_evals:
+                raise AsyError(f"sizing {who}: no passing design within {max_evals} evaluations")
+            seen[key] = ev(w, f"e{len(history):03d}")
+            history.append(seen[key])
+        return seen[key]
+
+    start = dict(floors)
+    cur = run(start)
+    if not cur.drawable:
+        for v in floors:
+            nxt = grow(start, v, 0)
+            if nxt:
+                cur = run(nxt)
+                if cur.drawable:
+                    break
+    while not cur.passed:
+        moves = [run(w) for v in cur.widths if (w := grow(cur.widths, v, GROW_STEPS))]
+        moves = [m for m in moves if m.drawable]
+        if not moves:
+            raise AsyError(f"sizing {who}: no drawable growth from {cur.widths}: {cur.why}")
+        passing = [m for m in moves if m.passed]
+        if passing:
+            cur = min(passing, key=lambda m: area(m.widths))
+        else:
+            base = area(cur.widths)
+            cur = max(moves, key=lambda m: (m.snm_ratio - cur.snm_ratio) / max(area(m.widths) - base, 1)
+                      if m.delay_ok or not cur.delay_ok else -1e9)
+    shrunk = True
+    while shrunk:
+        shrunk = False
+        for v in cur.widths:
+            w, _ = smaller(cur.widths, v)
+            if w and (m := run(w)).passed:
+                cur, shrunk = m, True
+    minimality = {}
+    for v in cur.widths:
+        w, why = smaller(cur.widths, v)
+        if w is None:
+            minimality[v] = why
+        else:
+            m = run(w)
+            minimality[v] = (f"the next smaller drawable width ({w[v]} steps) passes: NOT MINIMAL" if m.passed
+                             else f"the next smaller drawable width ({w[v]} steps) fails: {m.why}")
+    return cur, minimality, history
+
+
 def search(cell_name: str, vdd: float | None = None, samples: int | None = None, seed: int | None = None,
            corners: tuple[Corner, ...] | None = None, max_evals: int = 40,
            fo4_max_ns: float | None = None, refs: tuple | None = None) -> SizingResult:
-    """Least gate-area widths that pass, locally minimal. Limits by count (max_evals). `refs`: the
-    butterfly references (montecarlo.Reference pair), default the library's."""
+    """Least gate-area drawable widths that pass, locally minimal. Limits by count (max_evals).
+    `refs`: the butterfly references (montecarlo.Reference pair), default the library's."""
     from .montecarlo import reference_names
     spec, tech = load_spec(), load_tech()
     cell = load_cell(cell_name)
@@ -129,49 +253,124 @@ def search(cell_name: str, vdd: float | None = None, samples: int | None = None,
     seed = spec.seed if seed is None else seed
     corners = tech.corners if corners is None else corners
     floors = {g.name: g.floor_steps for g in cell.groups}
-    history: list[Evaluation] = []
-    seen: dict[tuple, Evaluation] = {}
 
-    def ev(w: dict[str, int]) -> Evaluation:
-        key = tuple(sorted(w.items()))
-        if key not in seen:
-            if len(history) >= max_evals:
-                raise AsyError(f"sizing {cell_name}: no passing design within {max_evals} evaluations")
-            seen[key] = evaluate(cell, w, vdd, corners, samples, seed, spec, tech, f"e{len(history):03d}",
-                                     fo4_max_ns, refs)
-            history.append(seen[key])
-        return seen[key]
+    def ev(w, tag):
+        return evaluate(cell, w, vdd, corners, samples, seed, spec, tech, tag, fo4_max_ns, refs)
 
-    cur = ev(dict(floors))
-    while not cur.passed:
-        moves = [ev({**cur.widths, g: cur.widths[g] + GROW_STEPS}) for g in cur.widths]
-        moves = [m for m in moves if m.drawable]
-        if not moves:
-            raise AsyError(f"sizing {cell_name}: no drawable growth from {cur.widths}: {cur.why}")
-        passing = [m for m in moves if m.passed]
-        if passing:
-            cur = min(passing, key=lambda m: gate_area_steps(m.widths, cell))
-        else:
-            base = gate_area_steps(cur.widths, cell)
-            cur = max(moves, key=lambda m: (m.snm_ratio - cur.snm_ratio) / max(gate_area_steps(m.widths, cell) - base, 1)
-                      if m.delay_ok or not cur.delay_ok else -1e9)
-    shrunk = True
-    while shrunk:
-        shrunk = False
-        for g in cur.widths:
-            w = {**cur.widths, g: cur.widths[g] - 1}
-            if w[g] >= floors[g] and (m := ev(w)).passed:
-                cur, shrunk = m, True
-    minimality = {}
-    for g in cur.widths:
-        w = {**cur.widths, g: cur.widths[g] - 1}
-        if w[g] < floors[g]:
-            minimality[g] = f"one step smaller ({w[g]} steps) is below the floor ({floors[g]} steps)"
-        else:
-            m = ev(w)
-            minimality[g] = f"one step smaller fails: {m.why}"
+    def grow(w, v, steps):
+        return grow_to_drawable(cell, {**w, v: w[v] + steps}, v)
+
+    cur, minimality, history = _search(floors, ev, lambda w: gate_area_steps(w, cell), grow,
+                                       lambda w, v: next_smaller(cell, w, v, floors[v]), max_evals, cell_name)
     names = {r.side: r.name for r in refs} if refs else reference_names(spec)
     return SizingResult(cell_name, vdd, samples, seed, [c.name for c in corners], cur, minimality, history, names)
+
+
+# ---------------------------------------------------------------------------------------------
+# The references' rule: nand3_1 and nor3_1 are sized together, each judged against the other (the
+# butterfly of nand3_1 against mirrored nor3_1, both with mismatch), least total gate area such that
+# the pair passes the gate at every corner and both meet the delay limit; then they are held fixed.
+
+def evaluate_pair(cells: dict[str, Cell], widths: dict[str, int], vdd: float, corners: tuple[Corner, ...],
+                  samples: int, seed: int, spec: Spec, tech: Tech, tag: str,
+                  fo4_max_ns: float | None = None) -> Evaluation:
+    """Draw and extract both references at `widths` ("cell.group" keys) and judge the pair."""
+    from dataclasses import replace as dc_replace
+
+    from .delay import delay_gate, fo4_delay
+    from .extract import extract
+    from .layout import LayoutError, draw
+    from .montecarlo import pair_corners, references, worst, yield_gate
+
+    names = reference_names_of(cells)
+    nets, sized, whys, fo4s, delay_ok = {}, {}, [], [], True
+    for side, name in names.items():
+        c = cells[name].with_widths({k.split(".", 1)[1]: v for k, v in widths.items() if k.startswith(name + ".")})
+        rd = run_dir(name, "size", f"pair_{tag}")
+        try:
+            lay = draw(c, tech, rd / f"{spec.cell_name(name)}.gds")
+        except LayoutError as e:
+            return Evaluation(widths, False, f"not drawable: {e}", drawable=False)
+        nets[side] = extract(lay.gds, lay.top, rd / "extract", parasitics=True).spice
+        sized[side] = c
+        limit = spec.fo4_max_ns if fo4_max_ns is None else fo4_max_ns
+        if limit != float("inf"):
+            f = fo4_delay(nets[side], c, tech.corner(spec.delay_corner), vdd, rd / "delay")
+            dg = delay_gate(f, dc_replace(spec, fo4_max_ns=limit))
+            fo4s.append(f.worst_ns)
+            delay_ok &= dg.passed
+            whys.append(f"{name}: {dg.why}")
+    refs = references(nets, sized)
+    mc = worst(pair_corners(vdd, corners, samples, seed, refs, label=f"{tag}_{vdd:g}_{samples}"))
+    yg = yield_gate(mc, spec)
+    return Evaluation(widths, yg.passed and delay_ok, "; ".join([yg.why] + whys), drawable=True,
+                      snm_ratio=mc.estimator, fails=mc.fails, samples=samples, worst_corner=mc.corner,
+                      worst_condition=mc.condition, binding_side=mc.side, binding_reference=mc.reference,
+                      snm_mean=mc.mean, snm_sd=mc.sd, fo4_ns=max(fo4s) if fo4s else float("nan"),
+                      yield_ok=yg.passed, delay_ok=delay_ok)
+
+
+def reference_names_of(cells: dict[str, Cell]) -> dict[str, str]:
+    from .montecarlo import reference_names
+    names = reference_names()
+    missing = set(names.values()) - set(cells)
+    if missing:
+        raise AsyError(f"the reference pair needs {sorted(missing)}")
+    return names
+
+
+def search_references(vdd: float | None = None, samples: int | None = None, seed: int | None = None,
+                      corners: tuple[Corner, ...] | None = None, max_evals: int = 40,
+                      fo4_max_ns: float | None = None) -> tuple[SizingResult, SizingResult]:
+    """Size nand3_1 and nor3_1 together by the references' rule; one SizingResult per cell (same
+    evaluation, the widths split by cell)."""
+    from .montecarlo import reference_names
+    spec, tech = load_spec(), load_tech()
+    names = reference_names(spec)
+    cells = {n: load_cell(n) for n in names.values()}
+    vdd = spec.vdd if vdd is None else vdd
+    samples = spec.ci_samples if samples is None else samples
+    seed = spec.seed if seed is None else seed
+    corners = tech.corners if corners is None else corners
+    floors = {f"{n}.{g.name}": g.floor_steps for n, c in cells.items() for g in c.groups}
+
+    def split(w):
+        return {n: {k.split(".", 1)[1]: v for k, v in w.items() if k.startswith(n + ".")} for n in cells}
+
+    def join(parts):
+        return {f"{n}.{g}": v for n, ws in parts.items() for g, v in ws.items()}
+
+    def grow(w, v, steps):
+        n, g = v.split(".", 1)
+        parts = split(w)
+        got = grow_to_drawable(cells[n], {**parts[n], g: parts[n][g] + steps}, g)
+        return join({**parts, n: got}) if got else None
+
+    def smaller(w, v):
+        n, g = v.split(".", 1)
+        parts = split(w)
+        got, why = next_smaller(cells[n], parts[n], g, cells[n].group(g).floor_steps)
+        return (join({**parts, n: got}) if got else None), why
+
+    def area(w):
+        return sum(gate_area_steps(ws, cells[n]) for n, ws in split(w).items())
+
+    def ev(w, tag):
+        return evaluate_pair(cells, w, vdd, corners, samples, seed, spec, tech, tag, fo4_max_ns)
+
+    cur, minimality, history = _search(floors, ev, area, grow, smaller, max_evals, "the reference pair")
+    out = []
+    for n in cells:
+        mine = {k.split(".", 1)[1]: v for k, v in minimality.items() if k.startswith(n + ".")}
+        ch = dc_replace_widths(cur, split(cur.widths)[n])
+        out.append(SizingResult(n, vdd, samples, seed, [c.name for c in corners], ch, mine, history,
+                                {"pair": " vs ".join(names.values())}))
+    return tuple(out)  # type: ignore[return-value]
+
+
+def dc_replace_widths(ev: Evaluation, widths: dict[str, int]) -> Evaluation:
+    from dataclasses import replace as dc_replace
+    return dc_replace(ev, widths=widths)
 
 
 def _toml_value(v) -> str:
