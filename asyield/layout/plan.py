@@ -1,0 +1,606 @@
+"""The plan of a static CMOS cell: fingers, column order, diffusion sharing and routing. Pure: no
+geometry and no rule numbers; the drawing (static_cmos.py) passes in what it needs (finger width
+limits, the site count of a column count) and turns the plan into shapes.
+
+Columns are vertical poly lines, one per finger pair: every column carries an nfet and a pfet of the
+same input. Slot s (s = 0..C) lies left of column s and right of column s-1 and holds one
+source/drain net in each row. Each row is an Euler trail through its network's finger graph; the
+two rows share the column sequence. Fingers: a group of width W is drawn as F equal fingers, F the
+fewest that fit the template's finger limits and the grid; an input gets F_x = the fingers of its n
+and p group (both must be drawable with F_x fingers). A series chain is expanded either with shared
+internal nets (fingers in parallel between the same nets) or as stack copies (F copies of the chain
+with their own internal nodes). Every input order, orientation and expansion is searched (by count,
+deterministically) for the fewest sites that route, then the fewest met1 shapes.
+
+Routing resources (met1 only where li1 cannot reach; pins stay on li1):
+- rail slots: li1 strap to the rail (n row down, p row up, contact "high" in the p row);
+- the output Y: a vertical li1 strap on the track x_Y right of the last column; a Y slot at the
+  right end of a row reaches it by a stub;
+- Y crossings: an li1 strap through the poly-contact band where both rows have Y at one slot
+  (no input pad on either neighbouring column);
+- row tracks: n row one met1 track ("m1"); p row a met1 track at contact level ("m1_low"), one
+  under the VPWR rail ("m1_high") and an li1 route under the li1 rail ("li_top"); nets on one
+  track have spans that do not overlap;
+- inputs: a poly pad (poly contact in the npc band, li1 pad = the pin on the column's track) per
+  contiguous run of an input's columns; runs of one input joined by met1 in the band
+  ("band_met1", one input per cell) or by a poly bar above the p row ("top_poly", one input per
+  cell, p fingers no wider than the bar allows).
+"""
+from __future__ import annotations
+
+import itertools
+import math
+from collections import Counter
+from dataclasses import dataclass, field
+from typing import Callable
+
+from ..topology import NETWORKS, Cell, Leaf, Network, Parallel, Series
+
+# Search limits (by count, so the result is deterministic).
+MAX_FINGERS = 8                 # fingers per input
+MAX_TRAILS = 1500               # complete joint trails evaluated per expansion
+MAX_PAD_CHOICES = 48            # pad placements evaluated per trail
+ROWS = ("n", "p")
+ROW_NETWORK = {"n": "pulldown", "p": "pullup"}
+
+
+class PlanError(Exception):
+    """No drawable or routable arrangement (the message says why)."""
+
+
+@dataclass(frozen=True)
+class FingerLimits:
+    """Per-finger width limits (width steps) and the rule or reason behind each."""
+    lo: dict[str, int]               # row -> smallest finger (the model's bin floor)
+    hi: dict[str, int]               # row -> largest finger that fits the template
+    hi_why: dict[str, str]           # row -> the rule that sets hi
+    p_top_poly: int                  # largest p finger under a poly bar above the p row
+    step_um: float                   # one width step (um)
+
+
+@dataclass(frozen=True)
+class Finger:
+    """One drawn transistor: a finger of a group."""
+    name: str
+    row: str              # "n" | "p"
+    column: int
+    group: str
+    d: str
+    g: str
+    s: str
+    b: str
+    w_steps: int
+
+
+@dataclass(frozen=True)
+class Pad:
+    input: str
+    pos: int              # column index; -1 juts left of column 0; C juts right of the last column
+    shift: int            # -1 / 0 / +1: moved away from an adjacent pad (a splayed pair)
+    run: tuple[int, int]  # first and last column of the run it serves
+    pin: bool             # carries the input's pin
+
+
+@dataclass(frozen=True)
+class Join:
+    input: str
+    kind: str             # "band_met1" | "top_poly"
+    columns: tuple[int, ...]
+    pads: tuple[int, ...]  # pad positions joined (band_met1)
+
+
+@dataclass(frozen=True)
+class Route:
+    row: str
+    resource: str         # n: "m1"; p: "m1_low" | "m1_high" | "li_top"
+    net: str
+    slots: tuple[int, ...]
+    to_y: bool            # ends on the Y strap (x_Y)
+    drop: bool = False    # met1 reaches the Y strap by a vertical jog (the strap cannot reach the track)
+
+
+@dataclass(frozen=True)
+class Plan:
+    cell: str
+    columns: tuple[str, ...]                  # input per column
+    slots: dict[str, tuple[str, ...]]         # row -> net per slot
+    contacted: dict[str, tuple[bool, ...]]    # row -> slot contacted
+    level: dict[str, tuple[str, ...]]         # row -> "low" | "high" per slot (contact position)
+    finger_w: dict[str, tuple[int, ...]]      # row -> finger width (steps) per column
+    fingers: dict[str, int]                   # group -> k
+    inputs_f: dict[str, int]                  # input -> columns
+    expansion: dict[str, str]                 # row -> description of the expansion
+    pads: tuple[Pad, ...]
+    joins: tuple[Join, ...]
+    routes: tuple[Route, ...]
+    crossings: tuple[int, ...]
+    stubs: tuple[str, ...]                    # rows whose last slot is Y (stub to the strap)
+    y_track: int                              # x_Y = track_x0 + y_track * pitch
+    y_limit: dict[str, bool]                  # row -> the row's last slot (contacted, not Y) limits the strap
+    sites: int
+    met1: int
+    transistors: tuple[Finger, ...]
+
+    @property
+    def n_columns(self) -> int:
+        return len(self.columns)
+
+
+# --------------------------------------------------------------------------- fingers
+
+def finger_options(w: int, lo: int, hi: int) -> list[int]:
+    return [k for k in range(1, MAX_FINGERS + 1) if w % k == 0 and lo <= w // k <= hi]
+
+
+def drawable_widths(lo: int, hi: int, k_max: int = MAX_FINGERS) -> list[int]:
+    """Every width (steps) drawable as k <= k_max equal fingers in [lo, hi]."""
+    return sorted({k * f for k in range(1, k_max + 1) for f in range(lo, hi + 1)})
+
+
+def plan_fingers(cell: Cell, lim: FingerLimits, top_poly_ok: bool = False) -> dict[str, int]:
+    """Columns per input: the fewest F with every group of the input drawable as F equal fingers."""
+    step = lim.step_um
+    need: dict[str, int] = {}
+    for g in cell.groups:
+        row = "n" if g.network == "pulldown" else "p"
+        lo, hi = lim.lo[row], lim.hi[row]
+        w = g.width_steps
+        if w < lo:
+            raise PlanError(f"group {g.name}: {w * step:.2f} um is below the {row}fet bin floor {lo * step:.2f} um")
+        opts = finger_options(w, lo, hi)
+        if not opts:
+            ks = [k for k in range(1, MAX_FINGERS + 1) if lo * k <= w <= hi * k]
+            if ks:
+                why = (f"{w * step:.2f} um does not split into {ks[0]} equal fingers on the "
+                       f"{step:.2f} um grid (k fingers need a multiple of k x {step:.2f} um)")
+            elif w > hi * MAX_FINGERS:
+                why = f"{w * step:.2f} um exceeds {MAX_FINGERS} fingers of {hi * step:.2f} um (the generator's finger limit)"
+            else:
+                k = math.ceil(w / hi)
+                why = (f"one finger is at most {hi * step:.2f} um ({lim.hi_why[row]}) and {k} fingers would be "
+                       f"{w / k * step:.3f} um, below the bin floor {lo * step:.2f} um")
+            raise PlanError(f"group {g.name} ({row}fet): not drawable: {why}")
+        for x in g.inputs:
+            need[x] = max(need.get(x, 1), opts[0])
+    out = {}
+    for x in cell.inputs:
+        groups = [g for g in cell.groups if x in g.inputs]
+        f = need.get(x, 1)
+        while f <= MAX_FINGERS:
+            if all(g.width_steps % f == 0 and lim.lo[_row(g)] <= g.width_steps // f <= lim.hi[_row(g)]
+                   for g in groups):
+                break
+            f += 1
+        if f > MAX_FINGERS:
+            detail = "; ".join(f"{g.name} {g.width_steps * step:.2f} um = {need[x]} x "
+                               f"{g.width_steps / need[x] * step:.3f} um" for g in groups)
+            raise PlanError(f"input {x}: not drawable: full columns give both its devices the same finger count, "
+                            f"and no count <= {MAX_FINGERS} fits every group ({detail}; fingers "
+                            f"{lim.lo['n'] * step:.2f}..{lim.hi['n'] * step:.2f} um n, "
+                            f"{lim.lo['p'] * step:.2f}..{lim.hi['p'] * step:.2f} um p, on the {step:.2f} um grid)")
+        out[x] = f
+    return out
+
+
+def _row(g) -> str:
+    return "n" if g.network == "pulldown" else "p"
+
+
+# --------------------------------------------------------------------------- finger graphs
+
+def _series_nodes(net: Network, path=()) -> list[tuple]:
+    if isinstance(net, Leaf):
+        return []
+    out = [path] if isinstance(net, Series) else []
+    for i, p in enumerate(net.parts):
+        out += _series_nodes(p, path + (i,))
+    return out
+
+
+def _leaves_f(net: Network, F: dict[str, int]) -> list[int]:
+    if isinstance(net, Leaf):
+        return [F[net.input]]
+    return [v for p in net.parts for v in _leaves_f(p, F)]
+
+
+def _node_at(net: Network, path: tuple) -> Network:
+    for i in path:
+        net = net.parts[i]
+    return net
+
+
+def expansions(net: Network, network: str, out: str, F: dict[str, int]) -> list[tuple[str, list[tuple[str, str, str]]]]:
+    """Finger graphs of one network: (description, edges (input, net a, net b)). Each series chain is
+    either shared (fingers in parallel between the same nets) or split into k stack copies."""
+    _, rail, _, prefix, _ = NETWORKS[network]
+    snodes = _series_nodes(net)
+    choices = []
+    for p in snodes:
+        g = math.gcd(*_leaves_f(_node_at(net, p), F))
+        choices.append([1] + [k for k in range(2, g + 1) if g % k == 0])
+    result = []
+    for combo in itertools.product(*choices):
+        modes = dict(zip(snodes, combo))
+        count = itertools.count(1)
+        edges: list[tuple[str, str, str]] = []
+
+        def walk(n: Network, top: str, bot: str, path: tuple, div: int) -> None:
+            if isinstance(n, Leaf):
+                edges.extend((n.input, top, bot) for _ in range(F[n.input] // div))
+            elif isinstance(n, Parallel):
+                for i, p in enumerate(n.parts):
+                    walk(p, top, bot, path + (i,), div)
+            else:
+                k = modes[path]
+                for _ in range(k):
+                    nodes = [top] + [f"{prefix}{next(count)}" for _ in n.parts[1:]] + [bot]
+                    for i, (p, a, b) in enumerate(zip(n.parts, nodes, nodes[1:])):
+                        walk(p, a, b, path + (i,), div * k)
+
+        walk(net, out, rail, (), 1)
+        desc = ", ".join(f"{'copies x' + str(k) if k > 1 else 'shared'}" for k in combo) or "parallel"
+        result.append((desc, edges))
+    return result
+
+
+# --------------------------------------------------------------------------- joint Euler trails
+
+def _key(e):
+    x, a, b = e
+    return (x, a, b) if a <= b else (x, b, a)
+
+
+def _trail_possible(cnt: Counter, cur: str) -> bool:
+    """The remaining edges form one trail starting at `cur` (connected, parity)."""
+    deg: Counter = Counter()
+    adj: dict[str, set] = {}
+    for (x, a, b), k in cnt.items():
+        if k <= 0:
+            continue
+        deg[a] += k
+        deg[b] += k
+        adj.setdefault(a, set()).add(b)
+        adj.setdefault(b, set()).add(a)
+    if not deg:
+        return True
+    if cur not in adj:
+        return False
+    odd = [v for v, d in deg.items() if d % 2]
+    if len(odd) > 2 or (len(odd) == 2 and cur not in odd):
+        return False
+    seen, todo = {cur}, [cur]
+    while todo:
+        v = todo.pop()
+        for w in adj.get(v, ()):
+            if w not in seen:
+                seen.add(w)
+                todo.append(w)
+    return len(seen) == len(adj)
+
+
+def joint_trails(n_edges, p_edges, order: list[str], starts: dict[str, list[str]], limit: int):
+    """Column sequences that are an Euler trail in both rows: yields (columns, n slots, p slots)."""
+    ncnt0, pcnt0 = Counter(_key(e) for e in n_edges), Counter(_key(e) for e in p_edges)
+    total = len(n_edges)
+    found = 0
+    rank = {x: i for i, x in enumerate(order)}
+
+    def nexts(cnt, cur, x):
+        out = []
+        for (y, a, b), k in cnt.items():
+            if y == x and k > 0 and cur in (a, b):
+                out.append(((y, a, b), b if a == cur else a))
+        return sorted(out)
+
+    def dfs(cols, ns, ps, ncnt, pcnt):
+        nonlocal found
+        if found >= limit:
+            return
+        if len(cols) == total:
+            found += 1
+            yield tuple(cols), tuple(ns), tuple(ps)
+            return
+        prev = cols[-1] if cols else None
+        inputs = sorted({k[0] for k, v in ncnt.items() if v > 0}, key=lambda x: (x != prev, rank[x]))
+        for x in inputs:
+            for nk, nn in nexts(ncnt, ns[-1], x):
+                for pk, pn in nexts(pcnt, ps[-1], x):
+                    ncnt[nk] -= 1
+                    pcnt[pk] -= 1
+                    if _trail_possible(ncnt, nn) and _trail_possible(pcnt, pn):
+                        cols.append(x)
+                        ns.append(nn)
+                        ps.append(pn)
+                        yield from dfs(cols, ns, ps, ncnt, pcnt)
+                        cols.pop()
+                        ns.pop()
+                        ps.pop()
+                    ncnt[nk] += 1
+                    pcnt[pk] += 1
+                    if found >= limit:
+                        return
+
+    for sn in starts["n"]:
+        if not _trail_possible(ncnt0, sn):
+            continue
+        for sp in starts["p"]:
+            if not _trail_possible(pcnt0, sp):
+                continue
+            yield from dfs([], [sn], [sp], Counter(ncnt0), Counter(pcnt0))
+
+
+# --------------------------------------------------------------------------- pads and routing
+
+def _runs(columns: tuple[str, ...]) -> list[tuple[str, int, int]]:
+    runs = []
+    for c, x in enumerate(columns):
+        if runs and runs[-1][0] == x and runs[-1][2] == c - 1:
+            runs[-1] = (x, runs[-1][1], c)
+        else:
+            runs.append((x, c, c))
+    return runs
+
+
+def pad_choices(columns, p_top_poly_ok: bool, limit: int):
+    """Pad placements: yields (pads, joins). Pads sit on a column of their run (or jut out at the
+    ends); two pads on adjacent positions form a splayed pair; no pad has pad neighbours on both
+    sides. Inputs in more than one run are joined by band met1 or a top poly bar (one input each)."""
+    C = len(columns)
+    runs = _runs(columns)
+    by_input: dict[str, list[int]] = {}
+    for i, (x, a, b) in enumerate(runs):
+        by_input.setdefault(x, []).append(i)
+    split = [x for x, r in by_input.items() if len(r) > 1]
+    if len(split) > 2 or (len(split) == 2 and not p_top_poly_ok):
+        return
+    kinds_options = []
+    if not split:
+        kinds_options = [{}]
+    elif len(split) == 1:
+        kinds_options = [{split[0]: "band_met1"}] + ([{split[0]: "top_poly"}] if p_top_poly_ok else [])
+    else:
+        kinds_options = [{split[0]: "band_met1", split[1]: "top_poly"}, {split[0]: "top_poly", split[1]: "band_met1"}]
+    count = 0
+    for kinds in kinds_options:
+        # top_poly inputs: only one run carries a pad (try each)
+        padless_sets = [()]
+        tp = [x for x, k in kinds.items() if k == "top_poly"]
+        if tp:
+            x = tp[0]
+            padless_sets = [tuple(r for r in by_input[x] if r != keep) for keep in by_input[x]]
+        for padless in padless_sets:
+            for pads in _place(runs, C, set(padless)):
+                joins = []
+                for x, k in kinds.items():
+                    cols = tuple(c for c in range(C) if columns[c] == x)
+                    joins.append(Join(x, k, cols, tuple(p.pos for p in pads if p.input == x) if k == "band_met1" else ()))
+                yield pads, tuple(joins)
+                count += 1
+                if count >= limit:
+                    return
+
+
+def _place(runs, C, padless: set[int]):
+    """Pad positions by DFS over runs left to right."""
+    def options(i):
+        x, a, b = runs[i]
+        if i in padless:
+            return [None]
+        opts = list(range(a, b + 1))
+        if a == 0:
+            opts = [-1] + opts
+        if b == C - 1:
+            opts = opts + [C]
+        return opts
+
+    def dfs(i, placed):
+        if i == len(runs):
+            yield tuple(placed)
+            return
+        for pos in options(i):
+            if pos is None:
+                yield from dfs(i + 1, placed)
+                continue
+            if placed:
+                last = placed[-1]
+                if pos <= last.pos:
+                    continue
+                if pos - last.pos == 1:
+                    # splayed pair: the left one moves left; it must not already be moved right,
+                    # and jutting pads are not splayed
+                    if last.shift == 1 or last.pos in (-1, C) or pos in (-1, C):
+                        continue
+                    placed2 = placed[:-1] + [Pad(last.input, last.pos, -1, last.run, last.pin)]
+                    x, a, b = runs[i]
+                    yield from dfs(i + 1, placed2 + [Pad(x, pos, 1, (a, b), True)])
+                    continue
+            x, a, b = runs[i]
+            yield from dfs(i + 1, placed + [Pad(x, pos, 0, (a, b), True)])
+
+    for pads in dfs(0, []):
+        seen: set[str] = set()
+        out = []
+        for p in pads:
+            out.append(Pad(p.input, p.pos, p.shift, p.run, p.input not in seen))
+            seen.add(p.input)
+        yield tuple(out)
+
+
+@dataclass
+class _Routing:
+    routes: list[Route]
+    crossings: list[int]
+    stubs: list[str]
+    met1: int
+    levels: dict[str, list[str]]
+    contacted: dict[str, list[bool]]
+    y_limit: dict[str, bool]
+
+
+def route(slots: dict[str, tuple[str, ...]], pads: tuple[Pad, ...], out: str, rails: dict[str, str]) -> _Routing | None:
+    """Connect every net that appears in more than one slot of a row, and Y everywhere, with the
+    fewest met1 shapes; None when the resources cannot."""
+    C = len(slots["n"]) - 1
+    pad_pos = {p.pos for p in pads}
+    count = {r: Counter(slots[r]) for r in ROWS}
+    contacted = {r: [s in (rails[r], out) or count[r][s] > 1 for s in slots[r]] for r in ROWS}
+    y_slots = {r: [i for i, s in enumerate(slots[r]) if s == out] for r in ROWS}
+    y_limit = {r: contacted[r][C] and slots[r][C] != out for r in ROWS}
+    internal = [(r, net, tuple(i for i, s in enumerate(slots[r]) if s == net))
+                for r in ROWS for net in sorted(count[r]) if net not in (rails[r], out) and count[r][net] > 1]
+    crossable = [s for s in range(C + 1) if slots["n"][s] == out and slots["p"][s] == out
+                 and (s - 1) not in pad_pos and s not in pad_pos]
+    XY = C + 1                            # the Y strap's position, right of every slot
+
+    items = []                            # (row, net, slots, options)
+    for r, net, sl in internal:
+        items.append((r, net, sl, ["m1"] if r == "n" else ["li_top", "m1_low", "m1_high"]))
+    for r in ROWS:
+        if y_slots[r]:
+            opts = [None, "m1"] if r == "n" else [None, "m1_low", "li_top", "m1_high"]
+            if r == "p" and y_limit["p"]:
+                opts = [None, "m1_low"]
+            items.append((r, out, tuple(y_slots[r]), opts))
+    best = None
+    for combo in itertools.product(*(it[3] for it in items)):
+        spans = []
+        ok = True
+        for (r, net, sl, _), res in zip(items, combo):
+            if res is None:
+                continue
+            lo, hi = min(sl), (XY if net == out else max(sl))
+            for r2, res2, lo2, hi2, _ in spans:
+                if r2 == r and res2 == res and not (hi < lo2 or hi2 < lo):
+                    ok = False
+            spans.append((r, res, lo, hi, net))
+        if not ok:
+            continue
+        # li_top spans must not pass a slot whose li1 rises to the top (VPWR straps, m1_high nets)
+        high_slots = {i for i, s in enumerate(slots["p"]) if s == rails["p"]}
+        for (r, net, sl, _), res in zip(items, combo):
+            if r == "p" and res == "m1_high":
+                high_slots |= set(sl)
+        for r, res, lo, hi, net in spans:
+            if r == "p" and res == "li_top":
+                own = {i for i, s in enumerate(slots["p"]) if s == net}
+                if any(lo <= i <= hi and i not in own for i in high_slots):
+                    ok = False
+        if not ok:
+            continue
+        # Y connectivity: stubs, row tracks, then the crossings needed
+        parent: dict = {}
+
+        def find(a):
+            parent.setdefault(a, a)
+            while parent[a] != a:
+                parent[a] = parent[parent[a]]
+                a = parent[a]
+            return a
+
+        def union(a, b):
+            parent[find(a)] = find(b)
+
+        nodes = [(r, i) for r in ROWS for i in y_slots[r]] + ["S"]
+        for nd in nodes:
+            find(nd)
+        stubs = [r for r in ROWS if slots[r][C] == out]
+        for r in stubs:
+            union((r, C), "S")
+        for (r, net, sl, _), res in zip(items, combo):
+            if net == out and res is not None:
+                for i in sl:
+                    union((r, i), "S")
+        used_x = []
+        for s in crossable:
+            if find(("n", s)) != find(("p", s)):
+                union(("n", s), ("p", s))
+                used_x.append(s)
+        if len({find(nd) for nd in nodes}) != 1:
+            continue
+        met1 = sum(1 for res in combo if res in ("m1", "m1_low", "m1_high"))
+        drops = sum(1 for (r, net, sl, _), res in zip(items, combo) if net == out and y_limit[r] and res in ("m1", "m1_low"))
+        key = (met1, drops, len(used_x), sum(1 for res in combo if res == "li_top"))
+        if best is None or key < best[0]:
+            best = (key, combo, used_x, stubs)
+    if best is None:
+        return None
+    _, combo, used_x, stubs = best
+    routes = []
+    levels = {"n": ["low"] * (C + 1), "p": ["low"] * (C + 1)}
+    for i, s in enumerate(slots["p"]):
+        if s == rails["p"]:
+            levels["p"][i] = "high"
+    for (r, net, sl, _), res in zip(items, combo):
+        if res is None:
+            continue
+        drop = net == out and y_limit[r] and res in ("m1", "m1_low")
+        routes.append(Route(r, res, net, sl, net == out, drop))
+        if r == "p" and res in ("li_top", "m1_high"):
+            for i in sl:
+                levels["p"][i] = "high"
+    return _Routing(routes, used_x, stubs, best[0][0], levels, contacted, y_limit)
+
+
+# --------------------------------------------------------------------------- the search
+
+def plan(cell: Cell, lim: FingerLimits, sites_of: Callable[[int, int], int]) -> Plan:
+    """The arrangement with the fewest sites that routes, then the fewest met1 shapes.
+    sites_of(columns, y_track) -> sites (from the drawing's geometry)."""
+    out = cell.outputs[0]
+    F = plan_fingers(cell, lim)
+    C = sum(F.values())
+    rails = {r: NETWORKS[ROW_NETWORK[r]][1] for r in ROWS}
+    per_w = {}
+    for g in cell.groups:
+        for x in g.inputs:
+            per_w[(_row(g), x)] = (g.width_steps // F[x], g.name)
+    p_top_ok = all(per_w[("p", x)][0] <= lim.p_top_poly for x in cell.inputs)
+    exps = {r: expansions(cell.network(ROW_NETWORK[r]), ROW_NETWORK[r], out, F) for r in ROWS}
+    best = None
+    lower = sites_of(C, C + 1)
+    order = list(cell.inputs)
+    for (nd, ne), (pdsc, pe) in itertools.product(exps["n"], exps["p"]):
+        starts = {r: sorted({v for e in (ne if r == "n" else pe) for v in e[1:]},
+                            key=lambda v: (v != rails[r], v != out, v)) for r in ROWS}
+        for cols, ns, ps in joint_trails(ne, pe, order, starts, MAX_TRAILS):
+            sl = {"n": ns, "p": ps}
+            for pads, joins in pad_choices(cols, p_top_ok, MAX_PAD_CHOICES):
+                jut_right = any(p.pos == C for p in pads)
+                y_track = C + 1 + (1 if jut_right else 0)
+                sites = sites_of(C, y_track)
+                if best is not None and sites > best[0][0]:
+                    continue
+                rt = route(sl, pads, out, rails)
+                if rt is None:
+                    continue
+                met1 = rt.met1 + sum(1 for j in joins if j.kind == "band_met1")
+                key = (sites, met1, len(rt.crossings), sum(1 for j in joins if j.kind == "top_poly"))
+                if best is None or key < best[0]:
+                    best = (key, cols, sl, pads, joins, rt, y_track, {"n": nd, "p": pdsc})
+                if best[0][:2] == (lower, 0):
+                    break
+            if best is not None and best[0][:2] == (lower, 0):
+                break
+        if best is not None and best[0][:2] == (lower, 0):
+            break
+    if best is None:
+        raise PlanError(f"{cell.name}: no routable arrangement of {C} columns "
+                        f"({', '.join(f'{x} x{F[x]}' for x in cell.inputs)}) with the template's routing resources")
+    key, cols, sl, pads, joins, rt, y_track, desc = best
+    fingers = {g.name: F[g.inputs[0]] for g in cell.groups}
+    trs = []
+    k_of: Counter = Counter()
+    for c, x in enumerate(cols):
+        for r in ROWS:
+            w, gname = per_w[(r, x)]
+            k_of[(r, x)] += 1
+            _, _, bulk, _, dname = NETWORKS[ROW_NETWORK[r]]
+            trs.append(Finger(f"{dname}_{x}_{k_of[(r, x)]}", r, c, gname, sl[r][c], x, sl[r][c + 1], bulk, w))
+    return Plan(cell=cell.name, columns=tuple(cols), slots=sl,
+                contacted={r: tuple(v) for r, v in rt.contacted.items()},
+                level={r: tuple(v) for r, v in rt.levels.items()},
+                finger_w={r: tuple(per_w[(r, x)][0] for x in cols) for r in ROWS},
+                fingers=fingers, inputs_f=dict(F), expansion=desc, pads=tuple(pads), joins=tuple(joins),
+                routes=tuple(rt.routes), crossings=tuple(rt.crossings), stubs=tuple(rt.stubs),
+                y_track=y_track, y_limit=dict(rt.y_limit), sites=key[0], met1=key[1],
+                transistors=tuple(trs))
