@@ -1,18 +1,40 @@
-"""Layout: the generator draws on the hd template from the rule table, on the grid, with pins on
-the kit's li1 tracks, and refuses (naming the rule) a size it cannot draw legally."""
+"""Layout: the static_cmos generator draws every cell on the hd template from the rule table, on the
+grid, with pins on the kit's li1 tracks, with k equal fingers where a group is wider than one finger,
+and refuses (naming the rule or the reason) a size it cannot draw legally. No tools here
+(tests/test_21_generator_signoff.py runs DRC and LVS)."""
 from __future__ import annotations
+
+import math
+from collections import defaultdict
 
 import gdstk
 import pytest
 
-from asyield.layout import LayoutError, draw, rules_checked, rules_used
+from asyield.layout import LayoutError, draw, plan_cdl, plan_cell, rules_checked, rules_used
+from asyield.layout.rules import half_down
 from asyield.tech import load_tech
-from asyield.topology import load_cell
+from asyield.topology import cell_names, load_cell
+
+T = load_tech()
+CELLS = ["inv_1", "nand2_1", "nor2_1", "nand3_1", "nor3_1", "aoi21_1"]
+# Sites at floor widths (the kit: inv_1 3, nand2_1 3, nor2_1 3, nand3_1 4, nor3_1 4, a21oi_1 4).
+FLOOR_SITES = {"inv_1": 3, "nand2_1": 4, "nor2_1": 4, "nand3_1": 5, "nor3_1": 5, "aoi21_1": 5}
+# Multi-finger sizes (group -> width steps of 0.01 um) the generator must draw.
+SIZES = [("inv_1", {"n": 84, "p": 84}), ("inv_1", {"n": 102, "p": 102}), ("inv_1", {"n": 252, "p": 252}),
+         ("nand2_1", {"n": 84, "p": 84}), ("nand2_1", {"n": 252, "p": 252}),
+         ("nand3_1", {"n": 94, "p": 94}), ("nand3_1", {"n": 141, "p": 141}),
+         ("nor2_1", {"n": 84, "p": 84}), ("nor2_1", {"n": 84, "p": 134}), ("nor2_1", {"n": 252, "p": 252}),
+         ("nor3_1", {"n": 84, "p": 134}), ("aoi21_1", {"n_a": 84, "p_a": 84}),
+         ("aoi21_1", {"n_b": 84, "p_b": 134})]
 
 
-def _draw(tmp_path, **widths):
-    cell = load_cell("inv_1").with_widths(widths) if widths else load_cell("inv_1")
-    return draw(cell, load_tech(), tmp_path / "inv.gds")
+def _cell(name, widths=None):
+    c = load_cell(name)
+    return c.with_widths(widths) if widths else c
+
+
+def _draw(tmp_path, name="inv_1", **widths):
+    return draw(_cell(name, widths), T, tmp_path / f"{name}.gds")
 
 
 def _shapes(gds, layer):
@@ -21,53 +43,129 @@ def _shapes(gds, layer):
     return [p.bounding_box() for p in top.polygons if (p.layer, p.datatype) == layer], top
 
 
+def test_six_cells_use_the_one_template():
+    assert sorted(cell_names()) == sorted(CELLS)
+    assert {load_cell(c).template for c in CELLS} == {"static_cmos"}
+
+
 def test_template_footprint_and_markers(tmp_path):
     r = _draw(tmp_path)
-    t = load_tech().template
-    assert r.height == t["height"] and r.width == pytest.approx(3 * t["site_width"])
+    t = T.template
+    assert r.height == t["height"] and r.width == pytest.approx(3 * t["site_width"]) and r.sites == 3
     for lay in ("areaid.standardc", "prBoundary.boundary"):
-        (bb,), _ = _shapes(r.gds, load_tech().layer(lay))
+        (bb,), _ = _shapes(r.gds, T.layer(lay))
         assert bb[0] == pytest.approx((0, 0)) and bb[1] == pytest.approx((r.width, r.height))
-    rails, _ = _shapes(r.gds, load_tech().layer("met1.drawing"))
+    rails, _ = _shapes(r.gds, T.layer("met1.drawing"))
     assert sorted(round(b[0][1], 3) for b in rails) == [-0.24, 2.48]
 
 
-def test_everything_on_the_5nm_grid(tmp_path):
-    r = _draw(tmp_path, n=47, p=53)
+@pytest.mark.parametrize("name", CELLS)
+def test_sites_at_floor(tmp_path, name):
+    r = _draw(tmp_path, name)
+    assert r.sites == FLOOR_SITES[name] and r.width == pytest.approx(r.sites * T.template["site_width"])
+    assert set(r.fingers.values()) == {1}
+
+
+@pytest.mark.parametrize("name,widths", [(c, {}) for c in CELLS] + SIZES[:6])
+def test_everything_on_the_5nm_grid_and_markers(tmp_path, name, widths):
+    r = _draw(tmp_path, name, **widths)
     lib = gdstk.read_gds(str(r.gds))
-    for p in lib.top_level()[0].polygons:
+    top = lib.top_level()[0]
+    for p in top.polygons:
         for x, y in p.points:
             assert abs(round(x / 0.005) * 0.005 - x) < 1e-9 and abs(round(y / 0.005) * 0.005 - y) < 1e-9
+    layers = {(p.layer, p.datatype) for p in top.polygons}
+    for lay in ("areaid.standardc", "prBoundary.boundary", "nwell.drawing", "nsdm.drawing", "psdm.drawing",
+                "npc.drawing", "lvtn.drawing", "hvtp.drawing"):
+        assert T.layer(lay) in layers, lay
 
 
-def test_pins_on_kit_tracks(tmp_path):
-    r = _draw(tmp_path)
-    t = load_tech().template
-    pins, top = _shapes(r.gds, load_tech().layer("li1.pin"))
-    labels = {l.text: l.origin for l in top.labels if (l.layer, l.texttype) == load_tech().layer("li1.label")}
-    assert set(labels) == {"A", "Y"}
-    for name, (x, y) in labels.items():
+@pytest.mark.parametrize("name,widths", [(c, {}) for c in CELLS] + SIZES)
+def test_pins_on_kit_tracks(tmp_path, name, widths):
+    cell = _cell(name, widths)
+    r = draw(cell, T, tmp_path / "c.gds")
+    t = T.template
+    pins, top = _shapes(r.gds, T.layer("li1.pin"))
+    labels = {l.text: l.origin for l in top.labels if (l.layer, l.texttype) == T.layer("li1.label")}
+    assert set(labels) == set(cell.inputs + cell.outputs)
+    for net, (x, y) in labels.items():
         kx = (x - t["track_x0"]) / t["track_x_pitch"]
         ky = (y - t["track_y0"]) / t["track_y_pitch"]
-        assert abs(kx - round(kx)) < 1e-6 and abs(ky - round(ky)) < 1e-6, name
-        assert any(b[0][0] <= x <= b[1][0] and b[0][1] <= y <= b[1][1] for b in pins), name
+        assert abs(kx - round(kx)) < 1e-6 and abs(ky - round(ky)) < 1e-6, net
+        assert 0 < x < r.width, net
+        assert any(b[0][0] <= x <= b[1][0] and b[0][1] <= y <= b[1][1] for b in pins), net
 
 
-def test_widths_are_drawn(tmp_path):
-    r = _draw(tmp_path, n=49, p=61)
-    diffs, _ = _shapes(r.gds, load_tech().layer("diff.drawing"))
-    heights = sorted(round(b[1][1] - b[0][1], 3) for b in diffs)
-    assert heights == [0.49, 0.61]
+@pytest.mark.parametrize("name,widths", SIZES)
+def test_fingers_are_equal_and_sum_to_the_group_width(tmp_path, name, widths):
+    """The drawn netlist: every finger >= the bin floor and on the 0.01 um grid, k equal fingers per
+    device summing to the group's width; the diffusion under each column is its finger's width."""
+    cell = _cell(name, widths)
+    r = draw(cell, T, tmp_path / "c.gds")
+    pl = r.arrangement
+    assert any(k > 1 for k in r.fingers.values())
+    per = defaultdict(list)
+    for f in r.plan:
+        dev = T.devices["nfet" if f.row == "n" else "pfet"]
+        assert f.w_steps * T.width_step >= dev.floor - 1e-9
+        per[(f.group, f.g)].append(f.w_steps)
+    for g in cell.groups:
+        for x in g.inputs:
+            ws = per[(g.name, x)]
+            assert len(ws) == r.fingers[g.name] == pl.inputs_f[x] and len(set(ws)) == 1
+            assert sum(ws) == g.width_steps
+    # every column carries an n and a p finger of the same input
+    cols = defaultdict(set)
+    for f in r.plan:
+        cols[f.column].add((f.row, f.g))
+    assert all({row for row, _ in v} == {"n", "p"} and len({x for _, x in v}) == 1 for v in cols.values())
+    # the drawn gate widths: poly x diffusion per column
+    diffs, top = _shapes(r.gds, T.layer("diff.drawing"))
+    polys, _ = _shapes(r.gds, T.layer("poly.drawing"))
+    gates = []
+    for p in polys:
+        for dd in diffs:
+            x0, x1 = max(p[0][0], dd[0][0]), min(p[1][0], dd[1][0])
+            y0, y1 = max(p[0][1], dd[0][1]), min(p[1][1], dd[1][1])
+            if x1 - x0 > 1e-6 and y1 - y0 > 1e-6:
+                gates.append(round(y1 - y0, 3))
+    assert sorted(gates) == sorted(round(f.w_steps * T.width_step, 3) for f in r.plan)
 
 
-@pytest.mark.parametrize("widths,rule", [({"p": 68}, "hvtp.4"), ({"n": 52}, "licon.14")])
-def test_refuses_what_it_cannot_draw(tmp_path, widths, rule):
-    """Just past the largest drawable width the generator names the rule; at it, it draws."""
-    with pytest.raises(LayoutError, match=rule.replace(".", r"\.")):
-        _draw(tmp_path, **widths)
-    assert not (tmp_path / "inv.gds").exists()           # nothing half-written
-    ok = {k: v - 1 for k, v in widths.items()}
-    assert _draw(tmp_path, **ok).gds.exists()
+def test_plan_cdl_has_one_device_per_finger():
+    cell = _cell("nor2_1", {"n": 84, "p": 134})
+    pl = plan_cell(cell, T)
+    text = plan_cdl(cell, pl, T)
+    cards = [l for l in text.splitlines() if l.startswith("X")]
+    assert len(cards) == len(pl.transistors) == 8
+    assert sum(1 for l in cards if "w=0.67" in l) == 4 and sum(1 for l in cards if "w=0.42" in l) == 4
+
+
+def test_search_is_deterministic():
+    cell = _cell("aoi21_1", {"n_a": 84, "p_a": 84})
+    assert plan_cell(cell, T) == plan_cell(cell, T)
+
+
+# Refusals: one case just past each limit, and the size at the limit draws.
+REFUSALS = [
+    # (cell, widths past the limit, what the message names, widths at the limit)
+    ("inv_1", {"n": 52, "p": 52}, r"licon\.14", {"n": 51, "p": 52}),          # one n finger too tall, two too narrow
+    ("inv_1", {"n": 42, "p": 68}, r"hvtp\.4", {"n": 42, "p": 67}),            # one p finger too tall
+    ("inv_1", {"n": 85, "p": 85}, r"equal fingers on the", {"n": 84, "p": 84}),  # 2 x 0.425 is off the grid
+    ("inv_1", {"n": 84, "p": 42}, r"not drawable: full columns", {"n": 84, "p": 84}),  # p would be 2 x 0.21
+    ("inv_1", {"n": 41, "p": 42}, r"below the nfet bin floor", {"n": 42, "p": 42}),
+    ("inv_1", {"n": 409, "p": 409}, r"exceeds 8 fingers", {"n": 408, "p": 408}),
+    ("nand3_1", {"n": 188, "p": 188}, r"no routable arrangement", {"n": 141, "p": 141}),
+]
+
+
+@pytest.mark.parametrize("name,bad,match,ok", REFUSALS, ids=[f"{c}-{m}" for c, _, m, _ in REFUSALS])
+def test_refuses_what_it_cannot_draw(tmp_path, name, bad, match, ok):
+    """Just past each limit the generator names the rule or the reason; at it, it draws."""
+    with pytest.raises(LayoutError, match=match):
+        _draw(tmp_path, name, **bad)
+    assert not (tmp_path / f"{name}.gds").exists()           # nothing half-written
+    assert _draw(tmp_path, name, **ok).gds.exists()
 
 
 def test_binding_and_checked_rules_partition_the_table():
@@ -75,38 +173,37 @@ def test_binding_and_checked_rules_partition_the_table():
     used, checked = rules_used(cell), rules_checked(cell)
     assert not used & checked
     assert {"licon.11", "licon.5a", "poly.8", "lvtn.4b", "lvtn.9", "licon.15"} <= used
-    assert used | checked <= set(load_tech().rules)
+    assert used | checked <= set(T.rules)
+    # a cell routed on met1 binds the met1 rules
+    assert {"m1.1", "m1.2", "m1.4", "m1.5", "ct.1"} <= rules_used(load_cell("nand2_1"))
 
 
 def test_edge_rules_halve_onto_the_grid():
     """Spacing rules split between two abutting cells halve exactly onto the grid at the kit value,
     so rounding the half down (layout.half_down) never draws short at the kit value."""
-    t = load_tech()
-    for rid in ("poly.2", "lvtn.2", "difftap.3", "li.3"):
-        half = t.rule(rid) / 2
-        assert abs(round(half / t.grid) * t.grid - half) < 1e-9, rid
+    for rid in ("poly.2", "lvtn.2", "difftap.3", "li.3", "m1.2"):
+        half = T.rule(rid) / 2
+        assert abs(round(half / T.grid) * T.grid - half) < 1e-9, rid
+        assert half_down(round(T.rule(rid) * 1000), round(T.grid * 1000)) == round(half * 1000)
 
 
-def test_lvtn_clear_of_vgnd_edge_and_neighbour_hvtp(tmp_path):
+@pytest.mark.parametrize("n", [42, 51])
+def test_lvtn_clear_of_vgnd_edge_and_neighbour_hvtp(tmp_path, n):
     """lvtn stays lvtn.2/2 above VGND (mirrored rows) and lvtn.9 from a neighbour's hvtp corner."""
-    import math
-    t = load_tech()
-    for n in (42, 51):
-        r = _draw(tmp_path, n=n)
-        (bb,), _ = _shapes(r.gds, t.layer("lvtn.drawing"))
-        (x0, y0), (x1, y1) = bb
-        assert y0 >= t.rule("lvtn.2") / 2 - 1e-9
-        below = t.template["neighbour_hvtp_y0"] - y1
-        d = math.hypot(x0, below) if below > 0 else x0
-        assert d >= t.rule("lvtn.9") - 1e-9 and r.width - x1 == pytest.approx(x0)
+    r = _draw(tmp_path, n=n)
+    (bb,), _ = _shapes(r.gds, T.layer("lvtn.drawing"))
+    (x0, y0), (x1, y1) = bb
+    assert y0 >= T.rule("lvtn.2") / 2 - 1e-9
+    below = T.template["neighbour_hvtp_y0"] - y1
+    d = math.hypot(x0, below) if below > 0 else x0
+    assert d >= T.rule("lvtn.9") - 1e-9 and r.width - x1 == pytest.approx(x0)
 
 
 @pytest.mark.parametrize("rid", sorted(rules_checked(load_cell("inv_1"))))
 def test_each_checked_rule_can_stop_the_generator(tmp_path, rid):
     """Rules the drawing has slack against are verified, not assumed: made stricter than the
     drawing allows, each one makes the generator refuse, naming it."""
-    t = load_tech()
-    r = t.rules[rid]
-    strict = t.with_rule(rid, r.value * 100 if r.kind == "area" else r.value + 2.0)
+    r = T.rules[rid]
+    strict = T.with_rule(rid, r.value * 100 if r.kind == "area" else r.value + 2.0)
     with pytest.raises(LayoutError, match=rid.replace(".", r"\.")):
         draw(load_cell("inv_1"), strict, tmp_path / "inv.gds")

@@ -38,8 +38,8 @@ from ..topology import NETWORKS, Cell, Leaf, Network, Parallel, Series
 
 # Search limits (by count, so the result is deterministic).
 MAX_FINGERS = 8                 # fingers per input
-MAX_TRAILS = 1500               # complete joint trails evaluated per expansion
-MAX_PAD_CHOICES = 48            # pad placements evaluated per trail
+MAX_TRAILS = 300               # complete joint trails evaluated per expansion
+MAX_PAD_CHOICES = 24            # pad placements evaluated per trail
 ROWS = ("n", "p")
 ROW_NETWORK = {"n": "pulldown", "p": "pullup"}
 
@@ -56,6 +56,8 @@ class FingerLimits:
     hi_why: dict[str, str]           # row -> the rule that sets hi
     p_top_poly: int                  # largest p finger under a poly bar above the p row
     step_um: float                   # one width step (um)
+    mixed_ok: bool = True            # neighbouring columns of one row may have different finger widths
+    mixed_why: str = ""              # the rules that forbid it
 
 
 @dataclass(frozen=True)
@@ -84,7 +86,7 @@ class Pad:
 @dataclass(frozen=True)
 class Join:
     input: str
-    kind: str             # "band_met1" | "top_poly"
+    kind: str             # "band_met1" | "top_poly" | "n_m1" (n-row met1 track, li1 drops over the gates)
     columns: tuple[int, ...]
     pads: tuple[int, ...]  # pad positions joined (band_met1)
 
@@ -115,6 +117,7 @@ class Plan:
     routes: tuple[Route, ...]
     crossings: tuple[int, ...]
     stubs: tuple[str, ...]                    # rows whose last slot is Y (stub to the strap)
+    col_track: tuple[int, ...]                # li1 track of each column (a skipped track where widths change)
     y_track: int                              # x_Y = track_x0 + y_track * pitch
     y_limit: dict[str, bool]                  # row -> the row's last slot (contacted, not Y) limits the strap
     sites: int
@@ -148,6 +151,9 @@ def plan_fingers(cell: Cell, lim: FingerLimits, top_poly_ok: bool = False) -> di
         if w < lo:
             raise PlanError(f"group {g.name}: {w * step:.2f} um is below the {row}fet bin floor {lo * step:.2f} um")
         opts = finger_options(w, lo, hi)
+        if hi < lo:
+            raise PlanError(f"group {g.name} ({row}fet): not drawable: the largest finger the template holds is "
+                            f"{hi * step:.2f} um ({lim.hi_why[row]}), below the bin floor {lo * step:.2f} um")
         if not opts:
             ks = [k for k in range(1, MAX_FINGERS + 1) if lo * k <= w <= hi * k]
             if ks:
@@ -341,7 +347,7 @@ def _runs(columns: tuple[str, ...]) -> list[tuple[str, int, int]]:
     return runs
 
 
-def pad_choices(columns, p_top_poly_ok: bool, limit: int):
+def pad_choices(columns, p_top_poly_ok: bool, limit: int, track_of=None):
     """Pad placements: yields (pads, joins). Pads sit on a column of their run (or jut out at the
     ends); two pads on adjacent positions form a splayed pair; no pad has pad neighbours on both
     sides. Inputs in more than one run are joined by band met1 or a top poly bar (one input each)."""
@@ -351,15 +357,10 @@ def pad_choices(columns, p_top_poly_ok: bool, limit: int):
     for i, (x, a, b) in enumerate(runs):
         by_input.setdefault(x, []).append(i)
     split = [x for x, r in by_input.items() if len(r) > 1]
-    if len(split) > 2 or (len(split) == 2 and not p_top_poly_ok):
+    kinds = ["band_met1", "n_m1"] + (["top_poly"] if p_top_poly_ok else [])
+    if len(split) > len(kinds):
         return
-    kinds_options = []
-    if not split:
-        kinds_options = [{}]
-    elif len(split) == 1:
-        kinds_options = [{split[0]: "band_met1"}] + ([{split[0]: "top_poly"}] if p_top_poly_ok else [])
-    else:
-        kinds_options = [{split[0]: "band_met1", split[1]: "top_poly"}, {split[0]: "top_poly", split[1]: "band_met1"}]
+    kinds_options = [dict(zip(split, ks)) for ks in itertools.permutations(kinds, len(split))]
     count = 0
     for kinds in kinds_options:
         # top_poly inputs: only one run carries a pad (try each)
@@ -369,18 +370,24 @@ def pad_choices(columns, p_top_poly_ok: bool, limit: int):
             x = tp[0]
             padless_sets = [tuple(r for r in by_input[x] if r != keep) for keep in by_input[x]]
         for padless in padless_sets:
-            for pads in _place(runs, C, set(padless)):
+            for pads in _place(runs, C, set(padless), track_of or (lambda q: q + 1)):
                 joins = []
+                bad = False
                 for x, k in kinds.items():
                     cols = tuple(c for c in range(C) if columns[c] == x)
-                    joins.append(Join(x, k, cols, tuple(p.pos for p in pads if p.input == x) if k == "band_met1" else ()))
+                    jp = tuple(p.pos for p in pads if p.input == x) if k != "top_poly" else ()
+                    if k == "n_m1" and any(q in (-1, C) for q in jp):
+                        bad = True          # a jutting pad has no gate to drop its li1 over
+                    joins.append(Join(x, k, cols, jp))
+                if bad:
+                    continue
                 yield pads, tuple(joins)
                 count += 1
                 if count >= limit:
                     return
 
 
-def _place(runs, C, padless: set[int]):
+def _place(runs, C, padless: set[int], track_of):
     """Pad positions by DFS over runs left to right."""
     def options(i):
         x, a, b = runs[i]
@@ -405,7 +412,7 @@ def _place(runs, C, padless: set[int]):
                 last = placed[-1]
                 if pos <= last.pos:
                     continue
-                if pos - last.pos == 1:
+                if track_of(pos) - track_of(last.pos) == 1:
                     # splayed pair: the left one moves left; it must not already be moved right,
                     # and jutting pads are not splayed
                     if last.shift == 1 or last.pos in (-1, C) or pos in (-1, C):
@@ -437,9 +444,11 @@ class _Routing:
     y_limit: dict[str, bool]
 
 
-def route(slots: dict[str, tuple[str, ...]], pads: tuple[Pad, ...], out: str, rails: dict[str, str]) -> _Routing | None:
+def route(slots: dict[str, tuple[str, ...]], pads: tuple[Pad, ...], out: str, rails: dict[str, str],
+          n_joins: tuple[tuple[int, ...], ...] = ()) -> _Routing | None:
     """Connect every net that appears in more than one slot of a row, and Y everywhere, with the
-    fewest met1 shapes; None when the resources cannot."""
+    fewest met1 shapes; None when the resources cannot. n_joins: pad columns of inputs joined on
+    the n-row met1 track (li1 drops from the pads over their gates)."""
     C = len(slots["n"]) - 1
     pad_pos = {p.pos for p in pads}
     count = {r: Counter(slots[r]) for r in ROWS}
@@ -461,14 +470,18 @@ def route(slots: dict[str, tuple[str, ...]], pads: tuple[Pad, ...], out: str, ra
             if r == "p" and y_limit["p"]:
                 opts = [None, "m1_low"]
             items.append((r, out, tuple(y_slots[r]), opts))
+    for cols in n_joins:
+        if any(contacted["n"][s] for c in cols for s in (c, c + 1)):
+            return None
     best = None
     for combo in itertools.product(*(it[3] for it in items)):
-        spans = []
+        # spans in half slots: slot s -> 2s, column c -> 2c + 1, the Y strap -> 2 XY
+        spans = [("n", "m1", 2 * min(cols) + 1, 2 * max(cols) + 1, "") for cols in n_joins]
         ok = True
         for (r, net, sl, _), res in zip(items, combo):
             if res is None:
                 continue
-            lo, hi = min(sl), (XY if net == out else max(sl))
+            lo, hi = 2 * min(sl), 2 * (XY if net == out else max(sl))
             for r2, res2, lo2, hi2, _ in spans:
                 if r2 == r and res2 == res and not (hi < lo2 or hi2 < lo):
                     ok = False
@@ -483,7 +496,7 @@ def route(slots: dict[str, tuple[str, ...]], pads: tuple[Pad, ...], out: str, ra
         for r, res, lo, hi, net in spans:
             if r == "p" and res == "li_top":
                 own = {i for i, s in enumerate(slots["p"]) if s == net}
-                if any(lo <= i <= hi and i not in own for i in high_slots):
+                if any(lo <= 2 * i <= hi and i not in own for i in high_slots):
                     ok = False
         if not ok:
             continue
@@ -557,26 +570,41 @@ def plan(cell: Cell, lim: FingerLimits, sites_of: Callable[[int, int], int]) -> 
     p_top_ok = all(per_w[("p", x)][0] <= lim.p_top_poly for x in cell.inputs)
     exps = {r: expansions(cell.network(ROW_NETWORK[r]), ROW_NETWORK[r], out, F) for r in ROWS}
     best = None
-    lower = sites_of(C, C + 1)
+    mixed_seen = False
+    cache: dict = {}
+    lower = sites_of(C, C + 1)      # (no skipped track, no jutting pad on the right)
     order = list(cell.inputs)
     for (nd, ne), (pdsc, pe) in itertools.product(exps["n"], exps["p"]):
         starts = {r: sorted({v for e in (ne if r == "n" else pe) for v in e[1:]},
                             key=lambda v: (v != rails[r], v != out, v)) for r in ROWS}
         for cols, ns, ps in joint_trails(ne, pe, order, starts, MAX_TRAILS):
             sl = {"n": ns, "p": ps}
-            for pads, joins in pad_choices(cols, p_top_ok, MAX_PAD_CHOICES):
+            # where one row's finger width changes between two columns, a taller finger's source/drain
+            # needs more room than the pitch gives (lim.mixed_why): skip one track there
+            col_track, t_ = [], 0
+            for c in range(C):
+                t_ += 1
+                if c and not lim.mixed_ok and any(per_w[(r, cols[c - 1])][0] != per_w[(r, cols[c])][0] for r in ROWS):
+                    t_ += 1
+                col_track.append(t_)
+            track_of = lambda q, ct=col_track: 0 if q == -1 else (ct[-1] + 1 if q == C else ct[q])
+            for pads, joins in pad_choices(cols, p_top_ok, MAX_PAD_CHOICES, track_of):
                 jut_right = any(p.pos == C for p in pads)
-                y_track = C + 1 + (1 if jut_right else 0)
-                sites = sites_of(C, y_track)
+                y_track = col_track[-1] + 1 + (1 if jut_right else 0)
+                sites = sites_of(col_track[-1], y_track)
                 if best is not None and sites > best[0][0]:
                     continue
-                rt = route(sl, pads, out, rails)
+                nj = tuple(j.pads for j in joins if j.kind == "n_m1")
+                ck = (cols, ns, ps, frozenset(p.pos for p in pads), nj)
+                if ck not in cache:
+                    cache[ck] = route(sl, pads, out, rails, nj)
+                rt = cache[ck]
                 if rt is None:
                     continue
-                met1 = rt.met1 + sum(1 for j in joins if j.kind == "band_met1")
+                met1 = rt.met1 + sum(1 for j in joins if j.kind in ("band_met1", "n_m1"))
                 key = (sites, met1, len(rt.crossings), sum(1 for j in joins if j.kind == "top_poly"))
                 if best is None or key < best[0]:
-                    best = (key, cols, sl, pads, joins, rt, y_track, {"n": nd, "p": pdsc})
+                    best = (key, cols, sl, pads, joins, rt, y_track, {"n": nd, "p": pdsc}, tuple(col_track))
                 if best[0][:2] == (lower, 0):
                     break
             if best is not None and best[0][:2] == (lower, 0):
@@ -586,7 +614,7 @@ def plan(cell: Cell, lim: FingerLimits, sites_of: Callable[[int, int], int]) -> 
     if best is None:
         raise PlanError(f"{cell.name}: no routable arrangement of {C} columns "
                         f"({', '.join(f'{x} x{F[x]}' for x in cell.inputs)}) with the template's routing resources")
-    key, cols, sl, pads, joins, rt, y_track, desc = best
+    key, cols, sl, pads, joins, rt, y_track, desc, col_track = best
     fingers = {g.name: F[g.inputs[0]] for g in cell.groups}
     trs = []
     k_of: Counter = Counter()
@@ -602,5 +630,5 @@ def plan(cell: Cell, lim: FingerLimits, sites_of: Callable[[int, int], int]) -> 
                 finger_w={r: tuple(per_w[(r, x)][0] for x in cols) for r in ROWS},
                 fingers=fingers, inputs_f=dict(F), expansion=desc, pads=tuple(pads), joins=tuple(joins),
                 routes=tuple(rt.routes), crossings=tuple(rt.crossings), stubs=tuple(rt.stubs),
-                y_track=y_track, y_limit=dict(rt.y_limit), sites=key[0], met1=key[1],
+                col_track=col_track, y_track=y_track, y_limit=dict(rt.y_limit), sites=key[0], met1=key[1],
                 transistors=tuple(trs))

@@ -39,12 +39,20 @@ class Geo:
     p_top_bar: int
     pc_y0: int
     pc_y1: int
+    n_top_rules: tuple[str, ...] = ()  # the rules that set the n finger's top
+    cols: tuple[int, ...] = ()        # the plan's column tracks (empty: column c on track c + 1)
 
     def col(self, c: int) -> int:
-        return self.tx0 + self.pitch * (c + 1)
+        return self.tx0 + self.pitch * (self.cols[c] if self.cols else c + 1)
 
     def slot(self, s: int) -> int:
-        return self.col(s) - self.pitch // 2
+        if not self.cols:
+            return self.col(s) - self.pitch // 2
+        if s == 0:
+            return self.col(0) - self.pitch // 2
+        if s == len(self.cols):
+            return self.col(s - 1) + self.pitch // 2
+        return (self.col(s - 1) + self.col(s)) // 2
 
     def track(self, t: int) -> int:
         return self.tx0 + self.pitch * t
@@ -67,7 +75,9 @@ def geometry(tech: Tech, r: Rules) -> Geo:
     half_p2p = half_down(r.peek("poly.2"), grid)
     nd_y0 = max(half_p2p + r.peek("poly.8"), half_down(r.peek("lvtn.2"), grid) + r.peek("lvtn.4b"))
     pad_y0 = pc_y0 - r.peek("licon.8a")
-    n_top = min(pc_y0 - r.peek("licon.14"), nm(t["npc_y0"]) - r.peek("npc.4"), pad_y0 - r.peek("poly.4"))
+    n_tops = {"licon.14": pc_y0 - r.peek("licon.14"), "npc.4": nm(t["npc_y0"]) - r.peek("npc.4"),
+              "poly.4": pad_y0 - r.peek("poly.4")}
+    n_top = min(n_tops.values())
     pd_y0 = nm(t["nwell_y0"]) + r.peek("difftap.8")
     H = nm(t["height"])
     p_top = H - r.peek("hvtp.1") - r.peek("hvtp.4")
@@ -76,18 +86,23 @@ def geometry(tech: Tech, r: Rules) -> Geo:
     li_w = r.peek("li.1")
     return Geo(H=H, site=nm(t["site_width"]), grid=grid, tx0=nm(t["track_x0"]), pitch=nm(t["track_x_pitch"]),
                L=L, lic=lic, li_w=li_w, li_half=up(math.ceil(li_w / 2), grid), nd_y0=nd_y0, pd_y0=pd_y0,
-               n_top_max=n_top, p_top_max=min(p_top, H), p_top_bar=p_bar, pc_y0=pc_y0, pc_y1=pc_y1)
+               n_top_max=n_top, p_top_max=min(p_top, H), p_top_bar=p_bar, pc_y0=pc_y0, pc_y1=pc_y1,
+               n_top_rules=tuple(k for k, v in n_tops.items() if v == n_top))
 
 
 def finger_limits(tech: Tech, r: Rules) -> FingerLimits:
     g = geometry(tech, r)
     step = nm(tech.width_step)
-    n_hi_rule = "licon.14 / npc.4: the n finger against the poly-contact row"
+    n_hi_rule = " / ".join(g.n_top_rules) + ": the n finger against the poly-contact row"
     return FingerLimits(
         lo={"n": math.ceil(nm(tech.devices["nfet"].floor) / step), "p": math.ceil(nm(tech.devices["pfet"].floor) / step)},
         hi={"n": (g.n_top_max - g.nd_y0) // step, "p": (g.p_top_max - g.pd_y0) // step},
         hi_why={"n": n_hi_rule, "p": "hvtp.4: the p finger against the hvtp band along VPWR"},
-        p_top_poly=(g.p_top_bar - g.pd_y0) // step, step_um=tech.width_step)
+        p_top_poly=(g.p_top_bar - g.pd_y0) // step, step_um=tech.width_step,
+        mixed_ok=g.pitch - g.L >= r.peek("poly.7") + r.peek("poly.4"),
+        mixed_why=(f"poly.7 + poly.4: a taller finger's source/drain must reach {r.peek('poly.7') / 1000:.3f} um beyond "
+                   f"its gate and stay {r.peek('poly.4') / 1000:.3f} um from the shorter neighbour's poly, "
+                   f"which the column pitch ({(g.pitch - g.L) / 1000:.2f} um between gates) does not allow"))
 
 
 def lvtn_inset(tech: Tech, r: Rules, g: Geo, n_top: int, record: bool) -> tuple[int, int, int]:
@@ -136,6 +151,7 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
     t = tech.template
     pl = plan_cell(cell, tech, r)
     g = geometry(tech, r)
+    g.cols = pl.col_track
     grid, H, L, lic = g.grid, g.H, g.L, g.lic
     step = nm(tech.width_step)
     C = pl.n_columns
@@ -201,7 +217,8 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
         raise LayoutError(f"licon.5c: p finger {min(p_w) / 1000:.2f} um cannot hold its contact clear of the band's li1")
 
     # met1 levels
-    ct = r.bind("ct.1") if (pl.routes or any(j.kind == "band_met1" for j in pl.joins)) else r.peek("ct.1")
+    met1_joins = any(j.kind in ("band_met1", "n_m1") for j in pl.joins)
+    ct = r.bind("ct.1") if (pl.routes or met1_joins) else r.peek("ct.1")
     ct_half = up(math.ceil(ct / 2), grid)
     m1_h = nm(t["rail_met1_half"])
     li_h = nm(t["rail_li1_half"])
@@ -210,7 +227,7 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
         return yc0, yc0 + ct
 
     # --- x
-    W = cell_width(tech, r, g, C, pl.y_track, n_top)
+    W = cell_width(tech, r, Geo(**{**g.__dict__, "cols": ()}), pl.col_track[-1], pl.y_track, n_top)
     if W // g.site != pl.sites:
         raise LayoutError(f"internal: plan sites {pl.sites} != drawn {W // g.site}")
     xY = g.track(pl.y_track)
@@ -264,14 +281,11 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
             x0, x1 = g.slot(c), g.slot(c + 1)
             if c == 0:
                 x0 -= dend
-            elif ws[c - 1] < ws[c]:
-                x0 = g.col(c) - L // 2 - r.bind("poly.7")
+            elif ws[c - 1] != ws[c]:
+                r.check("poly.7", g.slot(c) - g.col(c - 1) - L // 2, what="a taller finger's source/drain beyond its gate")
+                r.check("poly.4", g.slot(c) - g.col(c - 1) - L // 2, what="a taller finger's source/drain to the next poly")
             if c == C - 1:
                 x1 += dend
-            elif ws[c + 1] < ws[c]:
-                x1 = g.col(c) + L // 2 + r.bind("poly.7")
-            if x1 > g.col(c + 1) - L // 2 - grid if c < C - 1 else False:
-                raise LayoutError("poly.7: a taller finger's source/drain reaches its neighbour's gate")
             d.add("diff.drawing", x0, rows_y0[row], x1, rows_y0[row] + ws[c])
 
     # --- poly columns, pads, bars
@@ -304,7 +318,7 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
     pad_boxes: dict[int, tuple[int, int, int, int]] = {}    # pos -> licon x0, x1, li x0, li x1
     li_boxes: list[tuple[str, Box]] = []
     for p in pl.pads:
-        track = g.track(p.pos + 1)
+        track = g.track(0 if p.pos == -1 else pl.col_track[-1] + 1 if p.pos == C else pl.col_track[p.pos])
         if p.pos == -1:
             lx0 = max(track - lic // 2, half_p2p + pad8)
             px0, px1 = lx0 - pad8, g.col(0) + L // 2
@@ -367,8 +381,8 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
     m1_high_y1 = H - m1_h - r.peek("m1.2")
     lt_y1 = H - li_h - li_sp
     lt_y0 = lt_y1 - li_w
-    m1_enc, m1_enc2 = (r.bind("m1.4"), r.bind("m1.5")) if (pl.routes or pl.joins) else (0, 0)
-    if any(rt.resource in ("m1", "m1_low", "m1_high") for rt in pl.routes) or any(j.kind == "band_met1" for j in pl.joins):
+    m1_enc, m1_enc2 = (r.bind("m1.4"), r.bind("m1.5")) if (pl.routes or met1_joins) else (0, 0)
+    if any(rt.resource in ("m1", "m1_low", "m1_high") for rt in pl.routes) or met1_joins:
         m1_sp = r.bind("m1.2")
         r.bind("m1.1")
         m1_high_y1 = H - m1_h - m1_sp
@@ -407,9 +421,22 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
             att.append((y0, y1))
     sy0 = min(a for a, _ in att)
     sy1 = max(b for _, b in att)
-    # the pin label sits on a track inside the strap; the strap reaches it
-    ty = _track_y(t, min(max((pc_y0 + pc_y1) // 2, sy0), sy1))
-    sy0, sy1 = min(sy0, ty - li_half), max(sy1, ty + li_half)
+    # the pin label sits on a track inside the strap (lengthened within its limits to reach one),
+    # the track nearest the band's centre among those needing the least lengthening
+    ty0, typ = nm(t["track_y0"]), nm(t["track_y_pitch"])
+    cands = [ty0 + typ * k for k in range(0, H // typ + 1)]
+    cands = [y for y in cands if strap_lo + li_half <= y <= strap_hi - li_half]
+    if not cands:
+        raise LayoutError("li.3: no li1 track row fits on the Y strap between its limits")
+    ty = min(cands, key=lambda y: (max(sy0 - y, y - sy1, 0), abs(y - (pc_y0 + pc_y1) // 2)))
+    if ty < sy0:
+        sy0 = max(strap_lo, ty - li_half)
+    if ty > sy1:
+        sy1 = min(strap_hi, ty + li_half)
+    need_h = up(nm(T_area(tech, "li.6")) / li_w, grid)
+    if sy1 - sy0 < need_h:                  # li.6: lengthen the strap towards the free side
+        sy0 = max(strap_lo, sy1 - need_h)
+        sy1 = max(sy1, sy0 + need_h)
     if sy0 < strap_lo or sy1 > strap_hi:
         raise LayoutError(f"li.3: the Y strap ({sy0}..{sy1} nm) cannot reach its connections within "
                           f"{strap_lo}..{strap_hi} nm")
@@ -476,6 +503,25 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
                 what="band met1 to the row tracks")
         r.check("m1.6", b.w * b.h, what="band met1 area")
 
+    for j in pl.joins:
+        if j.kind != "n_m1":
+            continue
+        # li1 drops from the pads over their gates (both slots beside each are uncontacted) to the
+        # n-row met1 track
+        cxs = []
+        for p in j.pads:
+            lx0, lx1, lix0, lix1 = pad_boxes[p]
+            d.add("li1.drawing", lix0, mcon_y["m1"] - (li_enc if lix1 - lix0 < lic + 2 * li_enc else 0), lix1, lipad_y1)
+            cx = (lx0 + lx1) // 2
+            mcon(cx, mcon_y["m1"])
+            cxs.append(cx)
+            for s_ in (p, p + 1):
+                r.check("li.3", abs(g.slot(s_) - cx) - (lix1 - lix0) // 2 - max(li_w, lic) // 2 + 10**6 * (not pl.contacted["n"][s_]),
+                        what="an li1 drop to a contacted slot")
+        b = d.add("met1.drawing", min(cxs) - ct_half - m1_enc2, mcon_y["m1"] - m1_enc, max(cxs) + ct_half + m1_enc2,
+                  mcon_y["m1"] + ct + m1_enc)
+        r.check("m1.6", b.w * b.h, what="n-row input join met1 area")
+
     # Pins and labels, as the hd cells carry them.
     for net, yc in (("VGND", 0), ("VPWR", H)):
         d.pin(net, Box("met1.drawing", 0, yc - m1_h, W, yc + m1_h), "met1.pin", "met1.label", (mx, yc))
@@ -490,6 +536,11 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
     r.check("li.3", 2 * (W - ybox.x1), what="Y li1 to a neighbour's li1")
     r.check("li.3", ybox.y0 - li_h, what="Y li1 to the VGND li1 rail")
     return d, W, pl
+
+
+def T_area(tech: Tech, rid: str) -> float:
+    """An area rule in um2 scaled to nm2 / 1000 (so nm() of it is nm2)."""
+    return tech.rule(rid) * 1000
 
 
 def _track_y(t, y: int) -> int:
