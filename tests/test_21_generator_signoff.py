@@ -1,0 +1,101 @@
+"""The generator's drawings through the tools: each cell at its floor widths and at one multi-finger
+size, between two kit tap cells, is clean in Magic full DRC, the kit KLayout deck and our own rule
+script, and its Magic extraction matches the drawn netlist (one device per finger) in netgen. The
+cases run in a thread pool of asyield.paths.workers(); each in its own clean folder under build/.
+
+Also: netgen's parallel merging lets a layout with shared-net fingers match the topology's CDL
+(W totals), and a finger deleted from a multi-finger device fails LVS on the width property."""
+from __future__ import annotations
+
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from asyield.cdl import cdl
+from asyield.extract import extract
+from asyield.layout import draw
+from asyield.layout.signoff import signoff
+from asyield.lvs import PROPERTY_ERRORS, lvs
+from asyield.paths import BUILD, workers, write_atomic
+from asyield.tech import load_tech
+from asyield.topology import load_cell
+
+T = load_tech()
+CASES = [("inv_1", {}), ("inv_1", {"n": 84, "p": 84}),
+         ("nand2_1", {}), ("nand2_1", {"n": 84, "p": 84}),
+         ("nor2_1", {}), ("nor2_1", {"n": 84, "p": 134}),
+         ("nand3_1", {}), ("nand3_1", {"n": 141, "p": 141}),
+         ("nor3_1", {}), ("nor3_1", {"n": 84, "p": 134}),
+         ("aoi21_1", {}), ("aoi21_1", {"n_b": 84, "p_b": 134})]
+
+
+def _tag(name, widths):
+    return name + "".join(f"-{k}{v}" for k, v in sorted(widths.items()))
+
+
+def _fresh(*parts) -> Path:
+    d = BUILD.joinpath("generator_signoff", *parts)
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    return d
+
+
+@pytest.fixture(scope="module")
+def results():
+    def job(case):
+        name, widths = case
+        cell = load_cell(name).with_widths(widths) if widths else load_cell(name)
+        return signoff(cell, _fresh(_tag(name, widths)), T)
+    with ThreadPoolExecutor(max_workers=workers()) as ex:
+        return dict(zip([_tag(*c) for c in CASES], ex.map(job, CASES)))
+
+
+@pytest.mark.parametrize("name,widths", CASES, ids=[_tag(*c) for c in CASES])
+def test_drc_and_lvs_clean(results, name, widths):
+    r = results[_tag(name, widths)]
+    assert r["drc"].passed, r["drc"].why
+    assert r["lvs"].passed, r["lvs"].why
+    if widths:
+        assert any(k > 1 for k in r["layout"].fingers.values())
+
+
+def test_shared_net_fingers_match_the_topology_cdl():
+    """nor2_1 with its p stack in two fingers sharing their internal net: the extraction has four
+    pfets of 0.67, the topology's CDL two of 1.34; netgen merges the parallel fingers and matches."""
+    cell = load_cell("nor2_1").with_widths({"n": 84, "p": 134})
+    d = _fresh("merge")
+    lay = draw(cell, T, d / "cell.gds")
+    assert lay.arrangement.expansion["p"] == "shared"
+    net = extract(lay.gds, lay.top, d / "extract", parasitics=False, ports=cell.pins)
+    sch = write_atomic(d / "lvs" / f"{lay.top}.sch.spice", cdl(cell, T))
+    r = lvs(net.spice, sch, lay.top, d / "lvs")
+    assert r.passed, r.why
+
+
+def test_a_deleted_finger_fails_lvs_on_width():
+    """inv_1 with n and p in two fingers each: the last n finger's diffusion (its gate) removed from
+    a copy; against the topology's CDL (W totals) netgen reports the width property."""
+    cell = load_cell("inv_1").with_widths({"n": 84, "p": 84})
+    d = _fresh("deleted_finger")
+    lay = draw(cell, T, d / "cell.gds")
+    lib = gdstk.read_gds(str(lay.gds))
+    top = {c.name: c for c in lib.cells}[lay.top]
+    diff = T.layer("diff.drawing")
+    n_rects = [p for p in top.polygons if (p.layer, p.datatype) == diff and p.bounding_box()[1][1] < 1.3]
+    assert len(n_rects) == 2
+    top.remove(max(n_rects, key=lambda p: p.bounding_box()[0][0]))
+    gds = d / "damaged" / "cell.gds"
+    gds.parent.mkdir(parents=True)
+    lib.write_gds(str(gds))
+    net = extract(gds, lay.top, d / "damaged" / "extract", parasitics=False, ports=cell.pins)
+    sch = write_atomic(d / "lvs" / f"{lay.top}.sch.spice", cdl(cell, T))
+    r = lvs(net.spice, sch, lay.top, d / "lvs")
+    assert not r.passed and PROPERTY_ERRORS in r.why, r.why
+    # the undamaged drawing passes the same comparison
+    ok = extract(lay.gds, lay.top, d / "extract", parasitics=False, ports=cell.pins)
+    r2 = lvs(ok.spice, sch, lay.top, d / "lvs-ok")
+    assert r2.passed, r2.why
