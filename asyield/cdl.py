@@ -7,8 +7,18 @@ from .topology import Cell
 
 
 def cdl(cell: Cell, tech: Tech | None = None, prefix: str = "X") -> str:
-    """One .SUBCKT with the kit's port order. prefix 'X' calls the kit's device subcircuits
-    (what Magic extracts and netgen compares); 'M' writes kit-CDL style MOS cards."""
+    """The LVS reference and the CDL view: the topology at its widths, expanded into the fingers the
+    generator's finger rule gives it (asyield.layout.plan_cell: k equal fingers per group, stack
+    copies or shared nets), one card per finger. It is computed from the topology, never read back
+    from a layout; LVS then proves the drawing realises it."""
+    from .layout import plan_cdl, plan_cell
+    t = tech or load_tech()
+    return plan_cdl(cell, plan_cell(cell, t), t, prefix)
+
+
+def topology_cdl(cell: Cell, tech: Tech | None = None, prefix: str = "X") -> str:
+    """The topology alone: one card per device at its group's total width, internal nets shared
+    (netgen's parallel merging matches it to a layout whose fingers share their nets)."""
     t = tech or load_tech()
     full = load_spec().cell_name(cell.name)
     pinfo = " ".join(f"{p}:{'O' if p in cell.outputs else 'I'}" for p in cell.pins)

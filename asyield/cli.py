@@ -40,9 +40,9 @@ def _size(cell: str) -> list[StepResult]:
     else:
         res = search(cell)
     path = write_report(res)
-    ok = res.chosen.passed and not any("NOT MINIMAL" in w for w in res.minimality.values())
+    ok = res.chosen.passed and not any(m["passed"] for m in res.minimality.values())
     return [StepResult("size", ok, f"{res.chosen.widths} steps: {res.chosen.why}; report {path}")] + [
-        StepResult(f"minimality {g}", "NOT MINIMAL" not in why, why) for g, why in res.minimality.items()]
+        StepResult(f"minimality {g}", not m["passed"], m["why"]) for g, m in res.minimality.items()]
 
 
 STEPS: dict[str, Callable[[str], Iterable[StepResult]]] = {

@@ -19,7 +19,7 @@ from .simulate import logical_lines, spice_number
 from .result import StepResult
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
-CACHE_VERSION = "2"            # bump when the way a netlist is written changes (2: C from the C-only run)
+CACHE_VERSION = "3"            # bump when the way a netlist is written changes (2: C from the C-only run)
 
 # What each kind of extraction runs and writes: "lvs" devices only, "cap" devices and C per net,
 # "pex" devices and extresist's R with the "cap" run's capacitors attached (attach_capacitors).
@@ -259,9 +259,11 @@ def _check_kind(net: Netlist, spice: Path, gds: Path, kind: str) -> None:
 # --------------------------------------------------------------------------- capacitors
 
 def net_of(node: str) -> str:
-    """The net a node of an extresist netlist belongs to: <net>.t<k> and <net>.n<k> are <net>."""
+    """The net a node of an extresist netlist belongs to: <net>.t<k> and <net>.n<k> are <net>. An
+    unlabelled net is `a_153_74#` in ext2spice's plain netlists and `a_153_74.t0` in extresist's
+    (the '#' dropped), so the '#' is not part of the net's name here."""
     m = re.fullmatch(r"(.+)\.[tn]\d+", node)
-    return m.group(1) if m else node
+    return (m.group(1) if m else node).rstrip("#")
 
 
 def _nodes(net: Netlist) -> list[str]:
@@ -280,7 +282,7 @@ def _node_for(net_name: str, nodes: Sequence[str], source: Path) -> str:
     if net_name in nodes:
         return net_name
     for n in nodes:
-        if net_of(n) == net_name:
+        if net_of(n) == net_of(net_name):
             return n
     raise ToolError(f"{source}: the capacitance-only netlist has a net {net_name} the R+C netlist does not")
 

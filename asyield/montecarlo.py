@@ -854,6 +854,18 @@ def mc_gate(cell_name: str, netlist: Path | None = None, vdd: float | None = Non
                        "conditions": {f"{r.corner} / {r.condition}": r.summary() for r in res}})
 
 
+def library_gate(cell_name: str) -> StepResult:
+    """The CI gate of any library cell at its committed size: a reference (nand3_1, nor3_1) by the
+    references' rule (the pair, each against the other), any other cell against them."""
+    if cell_name in reference_names().values():
+        spec, tech = load_spec(), load_tech()
+        res = pair_corners(spec.vdd, tech.corners, spec.ci_samples, spec.seed)
+        g = yield_gate(worst(res), spec)
+        return StepResult(g.step, g.passed, f"worst of {len(res)} corners: {g.why}",
+                          {**g.data, "corners": {r.corner: r.summary() for r in res}})
+    return mc_gate(cell_name)
+
+
 def mc_report(cell: str, samples: int | None = None, temps: tuple[float, ...] | None = None,
               netlist: Path | None = None, vdd: float | None = None,
               refs: tuple[Reference, ...] | None = None) -> Path:
@@ -919,7 +931,7 @@ def full_mc(cell: str, samples: int | None = None, temps: tuple[float, ...] | No
 
 def mc_gate_step(cell: str) -> list[StepResult]:
     """For the command line (CI gate): ci_samples at every corner, gated on the worst."""
-    return [mc_gate(cell)]
+    return [library_gate(cell)]
 
 
 def mc_step(cell: str) -> list[StepResult]:

@@ -11,7 +11,10 @@ each is written into the committed sizing report (reports/<cell>/sizing.toml).
 """
 from __future__ import annotations
 
+import threading
+import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -53,7 +56,7 @@ class SizingResult:
     seed: int
     corners: list[str]
     chosen: Evaluation
-    minimality: dict[str, str] = field(default_factory=dict)   # group -> why one step smaller fails
+    minimality: dict[str, dict] = field(default_factory=dict)  # group -> the next smaller drawable width and its verdict
     history: list[Evaluation] = field(default_factory=list)
     references: dict[str, str] = field(default_factory=dict)     # side -> reference cell judged against
 
@@ -185,33 +188,50 @@ def next_smaller(cell: Cell, widths: dict[str, int], group: str, floor: int) -> 
 # The search (one cell, or the reference pair: variables are "cell.group" there).
 
 def _search(floors: dict[str, int], ev, area, grow, smaller, max_evals: int, who: str):
-    """Grow from the floors the variable buying the most SNM margin per unit of gate area until the
-    candidate passes, then shrink one drawable step at a time while it passes. ev(widths) -> Evaluation;
-    grow(widths, var) and smaller(widths, var) give drawable neighbours (or None). Limits by count."""
+    """Grow from the floors until a candidate passes (each round tries every variable, side by side,
+    and takes the least-area passing move, else the one buying the most SNM margin per unit of gate
+    area), then bring each variable down to its smallest passing drawable width by bisection with the
+    others held. ev(widths, tag) -> Evaluation; grow(widths, var, steps) and smaller(widths, var) give
+    drawable neighbours (or None, and why). Limits by count (max_evals)."""
     history: list[Evaluation] = []
     seen: dict[tuple, Evaluation] = {}
+    lock = threading.Lock()
 
     def run(w: dict[str, int]) -> Evaluation:
         key = tuple(sorted(w.items()))
-        if key not in seen:
-            if len(history) >= max_evals:
-                raise AsyError(f"sizing {who}: no passing design within {max_evals} evaluations")
-            seen[key] = ev(w, f"e{len(history):03d}")
-            history.append(seen[key])
+        with lock:
+            if key not in seen:
+                if len(history) >= max_evals:
+                    raise AsyError(f"sizing {who}: no passing design within {max_evals} evaluations")
+                seen[key] = None
+                tag = f"e{len(history):03d}"
+                history.append(None)
+                idx = len(history) - 1
+            else:
+                idx = None
+        if idx is not None:
+            e = ev(w, tag)
+            with lock:
+                seen[key], history[idx] = e, e
+        while seen[key] is None:          # another thread is evaluating it
+            time.sleep(0.2)
         return seen[key]
+
+    def run_all(ws: list[dict[str, int]]) -> list[Evaluation]:
+        with ThreadPoolExecutor(max_workers=max(1, len(ws))) as ex:
+            return list(ex.map(run, ws))
 
     start = dict(floors)
     cur = run(start)
     if not cur.drawable:
-        for v in floors:
-            nxt = grow(start, v, 0)
-            if nxt:
-                cur = run(nxt)
-                if cur.drawable:
-                    break
+        cands = [w for v in floors if (w := grow(start, v, 0))]
+        ok = [m for m in run_all(cands) if m.drawable]
+        if not ok:
+            raise AsyError(f"sizing {who}: the floors are not drawable: {cur.why}")
+        cur = min(ok, key=lambda m: area(m.widths))
     while not cur.passed:
-        moves = [run(w) for v in cur.widths if (w := grow(cur.widths, v, GROW_STEPS))]
-        moves = [m for m in moves if m.drawable]
+        cands = [w for v in cur.widths if (w := grow(cur.widths, v, max(GROW_STEPS, cur.widths[v] // 6)))]
+        moves = [m for m in run_all(cands) if m.drawable]
         if not moves:
             raise AsyError(f"sizing {who}: no drawable growth from {cur.widths}: {cur.why}")
         passing = [m for m in moves if m.passed]
@@ -221,23 +241,43 @@ def _search(floors: dict[str, int], ev, area, grow, smaller, max_evals: int, who
             base = area(cur.widths)
             cur = max(moves, key=lambda m: (m.snm_ratio - cur.snm_ratio) / max(area(m.widths) - base, 1)
                       if m.delay_ok or not cur.delay_ok else -1e9)
-    shrunk = True
-    while shrunk:
-        shrunk = False
-        for v in cur.widths:
-            w, _ = smaller(cur.widths, v)
-            if w and (m := run(w)).passed:
-                cur, shrunk = m, True
+    for v in list(cur.widths):
+        cur = _bisect_down(cur, v, run, smaller)
     minimality = {}
     for v in cur.widths:
         w, why = smaller(cur.widths, v)
         if w is None:
-            minimality[v] = why
+            minimality[v] = {"width": cur.widths[v] - 1, "drawable": False, "passed": False, "why": why}
         else:
             m = run(w)
-            minimality[v] = (f"the next smaller drawable width ({w[v]} steps) passes: NOT MINIMAL" if m.passed
-                             else f"the next smaller drawable width ({w[v]} steps) fails: {m.why}")
-    return cur, minimality, history
+            minimality[v] = {"width": w[v], "drawable": True, "passed": m.passed, "corner": m.worst_corner,
+                             "condition": m.worst_condition, "yield_ok": m.yield_ok, "delay_ok": m.delay_ok,
+                             "snm_ratio": m.snm_ratio, "fails": m.fails,
+                             "why": ("NOT MINIMAL: the next smaller drawable width passes: " if m.passed else
+                                     "the next smaller drawable width fails: ") + m.why}
+    return cur, minimality, [h for h in history if h is not None]
+
+
+def _bisect_down(cur: Evaluation, v: str, run, smaller) -> Evaluation:
+    """The smallest passing drawable width of `v` below cur (others held), by bisection over the
+    drawable widths down to the floor (passing is taken as monotonic in width there)."""
+    ladder = []
+    w = cur.widths
+    while True:
+        w, _ = smaller(w, v)
+        if w is None:
+            break
+        ladder.append(w)
+    lo, hi = 0, len(ladder)           # ladder[i] descending; find the last passing index
+    best = cur
+    while lo < hi:
+        mid = (lo + hi) // 2
+        m = run(ladder[mid])
+        if m.passed:
+            best, lo = m, mid + 1
+        else:
+            hi = mid
+    return best
 
 
 def search(cell_name: str, vdd: float | None = None, samples: int | None = None, seed: int | None = None,
@@ -400,7 +440,9 @@ def report_text(res: SizingResult) -> str:
         if isinstance(v, float) and v != v:
             continue
         lines.append(f"{k} = {_toml_value(v)}")
-    lines += ["", "[minimality]"] + [f"{g} = {_toml_value(w)}" for g, w in res.minimality.items()]
+    for g, m in res.minimality.items():
+        lines += ["", f'[minimality."{g}"]'] + [f"{k} = {_toml_value(v)}" for k, v in m.items()
+                                                if not (isinstance(v, float) and v != v)]
     return "\n".join(lines) + "\n"
 
 

@@ -25,7 +25,7 @@ from asyield.errors import InputError
 from asyield.paths import kit, run_dir, write_atomic
 from asyield.spec import load_spec
 from asyield.tech import load_tech
-from asyield.topology import load_cell
+from asyield.topology import cell_names, load_cell
 
 CELL = "inv_1"
 SPEC = load_spec()
@@ -517,10 +517,12 @@ def test_device_paths_found_in_the_netlist(netlist):
 
 # ------------------------------------------------------------------ the library's gate (its own references)
 
-def test_library_gate_at_the_supply(netlist):
-    """The CI gate as the library runs it: inv_1 against the library's nand3_1 and nor3_1 at every
-    corner. Needs those cells (issue 5); until they exist this fails, naming the missing reference."""
-    r = mc.mc_gate(CELL, netlist=netlist)
+@pytest.mark.parametrize("cell", cell_names())
+def test_cell_library_gate_at_the_supply(signoff, cell):
+    """The CI gate as the library runs it, for every cell at its committed size: against the
+    library's nand3_1 and nor3_1 at every corner (the references: each against the other)."""
+    signoff.register("mc gate", mc.library_gate)
+    r = signoff.get("mc gate", cell)
     print("\n" + str(r) + "\n  " + "\n  ".join(r.data["corners"].values()))
     assert len(r.data["corners"]) == len(TECH.corners)
     assert r.passed, r.why

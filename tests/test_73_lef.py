@@ -42,6 +42,19 @@ def test_regeneration_is_deterministic():
     assert regenerate_lef() == regenerate_lef()
 
 
+def _lef_check(cell: str):
+    lef, gds = cell_lef(cell)
+    return lef_check(lef, gds), lef_check(library_lef_path(), gds)
+
+
+@pytest.mark.parametrize("cell", cell_names())
+def test_cell_lef_check_passes(signoff, cell):
+    """Every cell: its fresh LEF and the committed library LEF against its fresh layout."""
+    signoff.register("lef", _lef_check)
+    for r in signoff.get("lef", cell):
+        assert r.passed, r.why
+
+
 def test_lef_check_passes(fresh):
     lef, gds = fresh
     r = lef_check(lef, gds)
