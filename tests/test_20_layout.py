@@ -172,7 +172,8 @@ def test_binding_and_checked_rules_partition_the_table():
     cell = load_cell("inv_1")
     used, checked = rules_used(cell), rules_checked(cell)
     assert not used & checked
-    assert {"licon.11", "licon.5a", "poly.8", "lvtn.4b", "lvtn.9", "licon.15"} <= used
+    assert {"licon.5a", "poly.8", "lvtn.4b", "lvtn.9", "licon.15"} <= used
+    assert "licon.11" in checked           # the column pitch is the track pitch, with slack to licon.11
     assert used | checked <= set(T.rules)
     # a cell routed on met1 binds the met1 rules
     assert {"m1.1", "m1.2", "m1.4", "m1.5", "ct.1"} <= rules_used(load_cell("nand2_1"))

@@ -120,8 +120,10 @@ def test_output_cut_from_a_device_fails(sch, top):
     y = next(l for l in c.labels if l.text == "Y" and (l.layer, l.texttype) == _ld("li1.label"))
     strap = next(p for p in _polys(c, "li1.drawing") if gdstk.inside([y.origin], p)[0])
     (x0, y0), (x1, y1) = strap.bounding_box()
-    under = sorted(l.bounding_box() for l in _polys(c, "licon1.drawing") if _overlaps(l, [strap]))
-    low_top = under[0][1][1]                                # top of the lowest drain contact
+    # the li1 that joins the nfet drain to the strap (a stub on the Y track), below the label
+    under = sorted(p.bounding_box() for p in _polys(c, "li1.drawing")
+                   if p is not strap and _overlaps(p, [strap]) and p.bounding_box()[1][1] < y.origin[1])
+    low_top = under[0][1][1]                                # top of the lowest drain's li1
     gap = load_tech().rule("li.3")
     cut = gdstk.rectangle((x0 - 0.01, low_top + 0.05), (x1 + 0.01, low_top + 0.05 + gap))
     assert cut.bounding_box()[1][1] < y.origin[1], "the cut must lie between the contact and the label"
@@ -137,7 +139,7 @@ def test_output_cut_from_a_device_fails(sch, top):
 
 def _scaled_schematic(sch: Path, device: str, factor: float, d: Path) -> Path:
     text = sch.read_text()
-    line = next(l for l in text.splitlines() if l.split()[0] == device)
+    line = next(l for l in text.splitlines() if l.split()[0].startswith(device))
     w = float(re.search(r"\bw=([0-9.eE+-]+)", line).group(1))
     new = re.sub(r"\bw=[0-9.eE+-]+", f"w={w * factor:.6f}", line)
     out = d / sch.name

@@ -69,7 +69,7 @@ def geometry(tech: Tech, r: Rules) -> Geo:
     L = lengths.pop()
     lic = r.peek("licon.1")
     npc_c = (nm(t["npc_y0"]) + nm(t["npc_y1"])) // 2
-    pc_y0 = npc_c - lic // 2
+    pc_y0 = npc_c - up(lic / 2, grid)
     pc_y0 -= pc_y0 % grid
     pc_y1 = pc_y0 + lic
     half_p2p = half_down(r.peek("poly.2"), grid)
@@ -124,7 +124,7 @@ def cell_width(tech: Tech, r: Rules, g: Geo, n_columns: int, y_track: int, n_top
     last_gate_x1 = g.col(n_columns - 1) + g.L // 2
     need = max(
         last_gate_x1 + r.peek("lvtn.4b") + inset,
-        g.slot(n_columns) + g.lic // 2 + r.peek("licon.5a") + half_down(r.peek("difftap.3"), grid),
+        g.slot(n_columns) + up(g.lic / 2, grid) + r.peek("licon.5a") + half_down(r.peek("difftap.3"), grid),
         g.track(y_track) + g.li_half + half_down(r.peek("li.3"), grid),
         g.track(y_track) + r.peek("ct.1") // 2 + r.peek("m1.5") + half_down(r.peek("m1.2"), grid),
         last_gate_x1 + r.peek("hvtp.4"),
@@ -162,9 +162,8 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
     r.check("poly.1a", L, what="gate length")
     lic = r.bind("licon.1")
     e5a, e5c = r.bind("licon.5a"), r.bind("licon.5c")
-    c2g = r.bind("licon.11")
     li_w, li_enc = r.bind("li.1"), r.bind("li.5")
-    li_sp = r.bind("li.3")
+    li_sp = r.peek("li.3")
     p2p = r.bind("poly.2")
     half_p2p = half_down(p2p, grid)
     endcap = r.bind("poly.8")
@@ -211,10 +210,14 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
     # contact rows
     n_low = nd_y0 + e5c                                      # every n contact sits low
     p_low = max(pd_y0 + e5c, lipad_y1 + li_sp + li_enc)      # clear of the band's li1 pads
+    pad_cols = {p.pos for p in pl.pads}
+    if any(pl.contacted["p"][s] and pl.level["p"][s] == "low" and ({s - 1, s} & pad_cols) for s in range(C + 1)):
+        r.bind("li.3")
     if n_low + lic + e5c > nd_y0 + min(n_w):
         raise LayoutError(f"licon.5c: n finger {min(n_w) / 1000:.2f} um cannot enclose its contact")
     if p_low + lic + e5c > pd_y0 + min(p_w):
-        raise LayoutError(f"licon.5c: p finger {min(p_w) / 1000:.2f} um cannot hold its contact clear of the band's li1")
+        raise LayoutError(f"licon.5c / li.3: p finger {min(p_w) / 1000:.2f} um cannot hold its contact "
+                          f"(licon.5c) clear of the band's li1 (li.3)")
 
     # met1 levels
     met1_joins = any(j.kind in ("band_met1", "n_m1") for j in pl.joins)
@@ -273,7 +276,8 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
     # beyond its gate into a shorter neighbour's side, short of that neighbour's gate.
     rows_y0 = {"n": nd_y0, "p": pd_y0}
     widths = {"n": n_w, "p": p_w}
-    dend = lic // 2 + e5a
+    lic_h = up(lic / 2, grid)                                # licon centred on a grid point, rounded up
+    dend = lic_h + e5a
     r.check("poly.7", (g.pitch - L) // 2 + dend, what="diffusion beyond the end gates")
     for row in ("n", "p"):
         ws = widths[row]
@@ -310,7 +314,7 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
             d.add("poly.drawing", g.col(c) - L // 2, pad_y0, g.col(e) + L // 2, pad_y1)
         c = e + 1
     # pad splay: the smallest shift keeping poly.2 between the pads of a splayed pair
-    h = lic // 2 + pad8
+    h = lic_h + pad8
     delta = up(max((2 * h + p2p - g.pitch) / 2, 0), grid)
     r.check("poly.2", g.pitch - L // 2 - h - delta, what="splayed input pad to the neighbouring gate")
     r.check("poly.2", g.pitch - 2 * max(L // 2, h - delta), what="two splayed input pads")
@@ -320,18 +324,19 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
     for p in pl.pads:
         track = g.track(0 if p.pos == -1 else pl.col_track[-1] + 1 if p.pos == C else pl.col_track[p.pos])
         if p.pos == -1:
-            lx0 = max(track - lic // 2, half_p2p + pad8)
+            lx0 = max(track - lic_h, half_p2p + pad8)
             px0, px1 = lx0 - pad8, g.col(0) + L // 2
             lix0 = min(track - li_half, lx0)
-            lix1 = max(lx0 + lic, lix0 + li_w)
+            lix1 = max(lx0 + lic, lix0 + li_w, lix0 + up(math.ceil(nm(T_area(tech, "li.6")) / (lic + 2 * li_enc)), grid))
         else:
             cx = track + p.shift * delta
-            lx0 = cx - lic // 2
+            lx0 = cx - lic_h
             px0, px1 = lx0 - pad8, lx0 + lic + pad8
             if p.pos == C:
                 px0 = g.col(C - 1) - L // 2
-            lix0 = min(lx0, cx - li_half)
-            lix1 = max(lx0 + lic, lix0 + li_w)
+            pw = max(li_w, lic, 2 * up(math.ceil(nm(T_area(tech, "li.6")) / (lic + 2 * li_enc)) / 2, grid))
+            lix0 = min(lx0 + lic_h - up(pw / 2, grid), cx - li_half)
+            lix1 = max(lix0 + pw, lx0 + lic)
         d.add("poly.drawing", px0, pad_y0, px1, pad_y1)
         d.add("licon1.drawing", lx0, pc_y0, lx0 + lic, pc_y1)
         b = d.add("li1.drawing", lix0, lipad_y0, lix1, lipad_y1)
@@ -357,9 +362,10 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
             if pl.contacted[row][s]:
                 x = g.slot(s)
                 y = licon_y(row, s)
-                d.add("licon1.drawing", x - lic // 2, y, x + lic // 2, y + lic)
+                d.add("licon1.drawing", x - lic_h, y, x - lic_h + lic, y + lic)
 
-    lix = lambda s: (g.slot(s) - max(li_w, lic) // 2, g.slot(s) + max(li_w, lic) // 2)
+    pad_w = max(li_w, lic, 2 * up(math.ceil(nm(T_area(tech, "li.6")) / (lic + 2 * li_enc)) / 2, grid))
+    lix = lambda s: (g.slot(s) - pad_w // 2, g.slot(s) + pad_w // 2)      # li.6 holds on a bare pad
     li_extent: dict[tuple[str, int], list[int]] = {}   # (row, slot) -> [y0, y1] of its li1
     for row in ("n", "p"):
         for s in range(C + 1):
@@ -377,7 +383,7 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
 
     # routes
     route_of = {(rt.row, s): rt for rt in pl.routes for s in rt.slots}
-    m1_y = {"m1": (n_low + (lic - ct) // 2,), "m1_low": (p_low + (lic - ct) // 2,)}
+    m1_y = {"m1": (n_low + ((lic - ct) // 2) // grid * grid,), "m1_low": (p_low + ((lic - ct) // 2) // grid * grid,)}
     m1_high_y1 = H - m1_h - r.peek("m1.2")
     lt_y1 = H - li_h - li_sp
     lt_y0 = lt_y1 - li_w
@@ -434,6 +440,9 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
     if ty > sy1:
         sy1 = min(strap_hi, ty + li_half)
     need_h = up(nm(T_area(tech, "li.6")) / li_w, grid)
+    if need_h > strap_hi - strap_lo:
+        raise LayoutError(f"li.6 (li1 minimum area): the Y strap needs {need_h / 1000:.3f} um, "
+                          f"its limits leave {(strap_hi - strap_lo) / 1000:.3f} um")
     if sy1 - sy0 < need_h:                  # li.6: lengthen the strap towards the free side
         sy0 = max(strap_lo, sy1 - need_h)
         sy1 = max(sy1, sy0 + need_h)
@@ -465,8 +474,8 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
     for rt in pl.routes:
         xs_ = [g.slot(s) for s in rt.slots]
         if rt.resource == "li_top":
-            x1 = ybox.x1 if rt.to_y else max(xs_) + li_w // 2
-            d.add("li1.drawing", min(xs_) - li_w // 2, lt_y0, x1, lt_y1)
+            x1 = ybox.x1 if rt.to_y else max(xs_) - li_half + li_w
+            d.add("li1.drawing", min(xs_) - li_half, lt_y0, x1, lt_y1)
             continue
         y0 = mcon_y[rt.resource]
         for x in xs_:
@@ -494,8 +503,8 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
             continue
         cxs = [(pad_boxes[p][0] + pad_boxes[p][1]) // 2 for p in j.pads]
         for x in cxs:
-            mcon(x, pc_y0 + (lic - ct) // 2)
-        y0 = pc_y0 + (lic - ct) // 2
+            mcon(x, pc_y0 + ((lic - ct) // 2) // grid * grid)
+        y0 = pc_y0 + ((lic - ct) // 2) // grid * grid
         b = d.add("met1.drawing", min(cxs) - ct_half - m1_enc2, y0 - m1_enc, max(cxs) + ct_half + m1_enc2,
                   y0 + ct + m1_enc)
         r.check("m1.2", b.x0, need_rule_factor=0.5, what="band met1 to the cell edge")
