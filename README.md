@@ -32,7 +32,7 @@ Everything generated goes under `build/` (never committed). `UNMET.md` lists the
 ## Conventions
 - Names follow the kit's grammar: `sky130_asy_sc_ulv__<cell>_<drive>`, corners `<process>_<temp>_<supply>`
   (`tt_025C_0v50`). The process letters say what a corner does to *our* devices, nfet first:
-  `sf_025C` is slow nfet_01v8_lvt, fast pfet_01v8, which is the kit's model section `fs`
+  `sf_125C` is slow nfet_01v8_lvt, fast pfet_01v8, at 125 C, which is the kit's model section `fs`
   (`tech/sky130A/corners.toml`; `tests/test_15_corners.py` measures it).
 - Devices: `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8` only, widths on a 0.01 um
   grid; the floor that binds is the model's smallest bin (W = 0.42 um), above difftap.2b (0.36 um).
@@ -43,8 +43,19 @@ Everything generated goes under `build/` (never committed). `UNMET.md` lists the
   at -40 C and 125 C, tt, ss, ff); the worst (corner, condition) must pass SNM mean / sd >= 3.0 with no
   sample failing (`spec/library.toml`). The references are sized first so that nand3_1 against
   nor3_1 passes the same gate (`montecarlo.pair_mc`).
-- Committed evidence: `reports/<cell>/sizing.toml` (the chosen widths and why each one-step shrink
-  fails), `reports/<cell>/mc.md` (`make mc`), `reports/bench.md` (`make bench`).
-- Adding a cell is adding `cells/<cell>/topology.toml`; `make size` then `make views` rebuild its
-  evidence and views. The layout generator has one template so far (`inverter`); a topology that
-  names another is refused with the file and the entry. Worker pools size themselves from `nproc` (`ASYIELD_JOBS` caps them).
+- Committed evidence: `reports/<cell>/sizing.toml` (the chosen widths, the binding corner, input
+  condition and reference side, and each group's next smaller drawable width with why it fails),
+  `reports/<cell>/mc.md` (`make mc`), `reports/bench.md` (`make bench`). `make size` sizes the
+  references first (together, by their rule), then every other cell against them, side by side.
+- Topologies (`cells/<cell>/topology.toml`, schema `asyield.topology/2`): the pull-down as a
+  series/parallel expression of the inputs (`(A1 & A2) | B1`: `&` in series, listed from the output
+  towards the rail; `|` in parallel); the pull-up is its dual, derived and checked against the
+  function for every input vector; device groups (one sizing variable each) name a network and its
+  inputs. Adding a cell is adding its topology; `make size` then `make views` rebuild its evidence
+  and views.
+- Layout (`asyield/layout/`): one `static_cmos` template for single-stage gates: poly columns on the
+  li1 track pitch, every column an n and a p gate of one input, rows ordered along Euler trails of the
+  two networks (diffusion shared where the nets allow), fingers (a group wider than one finger is k
+  equal fingers, each on the 0.01 um grid and >= 0.42 um; series chains as stack copies or on shared
+  nets), li1 first and met1 only where li1 cannot reach, pins on li1 on the kit's tracks. The CDL
+  (LVS reference and view) is the topology expanded by the same finger rule, never read from a layout. Worker pools size themselves from `nproc` (`ASYIELD_JOBS` caps them).
