@@ -34,7 +34,7 @@ block: venv
 	$(PY) -m asyield block inv_1
 
 bench: venv
-	$(PY) -m asyield bench inv_1
+	$(PY) -m asyield bench $(CELLS)
 
 test: venv
 	$(PY) -m pytest -q tests

@@ -11,6 +11,7 @@ each is written into the committed sizing report (reports/<cell>/sizing.toml).
 """
 from __future__ import annotations
 
+import sys
 import threading
 import time
 import tomllib
@@ -213,6 +214,10 @@ def _search(floors: dict[str, int], ev, area, grow, smaller, max_evals: int, who
             e = ev(w, tag)
             with lock:
                 seen[key], history[idx] = e, e
+            # progress on stderr: the search runs for minutes
+            print(f"sizing {who} {tag} {w}: {'PASS' if e.passed else 'fail'} mean/sd {e.snm_ratio:.2f} "
+                  f"fails {e.fails} at {e.worst_corner} {e.worst_condition} ({e.binding_side}); "
+                  f"fo4 {e.fo4_ns:.0f} ns", file=sys.stderr, flush=True)
         while seen[key] is None:          # another thread is evaluating it
             time.sleep(0.2)
         return seen[key]
