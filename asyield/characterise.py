@@ -514,9 +514,10 @@ def build_views(cell_names: str | list[str] | None = None, pool: int | None = No
     from .topology import cell_names as all_cells
     names = [cell_names] if isinstance(cell_names, str) else list(cell_names or all_cells())
     per_corner: dict[str, list[CornerChar]] = {}
-    for n in names:
-        for cn, ch in characterise_cell(n, pool=pool).items():
-            per_corner.setdefault(cn, []).append(ch)
+    with ThreadPoolExecutor(max_workers=max(1, len(names))) as ex:      # cells side by side
+        for chars in ex.map(lambda n: characterise_cell(n, pool=pool), names):
+            for cn, ch in chars.items():
+                per_corner.setdefault(cn, []).append(ch)
     written = [liberty.write_library(chs) for chs in per_corner.values()]
     from .size import sized_cell
     conds = liberty_corners()

@@ -209,6 +209,22 @@ def drc_jobs(gds: Path, top: str, run_dir: Path) -> dict[str, Callable[[], StepR
     }
 
 
+CATCH_ORDER = ("magic", "own", "klayout")   # fastest first (about 2 s, 6 s, 11 s on one cell's layouts)
+
+
+def run_drc_until_caught(gds: Path, top: str, run_dir: Path) -> StepResult:
+    """The three runs one after another, fastest first, stopping at the first that reports an
+    error: enough to show that a loosened rule fails DRC (the drawing at the kit values is clean
+    in all three, which the per-cell sign-off proves), at a third of the cost."""
+    jobs = drc_jobs(gds, top, run_dir)
+    done: dict[str, StepResult] = {}
+    for k in CATCH_ORDER:
+        done[k] = _timed(jobs[k])()
+        if not done[k].passed:
+            break
+    return gate(done)
+
+
 def gate(results: Mapping[str, StepResult]) -> StepResult:
     """One StepResult from the three runs: passes only when all three report zero errors. data holds
     each run's StepResult by tool (each with its own wall time in data['seconds'])."""
@@ -408,7 +424,7 @@ def loosen(cell: Cell, rid: str, base: Path, tech: Tech | None = None, baseline:
     if shapes(lay.gds, lay.top) == baseline:
         return Loosened(rid, kit_v, v, False, None, seconds=time.monotonic() - t0)
     gds, top = combined_gds(lay, d / "all.gds")
-    return Loosened(rid, kit_v, v, True, run_drc(gds, top, d / "runs"), seconds=time.monotonic() - t0)
+    return Loosened(rid, kit_v, v, True, run_drc_until_caught(gds, top, d / "runs"), seconds=time.monotonic() - t0)
 
 
 def first_cells(cell_names: Sequence[str], rules_of: Callable[[str], frozenset[str]]

@@ -548,11 +548,14 @@ def consistency_step(cell_names: list[str] | None = None, views: Path | None = N
     from .paths import run_dir, write_atomic
     from .result import StepResult
     from .topology import cell_names as all_cells
+    from concurrent.futures import ThreadPoolExecutor
     names = list(cell_names or all_cells())
     per: dict[str, list] = {}
-    for n in names:
-        for cn, ch in characterise_cell(n, pool=pool).items():
-            per.setdefault(cn, []).append(ch)
+    # cells side by side (asyield.tools keeps the ngspice processes to the cores), results in cell order
+    with ThreadPoolExecutor(max_workers=max(1, len(names))) as ex:
+        for chars in ex.map(lambda n: characterise_cell(n, pool=pool), names):
+            for cn, ch in chars.items():
+                per.setdefault(cn, []).append(ch)
     bad, data = [], {}
     for cn, chs in per.items():
         text = library_text(chs)
