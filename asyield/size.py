@@ -121,10 +121,11 @@ def evaluate(cell: Cell, widths: dict[str, int], vdd: float, corners: tuple[Corn
 
 
 # ---------------------------------------------------------------------------------------------
-# Drawable widths. A group wider than one finger is drawn as k equal fingers (asyield.layout), and
-# full columns give both devices of an input the same finger count, so not every width is drawable
-# (e.g. an nfet between one finger's 0.51 um and two fingers of 0.42 um) and growing one group can
-# oblige its partner (the other network's group of the same inputs) to grow too.
+# Drawable widths. A group wider than one finger is drawn as k equal fingers (asyield.layout), so not
+# every width is drawable (e.g. an nfet between one finger's 0.51 um and two fingers of 0.42 um).
+# Partial columns give each group its own finger count, so growing one group leaves its partner
+# (the other network's group of the same inputs) alone where the arrangement routes; where it does
+# not, the partner may rise to the same finger count.
 
 def drawable(cell: Cell, widths: dict[str, int]) -> str:
     """'' when the layout generator can draw `cell` at `widths`, else its reason."""
@@ -148,14 +149,16 @@ def _row(g) -> str:
 
 def grow_to_drawable(cell: Cell, widths: dict[str, int], group: str, tries: int = 12) -> dict[str, int] | None:
     """The least-area drawable widths with `group` at least widths[group] and every other group at
-    least its width: `group` goes to its next drawable finger widths, partners sharing its inputs
-    rise to the same finger count where they must. None within `tries` candidates (limit by count)."""
+    least its width: `group` goes to its next drawable finger widths, alone where that draws, else
+    with partners sharing its inputs raised to the same finger count. None within `tries` candidates (limit by count)."""
     from .layout.plan import drawable_widths, finger_options
     lim = _limits()
     g0 = cell.group(group)
     cands = [w for w in drawable_widths(lim.lo[_row(g0)], lim.hi[_row(g0)]) if w >= widths[group]][:tries]
     for wg in cands:
         w = {**widths, group: wg}
+        if not drawable(cell, w):
+            return w
         f = finger_options(wg, lim.lo[_row(g0)], lim.hi[_row(g0)])[0]
         for g in cell.groups:
             if g.name != group and set(g.inputs) & set(g0.inputs):

@@ -26,6 +26,11 @@ SIZES = [("inv_1", {"n": 84, "p": 84}), ("inv_1", {"n": 102, "p": 102}), ("inv_1
          ("nor2_1", {"n": 84, "p": 84}), ("nor2_1", {"n": 84, "p": 134}), ("nor2_1", {"n": 252, "p": 252}),
          ("nor3_1", {"n": 84, "p": 134}), ("aoi21_1", {"n_a": 84, "p_a": 84}),
          ("aoi21_1", {"n_b": 84, "p_b": 134})]
+# Partial columns: an input's nfet and pfet with different finger counts (the n/p ratio free).
+PARTIAL = [("inv_1", {"n": 84, "p": 42}), ("inv_1", {"n": 42, "p": 84}),
+           ("nand2_1", {"n": 84}), ("nand2_1", {"n": 102}), ("nor2_1", {"p": 100}),
+           ("nand3_1", {"n": 94}), ("nand3_1", {"n": 102}), ("nor3_1", {"p": 134}), ("nor3_1", {"p": 201}),
+           ("aoi21_1", {"n_a": 84}), ("aoi21_1", {"n_a": 102, "p_b": 84})]
 
 
 def _cell(name, widths=None):
@@ -80,7 +85,7 @@ def test_everything_on_the_5nm_grid_and_markers(tmp_path, name, widths):
         assert T.layer(lay) in layers, lay
 
 
-@pytest.mark.parametrize("name,widths", [(c, {}) for c in CELLS] + SIZES)
+@pytest.mark.parametrize("name,widths", [(c, {}) for c in CELLS] + SIZES + PARTIAL)
 def test_pins_on_kit_tracks(tmp_path, name, widths):
     cell = _cell(name, widths)
     r = draw(cell, T, tmp_path / "c.gds")
@@ -96,10 +101,11 @@ def test_pins_on_kit_tracks(tmp_path, name, widths):
         assert any(b[0][0] <= x <= b[1][0] and b[0][1] <= y <= b[1][1] for b in pins), net
 
 
-@pytest.mark.parametrize("name,widths", SIZES)
+@pytest.mark.parametrize("name,widths", SIZES + PARTIAL)
 def test_fingers_are_equal_and_sum_to_the_group_width(tmp_path, name, widths):
     """The drawn netlist: every finger >= the bin floor and on the 0.01 um grid, k equal fingers per
-    device summing to the group's width; the diffusion under each column is its finger's width."""
+    group summing to the group's width (each group its own k); an input occupies max(F_n, F_p)
+    columns; the drawn gates are exactly the plan's fingers."""
     cell = _cell(name, widths)
     r = draw(cell, T, tmp_path / "c.gds")
     pl = r.arrangement
@@ -112,13 +118,19 @@ def test_fingers_are_equal_and_sum_to_the_group_width(tmp_path, name, widths):
     for g in cell.groups:
         for x in g.inputs:
             ws = per[(g.name, x)]
-            assert len(ws) == r.fingers[g.name] == pl.inputs_f[x] and len(set(ws)) == 1
+            assert len(ws) == r.fingers[g.name] and len(set(ws)) == 1
             assert sum(ws) == g.width_steps
-    # every column carries an n and a p finger of the same input
+    for x in cell.inputs:
+        assert pl.inputs_f[x] == max(r.fingers[g.name] for g in cell.groups if x in g.inputs)
+        assert sum(1 for c in pl.columns if c == x) == pl.inputs_f[x]
+    # every column carries at least one gate, of its own input; the plan's gate map is the fingers'
     cols = defaultdict(set)
     for f in r.plan:
         cols[f.column].add((f.row, f.g))
-    assert all({row for row, _ in v} == {"n", "p"} and len({x for _, x in v}) == 1 for v in cols.values())
+    assert sorted(cols) == list(range(pl.n_columns))
+    assert all({x for _, x in v} == {pl.columns[c]} for c, v in cols.items())
+    assert {(c, row) for c, v in cols.items() for row, _ in v} == \
+        {(c, row) for row in ("n", "p") for c, gt in enumerate(pl.gates[row]) if gt}
     # the drawn gate widths: poly x diffusion per column
     diffs, top = _shapes(r.gds, T.layer("diff.drawing"))
     polys, _ = _shapes(r.gds, T.layer("poly.drawing"))
@@ -130,6 +142,41 @@ def test_fingers_are_equal_and_sum_to_the_group_width(tmp_path, name, widths):
             if x1 - x0 > 1e-6 and y1 - y0 > 1e-6:
                 gates.append(round(y1 - y0, 3))
     assert sorted(gates) == sorted(round(f.w_steps * T.width_step, 3) for f in r.plan)
+
+
+@pytest.mark.parametrize("name,widths", PARTIAL)
+def test_partial_columns_free_the_np_ratio(tmp_path, name, widths):
+    """Partial columns: a column with a gate in one row only; there the other row passes over it
+    (the same net on both sides: one diffusion region) or has ended (None beyond its last gate), the
+    column's poly stops in the poly-contact band (poly.4 from the other row's diffusion), and the
+    n and p finger counts of an input differ."""
+    cell = _cell(name, widths)
+    r = draw(cell, T, tmp_path / "c.gds")
+    pl = r.arrangement
+    one_row = [c for c in range(pl.n_columns) if pl.gates["n"][c] != pl.gates["p"][c]]
+    assert one_row
+    assert all(pl.gates["n"][c] or pl.gates["p"][c] for c in range(pl.n_columns))
+    for c in one_row:
+        other = "p" if pl.gates["n"][c] else "n"
+        left, right = pl.slots[other][c], pl.slots[other][c + 1]
+        assert right is None or left == right, (c, other, left, right)
+    fr = {row: {x: r.fingers[g.name] for g in cell.groups for x in g.inputs
+                if ("n" if g.network == "pulldown" else "p") == row} for row in ("n", "p")}
+    assert any(fr["n"][x] != fr["p"][x] for x in cell.inputs)
+    # the drawn poly: a one-row column's poly does not reach the other row's diffusion
+    polys, _ = _shapes(r.gds, T.layer("poly.drawing"))
+    diffs, _ = _shapes(r.gds, T.layer("diff.drawing"))
+    x_of = lambda c: T.template["track_x0"] + T.template["track_x_pitch"] * pl.col_track[c]
+    for c in one_row:
+        other = "p" if pl.gates["n"][c] else "n"
+        col = [p for p in polys if abs((p[0][0] + p[1][0]) / 2 - x_of(c)) < 1e-6 and p[1][0] - p[0][0] < 0.2]
+        assert col
+        row_diffs = [d for d in diffs if (d[0][1] > 1.3) == (other == "p")]
+        for p in col:
+            for d in row_diffs:
+                ox = min(p[1][0], d[1][0]) - max(p[0][0], d[0][0])
+                gap = max(d[0][1] - p[1][1], p[0][1] - d[1][1])
+                assert ox <= 1e-6 or gap >= T.rule("poly.4") - 1e-9, (c, p, d)
 
 
 def test_plan_cdl_has_one_device_per_finger():
@@ -152,7 +199,11 @@ REFUSALS = [
     ("inv_1", {"n": 52, "p": 52}, r"licon\.14", {"n": 51, "p": 52}),          # one n finger too tall, two too narrow
     ("inv_1", {"n": 42, "p": 68}, r"hvtp\.4", {"n": 42, "p": 67}),            # one p finger too tall
     ("inv_1", {"n": 85, "p": 85}, r"equal fingers on the", {"n": 84, "p": 84}),  # 2 x 0.425 is off the grid
-    ("inv_1", {"n": 84, "p": 42}, r"not drawable: full columns", {"n": 84, "p": 84}),  # p would be 2 x 0.21
+    ("nor2_1", {"n": 42, "p": 137}, r"equal fingers on the", {"n": 42, "p": 138}),  # p: 1.37 um has no k x 0.01 split
+    ("inv_1", {"n": 42, "p": 537}, r"exceeds 8 fingers", {"n": 42, "p": 536}),    # p: 8 x 0.67 at most
+    # 3 n fingers per input against 1 p finger: every arrangement needs more input joins than the
+    # template's tracks hold (the largest nand3 stack with pfets at the floor is 2 x 0.51 um)
+    ("nand3_1", {"n": 141, "p": 42}, r"no routable arrangement of 9 columns", {"n": 102, "p": 42}),
     ("inv_1", {"n": 41, "p": 42}, r"below the nfet bin floor", {"n": 42, "p": 42}),
     ("inv_1", {"n": 409, "p": 409}, r"exceeds 8 fingers", {"n": 408, "p": 408}),
     ("nand3_1", {"n": 188, "p": 188}, r"no routable arrangement", {"n": 141, "p": 141}),

@@ -1,5 +1,6 @@
 """The generator's drawings through the tools: each cell at its floor widths and at one multi-finger
-size, between two kit tap cells, is clean in Magic full DRC, the kit KLayout deck and our own rule
+size (and one partial-column size: an input's nfet and pfet with different finger counts), between
+two kit tap cells, is clean in Magic full DRC, the kit KLayout deck and our own rule
 script, and its Magic extraction matches the drawn netlist (one device per finger) in netgen. The
 cases run in a thread pool of asyield.paths.workers(); each in its own clean folder under build/.
 
@@ -29,11 +30,17 @@ CASES = [("inv_1", {}), ("inv_1", {"n": 84, "p": 84}),
          ("nor2_1", {}), ("nor2_1", {"n": 84, "p": 134}),
          ("nand3_1", {}), ("nand3_1", {"n": 141, "p": 141}),
          ("nor3_1", {}), ("nor3_1", {"n": 84, "p": 134}),
-         ("aoi21_1", {}), ("aoi21_1", {"n_b": 84, "p_b": 134})]
+         ("aoi21_1", {}), ("aoi21_1", {"n_b": 84, "p_b": 134}),
+         # partial columns (one size per cell: an input's n and p finger counts differ)
+         ("inv_1", {"n": 84, "p": 42}), ("nand2_1", {"n": 84, "p": 42}), ("nor2_1", {"n": 42, "p": 100}),
+         ("nand3_1", {"n": 94, "p": 42}), ("nor3_1", {"n": 42, "p": 134}), ("aoi21_1", {"n_a": 84, "p_a": 42})]
 
 
 def _tag(name, widths):
     return name + "".join(f"-{k}{v}" for k, v in sorted(widths.items()))
+
+
+PARTIAL = {_tag(*c) for c in CASES[12:]}           # the cases with partial columns
 
 
 def _fresh(*parts) -> Path:
@@ -61,6 +68,9 @@ def test_drc_and_lvs_clean(results, name, widths):
     assert r["lvs"].passed, r["lvs"].why
     if widths:
         assert any(k > 1 for k in r["layout"].fingers.values())
+        pl = r["layout"].arrangement
+        one_row = any(pl.gates["n"][c] != pl.gates["p"][c] for c in range(pl.n_columns))
+        assert one_row == (_tag(name, widths) in PARTIAL)
 
 
 def test_shared_net_fingers_match_the_topology_cdl():

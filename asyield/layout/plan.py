@@ -2,14 +2,17 @@
 geometry and no rule numbers; the drawing (static_cmos.py) passes in what it needs (finger width
 limits, the site count of a column count) and turns the plan into shapes.
 
-Columns are vertical poly lines, one per finger pair: every column carries an nfet and a pfet of the
-same input. Slot s (s = 0..C) lies left of column s and right of column s-1 and holds one
-source/drain net in each row. Each row is an Euler trail through its network's finger graph; the
-two rows share the column sequence. Fingers: a group of width W is drawn as F equal fingers, F the
-fewest that fit the template's finger limits and the grid; an input gets F_x = the fingers of its n
-and p group (both must be drawable with F_x fingers). A series chain is expanded either with shared
-internal nets (fingers in parallel between the same nets) or as stack copies (F copies of the chain
-with their own internal nodes). Every input order, orientation and expansion is searched (by count,
+Columns are vertical poly lines of one input each. Partial columns: a group of width W is drawn as
+k equal fingers, k the fewest that fit the template's finger limits and the grid (each group its
+own k); input x has F_n(x) nfet and F_p(x) pfet fingers (its groups' k) and occupies
+max(F_n, F_p) columns. A full column carries a gate in both rows; in the others only one row
+carries a gate, and the other row passes over the column: its slot nets on both sides are one
+source/drain region (the diffusion runs under the column unbroken), or the column lies beyond
+the row's last gate (the row's diffusion has ended; its slots there are None). Slot s (s = 0..C)
+lies left of column s and right of column s-1 and holds one source/drain net in each row. Each
+row is an Euler trail through its network's finger graph; the two rows share the column
+sequence. A series chain is expanded either with shared internal nets (fingers in parallel between
+the same nets) or as stack copies (k copies of the chain with their own internal nodes). Every input order, orientation and expansion is searched (by count,
 deterministically) for the fewest sites that route, then the fewest met1 shapes.
 
 Routing resources (met1 only where li1 cannot reach; pins stay on li1):
@@ -87,6 +90,7 @@ class Pad:
 class Join:
     input: str
     kind: str             # "band_met1" | "top_poly" | "n_m1" (n-row met1 track, li1 drops over the gates)
+                          # | "p_m1" (the met1 track under VPWR, li1 rises over the p row)
     columns: tuple[int, ...]
     pads: tuple[int, ...]  # pad positions joined (band_met1)
 
@@ -105,12 +109,15 @@ class Route:
 class Plan:
     cell: str
     columns: tuple[str, ...]                  # input per column
-    slots: dict[str, tuple[str, ...]]         # row -> net per slot
+    slots: dict[str, tuple[str | None, ...]]  # row -> net per slot (None: beyond the row's last gate)
+    gates: dict[str, tuple[bool, ...]]        # row -> the column carries a gate in this row
     contacted: dict[str, tuple[bool, ...]]    # row -> slot contacted
     level: dict[str, tuple[str, ...]]         # row -> "low" | "high" per slot (contact position)
-    finger_w: dict[str, tuple[int, ...]]      # row -> finger width (steps) per column
+    finger_w: dict[str, tuple[int, ...]]      # row -> diffusion width (steps) per column: the finger's
+                                              # at a gate; a passed-over column the widest gate bounding
+                                              # its region; 0 beyond the row's last gate
     fingers: dict[str, int]                   # group -> k
-    inputs_f: dict[str, int]                  # input -> columns
+    inputs_f: dict[str, int]                  # input -> columns (max(F_n, F_p))
     expansion: dict[str, str]                 # row -> description of the expansion
     pads: tuple[Pad, ...]
     joins: tuple[Join, ...]
@@ -141,19 +148,20 @@ def drawable_widths(lo: int, hi: int, k_max: int = MAX_FINGERS) -> list[int]:
 
 
 def plan_fingers(cell: Cell, lim: FingerLimits, top_poly_ok: bool = False) -> dict[str, int]:
-    """Columns per input: the fewest F with every group of the input drawable as F equal fingers."""
+    """Fingers per group: the fewest k with the group drawable as k equal fingers (each group its own
+    k: partial columns let an input's nfet and pfet have different finger counts)."""
     step = lim.step_um
-    need: dict[str, int] = {}
+    out: dict[str, int] = {}
     for g in cell.groups:
-        row = "n" if g.network == "pulldown" else "p"
+        row = _row(g)
         lo, hi = lim.lo[row], lim.hi[row]
         w = g.width_steps
         if w < lo:
             raise PlanError(f"group {g.name}: {w * step:.2f} um is below the {row}fet bin floor {lo * step:.2f} um")
-        opts = finger_options(w, lo, hi)
         if hi < lo:
             raise PlanError(f"group {g.name} ({row}fet): not drawable: the largest finger the template holds is "
                             f"{hi * step:.2f} um ({lim.hi_why[row]}), below the bin floor {lo * step:.2f} um")
+        opts = finger_options(w, lo, hi)
         if not opts:
             ks = [k for k in range(1, MAX_FINGERS + 1) if lo * k <= w <= hi * k]
             if ks:
@@ -166,26 +174,23 @@ def plan_fingers(cell: Cell, lim: FingerLimits, top_poly_ok: bool = False) -> di
                 why = (f"one finger is at most {hi * step:.2f} um ({lim.hi_why[row]}) and {k} fingers would be "
                        f"{w / k * step:.3f} um, below the bin floor {lo * step:.2f} um")
             raise PlanError(f"group {g.name} ({row}fet): not drawable: {why}")
-        for x in g.inputs:
-            need[x] = max(need.get(x, 1), opts[0])
-    out = {}
-    for x in cell.inputs:
-        groups = [g for g in cell.groups if x in g.inputs]
-        f = need.get(x, 1)
-        while f <= MAX_FINGERS:
-            if all(g.width_steps % f == 0 and lim.lo[_row(g)] <= g.width_steps // f <= lim.hi[_row(g)]
-                   for g in groups):
-                break
-            f += 1
-        if f > MAX_FINGERS:
-            detail = "; ".join(f"{g.name} {g.width_steps * step:.2f} um = {need[x]} x "
-                               f"{g.width_steps / need[x] * step:.3f} um" for g in groups)
-            raise PlanError(f"input {x}: not drawable: full columns give both its devices the same finger count, "
-                            f"and no count <= {MAX_FINGERS} fits every group ({detail}; fingers "
-                            f"{lim.lo['n'] * step:.2f}..{lim.hi['n'] * step:.2f} um n, "
-                            f"{lim.lo['p'] * step:.2f}..{lim.hi['p'] * step:.2f} um p, on the {step:.2f} um grid)")
-        out[x] = f
+        out[g.name] = opts[0]
     return out
+
+
+def row_fingers(cell: Cell, K: dict[str, int]) -> dict[str, dict[str, int]]:
+    """row -> input -> fingers of that input in the row (its group's k)."""
+    out: dict[str, dict[str, int]] = {r: {} for r in ROWS}
+    for g in cell.groups:
+        for x in g.inputs:
+            out[_row(g)][x] = K[g.name]
+    return out
+
+
+def input_columns(cell: Cell, K: dict[str, int]) -> dict[str, int]:
+    """input -> columns: max(F_n, F_p)."""
+    fr = row_fingers(cell, K)
+    return {x: max(fr["n"].get(x, 0), fr["p"].get(x, 0)) for x in cell.inputs}
 
 
 def _row(g) -> str:
@@ -284,45 +289,80 @@ def _trail_possible(cnt: Counter, cur: str) -> bool:
     return len(seen) == len(adj)
 
 
-def joint_trails(n_edges, p_edges, order: list[str], starts: dict[str, list[str]], limit: int):
-    """Column sequences that are an Euler trail in both rows: yields (columns, n slots, p slots)."""
+def joint_trails(n_edges, p_edges, order: list[str], starts: dict[str, list[str]], limit: int,
+                 columns: dict[str, int] | None = None):
+    """Column sequences that are an Euler trail in both rows: yields (columns, n slots, p slots,
+    gates). `columns`: input -> its columns (max of its finger counts in the two rows; default the
+    n row's count). In a column of x a row either takes one of its x edges (a gate) or, when it has
+    fewer x fingers left than x has columns left, passes over: the slot on the far side keeps the
+    same net (one diffusion region under the column), or, once the row has no edges left and its
+    previous column was a gate, the row ends (slot None, nothing drawn beyond)."""
     ncnt0, pcnt0 = Counter(_key(e) for e in n_edges), Counter(_key(e) for e in p_edges)
-    total = len(n_edges)
+    if columns is None:
+        columns = dict(Counter(e[0] for e in n_edges))
+    total = sum(columns.values())
     found = 0
     rank = {x: i for i, x in enumerate(order)}
 
     def nexts(cnt, cur, x):
         out = []
+        if cur is None:
+            return out
         for (y, a, b), k in cnt.items():
             if y == x and k > 0 and cur in (a, b):
                 out.append(((y, a, b), b if a == cur else a))
         return sorted(out)
 
-    def dfs(cols, ns, ps, ncnt, pcnt):
+    def rem(cnt, x=None):
+        return sum(k for (y, _, _), k in cnt.items() if k > 0 and (x is None or y == x))
+
+    def options(cnt, cur, x, left, last_gate):
+        opts = [(k, nn) for k, nn in nexts(cnt, cur, x)]
+        if rem(cnt, x) < left:
+            if cur is not None:
+                opts.append((None, cur))                     # pass over: the same region
+                if rem(cnt) == 0 and last_gate:
+                    opts.append((None, None))                # beyond the row's last gate
+            else:
+                opts.append((None, None))
+        return opts
+
+    def dfs(cols, ns, ps, gn, gp, ncnt, pcnt, left):
         nonlocal found
         if found >= limit:
             return
         if len(cols) == total:
             found += 1
-            yield tuple(cols), tuple(ns), tuple(ps)
+            yield tuple(cols), tuple(ns), tuple(ps), {"n": tuple(gn), "p": tuple(gp)}
             return
         prev = cols[-1] if cols else None
-        inputs = sorted({k[0] for k, v in ncnt.items() if v > 0}, key=lambda x: (x != prev, rank[x]))
+        inputs = sorted((x for x, v in left.items() if v > 0), key=lambda x: (x != prev, rank[x]))
         for x in inputs:
-            for nk, nn in nexts(ncnt, ns[-1], x):
-                for pk, pn in nexts(pcnt, ps[-1], x):
-                    ncnt[nk] -= 1
-                    pcnt[pk] -= 1
-                    if _trail_possible(ncnt, nn) and _trail_possible(pcnt, pn):
+            nopts = options(ncnt, ns[-1], x, left[x], bool(gn) and gn[-1])
+            popts = options(pcnt, ps[-1], x, left[x], bool(gp) and gp[-1])
+            for nk, nn in nopts:
+                for pk, pn in popts:
+                    if nk is None and pk is None:
+                        continue
+                    if nk is not None:
+                        ncnt[nk] -= 1
+                    if pk is not None:
+                        pcnt[pk] -= 1
+                    if ((nn is None or _trail_possible(ncnt, nn)) and (pn is None or _trail_possible(pcnt, pn))):
                         cols.append(x)
                         ns.append(nn)
                         ps.append(pn)
-                        yield from dfs(cols, ns, ps, ncnt, pcnt)
-                        cols.pop()
-                        ns.pop()
-                        ps.pop()
-                    ncnt[nk] += 1
-                    pcnt[pk] += 1
+                        gn.append(nk is not None)
+                        gp.append(pk is not None)
+                        left[x] -= 1
+                        yield from dfs(cols, ns, ps, gn, gp, ncnt, pcnt, left)
+                        left[x] += 1
+                        for v in (cols, ns, ps, gn, gp):
+                            v.pop()
+                    if nk is not None:
+                        ncnt[nk] += 1
+                    if pk is not None:
+                        pcnt[pk] += 1
                     if found >= limit:
                         return
 
@@ -332,7 +372,7 @@ def joint_trails(n_edges, p_edges, order: list[str], starts: dict[str, list[str]
         for sp in starts["p"]:
             if not _trail_possible(pcnt0, sp):
                 continue
-            yield from dfs([], [sn], [sp], Counter(ncnt0), Counter(pcnt0))
+            yield from dfs([], [sn], [sp], [], [], Counter(ncnt0), Counter(pcnt0), Counter(columns))
 
 
 # --------------------------------------------------------------------------- pads and routing
@@ -347,10 +387,12 @@ def _runs(columns: tuple[str, ...]) -> list[tuple[str, int, int]]:
     return runs
 
 
-def pad_choices(columns, p_top_poly_ok: bool, limit: int, track_of=None):
+def pad_choices(columns, p_top_poly_ok: bool, limit: int, track_of=None, p_gate=None):
     """Pad placements: yields (pads, joins). Pads sit on a column of their run (or jut out at the
     ends); two pads on adjacent positions form a splayed pair; no pad has pad neighbours on both
-    sides. Inputs in more than one run are joined by band met1 or a top poly bar (one input each)."""
+    sides. Inputs in more than one run are joined by band met1 or a top poly bar (one input each).
+    p_gate: per column, a p gate there (partial columns; None: all). The top poly bar reaches only
+    columns with a p gate, so each run of its input needs one (the run's band poly joins the rest)."""
     C = len(columns)
     runs = _runs(columns)
     by_input: dict[str, list[int]] = {}
@@ -358,9 +400,16 @@ def pad_choices(columns, p_top_poly_ok: bool, limit: int, track_of=None):
         by_input.setdefault(x, []).append(i)
     split = [x for x, r in by_input.items() if len(r) > 1]
     kinds = ["band_met1", "n_m1"] + (["top_poly"] if p_top_poly_ok else [])
-    if len(split) > len(kinds):
-        return
-    kinds_options = [dict(zip(split, ks)) for ks in itertools.permutations(kinds, len(split))]
+    # the p-row met1 join (li1 rises from the pads over the p row to the track under VPWR) is tried
+    # after the others, with its own budget, so the arrangements without it are searched as before
+    phases = [[dict(zip(split, ks)) for ks in itertools.permutations(kinds, len(split))],
+              [k for ks in itertools.permutations(kinds + ["p_m1"], len(split)) if "p_m1" in ks
+               for k in [dict(zip(split, ks))]]]
+    for kinds_options in phases:
+        yield from _pad_phase(columns, runs, by_input, C, kinds_options, limit, track_of, p_gate)
+
+
+def _pad_phase(columns, runs, by_input, C, kinds_options, limit, track_of, p_gate):
     count = 0
     for kinds in kinds_options:
         # top_poly inputs: only one run carries a pad (try each)
@@ -369,15 +418,19 @@ def pad_choices(columns, p_top_poly_ok: bool, limit: int, track_of=None):
         if tp:
             x = tp[0]
             padless_sets = [tuple(r for r in by_input[x] if r != keep) for keep in by_input[x]]
+            if p_gate is not None and not all(any(p_gate[c] for c in range(runs[i][1], runs[i][2] + 1))
+                                              for i in by_input[x]):
+                continue            # the bar must reach every run of its input
         for padless in padless_sets:
             for pads in _place(runs, C, set(padless), track_of or (lambda q: q + 1)):
                 joins = []
                 bad = False
                 for x, k in kinds.items():
-                    cols = tuple(c for c in range(C) if columns[c] == x)
+                    cols = tuple(c for c in range(C) if columns[c] == x
+                                 and (k != "top_poly" or p_gate is None or p_gate[c]))
                     jp = tuple(p.pos for p in pads if p.input == x) if k != "top_poly" else ()
-                    if k == "n_m1" and any(q in (-1, C) for q in jp):
-                        bad = True          # a jutting pad has no gate to drop its li1 over
+                    if k in ("n_m1", "p_m1") and any(q in (-1, C) for q in jp):
+                        bad = True          # a jutting pad has no column to drop (raise) its li1 over
                     joins.append(Join(x, k, cols, jp))
                 if bad:
                     continue
@@ -444,20 +497,43 @@ class _Routing:
     y_limit: dict[str, bool]
 
 
+def regions(slots: tuple[str | None, ...], gates: tuple[bool, ...] | None) -> list[int]:
+    """Diffusion region id per slot: slots s and s+1 are one region where the row passes over
+    column s (no gate there) with the same net on both sides."""
+    reg, rid = [], 0
+    for i, net in enumerate(slots):
+        if i and not (gates is not None and not gates[i - 1] and net is not None and net == slots[i - 1]):
+            rid += 1
+        reg.append(rid)
+    return reg
+
+
 def route(slots: dict[str, tuple[str, ...]], pads: tuple[Pad, ...], out: str, rails: dict[str, str],
-          n_joins: tuple[tuple[int, ...], ...] = ()) -> _Routing | None:
-    """Connect every net that appears in more than one slot of a row, and Y everywhere, with the
-    fewest met1 shapes; None when the resources cannot. n_joins: pad columns of inputs joined on
-    the n-row met1 track (li1 drops from the pads over their gates)."""
+          n_joins: tuple[tuple[int, ...], ...] = (), gates: dict[str, tuple[bool, ...]] | None = None,
+          p_joins: tuple[tuple[int, ...], ...] = ()) -> _Routing | None:
+    """Connect every net that appears in more than one diffusion region of a row, and Y everywhere,
+    with the fewest met1 shapes; None when the resources cannot. n_joins: pad columns of inputs
+    joined on the n-row met1 track (li1 drops from the pads over their gates). gates: row -> gate
+    per column (partial columns; None: every column a gate in both rows)."""
     C = len(slots["n"]) - 1
     pad_pos = {p.pos for p in pads}
-    count = {r: Counter(slots[r]) for r in ROWS}
-    contacted = {r: [s in (rails[r], out) or count[r][s] > 1 for s in slots[r]] for r in ROWS}
-    y_slots = {r: [i for i, s in enumerate(slots[r]) if s == out] for r in ROWS}
+    reg = {r: regions(slots[r], gates[r] if gates else None) for r in ROWS}
+    count = {r: Counter(net for net, _ in {(s, reg[r][i]) for i, s in enumerate(slots[r]) if s is not None})
+             for r in ROWS}
+    # one contact per region that needs one (a rail, Y, or a net in more than one region of the row),
+    # on its last slot (a region of one slot: that slot, as with full columns)
+    contacted = {r: [False] * (C + 1) for r in ROWS}
+    for r in ROWS:
+        for i, net in enumerate(slots[r]):
+            last = i == C or reg[r][i + 1] != reg[r][i]
+            if net is not None and last and (net in (rails[r], out) or count[r][net] > 1):
+                contacted[r][i] = True
+    y_slots = {r: [i for i, s in enumerate(slots[r]) if s == out and contacted[r][i]] for r in ROWS}
     y_limit = {r: contacted[r][C] and slots[r][C] != out for r in ROWS}
-    internal = [(r, net, tuple(i for i, s in enumerate(slots[r]) if s == net))
+    internal = [(r, net, tuple(i for i, s in enumerate(slots[r]) if s == net and contacted[r][i]))
                 for r in ROWS for net in sorted(count[r]) if net not in (rails[r], out) and count[r][net] > 1]
     crossable = [s for s in range(C + 1) if slots["n"][s] == out and slots["p"][s] == out
+                 and contacted["n"][s] and contacted["p"][s]
                  and (s - 1) not in pad_pos and s not in pad_pos]
     XY = C + 1                            # the Y strap's position, right of every slot
 
@@ -473,10 +549,14 @@ def route(slots: dict[str, tuple[str, ...]], pads: tuple[Pad, ...], out: str, ra
     for cols in n_joins:
         if any(contacted["n"][s] for c in cols for s in (c, c + 1)):
             return None
+    for cols in p_joins:                  # li1 rises over the p row: both slots beside uncontacted
+        if any(contacted["p"][s] for c in cols for s in (c, c + 1)):
+            return None
     best = None
     for combo in itertools.product(*(it[3] for it in items)):
         # spans in half slots: slot s -> 2s, column c -> 2c + 1, the Y strap -> 2 XY
         spans = [("n", "m1", 2 * min(cols) + 1, 2 * max(cols) + 1, "") for cols in n_joins]
+        spans += [("p", "m1_high", 2 * min(cols) + 1, 2 * max(cols) + 1, "") for cols in p_joins]
         ok = True
         for (r, net, sl, _), res in zip(items, combo):
             if res is None:
@@ -489,14 +569,15 @@ def route(slots: dict[str, tuple[str, ...]], pads: tuple[Pad, ...], out: str, ra
         if not ok:
             continue
         # li_top spans must not pass a slot whose li1 rises to the top (VPWR straps, m1_high nets)
-        high_slots = {i for i, s in enumerate(slots["p"]) if s == rails["p"]}
+        high_slots = {i for i, s in enumerate(slots["p"]) if s == rails["p"] and contacted["p"][i]}
         for (r, net, sl, _), res in zip(items, combo):
             if r == "p" and res == "m1_high":
                 high_slots |= set(sl)
+        rises = {2 * c + 1 for cols in p_joins for c in cols}
         for r, res, lo, hi, net in spans:
             if r == "p" and res == "li_top":
                 own = {i for i, s in enumerate(slots["p"]) if s == net}
-                if any(lo <= 2 * i <= hi and i not in own for i in high_slots):
+                if any(lo <= 2 * i <= hi and i not in own for i in high_slots) or any(lo <= q <= hi for q in rises):
                     ok = False
         if not ok:
             continue
@@ -516,6 +597,10 @@ def route(slots: dict[str, tuple[str, ...]], pads: tuple[Pad, ...], out: str, ra
         nodes = [(r, i) for r in ROWS for i in y_slots[r]] + ["S"]
         for nd in nodes:
             find(nd)
+        for r in ROWS:                    # one region: joined by its diffusion
+            for i, j in zip(y_slots[r], y_slots[r][1:]):
+                if reg[r][i] == reg[r][j]:
+                    union((r, i), (r, j))
         stubs = [r for r in ROWS if slots[r][C] == out]
         for r in stubs:
             union((r, C), "S")
@@ -556,55 +641,94 @@ def route(slots: dict[str, tuple[str, ...]], pads: tuple[Pad, ...], out: str, ra
 
 # --------------------------------------------------------------------------- the search
 
-def plan(cell: Cell, lim: FingerLimits, sites_of: Callable[[int, int], int]) -> Plan:
-    """The arrangement with the fewest sites that routes, then the fewest met1 shapes.
-    sites_of(columns, y_track) -> sites (from the drawing's geometry)."""
+def full_column_fingers(cell: Cell, lim: FingerLimits, K: dict[str, int]) -> dict[str, int] | None:
+    """Finger counts with both devices of every input at one count (full columns): per input the
+    fewest F >= its groups' own counts that draws every group of it; None when there is none."""
+    F: dict[str, int] = {}
+    for x in cell.inputs:
+        groups = [g for g in cell.groups if x in g.inputs]
+        f = max(K[g.name] for g in groups)
+        while f <= MAX_FINGERS and not all(g.width_steps % f == 0 and lim.lo[_row(g)] <= g.width_steps // f <= lim.hi[_row(g)]
+                                           for g in groups):
+            f += 1
+        if f > MAX_FINGERS:
+            return None
+        F[x] = f
+    out = {g.name: F[g.inputs[0]] for g in cell.groups}
+    if any(F[x] != out[g.name] for g in cell.groups for x in g.inputs):
+        return None
+    return out
+
+
+def plan(cell: Cell, lim: FingerLimits, sites_of: Callable[[int, int, int], int]) -> Plan:
+    """The arrangement with the fewest sites that routes, then the fewest met1 shapes: each group at
+    its own fewest fingers (partial columns); where no arrangement of those routes, every input's
+    devices at one finger count (full columns, the older form), when that draws.
+    sites_of(columns, y_track, widest n finger in steps) -> sites (from the drawing's geometry)."""
+    K = plan_fingers(cell, lim)
+    try:
+        return _plan(cell, lim, sites_of, K)
+    except PlanError as first:
+        K2 = full_column_fingers(cell, lim, K)
+        if K2 is None or K2 == K:
+            raise
+        try:
+            return _plan(cell, lim, sites_of, K2)
+        except PlanError:
+            raise first from None
+
+
+def _plan(cell: Cell, lim: FingerLimits, sites_of: Callable[[int, int, int], int], K: dict[str, int]) -> Plan:
     out = cell.outputs[0]
-    F = plan_fingers(cell, lim)
+    Fr = row_fingers(cell, K)
+    F = input_columns(cell, K)
     C = sum(F.values())
     rails = {r: NETWORKS[ROW_NETWORK[r]][1] for r in ROWS}
     per_w = {}
     for g in cell.groups:
         for x in g.inputs:
-            per_w[(_row(g), x)] = (g.width_steps // F[x], g.name)
+            per_w[(_row(g), x)] = (g.width_steps // K[g.name], g.name)
     p_top_ok = all(per_w[("p", x)][0] <= lim.p_top_poly for x in cell.inputs)
-    exps = {r: expansions(cell.network(ROW_NETWORK[r]), ROW_NETWORK[r], out, F) for r in ROWS}
+    exps = {r: expansions(cell.network(ROW_NETWORK[r]), ROW_NETWORK[r], out, Fr[r]) for r in ROWS}
     best = None
-    mixed_seen = False
     cache: dict = {}
-    lower = sites_of(C, C + 1)      # (no skipped track, no jutting pad on the right)
+    n_max = max(w for (r_, _), (w, _) in per_w.items() if r_ == "n")
+    lower = sites_of(C, C + 1, n_max)      # (no skipped track, no jutting pad on the right)
     order = list(cell.inputs)
     for (nd, ne), (pdsc, pe) in itertools.product(exps["n"], exps["p"]):
         starts = {r: sorted({v for e in (ne if r == "n" else pe) for v in e[1:]},
                             key=lambda v: (v != rails[r], v != out, v)) for r in ROWS}
-        for cols, ns, ps in joint_trails(ne, pe, order, starts, MAX_TRAILS):
+        for cols, ns, ps, gates in joint_trails(ne, pe, order, starts, MAX_TRAILS, F):
             sl = {"n": ns, "p": ps}
-            # where one row's finger width changes between two columns, a taller finger's source/drain
-            # needs more room than the pitch gives (lim.mixed_why): skip one track there
+            # where one row's finger width changes between two gates in neighbouring columns, a taller
+            # finger's source/drain needs more room than the pitch gives (lim.mixed_why): skip one
+            # track there (a row passing over a column has no gate there: its region is two pitches)
             col_track, t_ = [], 0
             for c in range(C):
                 t_ += 1
-                if c and not lim.mixed_ok and any(per_w[(r, cols[c - 1])][0] != per_w[(r, cols[c])][0] for r in ROWS):
+                if c and not lim.mixed_ok and any(gates[r][c - 1] and gates[r][c] and
+                                                  per_w[(r, cols[c - 1])][0] != per_w[(r, cols[c])][0] for r in ROWS):
                     t_ += 1
                 col_track.append(t_)
             track_of = lambda q, ct=col_track: 0 if q == -1 else (ct[-1] + 1 if q == C else ct[q])
-            for pads, joins in pad_choices(cols, p_top_ok, MAX_PAD_CHOICES, track_of):
+            for pads, joins in pad_choices(cols, p_top_ok, MAX_PAD_CHOICES, track_of, gates["p"]):
                 jut_right = any(p.pos == C for p in pads)
                 y_track = col_track[-1] + 1 + (1 if jut_right else 0)
-                sites = sites_of(col_track[-1], y_track)
+                sites = sites_of(col_track[-1], y_track, n_max)
                 if best is not None and sites > best[0][0]:
                     continue
                 nj = tuple(j.pads for j in joins if j.kind == "n_m1")
-                ck = (cols, ns, ps, frozenset(p.pos for p in pads), nj)
+                pj = tuple(j.pads for j in joins if j.kind == "p_m1")
+                ck = (cols, ns, ps, gates["n"], gates["p"], frozenset(p.pos for p in pads), nj, pj)
                 if ck not in cache:
-                    cache[ck] = route(sl, pads, out, rails, nj)
+                    cache[ck] = route(sl, pads, out, rails, nj, gates, pj)
                 rt = cache[ck]
                 if rt is None:
                     continue
-                met1 = rt.met1 + sum(1 for j in joins if j.kind in ("band_met1", "n_m1"))
+                met1 = rt.met1 + sum(1 for j in joins if j.kind in ("band_met1", "n_m1", "p_m1"))
                 key = (sites, met1, len(rt.crossings), sum(1 for j in joins if j.kind == "top_poly"))
                 if best is None or key < best[0]:
-                    best = (key, cols, sl, pads, joins, rt, y_track, {"n": nd, "p": pdsc}, tuple(col_track))
+                    best = (key, cols, sl, pads, joins, rt, y_track, {"n": nd, "p": pdsc}, tuple(col_track), gates)
                 if best[0][:2] == (lower, 0):
                     break
             if best is not None and best[0][:2] == (lower, 0):
@@ -613,22 +737,48 @@ def plan(cell: Cell, lim: FingerLimits, sites_of: Callable[[int, int], int]) -> 
             break
     if best is None:
         raise PlanError(f"{cell.name}: no routable arrangement of {C} columns "
-                        f"({', '.join(f'{x} x{F[x]}' for x in cell.inputs)}) with the template's routing resources")
-    key, cols, sl, pads, joins, rt, y_track, desc, col_track = best
-    fingers = {g.name: F[g.inputs[0]] for g in cell.groups}
+                        f"({', '.join(_cols_desc(x, Fr, F) for x in cell.inputs)}) with the template's routing resources")
+    key, cols, sl, pads, joins, rt, y_track, desc, col_track, gates = best
     trs = []
     k_of: Counter = Counter()
     for c, x in enumerate(cols):
         for r in ROWS:
+            if not gates[r][c]:
+                continue
             w, gname = per_w[(r, x)]
             k_of[(r, x)] += 1
             _, _, bulk, _, dname = NETWORKS[ROW_NETWORK[r]]
             trs.append(Finger(f"{dname}_{x}_{k_of[(r, x)]}", r, c, gname, sl[r][c], x, sl[r][c + 1], bulk, w))
-    return Plan(cell=cell.name, columns=tuple(cols), slots=sl,
+    return Plan(cell=cell.name, columns=tuple(cols), slots=sl, gates=dict(gates),
                 contacted={r: tuple(v) for r, v in rt.contacted.items()},
                 level={r: tuple(v) for r, v in rt.levels.items()},
-                finger_w={r: tuple(per_w[(r, x)][0] for x in cols) for r in ROWS},
-                fingers=fingers, inputs_f=dict(F), expansion=desc, pads=tuple(pads), joins=tuple(joins),
+                finger_w={r: diffusion_widths(cols, sl[r], gates[r], lambda x, r=r: per_w[(r, x)][0]) for r in ROWS},
+                fingers=dict(K), inputs_f=dict(F), expansion=desc, pads=tuple(pads), joins=tuple(joins),
                 routes=tuple(rt.routes), crossings=tuple(rt.crossings), stubs=tuple(rt.stubs),
                 col_track=col_track, y_track=y_track, y_limit=dict(rt.y_limit), sites=key[0], met1=key[1],
                 transistors=tuple(trs))
+
+
+def _cols_desc(x: str, Fr, F) -> str:
+    return f"{x} x{F[x]}" if Fr["n"][x] == Fr["p"][x] else f"{x} x{F[x]} (n {Fr['n'][x]}, p {Fr['p'][x]})"
+
+
+def diffusion_widths(cols, slots, gates, width_of) -> tuple[int, ...]:
+    """Diffusion width per column of one row: a gate's finger width; a passed-over column the widest
+    gate bounding its region (so every gate's source/drain continues at least its own width through
+    the column); 0 beyond the row's last gate."""
+    C = len(cols)
+    w = [width_of(cols[c]) if gates[c] else 0 for c in range(C)]
+    c = 0
+    while c < C:
+        if gates[c] or slots[c + 1] is None:
+            c += 1
+            continue
+        e = c
+        while e + 1 < C and not gates[e + 1] and slots[e + 2] is not None:
+            e += 1
+        bound = [w[i] for i in (c - 1, e + 1) if 0 <= i < C and gates[i]]
+        for i in range(c, e + 1):
+            w[i] = max(bound)
+        c = e + 1
+    return tuple(w)

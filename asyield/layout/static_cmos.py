@@ -138,10 +138,7 @@ def plan_cell(cell: Cell, tech: Tech, r: Rules | None = None) -> Plan:
     lim = finger_limits(tech, r)
     step = nm(tech.width_step)
     try:
-        from .plan import plan_fingers
-        F = plan_fingers(cell, lim)
-        n_top = g.nd_y0 + max(gr.width_steps // F[gr.inputs[0]] for gr in cell.groups if gr.network == "pulldown") * step
-        return make_plan(cell, lim, lambda C, yt: cell_width(tech, r, g, C, yt, n_top) // g.site)
+        return make_plan(cell, lim, lambda C, yt, n_max: cell_width(tech, r, g, C, yt, g.nd_y0 + n_max * step) // g.site)
     except PlanError as e:
         raise LayoutError(f"{cell.name}: {e}") from None
 
@@ -172,11 +169,15 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
     pad8, pad8a = r.bind("licon.8"), r.bind("licon.8a")
     npc_enc = r.bind("licon.15")
     li_half = g.li_half
-    n_w = [w * step for w in pl.finger_w["n"]]
+    n_w = [w * step for w in pl.finger_w["n"]]          # 0 beyond a row's last gate
     p_w = [w * step for w in pl.finger_w["p"]]
-    for w in n_w + p_w:
-        r.check("difftap.2b", w, what="transistor width")
-        r.check("difftap.1", w, what="diffusion width")
+    gate = pl.gates
+    for row, ws in (("n", n_w), ("p", p_w)):
+        for c, w in enumerate(ws):
+            if gate[row][c]:
+                r.check("difftap.2b", w, what="transistor width")
+            if w:
+                r.check("difftap.1", w, what="diffusion width")
     r.check("licon.11", (g.pitch - L - lic) // 2, what="diffusion licon to gate on the column pitch")
     r.check("poly.2", g.pitch - L, what="gate to gate on the column pitch")
 
@@ -213,14 +214,15 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
     pad_cols = {p.pos for p in pl.pads}
     if any(pl.contacted["p"][s] and pl.level["p"][s] == "low" and ({s - 1, s} & pad_cols) for s in range(C + 1)):
         r.bind("li.3")
-    if n_low + lic + e5c > nd_y0 + min(n_w):
-        raise LayoutError(f"licon.5c: n finger {min(n_w) / 1000:.2f} um cannot enclose its contact")
-    if p_low + lic + e5c > pd_y0 + min(p_w):
-        raise LayoutError(f"licon.5c / li.3: p finger {min(p_w) / 1000:.2f} um cannot hold its contact "
+    n_min, p_min = min(w for w in n_w if w), min(w for w in p_w if w)
+    if n_low + lic + e5c > nd_y0 + n_min:
+        raise LayoutError(f"licon.5c: n finger {n_min / 1000:.2f} um cannot enclose its contact")
+    if p_low + lic + e5c > pd_y0 + p_min:
+        raise LayoutError(f"licon.5c / li.3: p finger {p_min / 1000:.2f} um cannot hold its contact "
                           f"(licon.5c) clear of the band's li1 (li.3)")
 
     # met1 levels
-    met1_joins = any(j.kind in ("band_met1", "n_m1") for j in pl.joins)
+    met1_joins = any(j.kind in ("band_met1", "n_m1", "p_m1") for j in pl.joins)
     ct = r.bind("ct.1") if (pl.routes or met1_joins) else r.peek("ct.1")
     ct_half = up(math.ceil(ct / 2), grid)
     m1_h = nm(t["rail_met1_half"])
@@ -279,16 +281,27 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
     lic_h = up(lic / 2, grid)                                # licon centred on a grid point, rounded up
     dend = lic_h + e5a
     r.check("poly.7", (g.pitch - L) // 2 + dend, what="diffusion beyond the end gates")
+    # A row passing over a column (partial columns) continues its diffusion under it at the widest
+    # gate bounding the region (no poly crosses the row there), or has ended before it.
     for row in ("n", "p"):
         ws = widths[row]
-        for c in range(C):
+        last = max(c for c in range(C) if ws[c])
+        for c in range(last + 1):
             x0, x1 = g.slot(c), g.slot(c + 1)
             if c == 0:
                 x0 -= dend
             elif ws[c - 1] != ws[c]:
-                r.check("poly.7", g.slot(c) - g.col(c - 1) - L // 2, what="a taller finger's source/drain beyond its gate")
-                r.check("poly.4", g.slot(c) - g.col(c - 1) - L // 2, what="a taller finger's source/drain to the next poly")
-            if c == C - 1:
+                if gate[row][c - 1] and gate[row][c]:
+                    r.check("poly.7", g.slot(c) - g.col(c - 1) - L // 2, what="a taller finger's source/drain beyond its gate")
+                    r.check("poly.4", g.slot(c) - g.col(c - 1) - L // 2, what="a taller finger's source/drain to the next poly")
+                else:
+                    # a passed-over column is the wider: its diffusion beside the neighbour's poly
+                    gc, pc = (c - 1, c) if gate[row][c - 1] else (c, c - 1)
+                    if ws[gc] > ws[pc]:
+                        raise LayoutError(f"internal: a passed-over column narrower than its gate ({row} row, column {gc})")
+                    r.check("poly.4", abs(g.slot(c) - g.col(gc)) - L // 2,
+                            what="a passed-over region's diffusion to the next poly")
+            if c == last:
                 x1 += dend
             d.add("diff.drawing", x0, rows_y0[row], x1, rows_y0[row] + ws[c])
 
@@ -296,11 +309,19 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
     top_cols = {c for j in pl.joins if j.kind == "top_poly" for c in j.columns}
     bar_y1 = H - half_p2p
     bar_y0 = bar_y1 - r.bind("poly.1a") if top_cols else bar_y1
+    # a column with a gate in one row only (partial columns): its poly runs through that row and
+    # the band (pad_y0..pad_y1) and stops there, poly.4 from the other row's diffusion
     for c in range(C):
-        y1 = bar_y1 if c in top_cols else p_top[c] + endcap
+        if not gate["p"][c]:
+            if c in top_cols:
+                raise LayoutError(f"internal: column {c} has no p gate to reach the poly bar")
+            y1 = pad_y1
+        else:
+            y1 = bar_y1 if c in top_cols else p_top[c] + endcap
+        y0 = nd_y0 - endcap if gate["n"][c] else pad_y0
         if c not in top_cols and top_cols:
             r.check("poly.2", bar_y0 - y1, what="poly end cap to the poly bar above the p row")
-        d.add("poly.drawing", g.col(c) - L // 2, nd_y0 - endcap, g.col(c) + L // 2, y1)
+        d.add("poly.drawing", g.col(c) - L // 2, y0, g.col(c) + L // 2, y1)
     for j in pl.joins:
         if j.kind == "top_poly":
             d.add("poly.drawing", g.col(min(j.columns)) - L // 2, bar_y0, g.col(max(j.columns)) + L // 2, bar_y1)
@@ -354,7 +375,7 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
             return n_low
         if pl.level["p"][s] == "low":
             return p_low
-        ws = [p_w[c] for c in (s - 1, s) if 0 <= c < C]
+        ws = [p_w[c] for c in (s - 1, s) if 0 <= c < C and p_w[c]]
         return pd_y0 + min(ws) - e5c - lic
 
     for row in ("n", "p"):
@@ -530,6 +551,25 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
         b = d.add("met1.drawing", min(cxs) - ct_half - m1_enc2, mcon_y["m1"] - m1_enc, max(cxs) + ct_half + m1_enc2,
                   mcon_y["m1"] + ct + m1_enc)
         r.check("m1.6", b.w * b.h, what="n-row input join met1 area")
+
+    for j in pl.joins:
+        if j.kind != "p_m1":
+            continue
+        # li1 rises from the pads over the p row (both slots beside each uncontacted) to the met1
+        # track under the VPWR rail
+        cxs = []
+        for p in j.pads:
+            lx0, lx1, lix0, lix1 = pad_boxes[p]
+            d.add("li1.drawing", lix0, lipad_y0, lix1, mcon_y["m1_high"] + ct)
+            cx = (lx0 + lx1) // 2
+            mcon(cx, mcon_y["m1_high"])
+            cxs.append(cx)
+            for s_ in (p, p + 1):
+                r.check("li.3", abs(g.slot(s_) - cx) - (lix1 - lix0) // 2 - max(li_w, lic) // 2 + 10**6 * (not pl.contacted["p"][s_]),
+                        what="an li1 rise to a contacted slot")
+        b = d.add("met1.drawing", min(cxs) - ct_half - m1_enc2, mcon_y["m1_high"] - m1_enc, max(cxs) + ct_half + m1_enc2,
+                  mcon_y["m1_high"] + ct + m1_enc)
+        r.check("m1.6", b.w * b.h, what="p-row input join met1 area")
 
     # Pins and labels, as the hd cells carry them.
     for net, yc in (("VGND", 0), ("VPWR", H)):
