@@ -145,7 +145,9 @@ def delay_step(cell_name: str, netlist: Path | None = None) -> list[StepResult]:
     if netlist is None:
         from .extract import extracted
         netlist = extracted(cell_name, parasitics=True)
-    out = [delay_gate(fo4_delay(netlist, cell_name, spec.delay_corner, spec.vdd), spec)]
+    import dataclasses
+    cell_spec = dataclasses.replace(spec, fo4_max_ns=spec.fo4_limit_ns(load_cell(cell_name)))
+    out = [delay_gate(fo4_delay(netlist, cell_name, spec.delay_corner, spec.vdd), cell_spec)]
     for k in tech.corners:
         if k.liberty and k.name != spec.delay_corner:
             f = fo4_delay(netlist, cell_name, k, spec.vdd)

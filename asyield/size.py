@@ -107,7 +107,7 @@ def evaluate(cell: Cell, widths: dict[str, int], vdd: float, corners: tuple[Corn
     ext = extract(lay.gds, lay.top, rd / "extract", parasitics=True)
     mc = yield_at(ext.spice, c, vdd, corners, samples, seed, refs=refs)
     yg = yield_gate(mc, spec)
-    limit = spec.fo4_max_ns if fo4_max_ns is None else fo4_max_ns
+    limit = spec.fo4_limit_ns(c) if fo4_max_ns is None else fo4_max_ns
     if limit == float("inf"):
         fo4_ns, delay_ok, dwhy = float("nan"), True, "no delay limit at this supply"
     else:
@@ -341,7 +341,7 @@ def evaluate_pair(cells: dict[str, Cell], widths: dict[str, int], vdd: float, co
             return Evaluation(widths, False, f"not drawable: {e}", drawable=False)
         nets[side] = extract(lay.gds, lay.top, rd / "extract", parasitics=True).spice
         sized[side] = c
-        limit = spec.fo4_max_ns if fo4_max_ns is None else fo4_max_ns
+        limit = spec.fo4_limit_ns(c) if fo4_max_ns is None else fo4_max_ns
         if limit != float("inf"):
             f = fo4_delay(nets[side], c, tech.corner(spec.delay_corner), vdd, rd / "delay")
             dg = delay_gate(f, dc_replace(spec, fo4_max_ns=limit))

@@ -37,6 +37,12 @@ class Spec:
     def cell_name(self, cell: str) -> str:
         return f"{self.library}__{cell}"
 
+    def fo4_limit_ns(self, cell) -> float:
+        """The sizing's FO4 limit for a cell: fo4_max_ns per device on its longest series path (a
+        3-stack switches through three devices; the inverter's limit is fo4_max_ns itself)."""
+        from .topology import depth
+        return self.fo4_max_ns * max(depth(cell.pulldown), depth(cell.pullup))
+
 
 @lru_cache(maxsize=None)
 def load_spec(path: Path = SPEC_PATH) -> Spec:

@@ -30,7 +30,7 @@ def test_cell_report_is_for_the_spec(cell):
     assert r["corners"] == [c.name for c in TECH.corners]
     assert r["chosen"]["passed"] is True and r["chosen"]["yield_ok"] and r["chosen"]["delay_ok"]
     assert sized_cell(cell).widths() == r["chosen"]["widths"]
-    assert r["chosen"]["fo4_ns"] <= SPEC.fo4_max_ns
+    assert r["chosen"]["fo4_ns"] <= SPEC.fo4_limit_ns(load_cell(cell))
     if cell in REFS.values():
         assert r["chosen"]["binding_side"] == "pair"          # the references' rule: each against the other
     else:
@@ -107,6 +107,11 @@ def test_search_grows_past_a_failing_floor():
     assert res.chosen.widths["n"] > floor["n"]                   # slow nfet: the nfet grows
     for g, m in res.minimality.items():
         assert not m["passed"], (g, m)
+
+
+@pytest.mark.parametrize("cell,depth", [("inv_1", 1), ("nand2_1", 2), ("nor3_1", 3), ("aoi21_1", 2)])
+def test_delay_limit_scales_with_the_longest_series_path(cell, depth):
+    assert SPEC.fo4_limit_ns(load_cell(cell)) == SPEC.fo4_max_ns * depth
 
 
 def test_delay_limit_part_of_the_gate():
