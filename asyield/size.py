@@ -110,6 +110,10 @@ def evaluate(cell: Cell, widths: dict[str, int], vdd: float, corners: tuple[Corn
     limit = spec.fo4_limit_ns(c) if fo4_max_ns is None else fo4_max_ns
     if limit == float("inf"):
         fo4_ns, delay_ok, dwhy = float("nan"), True, "no delay limit at this supply"
+    elif not yg.passed:
+        # the candidate fails on yield already; its delay decides nothing (and the slow corner's FO4
+        # is the longest simulation of an evaluation)
+        fo4_ns, delay_ok, dwhy = float("nan"), True, "FO4 not measured (the yield gate fails)"
     else:
         fo4 = fo4_delay(ext.spice, c, tech.corner(spec.delay_corner), vdd, rd / "delay")
         dg = delay_gate(fo4, dc_replace(spec, fo4_max_ns=limit))
@@ -238,7 +242,7 @@ def _search(floors: dict[str, int], ev, area, grow, smaller, max_evals: int, who
             raise AsyError(f"sizing {who}: the floors are not drawable: {cur.why}")
         cur = min(ok, key=lambda m: area(m.widths))
     while not cur.passed:
-        cands = [w for v in cur.widths if (w := grow(cur.widths, v, max(GROW_STEPS, cur.widths[v] // 6)))]
+        cands = [w for v in cur.widths if (w := grow(cur.widths, v, max(GROW_STEPS, cur.widths[v] // 4)))]
         moves = [m for m in run_all(cands) if m.drawable]
         if not moves:
             raise AsyError(f"sizing {who}: no drawable growth from {cur.widths}: {cur.why}")
@@ -266,9 +270,10 @@ def _search(floors: dict[str, int], ev, area, grow, smaller, max_evals: int, who
     return cur, minimality, [h for h in history if h is not None]
 
 
-def _bisect_down(cur: Evaluation, v: str, run, smaller) -> Evaluation:
-    """The smallest passing drawable width of `v` below cur (others held), by bisection over the
-    drawable widths down to the floor (passing is taken as monotonic in width there)."""
+def _bisect_down(cur: Evaluation, v: str, run, smaller, k: int = 4) -> Evaluation:
+    """The smallest passing drawable width of `v` below cur (others held): a k-ary search over the
+    drawable widths down to the floor, k candidates judged side by side per step (passing is taken
+    as monotonic in width there)."""
     ladder = []
     w = cur.widths
     while True:
@@ -276,15 +281,22 @@ def _bisect_down(cur: Evaluation, v: str, run, smaller) -> Evaluation:
         if w is None:
             break
         ladder.append(w)
-    lo, hi = 0, len(ladder)           # ladder[i] descending; find the last passing index
+    lo, hi = 0, len(ladder)           # ladder[i] descending; passing ones form a prefix [0, lo)
     best = cur
     while lo < hi:
-        mid = (lo + hi) // 2
-        m = run(ladder[mid])
-        if m.passed:
-            best, lo = m, mid + 1
-        else:
-            hi = mid
+        idx = sorted({lo + (hi - lo) * (j + 1) // (k + 1) for j in range(k)} | {lo}) if hi - lo > k else \
+            list(range(lo, hi))
+        with ThreadPoolExecutor(max_workers=len(idx)) as ex:
+            res = dict(zip(idx, ex.map(lambda i: run(ladder[i]), idx)))
+        passing = [i for i in idx if res[i].passed]
+        failing = [i for i in idx if not res[i].passed]
+        if passing:
+            best = res[max(passing)]
+            lo = max(passing) + 1
+        if failing:
+            hi = min([i for i in failing if i >= lo], default=hi)
+        if not passing and failing:
+            hi = min(failing)
     return best
 
 
@@ -341,16 +353,19 @@ def evaluate_pair(cells: dict[str, Cell], widths: dict[str, int], vdd: float, co
             return Evaluation(widths, False, f"not drawable: {e}", drawable=False)
         nets[side] = extract(lay.gds, lay.top, rd / "extract", parasitics=True).spice
         sized[side] = c
+    refs = references(nets, sized)
+    mc = worst(pair_corners(vdd, corners, samples, seed, refs, label=f"{tag}_{vdd:g}_{samples}"))
+    yg = yield_gate(mc, spec)
+    for side, name in names.items():
+        c = sized[side]
         limit = spec.fo4_limit_ns(c) if fo4_max_ns is None else fo4_max_ns
-        if limit != float("inf"):
-            f = fo4_delay(nets[side], c, tech.corner(spec.delay_corner), vdd, rd / "delay")
+        if limit != float("inf") and yg.passed:       # a failing candidate's delay decides nothing
+            f = fo4_delay(nets[side], c, tech.corner(spec.delay_corner), vdd,
+                          run_dir(name, "size", f"pair_{tag}") / "delay")
             dg = delay_gate(f, dc_replace(spec, fo4_max_ns=limit))
             fo4s.append(f.worst_ns)
             delay_ok &= dg.passed
             whys.append(f"{name}: {dg.why}")
-    refs = references(nets, sized)
-    mc = worst(pair_corners(vdd, corners, samples, seed, refs, label=f"{tag}_{vdd:g}_{samples}"))
-    yg = yield_gate(mc, spec)
     return Evaluation(widths, yg.passed and delay_ok, "; ".join([yg.why] + whys), drawable=True,
                       snm_ratio=mc.estimator, fails=mc.fails, samples=samples, worst_corner=mc.corner,
                       worst_condition=mc.condition, binding_side=mc.side, binding_reference=mc.reference,
