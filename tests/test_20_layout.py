@@ -226,8 +226,12 @@ def test_binding_and_checked_rules_partition_the_table():
     assert {"licon.5a", "poly.8", "lvtn.4b", "lvtn.9", "licon.15"} <= used
     assert "licon.11" in checked           # the column pitch is the track pitch, with slack to licon.11
     assert used | checked <= set(T.rules)
-    # a cell routed on met1 binds the met1 rules
-    assert {"m1.1", "m1.2", "m1.4", "m1.5", "ct.1"} <= rules_used(load_cell("nand2_1"))
+    # a cell routed on met1 binds the met1 enclosures and checks met1 width and spacing; the track
+    # under VPWR (a p-row input join) sits at m1.2 from the rail
+    nand2 = load_cell("nand2_1")
+    assert {"m1.4", "m1.5", "ct.1"} <= rules_used(nand2)
+    assert {"m1.1", "m1.2"} <= rules_checked(nand2)
+    assert "m1.2" in rules_used(load_cell("aoi21_1").with_widths({"p_b": 134}))
 
 
 def test_edge_rules_halve_onto_the_grid():

@@ -410,8 +410,11 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
     lt_y0 = lt_y1 - li_w
     m1_enc, m1_enc2 = (r.bind("m1.4"), r.bind("m1.5")) if (pl.routes or met1_joins) else (0, 0)
     if any(rt.resource in ("m1", "m1_low", "m1_high") for rt in pl.routes) or met1_joins:
-        m1_sp = r.bind("m1.2")
-        r.bind("m1.1")
+        # m1.2 sets the track under VPWR (where a route or an input join uses it); elsewhere the
+        # met1 shapes have slack to it, and every met1 shape (ct.1 plus two enclosures) to m1.1
+        high = any(rt.resource == "m1_high" for rt in pl.routes) or any(j.kind == "p_m1" for j in pl.joins)
+        m1_sp = r.bind("m1.2") if high else r.peek("m1.2")
+        r.check("m1.1", ct + 2 * min(m1_enc, m1_enc2), what="met1 track and jog width")
         m1_high_y1 = H - m1_h - m1_sp
         r.check("m1.2", m1_y["m1"][0] - m1_enc - m1_h, what="n-row met1 track to the VGND rail")
     mcon_y = {"m1": m1_y["m1"][0], "m1_low": m1_y["m1_low"][0], "m1_high": m1_high_y1 - m1_enc - ct}
