@@ -1,12 +1,16 @@
 """The one-page datasheet views/datasheets/<cell>.md: our cell beside the kit's equivalent
-(sky130_fd_sc_hd__<cell>) simulated at the same supply on the same bench.
+(sky130_fd_sc_hd__<kit cell>; spec/library.toml [datasheet] kit maps names that differ, e.g. our
+aoi21_1 is the kit's a21oi_1) simulated at the same supply on the same bench.
 
 The bench is the characteriser (asyield.characterise) at one stated point (the spec's SDC input
 transition and output load) at every Liberty corner, run on both cells' Magic extractions with
 parasitics: ours from asyield.extract, the kit's from its own GDS (the kit's SPICE netlists carry
 no drain/source areas, AD/AS/PD/PS = 0, which would give each junction ngspice's fixed 1e-14 A;
 extracting the kit layout gives it real areas and wiring, the same treatment as ours).
-Monte Carlo figures are read from the committed reports (reports/<cell>/sizing.toml, mc.md).
+Rows per input pin (its arc to the output, the other inputs at their sensitising values as in the
+Liberty `when`), leakage per input state and its mean, area.
+Our Monte Carlo figures are read from the committed reports (reports/<cell>/sizing.toml, mc.md);
+the kit cell's come from asyield.kitcells.kit_mc (cached in build/_kit/mc, independent of our cell).
 """
 from __future__ import annotations
 
@@ -14,20 +18,17 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-import gdstk
-
 from . import liberty
-from .characterise import Conditions, CornerChar, Dut, characterise, dut, liberty_corners
-from .errors import InputError
-from .extract import extract
-from .paths import REPO, hd, run_dir, write_atomic
+from .characterise import (Conditions, CornerChar, Dut, _states, characterise, dut, liberty_corners,
+                           when_text)
+from .errors import AsyError, InputError
+from .kitcells import COLD_BATCH, KIT_LIBERTY, KitMc, kit_cell, kit_full, kit_mc, kit_netlist
+from .paths import REPO, hd, write_atomic
 from .spec import load_spec
 from .tech import load_tech
-from .topology import load_cell
+from .topology import Cell, load_cell
 
 STEP = "datasheet"
-KIT_LIB = "sky130_fd_sc_hd"
-KIT_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"    # only its cell area is read
 REPORTS = REPO / "reports"
 DATASHEETS = REPO / "views" / "datasheets"
 # Below about 1e-16 W (2e-16 A at 0.5 V) the simulation does not resolve leakage: the kit inv_1
@@ -37,25 +38,17 @@ LEAK_FLOOR_PW = 1e-4
 
 
 def kit_name(cell_name: str) -> str:
-    return f"{KIT_LIB}__{cell_name}"
+    """The kit cell our cell is shown beside (spec [datasheet] kit mapping, default the same name)."""
+    return kit_full(kit_cell(cell_name))
 
 
 def kit_dut(cell_name: str) -> Dut:
-    """The kit cell extracted by Magic with parasitics from its GDS (one-cell GDS written first)."""
+    """The kit cell extracted by Magic with parasitics from its GDS (asyield.kitcells.kit_netlist),
+    ports in our cell's pin order."""
     cell = load_cell(cell_name)
     top = kit_name(cell_name)
-    d = run_dir(cell_name, STEP, "kit_extract")
-    lib = gdstk.read_gds(str(hd("gds", f"{KIT_LIB}.gds")))
-    found = [c for c in lib.cells if c.name == top]
-    if not found:
-        raise InputError(hd("gds", f"{KIT_LIB}.gds"), top, "no such cell in the kit GDS")
-    one = gdstk.Library(name=top, unit=lib.unit, precision=lib.precision)
-    for c in [found[0], *found[0].dependencies(True)]:
-        one.add(c)
-    gds = d / f"{top}.gds"
-    one.write_gds(str(gds))
-    res = extract(gds, top, d, parasitics=True, ports=cell.pins)
-    return Dut(cell, res.spice, top, f"Magic extraction with parasitics of the kit's {top} layout")
+    net = kit_netlist(kit_cell(cell_name), cell.pins)
+    return Dut(cell, net, top, f"Magic extraction with parasitics of the kit's {top} layout")
 
 
 def point_conditions(spec=None) -> list[Conditions]:
@@ -66,27 +59,53 @@ def point_conditions(spec=None) -> list[Conditions]:
             for c in liberty_corners(s)]
 
 
+def state_text(state: dict[str, bool]) -> str:
+    """{'A': False, 'B': True} -> 'A = 0, B = 1'."""
+    return ", ".join(f"{p} = {int(v)}" for p, v in state.items())
+
+
+def arc_text(pin: str, out: str, when: dict[str, bool]) -> str:
+    """'A1->Y (A2=1 B1=0)': the arc and the other inputs' sensitising values (its Liberty `when`)."""
+    cond = " ".join(f"{p}={int(v)}" for p, v in when.items())
+    return f"{pin}->{out}" + (f" ({cond})" if cond else "")
+
+
 @dataclass(frozen=True)
-class Figures:
-    """One cell at one corner at the stated point."""
-    tplh_ns: float
-    tphl_ns: float
-    rise_tr_ns: float
-    fall_tr_ns: float
-    cap_rise_ff: float
-    cap_fall_ff: float
-    leak_pw: dict[str, float]
-    leak_mean_pw: float
-    energy_fj: float             # per output cycle (rise + fall), cell plus load: rise_power + fall_power + C_L VDD^2
+class Row:
+    key: str
+    label: str
+    unit: str
+    value: float
 
 
-def figures(ch: CornerChar) -> Figures:
-    a = ch.arcs[0]
+def rows(ch: CornerChar, cell: Cell) -> list[Row]:
+    """The figures of one cell at one corner at the stated point: per input pin (its arc to the
+    output with the other inputs at their sensitising values) delay rise/fall, output transitions,
+    input capacitance rise/fall and energy per output cycle (cell + load: rise_power + fall_power +
+    C_L VDD^2); then leakage per input state and its mean."""
+    out: list[Row] = []
     cl = ch.loads_pf[0] * 1e-12
-    e = (a.rise_power[0][0] + a.fall_power[0][0]) * 1e-12 + cl * ch.vdd ** 2
-    return Figures(a.cell_rise[0][0], a.cell_fall[0][0], a.rise_transition[0][0], a.fall_transition[0][0],
-                   a.cap_in_rise[0][0] * 1e3, a.cap_in_fall[0][0] * 1e3, dict(ch.leakage_pw),
-                   ch.cell_leakage_pw, e * 1e15)
+    for a in ch.arcs:
+        arc = arc_text(a.pin, a.output, a.when)
+        e = (a.rise_power[0][0] + a.fall_power[0][0]) * 1e-12 + cl * ch.vdd ** 2
+        out += [Row(f"tplh_{a.pin}", f"delay {arc}, output rising (cell_rise)", "ns", a.cell_rise[0][0]),
+                Row(f"tphl_{a.pin}", f"delay {arc}, output falling (cell_fall)", "ns", a.cell_fall[0][0]),
+                Row(f"rise_tr_{a.pin}", f"output rise transition {arc} (20-80 %)", "ns", a.rise_transition[0][0]),
+                Row(f"fall_tr_{a.pin}", f"output fall transition {arc} (20-80 %)", "ns", a.fall_transition[0][0]),
+                Row(f"cap_rise_{a.pin}", f"input capacitance {a.pin}, rising", "fF", a.cap_in_rise[0][0] * 1e3),
+                Row(f"cap_fall_{a.pin}", f"input capacitance {a.pin}, falling", "fF", a.cap_in_fall[0][0] * 1e3),
+                Row(f"energy_{a.pin}", f"energy per output cycle {arc} (cell + load)", "fJ", e * 1e15)]
+    pins = {a.pin for a in ch.arcs}
+    missing = [p for p in cell.inputs if p not in pins]
+    if missing:
+        raise AsyError(f"{ch.subckt} at {ch.name}: no arc from input(s) {missing}")
+    for st in _states(cell):
+        key = when_text(st)
+        if key not in ch.leakage_pw:
+            raise AsyError(f"{ch.subckt} at {ch.name}: no leakage for state {key}")
+        out.append(Row(f"leak_{key}", f"leakage, {state_text(st)}", "pW", ch.leakage_pw[key]))
+    out.append(Row("leak_mean", "leakage, mean of the states", "pW", ch.cell_leakage_pw))
+    return out
 
 
 def mc_summary(cell_name: str) -> list[str]:
@@ -124,21 +143,8 @@ def mc_summary(cell_name: str) -> list[str]:
 
 
 def kit_area(cell_name: str) -> float:
+    """The kit cell's area from its Liberty."""
     return liberty.read_cell(hd("lib", KIT_LIBERTY), kit_name(cell_name)).num("area")
-
-
-ROWS = (  # key, label, unit, how to get it from Figures
-    ("tplh", "delay A->Y, output rising (cell_rise)", "ns", lambda f: f.tplh_ns),
-    ("tphl", "delay A->Y, output falling (cell_fall)", "ns", lambda f: f.tphl_ns),
-    ("rise_tr", "output rise transition (20-80 %)", "ns", lambda f: f.rise_tr_ns),
-    ("fall_tr", "output fall transition (20-80 %)", "ns", lambda f: f.fall_tr_ns),
-    ("cap_rise", "input capacitance A, rising", "fF", lambda f: f.cap_rise_ff),
-    ("cap_fall", "input capacitance A, falling", "fF", lambda f: f.cap_fall_ff),
-    ("leak_a0", "leakage, A = 0", "pW", lambda f: f.leak_pw["!A"]),
-    ("leak_a1", "leakage, A = 1", "pW", lambda f: f.leak_pw["A"]),
-    ("leak_mean", "leakage, mean of the states", "pW", lambda f: f.leak_mean_pw),
-    ("energy", "energy per output cycle (cell + load)", "fJ", lambda f: f.energy_fj),
-)
 
 
 def _g(x: float) -> str:
@@ -151,36 +157,66 @@ def _cell_text(unit: str, x: float) -> str:
     return _g(x)
 
 
+def kit_mc_lines(r: KitMc) -> list[str]:
+    """The kit cell's Monte Carlo line(s) for the Yield section."""
+    w = r.worst
+    corners = ", ".join(c.corner for c in r.corners)
+    return [f"- Kit cell {r.kit_cell}, judged like ours in its own library (`asyield.kitcells.kit_mc`): against "
+            f"{r.references[0]} (V_IH side) and {r.references[1]} (V_IL side), inputs "
+            + ("tied" if r.conditions == ("tied",) else f"tied and each alone at each sensitising value of the others "
+               f"({len(r.conditions)} conditions)")
+            + f"; {r.samples} samples per corner (seed {r.seed}, the kit's `<section>_mm` copies, {r.batch} a deck, {COLD_BATCH} below 0 C) "
+            f"at {corners}; worst corner {w.corner} (kit section {w.section}_mm, {w.temp:g} C), condition {w.condition}: "
+            f"{w.fails} failures in {w.samples} samples, SNM mean {w.mean * 1e3:.1f} mV, sd {w.sd * 1e3:.2f} mV, "
+            f"mean/sd {w.estimator:.2f}."]
+
+
 def datasheet_text(cell_name: str, ours: dict[str, CornerChar], kit: dict[str, CornerChar],
-                   area_um2: float) -> str:
+                   area_um2: float, kit_yield: KitMc) -> str:
     spec = load_spec()
     cell = load_cell(cell_name)
     corners = list(ours)
     s0 = next(iter(ours.values()))
+    kn = kit_name(cell_name)
+    mapping = (f"The kit's {kn} is our {cell_name} (spec/library.toml [datasheet] kit)."
+               if kit_cell(cell_name) != cell_name else f"Beside the kit's {kn}.")
     lines = [f"# {spec.cell_name(cell_name)}", "",
-             f"{cell.description} Function `{cell.function}`. Generated by `asyield.datasheet` "
+             f"{cell.description} Function `{cell.function}`. {mapping} Generated by `asyield.datasheet` "
              "(`write_datasheet`); do not edit.", "",
              f"Supply {s0.vdd:.2f} V{' (provisional, see UNMET.md)' if spec.vdd_provisional else ''}. "
              f"Each figure at input transition {s0.slews_ns[0]:g} ns and load {s0.loads_pf[0] * 1e3:g} fF "
              "(the spec's SDC values), from the same ngspice bench (asyield.characterise) for both cells: "
-             "delay 50 %-50 %, linear input ramp, leakage = VPWR current x VDD per input state.", "",
-             f"| figure | unit | " + " | ".join(f"ours {c} | {kit_name(cell_name)} {c}" for c in corners) + " |",
+             "delay 50 %-50 %, linear input ramp, one arc per input pin with the other inputs at their "
+             "sensitising values (the Liberty `when`, shown in brackets), leakage = VPWR current x VDD per "
+             "input state, energy per output cycle = rise_power + fall_power + C_L VDD^2 of the arc.", "",
+             f"| figure | unit | " + " | ".join(f"ours {c} | {kn} {c}" for c in corners) + " |",
              "|---|---|" + "---|---|" * len(corners)]
     lines.append(f"| area | um2 | " + " | ".join(f"{_g(area_um2)} | {_g(kit_area(cell_name))}" for _ in corners) + " |")
     sized = _sized(cell_name)
-    fo = {c: figures(ours[c]) for c in corners}
-    fk = {c: figures(kit[c]) for c in corners}
-    for key, label, unit, get in ROWS:
-        lines.append(f"| {label} | {unit} | " + " | ".join(f"{_cell_text(unit, get(fo[c]))} | {_cell_text(unit, get(fk[c]))}"
-                                                           for c in corners) + " |")
-    lines += ["", "## Yield", ""] + mc_summary(cell_name)
+    ro = {c: rows(ours[c], cell) for c in corners}
+    rk = {c: rows(kit[c], cell) for c in corners}
+    for i, r0 in enumerate(ro[corners[0]]):
+        for c in corners:
+            if ro[c][i].label != r0.label or rk[c][i].label != r0.label:
+                raise AsyError(f"{cell_name}: rows differ between columns at {c}: {r0.label!r}")
+        lines.append(f"| {r0.label} | {r0.unit} | " + " | ".join(
+            f"{_cell_text(r0.unit, ro[c][i].value)} | {_cell_text(r0.unit, rk[c][i].value)}" for c in corners) + " |")
+    lines += ["", "## Yield", "", "Ours:", ""] + mc_summary(cell_name)
+    lines += ["", "The kit's:", ""] + kit_mc_lines(kit_yield)
     lines += ["", "## How", "",
               f"- Ours: {s0.source} (`{s0.netlist}`), devices "
-              + ", ".join(f"{load_tech().devices[g.device].model} W {sized.width_um(g.name)} um"
+              + ", ".join(f"{load_tech().devices[g.device].model} W {sized.width_um(g.name)} um ({g.name})"
                           for g in sized.groups) + ".",
               f"- Kit: {next(iter(kit.values())).source}. The kit's SPICE/CDL netlists carry AD/AS/PD/PS = 0 "
               "(ngspice would then give every junction a fixed 1e-14 A); the extraction gives the kit cell "
-              "real junction areas and wiring parasitics, as ours has.",
+              "real junction areas and wiring parasitics, as ours has. Its area is the kit Liberty's.",
+              "- Our Monte Carlo lines are the committed reports' (reports/<cell>/sizing.toml, mc.md), judged "
+              "as those reports state; the kit cell's are computed here, against the kit's own references.",
+              f"- Kit Monte Carlo: the kit cell and the references are the kit GDS extractions; the kit's models "
+              "(nfet_01v8, pfet_01v8_hvt) carry mismatch the delvto-alter method cannot take, so each sample is "
+              "its own instance in the kit's `<section>_mm` deck; failures are SNM <= 0 or a butterfly without "
+              "two lobes; per sample the smaller SNM of the two butterflies counts, per corner the worst input "
+              "condition, over corners the most failures then the lowest SNM mean/sd.",
               f"- Leakage below {LEAK_FLOOR_PW:g} pW (2e-16 A) is under what the simulation resolves (the kit "
               "inv_1 at ss -40 C gives a negative supply current there, whatever gmin and abstol).",
               "- Corners: " + "; ".join(f"{c}: kit model section {ours[c].section}, {ours[c].temp:g} C" for c in corners) + ".",
@@ -202,10 +238,12 @@ def simulate(cell_name: str, pool: int | None = None) -> tuple[dict[str, CornerC
 
 
 def write_datasheet(cell_name: str, pool: int | None = None, out_dir: Path | None = None) -> Path:
-    """Simulate both cells and write views/datasheets/<cell>.md (atomically); return its path."""
+    """Simulate both cells, run (or read from build/ its cache) the kit cell's Monte Carlo, and
+    write views/datasheets/<cell>.md (atomically); return its path."""
     from .characterise import cell_area
+    area = cell_area(_sized(cell_name))        # our layout first: a cell that cannot be drawn fails here
     ours, kit = simulate(cell_name, pool)
-    text = datasheet_text(cell_name, ours, kit, cell_area(_sized(cell_name)))
+    text = datasheet_text(cell_name, ours, kit, area, kit_mc(cell_name))
     return write_atomic((out_dir or DATASHEETS) / f"{cell_name}.md", text)
 
 

@@ -1,12 +1,15 @@
 """The library specification (spec/library.toml): supply, yield target, delay limit, SDC, limits."""
 from __future__ import annotations
 
-from dataclasses import dataclass
+import re
+
+from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 from typing import Any
 
 from .data import check_keys, load_toml, number
+from .errors import InputError
 from .paths import REPO
 
 SPEC_PATH = REPO / "spec" / "library.toml"
@@ -29,6 +32,7 @@ class Spec:
     char: dict[str, Any]
     sdc: dict[str, float]
     path: Path
+    kit_cells: dict[str, str] = field(default_factory=dict)   # [datasheet] kit: our cell -> kit cell (default: same name)
 
     def cell_name(self, cell: str) -> str:
         return f"{self.library}__{cell}"
@@ -37,7 +41,8 @@ class Spec:
 @lru_cache(maxsize=None)
 def load_spec(path: Path = SPEC_PATH) -> Spec:
     doc = load_toml(path, "asyield.spec/1")
-    check_keys(path, "top", doc, {"schema", "library", "kit", "supply", "yield", "delay", "char", "sdc"})
+    check_keys(path, "top", doc, {"schema", "library", "kit", "supply", "yield", "delay", "char", "sdc"},
+               {"datasheet"})
     s, y, d = doc["supply"], doc["yield"], doc["delay"]
     check_keys(path, "supply", s, {"vdd", "provisional"})
     check_keys(path, "yield", y, {"target", "snm_sigma", "max_fail_fraction", "ci_samples", "full_samples",
@@ -47,6 +52,7 @@ def load_spec(path: Path = SPEC_PATH) -> Spec:
                                            "max_transition_ns", "max_capacitance_pf"})
     check_keys(path, "sdc", doc["sdc"], {"clock_period_ns", "input_delay_ns", "output_delay_ns",
                                          "input_transition_ns", "output_load_pf", "derate_late", "derate_early"})
+    kit_cells = _kit_cells(path, doc.get("datasheet", {"kit": {}}))
     return Spec(library=doc["library"], vdd=number(path, "supply.vdd", s["vdd"]),
                 vdd_provisional=bool(s["provisional"]),
                 yield_target=number(path, "yield.target", y["target"]),
@@ -55,4 +61,25 @@ def load_spec(path: Path = SPEC_PATH) -> Spec:
                 ci_samples=int(y["ci_samples"]), full_samples=int(y["full_samples"]), seed=int(y["seed"]),
                 sweep_temps=tuple(float(t) for t in y["sweep_temps"]),
                 delay_corner=d["corner"], fo4_max_ns=number(path, "delay.fo4_max_ns", d["fo4_max_ns"]),
-                char=doc["char"], sdc={k: float(v) for k, v in doc["sdc"].items()}, path=path)
+                char=doc["char"], sdc={k: float(v) for k, v in doc["sdc"].items()}, path=path,
+                kit_cells=kit_cells)
+
+
+def _kit_cells(path: Path, ds) -> dict[str, str]:
+    """[datasheet] kit = { <our cell> = "<kit cell without the sky130_fd_sc_hd__ prefix>" }: the kit
+    cell each datasheet (and its kit Monte Carlo) sits beside; a cell not listed maps to its own name.
+    Keys must be cells of the library (cells/<cell>/topology.toml); whether the kit has the named
+    cell is checked where the kit is read (asyield.kitcells.kit_cell)."""
+    from .topology import cell_names
+    check_keys(path, "datasheet", ds, {"kit"})
+    kc = ds["kit"]
+    if not isinstance(kc, dict):
+        raise InputError(path, "datasheet.kit", f"must be a table of cell = \"kit cell\", found {kc!r}")
+    known = set(cell_names())
+    for k, v in kc.items():
+        if k not in known:
+            raise InputError(path, f"datasheet.kit.{k}", f"{k!r} is not a cell of the library "
+                             f"(cells: {', '.join(sorted(known))})")
+        if not isinstance(v, str) or not re.fullmatch(r"[a-z0-9_]+", v):
+            raise InputError(path, f"datasheet.kit.{k}", f"must be a kit cell name such as \"a21oi_1\", found {v!r}")
+    return dict(kc)

@@ -2,6 +2,8 @@
 Each returns the list of differences, each naming the entry, so a test can assert on it."""
 from __future__ import annotations
 
+import itertools
+
 from asyield import liberty as L
 
 from .inverter import Result
@@ -91,26 +93,49 @@ def limits_vs_bench(lib: L.Group, cell: str, res_max: Result, max_transition_ns:
     return bad
 
 
-DATASHEET_ROWS = {  # row label -> (unit scale to the bench's SI value, how to read a Result)
-    "delay A->Y, output rising (cell_rise)": (1.0, lambda r: r.output_rise().delay_ns),
-    "delay A->Y, output falling (cell_fall)": (1.0, lambda r: r.output_fall().delay_ns),
-    "output rise transition (20-80 %)": (1.0, lambda r: r.output_rise().transition_ns),
-    "output fall transition (20-80 %)": (1.0, lambda r: r.output_fall().transition_ns),
-    "input capacitance A, rising": (1e-15, lambda r: r.rise_in.charge_c / r.case.vdd),
-    "input capacitance A, falling": (1e-15, lambda r: r.fall_in.charge_c / r.case.vdd),
-    "leakage, A = 0": (1e-12, lambda r: r.leak_w["!A"]),
-    "leakage, A = 1": (1e-12, lambda r: r.leak_w["A"]),
-    "leakage, mean of the states": (1e-12, lambda r: sum(r.leak_w.values()) / len(r.leak_w)),
-    "energy per output cycle (cell + load)": (
-        1e-15, lambda r: r.rise_in.internal_j + r.fall_in.internal_j + r.case.load_pf * 1e-12 * r.case.vdd ** 2),
-}
+def arc_label(pin: str, out: str, held: dict[str, bool]) -> str:
+    cond = " ".join(f"{x}={int(v)}" for x, v in held.items())
+    return f"{pin}->{out}" + (f" ({cond})" if cond else "")
 
 
-def datasheet_vs_bench(table: dict, column: str, res: Result) -> list[str]:
-    """One column of a datasheet (read by asyield.datasheet.read_datasheet) against the bench:
-    5 % (or 2 ps); leakage shown as an upper bound must be below it on the bench too."""
+def datasheet_rows(inputs: tuple[str, ...], out: str, held: dict[str, dict[str, bool]]) -> dict:
+    """Row label -> (unit scale to the bench's SI value, how to read {pin: Result}) for a cell with
+    these inputs, `held[pin]` the other inputs' values on pin's arc."""
+    rows = {}
+    for p in inputs:
+        arc = arc_label(p, out, held[p])
+        rows.update({
+            f"delay {arc}, output rising (cell_rise)": (1.0, lambda r, p=p: r[p].output_rise().delay_ns),
+            f"delay {arc}, output falling (cell_fall)": (1.0, lambda r, p=p: r[p].output_fall().delay_ns),
+            f"output rise transition {arc} (20-80 %)": (1.0, lambda r, p=p: r[p].output_rise().transition_ns),
+            f"output fall transition {arc} (20-80 %)": (1.0, lambda r, p=p: r[p].output_fall().transition_ns),
+            f"input capacitance {p}, rising": (1e-15, lambda r, p=p: r[p].rise_in.charge_c / r[p].case.vdd),
+            f"input capacitance {p}, falling": (1e-15, lambda r, p=p: r[p].fall_in.charge_c / r[p].case.vdd),
+            f"energy per output cycle {arc} (cell + load)": (
+                1e-15, lambda r, p=p: (r[p].rise_in.internal_j + r[p].fall_in.internal_j
+                                       + r[p].case.load_pf * 1e-12 * r[p].case.vdd ** 2)),
+        })
+    first = inputs[0]
+    for bits in itertools.product((False, True), repeat=len(inputs)):
+        st = dict(zip(inputs, bits))
+        name = "&".join(x if st[x] else f"!{x}" for x in inputs)
+        label = "leakage, " + ", ".join(f"{x} = {int(v)}" for x, v in st.items())
+        rows[label] = (1e-12, lambda r, name=name: r[first].leak_w[name])
+    rows["leakage, mean of the states"] = (1e-12, lambda r: sum(r[first].leak_w.values()) / len(r[first].leak_w))
+    return rows
+
+
+def datasheet_vs_bench(table: dict, column: str, res: dict[str, Result], rows: dict) -> list[str]:
+    """One column of a datasheet (read by asyield.datasheet.read_datasheet) against the bench runs
+    (one per input pin), row by row (datasheet_rows): 5 % (or 2 ps); leakage shown as an upper bound
+    must be below it on the bench too; every leakage state agrees between the arcs' runs."""
     bad = []
-    for row, (scale, get) in DATASHEET_ROWS.items():
+    first = next(iter(res.values()))
+    for p, r in res.items():
+        for st, w in r.leak_w.items():
+            if not _near(w, first.leak_w[st], REL, LEAK_FLOOR_W):
+                bad.append(f"bench leakage {st}: {w:.4g} W on arc {p}, {first.leak_w[st]:.4g} W on the first")
+    for row, (scale, get) in rows.items():
         if (row, column) not in table:
             bad.append(f"{row} / {column}: missing")
             continue

@@ -1,8 +1,10 @@
-"""Independent bench for a one-input cell (inv_1 and the kit's inv_1).
+"""Independent bench for a single-output cell (inv_1 and the kit's inv_1; nand/nor/aoi and the
+kit's equivalents): one arc at a time, the switching input `pin` ramped and the other inputs held
+at the values the caller gives (`held`: the arc's sensitising values, as a Liberty `when`).
 
-One ngspice deck per (netlist, corner) holds separate copies of the cell, each with its own
+One ngspice deck per (netlist, corner, arc) holds separate copies of the cell, each with its own
 supply source: one driven by a rising input ramp, one by a falling ramp (each with its own load),
-one held at input 0 and one at input 1 (leakage). One transient run, `wrdata` of every node and
+and one held at each input state (leakage, every state of the inputs). One transient run, `wrdata` of every node and
 supply current, and all figures measured here in numpy:
 - crossings by linear interpolation of the waveforms;
 - the input charge by an integrator in the circuit (a current-controlled current source copying
@@ -15,6 +17,7 @@ run fails loudly when an output has not settled.
 """
 from __future__ import annotations
 
+import itertools
 import os
 import subprocess
 from dataclasses import dataclass
@@ -41,6 +44,9 @@ class Case:
     lo: float = 0.2            # slew thresholds (fractions of VDD), read from the Liberty under test
     hi: float = 0.8
     mid: float = 0.5           # delay threshold
+    inputs: tuple[str, ...] = ("A",)           # input pins, in the order state names use
+    pin: str = "A"                             # the input that switches
+    held: tuple[tuple[str, bool], ...] = ()    # the other inputs' values during the arc
 
 
 @dataclass(frozen=True)
@@ -59,7 +65,7 @@ class Result:
     case: Case
     rise_in: Edge              # the input rises
     fall_in: Edge
-    leak_w: dict[str, float]   # "!A" / "A" -> W
+    leak_w: dict[str, float]   # state name ("!A", "A", "A&!B" ...) -> W
 
     def output_rise(self) -> Edge:
         return self.rise_in if self.rise_in.output_rises else self.fall_in
@@ -75,13 +81,32 @@ def _pdk() -> Path:
     return Path(root) / "sky130A"
 
 
-def _inst(name: str, c: Case, a: str, p: str, y: str) -> str:
-    conn = {"VGND": "0", "VNB": "0", "VPB": p, "VPWR": p}
-    nets = [conn.get(x, a if x == "A" else y) for x in c.pins]
+def state_name(state: dict[str, bool], inputs: tuple[str, ...]) -> str:
+    """{'A': True, 'B': False} -> 'A&!B' (inputs in the given order)."""
+    return "&".join(x if state[x] else f"!{x}" for x in inputs)
+
+
+def states(inputs: tuple[str, ...]) -> list[dict[str, bool]]:
+    return [dict(zip(inputs, bits)) for bits in itertools.product((False, True), repeat=len(inputs))]
+
+
+def _inst(name: str, c: Case, inputs: dict[str, str], p: str, y: str) -> str:
+    conn = {"VGND": "0", "VNB": "0", "VPB": p, "VPWR": p, **inputs}
+    nets = [conn.get(x, y) for x in c.pins]
     return f"X{name} {' '.join(nets)} {c.subckt}"
 
 
+def _check(c: Case) -> None:
+    held = dict(c.held)
+    if c.pin not in c.inputs or set(held) != set(c.inputs) - {c.pin}:
+        raise ValueError(f"case: pin {c.pin} and held {sorted(held)} do not cover the inputs {c.inputs}")
+    if any(x not in c.pins for x in c.inputs):
+        raise ValueError(f"case: inputs {c.inputs} not all among the ports {c.pins}")
+
+
 def deck(c: Case, out: str) -> str:
+    _check(c)
+    held = dict(c.held)
     ramp = c.slew_ns * 1e-9 / (c.hi - c.lo)
     td = 0.02 * c.window_s
     v = c.vdd
@@ -97,13 +122,16 @@ def deck(c: Case, out: str) -> str:
               f"F{tag} 0 q{tag} Vi{tag} 1",
               f"Cq{tag} q{tag} 0 {INTEGRATOR_C}",
               f"Rq{tag} q{tag} 0 {INTEGRATOR_R}",
-              _inst(tag, c, f"a{tag}", f"p{tag}", f"y{tag}"),
+              _inst(tag, c, {c.pin: f"a{tag}", **{x: (f"p{tag}" if b else "0") for x, b in held.items()}},
+                    f"p{tag}", f"y{tag}"),
               f"Cl{tag} y{tag} 0 {c.load_pf}p"]
-    for tag, va in (("0", 0.0), ("1", v)):
-        L += [f"Vp{tag} p{tag} 0 {v}", f"Va{tag} a{tag} 0 {va}", _inst(tag, c, f"a{tag}", f"p{tag}", f"y{tag}")]
-    L += [".control", "op", "wrdata leak.dat i(vp0) i(vp1)",
+    for k, st in enumerate(states(c.inputs)):
+        L += [f"Vp{k} p{k} 0 {v}", _inst(f"s{k}", c, {x: (f"p{k}" if b else "0") for x, b in st.items()},
+                                         f"p{k}", f"y{k}")]
+    leak = " ".join(f"i(vp{k})" for k in range(2 ** len(c.inputs)))
+    L += [".control", "op", f"wrdata leak.dat {leak}",
           f"tran {c.window_s / STEPS} {c.window_s} 0 {c.window_s / STEPS}",
-          f"wrdata {out} v(ar) v(yr) v(qr) i(vpr) v(af) v(yf) v(qf) i(vpf) i(vp0) i(vp1)",
+          f"wrdata {out} v(ar) v(yr) v(qr) i(vpr) v(af) v(yf) v(qf) i(vpf)",
           ".endc", ".end"]
     return "\n".join(L) + "\n"
 
@@ -145,11 +173,14 @@ def run(c: Case, folder: Path) -> Result:
     d = np.loadtxt(folder / "bench.dat")
     t = d[:, 0]
     col = lambda k: d[:, 2 * k + 1]         # wrdata writes (time, value) pairs
-    ar, yr, qr, ipr, af, yf, qf, ipf, ip0, ip1 = (col(k) for k in range(10))
-    lk = np.loadtxt(folder / "leak.dat").ravel()          # op: (index, i(vp0), index, i(vp1))
-    leak = {"!A": -float(lk[1]) * c.vdd, "A": -float(lk[3]) * c.vdd}
-    rise = _edge(c, t, ar, yr, qr, ipr, leak["!A"], leak["A"], True)
-    fall = _edge(c, t, af, yf, qf, ipf, leak["A"], leak["!A"], False)
+    ar, yr, qr, ipr, af, yf, qf, ipf = (col(k) for k in range(8))
+    lk = np.loadtxt(folder / "leak.dat").ravel()          # op: (index, i(vp0), index, i(vp1), ...)
+    sts = states(c.inputs)
+    leak = {state_name(st, c.inputs): -float(lk[2 * k + 1]) * c.vdd for k, st in enumerate(sts)}
+    lo = leak[state_name({**dict(c.held), c.pin: False}, c.inputs)]
+    hi = leak[state_name({**dict(c.held), c.pin: True}, c.inputs)]
+    rise = _edge(c, t, ar, yr, qr, ipr, lo, hi, True)
+    fall = _edge(c, t, af, yf, qf, ipf, hi, lo, False)
     if not (rise.settled and fall.settled):
         raise AssertionError(f"bench window {c.window_s} s too short for {c.subckt} at {c.section} {c.temp} C: "
                              f"outputs end at {yr[-1]:.4f} / {yf[-1]:.4f} V; see {folder}")

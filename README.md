@@ -23,6 +23,7 @@ Icarus Verilog on `PATH`:
 | Monte Carlo butterfly yield, FO4 delay | `montecarlo`, `delay` | `make mc` |
 | constant-yield sizing (writes `reports/<cell>/sizing.toml`) | `size` | `make size` |
 | characterisation and views (LEF, Liberty, Verilog, CDL, datasheet) | `characterise`, `liberty`, `lef`, `verilog`, `datasheet` | `make views` |
+| the kit cell beside each of ours (name mapping `spec/library.toml [datasheet] kit`), its GDS extraction and its Monte Carlo against the kit's nand3_1/nor3_1 (`*_mm` copies, cached in `build/_kit/`) | `kitcells` | `make views`, `make datasheet` |
 | routed block (Yosys, OpenROAD, OpenSTA; Magic/KLayout DRC, netgen LVS) | `block` | `make block` |
 | kit XOR | `xor` | `make xor` |
 | step times | `bench` | `make bench` |
