@@ -203,9 +203,12 @@ class CornerChar:
         return CornerChar(**d)
 
 
-def when_text(state: dict[str, bool]) -> str:
-    """{'A': True, 'B': False} -> 'A&!B' (Liberty `when` syntax); '' for no condition."""
-    return "&".join(p if v else f"!{p}" for p, v in state.items())
+def when_text(state: dict[str, bool], order: tuple[str, ...] | None = None) -> str:
+    """{'A': True, 'B': False} -> 'A&!B' (Liberty `when` syntax); '' for no condition. With
+    `order` (the cell's inputs), the pins in that order, so a state names one key whatever order
+    its dict was built in."""
+    items = [(p, state[p]) for p in order if p in state] if order is not None else list(state.items())
+    return "&".join(p if v else f"!{p}" for p, v in items)
 
 
 # ----------------------------------------------------------------------------------------------
@@ -380,7 +383,7 @@ def characterise(d: Dut, conds: list[Conditions], step: str = STEP, folder_cell:
         for a, (pin, _, _, when) in enumerate(arcs):
             for edge in ("rise", "fall"):
                 # the edge is driven by the network that is on in the final state
-                i_on = drive[c.name][when_text({**when, pin: edge == "rise"})] * 1e-9
+                i_on = drive[c.name][when_text({**when, pin: edge == "rise"}, d.cell.inputs)] * 1e-9
                 pts = []
                 for i, s in enumerate(c.slews_ns):
                     for j, l in enumerate(c.loads_pf):
@@ -438,8 +441,8 @@ def characterise(d: Dut, conds: list[Conditions], step: str = STEP, folder_cell:
                 oe = "rise" if out_rises else "fall"
                 st_before = {**when, pin: edge == "fall"}
                 st_after = {**when, pin: edge == "rise"}
-                p_before = leak[c.name][when_text(st_before)] * 1e-12
-                p_after = leak[c.name][when_text(st_after)] * 1e-12
+                p_before = leak[c.name][when_text(st_before, d.cell.inputs)] * 1e-12
+                p_after = leak[c.name][when_text(st_after, d.cell.inputs)] * 1e-12
                 for i in range(n1):
                     for j in range(n2):
                         key = Point(a, edge, i, j, 0).key
