@@ -32,7 +32,6 @@ from __future__ import annotations
 import fcntl
 import shutil
 import hashlib
-import itertools
 import json
 import time
 import zlib
@@ -52,7 +51,6 @@ from .simulate import OPTIONS, device_instances, model_lib, run_checked, subckts
 from .spec import load_spec
 from .tech import Corner, load_tech
 from .topology import Cell, load_cell
-from .verilog import parse_function
 
 KIT_LIB = "sky130_fd_sc_hd"
 KIT_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -125,44 +123,9 @@ def kit_netlist(kit_cell_name: str, pins: tuple[str, ...]) -> Path:
 # ---------------------------------------------------------------------------------------------
 # Input conditions
 
-@dataclass(frozen=True)
-class Condition:
-    """`swept` inputs ride the DC sweep; the others are held at VDD (True) or ground (False)."""
-    name: str
-    swept: tuple[str, ...]
-    fixed: tuple[tuple[str, bool], ...] = ()
-
-
-def symmetric(cell: Cell) -> bool:
-    """The function is unchanged by swapping any two inputs."""
-    f, ins = parse_function(cell), tuple(cell.inputs)
-    for a, b in itertools.combinations(ins, 2):
-        for bits in itertools.product((False, True), repeat=len(ins)):
-            v = dict(zip(ins, bits))
-            if f(v) != f({**v, a: v[b], b: v[a]}):
-                return False
-    return True
-
-
-def conditions(cell: Cell) -> list[Condition]:
-    """Tied; plus, for a function not symmetric in its inputs, each input alone at every
-    sensitising assignment of the others. InputError if one does not give a falling VTC."""
-    f, ins = parse_function(cell), tuple(cell.inputs)
-    out = [Condition("tied", ins)]
-    if not symmetric(cell):
-        for pin in ins:
-            others = tuple(p for p in ins if p != pin)
-            for bits in itertools.product((False, True), repeat=len(others)):
-                held = dict(zip(others, bits))
-                if f({**held, pin: False}) != f({**held, pin: True}):
-                    out.append(Condition(f"{pin} ({' '.join(f'{p}={int(v)}' for p, v in held.items())})",
-                                         (pin,), tuple(held.items())))
-    for c in out:
-        held = dict(c.fixed)
-        if not (f({**held, **{p: False for p in c.swept}}) and not f({**held, **{p: True for p in c.swept}})):
-            raise InputError(cell.path, "function", f"{cell.function!r} does not fall as {c.name} rises: "
-                             "no butterfly for a non-inverting stage")
-    return out
+# The input conditions are the library judge's (asyield.montecarlo.conditions): the kit cell is
+# judged the way ours is.
+from .montecarlo import Condition, conditions  # noqa: E402
 
 
 # ---------------------------------------------------------------------------------------------
