@@ -51,8 +51,16 @@ STEPS: dict[str, Callable[[str], Iterable[StepResult]]] = {
 }
 
 
+LIBRARY_STEPS: dict[str, Callable[[list[str]], Iterable[StepResult]]] = {}
+
+
 def register(name: str, fn: Callable[[str], Iterable[StepResult]]) -> None:
     STEPS[name] = fn
+
+
+def register_library(name: str, fn: Callable[[list[str]], Iterable[StepResult]]) -> None:
+    """A step over the whole library at once (its files hold every cell)."""
+    LIBRARY_STEPS[name] = fn
 
 
 def _load_step_modules() -> None:
@@ -84,7 +92,7 @@ def _timed(fn, cell: str):
 def main(argv: list[str] | None = None) -> int:
     _load_step_modules()
     ap = argparse.ArgumentParser(prog="asyield", description=__doc__)
-    ap.add_argument("step", choices=sorted(STEPS))
+    ap.add_argument("step", choices=sorted(STEPS | LIBRARY_STEPS))
     ap.add_argument("cells", nargs="*", help="cells (default: every cell under cells/)")
     a = ap.parse_args(argv)
     failed = False
@@ -93,6 +101,13 @@ def main(argv: list[str] | None = None) -> int:
         cells = a.cells or cell_names()
         for cell in cells:
             load_cell(cell)
+        if a.step in LIBRARY_STEPS:
+            t0 = time.monotonic()
+            for r in LIBRARY_STEPS[a.step](cells):
+                print(f"library: {r}")
+                failed |= not r.passed
+            print(f"library: {a.step} took {time.monotonic() - t0:.1f} s")
+            return 1 if failed else 0
         for batch in _batches(a.step, cells):
             # cells of one batch run side by side (asyield.tools keeps the tool processes to the cores)
             with ThreadPoolExecutor(max_workers=len(batch)) as ex:

@@ -564,7 +564,17 @@ def consistency_step(cell_names: list[str] | None = None, views: Path | None = N
         if not committed.exists():
             bad.append(f"{committed}: missing (run the views build)")
             continue
-        d = diff_libraries(read(committed), parse(text, fresh_path))
+        lib, fresh = read(committed), parse(text, fresh_path)
+        if sorted(names) == all_cells():
+            d = diff_libraries(lib, fresh)
+        else:                               # a subset: each fresh cell against its committed group
+            have = {c.name: c for c in lib.sub("cell")}
+            d = []
+            for c in fresh.sub("cell"):
+                if c.name not in have:
+                    d.append(f"/cell({c.name}): not in the committed library")
+                else:
+                    d += diff_libraries(have[c.name], c, rel=0.01)
         data[cn] = d
         bad += [f"{committed.name}{x}" for x in d]
     why = (f"{len(bad)} difference(s): " + "; ".join(bad[:5])) if bad else \

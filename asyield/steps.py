@@ -4,7 +4,8 @@ from __future__ import annotations
 
 import importlib
 
-from .cli import register
+from .cli import register, register_library
+from .errors import InputError
 from .result import StepResult
 
 STEP_FUNCTIONS = {
@@ -35,13 +36,23 @@ def _char(cell: str) -> list[StepResult]:
     return [consistency_step([cell]), limits_step(), specify_step()]
 
 
-def _views(cell: str) -> list[StepResult]:
-    """Every committed view of `cell`, rebuilt from committed sources (topology, rules, sizing)."""
+def _views(cells: list[str]) -> list[StepResult]:
+    """Every committed view of the library, rebuilt from committed sources (topologies, rules, sizing
+    reports): LEF, Liberty and Verilog (every cell characterised, side by side), CDL, a datasheet per
+    cell. Library files hold every cell, so this step takes the library, not one cell."""
+    from concurrent.futures import ThreadPoolExecutor
+
     from .cdl import write_library_cdl
     from .characterise import build_views
     from .datasheet import write_datasheet
     from .lef import build_lef
-    paths = [build_lef(), *build_views(cell), write_library_cdl(), write_datasheet(cell)]
+    from .topology import cell_names
+    if sorted(cells) != cell_names():
+        raise InputError("views", " ".join(cells), "the views are library files: build them for every cell "
+                         f"({' '.join(cell_names())})")
+    paths = [build_lef(), *build_views(cells), write_library_cdl()]
+    with ThreadPoolExecutor(max_workers=len(cells)) as ex:
+        paths += list(ex.map(write_datasheet, cells))
     return [StepResult("views", True, f"wrote {p}") for p in paths]
 
 
@@ -53,5 +64,5 @@ def _datasheet(cell: str) -> list[StepResult]:
 for _name, (_module, _function) in STEP_FUNCTIONS.items():
     register(_name, _lazy(_module, _function))
 register("char", _char)
-register("views", _views)
+register_library("views", _views)
 register("datasheet", _datasheet)
