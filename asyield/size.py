@@ -195,55 +195,74 @@ def next_smaller(cell: Cell, widths: dict[str, int], group: str, floor: int) -> 
 # ---------------------------------------------------------------------------------------------
 # The search (one cell, or the reference pair: variables are "cell.group" there).
 
-def _search(floors: dict[str, int], ev, area, grow, smaller, max_evals: int, who: str):
+def _search(floors: dict[str, int], ev, area, grow, smaller, max_evals: int, who: str,
+            corners: tuple[Corner, ...]):
     """Grow from the floors until a candidate passes (each round tries every variable, side by side,
     and takes the least-area passing move, else the one buying the most SNM margin per unit of gate
-    area), then bring each variable down to its smallest passing drawable width by bisection with the
-    others held. ev(widths, tag) -> Evaluation; grow(widths, var, steps) and smaller(widths, var) give
-    drawable neighbours (or None, and why). Limits by count (max_evals)."""
-    history: list[Evaluation] = []
-    seen: dict[tuple, Evaluation] = {}
-    lock = threading.Lock()
+    area), then bring each variable down to its smallest passing drawable width (k-ary search with the
+    others held). ev(widths, tag, corners) -> Evaluation; grow(widths, var, steps) and
+    smaller(widths, var) give drawable neighbours (or None, and why). Limits by count (max_evals).
 
-    def run(w: dict[str, int]) -> Evaluation:
-        key = tuple(sorted(w.items()))
+    Screening: candidates are judged first at the corners that have bound so far (the floor's worst
+    corner to start with) and only a candidate that passes there is judged at every corner; a corner
+    that fails it joins the screen. A failure at one corner is a failure, so every 'fails' verdict is
+    exact, and every 'passes' verdict is at every corner."""
+    history: list[Evaluation] = []
+    seen: dict[tuple, Evaluation | None] = {}
+    lock = threading.Lock()
+    screen: list[Corner] = []
+    by_name = {c.name: c for c in corners}
+
+    def run(w: dict[str, int], ks: tuple[Corner, ...]) -> Evaluation:
+        key = (tuple(sorted(w.items())), tuple(c.name for c in ks))
         with lock:
-            if key not in seen:
+            mine = key not in seen
+            if mine:
                 if len(history) >= max_evals:
                     raise AsyError(f"sizing {who}: no passing design within {max_evals} evaluations")
                 seen[key] = None
                 tag = f"e{len(history):03d}"
                 history.append(None)
                 idx = len(history) - 1
-            else:
-                idx = None
-        if idx is not None:
-            e = ev(w, tag)
+        if mine:
+            e = ev(w, tag, ks)
             with lock:
                 seen[key], history[idx] = e, e
             # progress on stderr: the search runs for minutes
-            print(f"sizing {who} {tag} {w}: {'PASS' if e.passed else 'fail'} mean/sd {e.snm_ratio:.2f} "
-                  f"fails {e.fails} at {e.worst_corner} {e.worst_condition} ({e.binding_side}); "
-                  f"fo4 {e.fo4_ns:.0f} ns", file=sys.stderr, flush=True)
+            print(f"sizing {who} {tag} {w} at {len(ks)} corner(s): {'PASS' if e.passed else 'fail'} "
+                  f"mean/sd {e.snm_ratio:.2f} fails {e.fails} at {e.worst_corner} {e.worst_condition} "
+                  f"({e.binding_side}); fo4 {e.fo4_ns:.0f} ns", file=sys.stderr, flush=True)
         while seen[key] is None:          # another thread is evaluating it
             time.sleep(0.2)
         return seen[key]
 
-    def run_all(ws: list[dict[str, int]]) -> list[Evaluation]:
+    def judge(w: dict[str, int]) -> Evaluation:
+        ks = tuple(screen) or corners
+        e = run(w, ks)
+        if e.passed and ks != corners:
+            e = run(w, corners)
+            if not e.passed and e.worst_corner in by_name and by_name[e.worst_corner] not in screen:
+                with lock:
+                    screen.append(by_name[e.worst_corner])
+        return e
+
+    def judge_all(ws: list[dict[str, int]]) -> list[Evaluation]:
         with ThreadPoolExecutor(max_workers=max(1, len(ws))) as ex:
-            return list(ex.map(run, ws))
+            return list(ex.map(judge, ws))
 
     start = dict(floors)
-    cur = run(start)
+    cur = run(start, corners)                       # the floor at every corner: where it binds
+    if cur.drawable and cur.worst_corner in by_name:
+        screen.append(by_name[cur.worst_corner])
     if not cur.drawable:
         cands = [w for v in floors if (w := grow(start, v, 0))]
-        ok = [m for m in run_all(cands) if m.drawable]
+        ok = [m for m in judge_all(cands) if m.drawable]
         if not ok:
             raise AsyError(f"sizing {who}: the floors are not drawable: {cur.why}")
         cur = min(ok, key=lambda m: area(m.widths))
     while not cur.passed:
         cands = [w for v in cur.widths if (w := grow(cur.widths, v, max(GROW_STEPS, cur.widths[v] // 4)))]
-        moves = [m for m in run_all(cands) if m.drawable]
+        moves = [m for m in judge_all(cands) if m.drawable]
         if not moves:
             raise AsyError(f"sizing {who}: no drawable growth from {cur.widths}: {cur.why}")
         passing = [m for m in moves if m.passed]
@@ -254,14 +273,14 @@ def _search(floors: dict[str, int], ev, area, grow, smaller, max_evals: int, who
             cur = max(moves, key=lambda m: (m.snm_ratio - cur.snm_ratio) / max(area(m.widths) - base, 1)
                       if m.delay_ok or not cur.delay_ok else -1e9)
     for v in list(cur.widths):
-        cur = _bisect_down(cur, v, run, smaller)
+        cur = _bisect_down(cur, v, judge, smaller)
     minimality = {}
     for v in cur.widths:
         w, why = smaller(cur.widths, v)
         if w is None:
             minimality[v] = {"width": cur.widths[v] - 1, "drawable": False, "passed": False, "why": why}
         else:
-            m = run(w)
+            m = judge(w)
             minimality[v] = {"width": w[v], "drawable": True, "passed": m.passed, "corner": m.worst_corner,
                              "condition": m.worst_condition, "yield_ok": m.yield_ok, "delay_ok": m.delay_ok,
                              "snm_ratio": m.snm_ratio, "fails": m.fails,
@@ -301,7 +320,7 @@ def _bisect_down(cur: Evaluation, v: str, run, smaller, k: int = 4) -> Evaluatio
 
 
 def search(cell_name: str, vdd: float | None = None, samples: int | None = None, seed: int | None = None,
-           corners: tuple[Corner, ...] | None = None, max_evals: int = 40,
+           corners: tuple[Corner, ...] | None = None, max_evals: int = 80,
            fo4_max_ns: float | None = None, refs: tuple | None = None) -> SizingResult:
     """Least gate-area drawable widths that pass, locally minimal. Limits by count (max_evals).
     `refs`: the butterfly references (montecarlo.Reference pair), default the library's."""
@@ -314,14 +333,15 @@ def search(cell_name: str, vdd: float | None = None, samples: int | None = None,
     corners = tech.corners if corners is None else corners
     floors = {g.name: g.floor_steps for g in cell.groups}
 
-    def ev(w, tag):
-        return evaluate(cell, w, vdd, corners, samples, seed, spec, tech, tag, fo4_max_ns, refs)
+    def ev(w, tag, ks):
+        return evaluate(cell, w, vdd, ks, samples, seed, spec, tech, tag, fo4_max_ns, refs)
 
     def grow(w, v, steps):
         return grow_to_drawable(cell, {**w, v: w[v] + steps}, v)
 
     cur, minimality, history = _search(floors, ev, lambda w: gate_area_steps(w, cell), grow,
-                                       lambda w, v: next_smaller(cell, w, v, floors[v]), max_evals, cell_name)
+                                       lambda w, v: next_smaller(cell, w, v, floors[v]), max_evals, cell_name,
+                                       tuple(corners))
     names = {r.side: r.name for r in refs} if refs else reference_names(spec)
     return SizingResult(cell_name, vdd, samples, seed, [c.name for c in corners], cur, minimality, history, names)
 
@@ -383,7 +403,7 @@ def reference_names_of(cells: dict[str, Cell]) -> dict[str, str]:
 
 
 def search_references(vdd: float | None = None, samples: int | None = None, seed: int | None = None,
-                      corners: tuple[Corner, ...] | None = None, max_evals: int = 40,
+                      corners: tuple[Corner, ...] | None = None, max_evals: int = 80,
                       fo4_max_ns: float | None = None) -> tuple[SizingResult, SizingResult]:
     """Size nand3_1 and nor3_1 together by the references' rule; one SizingResult per cell (same
     evaluation, the widths split by cell)."""
@@ -418,10 +438,11 @@ def search_references(vdd: float | None = None, samples: int | None = None, seed
     def area(w):
         return sum(gate_area_steps(ws, cells[n]) for n, ws in split(w).items())
 
-    def ev(w, tag):
-        return evaluate_pair(cells, w, vdd, corners, samples, seed, spec, tech, tag, fo4_max_ns)
+    def ev(w, tag, ks):
+        return evaluate_pair(cells, w, vdd, ks, samples, seed, spec, tech, tag, fo4_max_ns)
 
-    cur, minimality, history = _search(floors, ev, area, grow, smaller, max_evals, "the reference pair")
+    cur, minimality, history = _search(floors, ev, area, grow, smaller, max_evals, "the reference pair",
+                                       tuple(corners))
     out = []
     for n in cells:
         mine = {k.split(".", 1)[1]: v for k, v in minimality.items() if k.startswith(n + ".")}
