@@ -16,7 +16,7 @@ from asyield.paths import BUILD
 from asyield.spec import load_spec
 from asyield.topology import cell_names
 
-from bench.check import LEAK_FLOOR_W, limits_vs_bench, liberty_vs_bench
+from bench.check import LEAK_FLOOR_W, arc_vs_bench, limits_vs_bench, liberty_vs_bench
 from bench.inverter import Case
 from bench.runs import run_all, window
 
@@ -286,3 +286,60 @@ def test_written_library_reads_back_and_is_atomic(consistency, tmp_path):
     assert p.read_text() == (BUILD / "inv_1" / STEP / "fresh" / p.name).read_text()
     assert L.read(p).one("cell", CELL).one("pin", "Y").one("timing").get("timing_sense") == "negative_unate"
     assert [x.name for x in tmp_path.iterdir()] == [p.name]       # no temporary left behind
+
+
+# --------------------------------------------------------------------------- a multi-input cell's arcs
+
+MULTI = "aoi21_1"          # not symmetric in its inputs: every arc has its own `when`
+
+
+@pytest.fixture(scope="module")
+def multi_bench(committed):
+    """Every arc of MULTI at the middle table point, both Liberty corners, on the independent bench
+    with the other inputs at the sensitising values the bench works out from the function itself."""
+    from asyield.topology import load_cell
+    from bench.logic import sensitising
+    cell = load_cell(MULTI)
+    net = extracted(MULTI, parasitics=True).resolve()
+    pins = cell.pins
+    jobs, keys = [], []
+    for c in CONDS:
+        lib = committed[c.name][2]
+        lo, hi, mid = _thresholds(lib)
+        name = SPEC.cell_name(MULTI)
+        t = L.table(lib.one("cell", name).one("pin", "Y").sub("timing")[0].one("cell_rise"))
+        i, j = len(t.index_1) // 2, len(t.index_2) // 2
+        for pin in cell.inputs:
+            held = tuple(sensitising(cell.function, cell.inputs, pin).items())
+            tm = lib.one("cell", name).one("pin", "Y")
+            d = max(L.table(g.one(k)).at(t.index_1[i], t.index_2[j]) for g in tm.sub("timing")
+                    for k in ("cell_rise", "cell_fall"))
+            tr = max(L.table(g.one(k)).at(t.index_1[i], t.index_2[j]) for g in tm.sub("timing")
+                     for k in ("rise_transition", "fall_transition"))
+            case = Case(net, name, pins, c.corner.section, c.corner.temp, c.vdd, t.index_1[i], t.index_2[j],
+                        window(t.index_1[i], d, tr, lo, hi), lo, hi, mid, inputs=cell.inputs, pin=pin, held=held)
+            jobs.append((case, BUILD / MULTI / STEP / f"bench_{c.name}_{pin}"))
+            keys.append((c.name, pin, i, j))
+    return dict(zip(keys, run_all(jobs)))
+
+
+@pytest.mark.parametrize("cond", CONDS, ids=[c.name for c in CONDS])
+def test_every_arc_of_a_multi_input_cell_matches_the_bench(committed, multi_bench, cond):
+    lib = committed[cond.name][2]
+    got = {k: r for k, r in multi_bench.items() if k[0] == cond.name}
+    assert len(got) == 3
+    for (_, pin, i, j), res in got.items():
+        bad = arc_vs_bench(lib, SPEC.cell_name(MULTI), res, i, j)
+        assert bad == [], (pin, bad)
+
+
+def test_swapped_arcs_of_a_multi_input_cell_fail_the_bench(committed, multi_bench, tmp_path):
+    """A copy of the Liberty with the A1 and B1 arcs' related pins swapped is caught."""
+    cond = CONDS[0]
+    p, text, _ = committed[cond.name]
+    bad_text = (text.replace('related_pin : "A1"', 'related_pin : "@@"').replace('related_pin : "B1"', 'related_pin : "A1"')
+                .replace('related_pin : "@@"', 'related_pin : "B1"'))
+    assert bad_text != text
+    lib = _write(tmp_path, "swapped_arcs.lib", bad_text)
+    got = {k: r for k, r in multi_bench.items() if k[0] == cond.name}
+    assert any(arc_vs_bench(lib, SPEC.cell_name(MULTI), r, i, j) for (_, _, i, j), r in got.items())

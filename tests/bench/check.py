@@ -150,3 +150,43 @@ def datasheet_vs_bench(table: dict, column: str, res: dict[str, Result], rows: d
         if not _near(v * scale, b, REL + 5e-4, floor):
             bad.append(f"{row} / {column}: {v:g}, bench {b / scale:.4g}")
     return bad
+
+
+def arc_vs_bench(lib: L.Group, cell: str, res: Result, i: int, j: int) -> list[str]:
+    """One arc of a multi-input cell (related_pin = the bench's switching pin, its `when` the bench's
+    held values) at table point (i, j): timing_sense, delays, transitions, the pin's capacitances and
+    the arc's internal power (5 % or 2 ps)."""
+    u = L.units(lib)
+    c = lib.one("cell", cell)
+    pin, held = res.case.pin, dict(res.case.held)
+    y = c.one("pin", "Y")
+    arcs = [t for t in y.sub("timing") if t.get("related_pin") == pin]
+    if len(arcs) != 1:
+        return [f"{len(arcs)} timing groups with related_pin {pin}"]
+    t, bad = arcs[0], []
+    if t.get("timing_sense") != _sense(res):
+        bad.append(f"{pin}: timing_sense {t.get('timing_sense')}, bench {_sense(res)}")
+    tab = {k: L.table(t.one(k)) for k in L.TIME_TABLES}
+    want = {"cell_rise": res.output_rise().delay_ns, "cell_fall": res.output_fall().delay_ns,
+            "rise_transition": res.output_rise().transition_ns, "fall_transition": res.output_fall().transition_ns}
+    for k, b in want.items():
+        v = float(tab[k].values[i, j]) * u.time * 1e9
+        if not _near(v, b, REL, ABS_NS):
+            bad.append(f"{pin}: {k}[{i}][{j}] {v:.6g} ns, bench {b:.6g} ns")
+    a = c.one("pin", pin)
+    caps = {"rise_capacitance": res.rise_in.charge_c / res.case.vdd, "fall_capacitance": res.fall_in.charge_c / res.case.vdd}
+    for k, b in caps.items():
+        v = a.num(k) * u.cap
+        if not _near(v, b, REL, 0.0):
+            bad.append(f"pin {pin} {k} {v * 1e15:.6g} fF, bench {b * 1e15:.6g} fF")
+    powers = [g for g in y.sub("internal_power") if g.get("related_pin") == pin]
+    if len(powers) != 1:
+        return bad + [f"{len(powers)} internal_power groups with related_pin {pin}"]
+    for k, e in (("rise_power", res.output_rise()), ("fall_power", res.output_fall())):
+        v = float(L.table(powers[0].one(k)).values[i, j]) * u.energy
+        if not _near(v, e.internal_j, REL, ENERGY_FLOOR_J):
+            bad.append(f"{pin}: {k}[{i}][{j}] {v:.6g} J, bench {e.internal_j:.6g} J")
+    want_when = "&".join(p if v else f"!{p}" for p, v in held.items())
+    if held and t.get("when") not in (None, want_when) and set(t.get("when", "").split("&")) != set(want_when.split("&")):
+        bad.append(f"{pin}: when {t.get('when')!r}, bench held {want_when!r}")
+    return bad
