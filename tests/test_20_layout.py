@@ -30,7 +30,9 @@ SIZES = [("inv_1", {"n": 84, "p": 84}), ("inv_1", {"n": 102, "p": 102}), ("inv_1
 PARTIAL = [("inv_1", {"n": 84, "p": 42}), ("inv_1", {"n": 42, "p": 84}),
            ("nand2_1", {"n": 84}), ("nand2_1", {"n": 102}), ("nor2_1", {"p": 100}),
            ("nand3_1", {"n": 94}), ("nand3_1", {"n": 102}), ("nor3_1", {"p": 134}), ("nor3_1", {"p": 201}),
-           ("aoi21_1", {"n_a": 84}), ("aoi21_1", {"n_a": 102, "p_b": 84})]
+           ("aoi21_1", {"n_a": 84}), ("aoi21_1", {"n_a": 102, "p_b": 84}),
+           # 3 stack fingers per input against one pfet: a top-bar column rises where the p row is absent
+           ("nand3_1", {"n": 141}), ("nand3_1", {"n": 153, "p": 50}), ("aoi21_1", {"n_a": 141})]
 
 
 def _cell(name, widths=None):
@@ -179,6 +181,48 @@ def test_partial_columns_free_the_np_ratio(tmp_path, name, widths):
                 assert ox <= 1e-6 or gap >= T.rule("poly.4") - 1e-9, (c, p, d)
 
 
+@pytest.mark.parametrize("name,widths", [("nand3_1", {"n": 126, "p": 42}), ("nand3_1", {"n": 141, "p": 42}),
+                                         ("nand3_1", {"n": 153, "p": 50}), ("aoi21_1", {"n_a": 141, "p_a": 42})])
+def test_three_stack_fingers_with_pfets_at_one(tmp_path, name, widths):
+    """A stack in 3 fingers per input with its pfets at one finger (nand3_1 n 1.26-1.53, p 0.42/0.50;
+    aoi21_1 n_a 1.41): stack copies alternately mirrored (Y at a shared boundary and a row end,
+    inner nodes uncontacted), the pfets in adjacent columns at one end with the p row absent beyond,
+    every split input joined (one on the top poly bar, whose columns include one without a p gate:
+    its poly rises through the empty p-row region, poly.4 from the p row's diffusion)."""
+    cell = _cell(name, widths)
+    r = draw(cell, T, tmp_path / "c.gds")
+    pl = r.arrangement
+    assert pl.expansion["n"] == "copies x3"
+    n_in_stack = [x for g in cell.groups if g.network == "pulldown" and len(g.inputs) > 1 for x in g.inputs]
+    assert all(pl.inputs_f[x] == 3 for x in n_in_stack)
+    if name == "nand3_1":
+        assert pl.n_columns == 9 and pl.sites == 11        # the fewest for 9 columns (the Y strap on track 10)
+        # the p row: three gates in adjacent columns at one end, absent beyond
+        pg = [c for c in range(9) if pl.gates["p"][c]]
+        assert pg == [0, 1, 2] and all(s is None for s in pl.slots["p"][4:])
+        # Y at the copies' shared boundary and the row end; VGND at the other boundaries
+        assert [i for i, s in enumerate(pl.slots["n"]) if s == "Y"] == [3, 9]
+        assert [i for i, s in enumerate(pl.slots["n"]) if s == "VGND"] == [0, 6]
+    runs = [x for c, x in enumerate(pl.columns) if c == 0 or pl.columns[c - 1] != x]
+    split = {x for x in cell.inputs if runs.count(x) > 1}
+    assert split == set(n_in_stack)
+    assert {j.input for j in pl.joins} == split and len({j.kind for j in pl.joins}) == len(pl.joins)
+    (bar,) = [j for j in pl.joins if j.kind == "top_poly"]
+    up_cols = [c for c in bar.columns if not pl.gates["p"][c]]
+    assert up_cols and all(pl.slots["p"][c] is None and pl.slots["p"][c + 1] is None for c in up_cols)
+    # the drawn poly of a rising column reaches the bar above the p row and keeps poly.4 from p diffusion
+    polys, _ = _shapes(r.gds, T.layer("poly.drawing"))
+    diffs, _ = _shapes(r.gds, T.layer("diff.drawing"))
+    p_diffs = [d for d in diffs if d[0][1] > 1.3]
+    x_of = lambda c: T.template["track_x0"] + T.template["track_x_pitch"] * pl.col_track[c]
+    for c in up_cols:
+        col = [p for p in polys if abs((p[0][0] + p[1][0]) / 2 - x_of(c)) < 1e-6 and p[1][0] - p[0][0] < 0.2]
+        assert max(p[1][1] for p in col) > max(d[1][1] for d in p_diffs)
+        for p in col:
+            for d in p_diffs:
+                assert max(d[0][0] - p[1][0], p[0][0] - d[1][0]) >= T.rule("poly.4") - 1e-9
+
+
 def test_plan_cdl_has_one_device_per_finger():
     cell = _cell("nor2_1", {"n": 84, "p": 134})
     pl = plan_cell(cell, T)
@@ -201,9 +245,9 @@ REFUSALS = [
     ("inv_1", {"n": 85, "p": 85}, r"equal fingers on the", {"n": 84, "p": 84}),  # 2 x 0.425 is off the grid
     ("nor2_1", {"n": 42, "p": 137}, r"equal fingers on the", {"n": 42, "p": 138}),  # p: 1.37 um has no k x 0.01 split
     ("inv_1", {"n": 42, "p": 537}, r"exceeds 8 fingers", {"n": 42, "p": 536}),    # p: 8 x 0.67 at most
-    # 3 n fingers per input against 1 p finger: every arrangement needs more input joins than the
-    # template's tracks hold (the largest nand3 stack with pfets at the floor is 2 x 0.51 um)
-    ("nand3_1", {"n": 141, "p": 42}, r"no routable arrangement of 9 columns", {"n": 102, "p": 42}),
+    # 4 n fingers per input against 1 p finger: every arrangement needs more input joins than the
+    # template's tracks hold (the largest nand3 stack with pfets at the floor is 3 x 0.51 um)
+    ("nand3_1", {"n": 168, "p": 42}, r"no routable arrangement of 12 columns", {"n": 153, "p": 42}),
     ("inv_1", {"n": 41, "p": 42}, r"below the nfet bin floor", {"n": 42, "p": 42}),
     ("inv_1", {"n": 409, "p": 409}, r"exceeds 8 fingers", {"n": 408, "p": 408}),
     ("nand3_1", {"n": 188, "p": 188}, r"no routable arrangement", {"n": 141, "p": 141}),

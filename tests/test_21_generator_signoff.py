@@ -1,5 +1,6 @@
 """The generator's drawings through the tools: each cell at its floor widths and at one multi-finger
-size (and one partial-column size: an input's nfet and pfet with different finger counts), between
+size (and one partial-column size: an input's nfet and pfet with different finger counts; and the
+nand3_1 stack in 3 fingers with its pfets at one), between
 two kit tap cells, is clean in Magic full DRC, the kit KLayout deck and our own rule
 script, and its Magic extraction matches the drawn netlist (one device per finger) in netgen. The
 cases run in a thread pool of asyield.paths.workers(); each in its own clean folder under build/.
@@ -33,7 +34,10 @@ CASES = [("inv_1", {}), ("inv_1", {"n": 84, "p": 84}),
          ("aoi21_1", {}), ("aoi21_1", {"n_b": 84, "p_b": 134}),
          # partial columns (one size per cell: an input's n and p finger counts differ)
          ("inv_1", {"n": 84, "p": 42}), ("nand2_1", {"n": 84, "p": 42}), ("nor2_1", {"n": 42, "p": 100}),
-         ("nand3_1", {"n": 94, "p": 42}), ("nor3_1", {"n": 42, "p": 134}), ("aoi21_1", {"n_a": 84, "p_a": 42})]
+         ("nand3_1", {"n": 94, "p": 42}), ("nor3_1", {"n": 42, "p": 134}), ("aoi21_1", {"n_a": 84, "p_a": 42}),
+         # the nand3 stack in 3 fingers per input, its pfets at one (a top-bar column rises through
+         # the empty p-row region)
+         ("nand3_1", {"n": 141, "p": 42})]
 
 
 def _tag(name, widths):

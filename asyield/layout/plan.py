@@ -26,8 +26,18 @@ Routing resources (met1 only where li1 cannot reach; pins stay on li1):
   track have spans that do not overlap;
 - inputs: a poly pad (poly contact in the npc band, li1 pad = the pin on the column's track) per
   contiguous run of an input's columns; runs of one input joined by met1 in the band
-  ("band_met1", one input per cell) or by a poly bar above the p row ("top_poly", one input per
-  cell, p fingers no wider than the bar allows).
+  ("band_met1", one input per cell), by a poly bar above the p row ("top_poly", one input per
+  cell, p fingers no wider than the bar allows; the bar reaches a column with a p gate, or one
+  where the p row is absent on both sides, its poly running up through the empty p-row region),
+  by the n-row met1 track with li1 drops over uncontacted n slots ("n_m1") or by the met1 track
+  under VPWR with li1 rising over uncontacted (or absent) p slots ("p_m1").
+  With a stack in k fingers and the pfets at one, stack copies alternately mirrored put Y at the
+  copies' shared boundaries and a row end, and the pfets take a few columns at one end: e.g.
+  nand3_1 n 3 x 0.47, p 0.42 (stack Y-A-B-C-VGND): columns C B A A B C C B A, n slots
+  G x y Y y x G x y Y (Y: a stub at the right end, a crossing at slot 3 to the p row's Y), p slots
+  P Y P Y then absent (its Y on the p-row met1 track to the strap); B joined on the n-row met1
+  track (its three columns have uncontacted n slots on both sides), C by the band met1, A by the
+  top bar (its last column rises through the empty p-row region).
 """
 from __future__ import annotations
 
@@ -89,7 +99,7 @@ class Pad:
 @dataclass(frozen=True)
 class Join:
     input: str
-    kind: str             # "band_met1" | "top_poly" | "n_m1" (n-row met1 track, li1 drops over the gates)
+    kind: str             # "band_met1" | "top_poly" (columns: those rising to the bar) | "n_m1" (n-row met1 track, li1 drops over the gates)
                           # | "p_m1" (the met1 track under VPWR, li1 rises over the p row)
     columns: tuple[int, ...]
     pads: tuple[int, ...]  # pad positions joined (band_met1)
@@ -387,12 +397,15 @@ def _runs(columns: tuple[str, ...]) -> list[tuple[str, int, int]]:
     return runs
 
 
-def pad_choices(columns, p_top_poly_ok: bool, limit: int, track_of=None, p_gate=None):
+def pad_choices(columns, p_top_poly_ok: bool, limit: int, track_of=None, p_gate=None, p_free=None):
     """Pad placements: yields (pads, joins). Pads sit on a column of their run (or jut out at the
     ends); two pads on adjacent positions form a splayed pair; no pad has pad neighbours on both
     sides. Inputs in more than one run are joined by band met1 or a top poly bar (one input each).
-    p_gate: per column, a p gate there (partial columns; None: all). The top poly bar reaches only
-    columns with a p gate, so each run of its input needs one (the run's band poly joins the rest)."""
+    p_gate: per column, a p gate there (partial columns; None: all). p_free: per column, the p row
+    is absent on both sides of it (its slots there are None: no p diffusion within the column
+    pitch). The top poly bar reaches columns with a p gate, and columns where the p row is absent
+    (the poly runs up through the empty p-row region); each run of its input needs one such column
+    (the run's band poly joins the rest)."""
     C = len(columns)
     runs = _runs(columns)
     by_input: dict[str, list[int]] = {}
@@ -401,12 +414,28 @@ def pad_choices(columns, p_top_poly_ok: bool, limit: int, track_of=None, p_gate=
     split = [x for x, r in by_input.items() if len(r) > 1]
     kinds = ["band_met1", "n_m1"] + (["top_poly"] if p_top_poly_ok else [])
     # the p-row met1 join (li1 rises from the pads over the p row to the track under VPWR) is tried
-    # after the others, with its own budget, so the arrangements without it are searched as before
+    # after the others, with its own budget, so the arrangements without it are searched as before;
+    # then (own budget again) the top poly bar reaching columns where the p row is absent
     phases = [[dict(zip(split, ks)) for ks in itertools.permutations(kinds, len(split))],
               [k for ks in itertools.permutations(kinds + ["p_m1"], len(split)) if "p_m1" in ks
                for k in [dict(zip(split, ks))]]]
+    gate_only = p_gate
     for kinds_options in phases:
-        yield from _pad_phase(columns, runs, by_input, C, kinds_options, limit, track_of, p_gate)
+        yield from _pad_phase(columns, runs, by_input, C, kinds_options, limit, track_of, gate_only)
+    if p_gate is not None and p_free is not None and p_top_poly_ok and any(p_free):
+        reach = tuple(a or b for a, b in zip(p_gate, p_free))
+        ext = [k for ks in itertools.permutations(kinds + ["p_m1"], len(split)) if "top_poly" in ks
+               for k in [dict(zip(split, ks))]
+               if not _bar_reaches(runs, by_input[_tp(k)], gate_only) and _bar_reaches(runs, by_input[_tp(k)], reach)]
+        yield from _pad_phase(columns, runs, by_input, C, ext, limit, track_of, reach)
+
+
+def _tp(kinds: dict[str, str]) -> str:
+    return next(x for x, k in kinds.items() if k == "top_poly")
+
+
+def _bar_reaches(runs, run_ids, reach) -> bool:
+    return reach is None or all(any(reach[c] for c in range(runs[i][1], runs[i][2] + 1)) for i in run_ids)
 
 
 def _pad_phase(columns, runs, by_input, C, kinds_options, limit, track_of, p_gate):
@@ -418,8 +447,7 @@ def _pad_phase(columns, runs, by_input, C, kinds_options, limit, track_of, p_gat
         if tp:
             x = tp[0]
             padless_sets = [tuple(r for r in by_input[x] if r != keep) for keep in by_input[x]]
-            if p_gate is not None and not all(any(p_gate[c] for c in range(runs[i][1], runs[i][2] + 1))
-                                              for i in by_input[x]):
+            if not _bar_reaches(runs, by_input[x], p_gate):
                 continue            # the bar must reach every run of its input
         for padless in padless_sets:
             for pads in _place(runs, C, set(padless), track_of or (lambda q: q + 1)):
@@ -666,16 +694,36 @@ def plan(cell: Cell, lim: FingerLimits, sites_of: Callable[[int, int, int], int]
     devices at one finger count (full columns, the older form), when that draws.
     sites_of(columns, y_track, widest n finger in steps) -> sites (from the drawing's geometry)."""
     K = plan_fingers(cell, lim)
+    K2 = full_column_fingers(cell, lim, K)
     try:
-        return _plan(cell, lim, sites_of, K)
+        pl = _plan(cell, lim, sites_of, K)
     except PlanError as first:
-        K2 = full_column_fingers(cell, lim, K)
         if K2 is None or K2 == K:
             raise
         try:
             return _plan(cell, lim, sites_of, K2)
         except PlanError:
             raise first from None
+    if K2 is not None and K2 != K and bar_rises(pl):
+        # the partial-column plan needs a bar column rising through the empty p-row region, which the
+        # older search did not have: where the full-column form draws as well, it is kept (the
+        # partial plan only where it is strictly better)
+        try:
+            full = _plan(cell, lim, sites_of, K2)
+        except PlanError:
+            return pl
+        if _rank(full) <= _rank(pl):
+            return full
+    return pl
+
+
+def bar_rises(pl: Plan) -> bool:
+    """A top poly bar column without a p gate (its poly rises through the empty p-row region)."""
+    return any(j.kind == "top_poly" and not all(pl.gates["p"][c] for c in j.columns) for j in pl.joins)
+
+
+def _rank(pl: Plan) -> tuple:
+    return (pl.sites, pl.met1, len(pl.crossings), sum(1 for j in pl.joins if j.kind == "top_poly"))
 
 
 def _plan(cell: Cell, lim: FingerLimits, sites_of: Callable[[int, int, int], int], K: dict[str, int]) -> Plan:
@@ -695,6 +743,7 @@ def _plan(cell: Cell, lim: FingerLimits, sites_of: Callable[[int, int, int], int
     n_max = max(w for (r_, _), (w, _) in per_w.items() if r_ == "n")
     lower = sites_of(C, C + 1, n_max)      # (no skipped track, no jutting pad on the right)
     order = list(cell.inputs)
+    done = lambda b: b is not None and b[0][:2] == (lower, 0) and not b[0][4]
     for (nd, ne), (pdsc, pe) in itertools.product(exps["n"], exps["p"]):
         starts = {r: sorted({v for e in (ne if r == "n" else pe) for v in e[1:]},
                             key=lambda v: (v != rails[r], v != out, v)) for r in ROWS}
@@ -711,7 +760,8 @@ def _plan(cell: Cell, lim: FingerLimits, sites_of: Callable[[int, int, int], int
                     t_ += 1
                 col_track.append(t_)
             track_of = lambda q, ct=col_track: 0 if q == -1 else (ct[-1] + 1 if q == C else ct[q])
-            for pads, joins in pad_choices(cols, p_top_ok, MAX_PAD_CHOICES, track_of, gates["p"]):
+            p_free = tuple(ps[c] is None and ps[c + 1] is None for c in range(C))
+            for pads, joins in pad_choices(cols, p_top_ok, MAX_PAD_CHOICES, track_of, gates["p"], p_free):
                 jut_right = any(p.pos == C for p in pads)
                 y_track = col_track[-1] + 1 + (1 if jut_right else 0)
                 sites = sites_of(col_track[-1], y_track, n_max)
@@ -726,14 +776,17 @@ def _plan(cell: Cell, lim: FingerLimits, sites_of: Callable[[int, int, int], int
                 if rt is None:
                     continue
                 met1 = rt.met1 + sum(1 for j in joins if j.kind in ("band_met1", "n_m1", "p_m1"))
-                key = (sites, met1, len(rt.crossings), sum(1 for j in joins if j.kind == "top_poly"))
+                # (last: a top poly bar reaching a column without a p gate, taken only where it is
+                # strictly better than every arrangement without it)
+                bar_up = any(j.kind == "top_poly" and not all(gates["p"][c] for c in j.columns) for j in joins)
+                key = (sites, met1, len(rt.crossings), sum(1 for j in joins if j.kind == "top_poly"), int(bar_up))
                 if best is None or key < best[0]:
                     best = (key, cols, sl, pads, joins, rt, y_track, {"n": nd, "p": pdsc}, tuple(col_track), gates)
-                if best[0][:2] == (lower, 0):
+                if done(best):
                     break
-            if best is not None and best[0][:2] == (lower, 0):
+            if done(best):
                 break
-        if best is not None and best[0][:2] == (lower, 0):
+        if done(best):
             break
     if best is None:
         raise PlanError(f"{cell.name}: no routable arrangement of {C} columns "

@@ -311,11 +311,21 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
     bar_y0 = bar_y1 - r.bind("poly.1a") if top_cols else bar_y1
     # a column with a gate in one row only (partial columns): its poly runs through that row and
     # the band (pad_y0..pad_y1) and stops there, poly.4 from the other row's diffusion
+    # A column of the bar's input without a p gate, where the p row is absent (no p diffusion on
+    # either side), runs up through the empty p-row region to the bar: poly.4 from the p row's
+    # diffusion, which ends dend beyond its last (first) contacted slot.
+    p_x = [(g.slot(c) - (dend if c == 0 or not p_w[c - 1] else 0), g.slot(c + 1) + (dend if c == C - 1 or not p_w[c + 1] else 0))
+           for c in range(C) if p_w[c]]
     for c in range(C):
         if not gate["p"][c]:
             if c in top_cols:
-                raise LayoutError(f"internal: column {c} has no p gate to reach the poly bar")
-            y1 = pad_y1
+                if pl.slots["p"][c] is not None or pl.slots["p"][c + 1] is not None:
+                    raise LayoutError(f"internal: column {c} has p diffusion beside it and no p gate to reach the poly bar")
+                r.check("poly.4", min(max(x0 - (g.col(c) + L // 2), (g.col(c) - L // 2) - x1) for x0, x1 in p_x),
+                        what="poly rising to the bar beside the p row's diffusion")
+                y1 = bar_y1
+            else:
+                y1 = pad_y1
         else:
             y1 = bar_y1 if c in top_cols else p_top[c] + endcap
         y0 = nd_y0 - endcap if gate["n"][c] else pad_y0
