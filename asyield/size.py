@@ -175,6 +175,22 @@ def grow_to_drawable(cell: Cell, widths: dict[str, int], group: str, tries: int 
     return None
 
 
+def grow_step(cell: Cell, widths: dict[str, int], group: str, steps: int) -> dict[str, int] | None:
+    """One growth move of `group` by about `steps`: the next drawable widths at or past the target,
+    unless that needs other groups raised (or nothing draws there), when the widest width of the
+    group alone short of the target is taken instead (e.g. the top of its current finger count)."""
+    target = widths[group] + steps
+    got = grow_to_drawable(cell, {**widths, group: target}, group)
+    alone = got is not None and all(got[g] == widths[g] for g in widths if g != group)
+    if alone:
+        return got
+    for w in range(target - 1, widths[group], -1):
+        c = {**widths, group: w}
+        if not drawable(cell, c):
+            return c
+    return got
+
+
 def next_smaller(cell: Cell, widths: dict[str, int], group: str, floor: int) -> tuple[dict[str, int] | None, str]:
     """The largest drawable width of `group` below its current one (others unchanged), or None and why:
     the floor, or no drawable width between the floor and the current one (the finger gap)."""
@@ -337,7 +353,7 @@ def search(cell_name: str, vdd: float | None = None, samples: int | None = None,
         return evaluate(cell, w, vdd, ks, samples, seed, spec, tech, tag, fo4_max_ns, refs)
 
     def grow(w, v, steps):
-        return grow_to_drawable(cell, {**w, v: w[v] + steps}, v)
+        return grow_step(cell, w, v, steps) if steps else grow_to_drawable(cell, w, v)
 
     cur, minimality, history = _search(floors, ev, lambda w: gate_area_steps(w, cell), grow,
                                        lambda w, v: next_smaller(cell, w, v, floors[v]), max_evals, cell_name,
@@ -426,7 +442,8 @@ def search_references(vdd: float | None = None, samples: int | None = None, seed
     def grow(w, v, steps):
         n, g = v.split(".", 1)
         parts = split(w)
-        got = grow_to_drawable(cells[n], {**parts[n], g: parts[n][g] + steps}, g)
+        got = (grow_step(cells[n], parts[n], g, steps) if steps else
+               grow_to_drawable(cells[n], parts[n], g))
         return join({**parts, n: got}) if got else None
 
     def smaller(w, v):
