@@ -37,7 +37,7 @@ bench: venv
 	$(PY) -m asyield bench $(CELLS)
 
 test: venv
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q --durations=40 tests
 
 clean:
 	rm -rf build

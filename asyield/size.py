@@ -397,7 +397,7 @@ def evaluate_pair(cells: dict[str, Cell], widths: dict[str, int], vdd: float, co
         limit = spec.fo4_limit_ns(c) if fo4_max_ns is None else fo4_max_ns
         if limit != float("inf") and yg.passed:       # a failing candidate's delay decides nothing
             f = fo4_delay(nets[side], c, tech.corner(spec.delay_corner), vdd,
-                          run_dir(name, "size", f"pair_{tag}") / "delay")
+                          run_dir(name, "size", f"pair_{tag}", fresh=False) / "delay")
             dg = delay_gate(f, dc_replace(spec, fo4_max_ns=limit))
             fo4s.append(f.worst_ns)
             delay_ok &= dg.passed
