@@ -9,14 +9,13 @@ import tomllib
 import pytest
 
 from asyield import montecarlo as mc
-from asyield.size import evaluate, evaluate_pair, next_smaller, search, sized_cell, sizing_report_path
+from asyield.size import evaluate, evaluate_pair, next_smaller, sized_cell, sizing_report_path
 from asyield.spec import load_spec
 from asyield.tech import load_tech
 from asyield.topology import cell_names, load_cell
 
 SPEC, TECH = load_spec(), load_tech()
 REFS = mc.reference_names()
-LOW_VDD = 0.47      # measured: inv_1's 0.42/0.42 floor fails here against the references (sf_125C)
 
 
 def _report(cell: str) -> dict:
@@ -94,19 +93,63 @@ def test_cell_is_locally_minimal(signoff, cell):
         assert not m["passed"] and not e.passed, e.why
 
 
-def test_search_grows_past_a_failing_floor():
-    """Below the supply, against the library's references, at the corner that binds there and with the
-    delay limit lifted (it is specified at the library supply), inv_1's floor fails; the search grows
-    to a passing design whose every next smaller drawable width fails or is not drawable."""
-    k = (TECH.corner("sf_125C"),)
-    floor = {g.name: g.floor_steps for g in load_cell("inv_1").groups}
-    res = search("inv_1", vdd=LOW_VDD, corners=k, fo4_max_ns=float("inf"), samples=SPEC.ci_samples)
-    first = res.history[0]
-    assert first.widths == floor and not first.passed, first.why
-    assert res.chosen.passed and res.chosen.widths != floor
-    assert res.chosen.widths["n"] > floor["n"]                   # slow nfet: the nfet grows
-    for g, m in res.minimality.items():
-        assert not m["passed"], (g, m)
+def _synthetic(need: dict[str, int], drawable: set[int] | None = None):
+    """An evaluator that passes iff every variable reaches `need`, with an SNM ratio that grows with
+    the widths; and drawable neighbours on a width grid (every step, or only `drawable`)."""
+    from asyield.size import Evaluation
+    calls = []
+
+    def ev(w, tag, ks):
+        calls.append((dict(w), tuple(k.name for k in ks)))
+        ok = all(w[v] >= need[v] for v in need)
+        ratio = 3.0 + sum(w[v] - need[v] for v in need) / 10
+        return Evaluation(dict(w), ok, "synthetic", snm_ratio=ratio, fails=0 if ok else 1, samples=10,
+                          worst_corner=ks[0].name, yield_ok=ok, delay_ok=True)
+
+    ok_w = (lambda x: True) if drawable is None else (lambda x: x in drawable)
+
+    def grow(w, v, steps):            # as size.grow_step: at or past the target, else the widest short of it
+        target = w[v] + max(steps, 1)
+        for x in list(range(target, w[v] + 200)) + list(range(target - 1, w[v], -1)):
+            if ok_w(x):
+                return {**w, v: x}
+        return None
+
+    def smaller(w, v):
+        for x in range(w[v] - 1, 41, -1):
+            if ok_w(x):
+                return {**w, v: x}, ""
+        return None, f"one step smaller ({w[v] - 1} steps) is below the floor (42 steps)"
+
+    return ev, grow, smaller, calls
+
+
+@pytest.mark.parametrize("drawable", [None, set(range(42, 52)) | set(range(84, 103, 2))],
+                         ids=["every width", "finger gaps"])
+def test_search_grows_past_a_failing_floor_to_a_locally_minimal_size(drawable):
+    """The search itself (asyield.size._search) on a synthetic judge: from a failing floor it grows,
+    lands on the least passing drawable widths, and records for each variable that the next smaller
+    drawable width fails (or that none exists); the screen corner is used until a candidate passes."""
+    from asyield.size import _search
+    need = {"n": 86, "p": 47}
+    ev, grow, smaller, calls = _synthetic(need, drawable)
+    cur, mini, hist = _search({"n": 42, "p": 42}, ev, lambda w: w["n"] + w["p"], grow, smaller, 80, "synthetic",
+                              TECH.corners)
+    assert cur.passed and cur.widths == need
+    assert hist[0].widths == {"n": 42, "p": 42} and not hist[0].passed
+    assert mini["n"]["drawable"] and not mini["n"]["passed"] and mini["n"]["width"] == (85 if drawable is None else 84)
+    assert mini["p"]["drawable"] and not mini["p"]["passed"] and mini["p"]["width"] == 46
+    assert len(calls[0][1]) == len(TECH.corners)                 # the floor at every corner
+    assert any(len(k) == 1 for _, k in calls)                    # then the screen corner
+    assert any(len(k) == len(TECH.corners) for w, k in calls if w == need)   # passing: at every corner
+
+
+def test_search_stops_by_count():
+    from asyield.errors import AsyError
+    from asyield.size import _search
+    ev, grow, smaller, _ = _synthetic({"n": 400})
+    with pytest.raises(AsyError, match="within 5 evaluations"):
+        _search({"n": 42}, ev, lambda w: w["n"], grow, smaller, 5, "synthetic", TECH.corners)
 
 
 @pytest.mark.parametrize("cell,depth", [("inv_1", 1), ("nand2_1", 2), ("nor3_1", 3), ("aoi21_1", 2)])
