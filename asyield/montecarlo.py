@@ -30,6 +30,7 @@ import itertools
 import os
 import re
 import sys
+import threading
 import time
 import zlib
 from concurrent.futures import ThreadPoolExecutor
@@ -854,15 +855,25 @@ def mc_gate(cell_name: str, netlist: Path | None = None, vdd: float | None = Non
                        "conditions": {f"{r.corner} / {r.condition}": r.summary() for r in res}})
 
 
+_PAIR_GATE: dict[tuple, StepResult] = {}
+_PAIR_LOCK = threading.Lock()
+
+
 def library_gate(cell_name: str) -> StepResult:
     """The CI gate of any library cell at its committed size: a reference (nand3_1, nor3_1) by the
-    references' rule (the pair, each against the other), any other cell against them."""
+    references' rule (the pair, each against the other: one run serves both), any other cell
+    against them."""
     if cell_name in reference_names().values():
         spec, tech = load_spec(), load_tech()
-        res = pair_corners(spec.vdd, tech.corners, spec.ci_samples, spec.seed)
-        g = yield_gate(worst(res), spec)
-        return StepResult(g.step, g.passed, f"worst of {len(res)} corners: {g.why}",
-                          {**g.data, "corners": {r.corner: r.summary() for r in res}})
+        refs = references()
+        key = tuple(str(r.netlist) for r in refs) + (spec.vdd, spec.ci_samples, spec.seed)
+        with _PAIR_LOCK:              # both references ask for the same runs: one at a time, once
+            if key not in _PAIR_GATE:
+                res = pair_corners(spec.vdd, tech.corners, spec.ci_samples, spec.seed, refs)
+                g = yield_gate(worst(res), spec)
+                _PAIR_GATE[key] = StepResult(g.step, g.passed, f"worst of {len(res)} corners: {g.why}",
+                                             {**g.data, "corners": {r.corner: r.summary() for r in res}})
+            return _PAIR_GATE[key]
     return mc_gate(cell_name)
 
 

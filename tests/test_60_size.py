@@ -60,8 +60,8 @@ def _shrink(cell: str) -> dict[str, tuple[dict, object]]:
         if cell in REFS.values():
             cells = {n: load_cell(n) for n in REFS.values()}
             both = {f"{n}.{g}": v for n in cells for g, v in _report(n)["chosen"]["widths"].items()}
-            e = evaluate_pair(cells, {**both, key: m["width"]}, SPEC.vdd, k, SPEC.ci_samples, SPEC.seed,
-                              SPEC, TECH, f"t_min_{key}")
+            e = evaluate_pair(cells, {**both, f"{cell}.{key}": m["width"]}, SPEC.vdd, k, SPEC.ci_samples, SPEC.seed,
+                              SPEC, TECH, f"t_min_{cell}_{key}")
         else:
             w = {**r["chosen"]["widths"], key: m["width"]}
             e = evaluate(load_cell(cell), w, SPEC.vdd, k, SPEC.ci_samples, SPEC.seed, SPEC, TECH, f"t_min_{key}")
