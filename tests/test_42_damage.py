@@ -55,31 +55,31 @@ def test_aoi21_with_a1_and_b1_labels_swapped_fails_lvs_and_function():
     assert not r_lvs.passed and not r_fn.passed
 
 
-def _inner_slot_x(cell: str) -> tuple[float, float, float]:
-    """x (um) of an uncontacted slot of the n row whose net is an inner node of the stack, and the
-    n row's diffusion y range."""
-    lay = build(cell)
-    pl = lay.arrangement
+def _inner_slots_x(cell: str) -> list[float]:
+    """x (um) of every uncontacted slot of the n row whose net is an inner node of the stack: one
+    per stack copy and rank when the stack is drawn in fingers."""
+    pl = build(cell).arrangement
     t = TECH.template
     xs = [t["track_x0"] + k * t["track_x_pitch"] for k in pl.col_track]
-    for i, (net, contacted) in enumerate(zip(pl.slots["n"], pl.contacted["n"])):
-        if net.startswith("sn") and not contacted and 0 < i < len(xs):
-            return (xs[i - 1] + xs[i]) / 2, 0.0, t["nwell_y0"]
-    raise AssertionError(f"no uncontacted inner slot in {pl.slots['n']}")
+    out = [(xs[i - 1] + xs[i]) / 2 for i, (net, contacted) in enumerate(zip(pl.slots["n"], pl.contacted["n"]))
+           if net and net.startswith("sn") and not contacted and 0 < i < len(xs)]
+    assert out, f"no uncontacted inner slot in {pl.slots['n']}"
+    return out
 
 
 def test_nand3_inner_stack_node_cut_fails_lvs_and_function():
+    """The stack's inner node cut (in every finger of the stack, so no copy conducts)."""
     lib, c, d = _copy("nand3_1", "inner_node_cut")
-    x, y0, y1 = _inner_slot_x("nand3_1")
     diff = TECH.layer("diff.drawing")
-    cut = gdstk.rectangle((x - 0.03, y0), (x + 0.03, y1))
     hit = 0
-    for p in [p for p in c.polygons if (p.layer, p.datatype) == diff]:
-        rest = gdstk.boolean(p, cut, "not", layer=p.layer, datatype=p.datatype)
-        if len(rest) != 1 or abs(rest[0].area() - p.area()) > 1e-9:
-            c.remove(p)
-            c.add(*rest)
-            hit += 1
+    for x in _inner_slots_x("nand3_1"):
+        cut = gdstk.rectangle((x - 0.03, 0.0), (x + 0.03, TECH.template["nwell_y0"]))
+        for p in [p for p in c.polygons if (p.layer, p.datatype) == diff]:
+            rest = gdstk.boolean(p, cut, "not", layer=p.layer, datatype=p.datatype)
+            if len(rest) != 1 or abs(rest[0].area() - p.area()) > 1e-9:
+                c.remove(p)
+                c.add(*rest)
+                hit += 1
     assert hit >= 1          # the diffusion may be drawn as several overlapping rectangles
     lib.write_gds(str(d / "cut.gds"))
     r_lvs, r_fn = _judged("nand3_1", d / "cut.gds", d)

@@ -9,6 +9,7 @@ import tomllib
 import pytest
 
 from asyield import montecarlo as mc
+from conftest import sized_cells
 from asyield.size import evaluate, evaluate_pair, next_smaller, sized_cell, sizing_report_path
 from asyield.spec import load_spec
 from asyield.tech import load_tech
@@ -22,7 +23,7 @@ def _report(cell: str) -> dict:
     return tomllib.loads(sizing_report_path(cell).read_text())
 
 
-@pytest.mark.parametrize("cell", cell_names())
+@pytest.mark.parametrize("cell", sized_cells())
 def test_cell_report_is_for_the_spec(cell):
     r = _report(cell)
     assert r["vdd"] == SPEC.vdd and r["samples"] >= SPEC.ci_samples and r["seed"] == SPEC.seed
@@ -37,7 +38,7 @@ def test_cell_report_is_for_the_spec(cell):
         assert r["chosen"]["binding_side"] in ("high", "low")
 
 
-@pytest.mark.parametrize("cell", cell_names())
+@pytest.mark.parametrize("cell", sized_cells())
 def test_cell_committed_size_is_what_the_layout_gives(signoff, cell):
     """The committed figures are those of the committed layout: the CI gate re-run on it gives the
     same worst SNM mean/sd (same draws, same extraction)."""
@@ -69,7 +70,7 @@ def _shrink(cell: str) -> dict[str, tuple[dict, object]]:
     return out
 
 
-@pytest.mark.parametrize("cell", cell_names())
+@pytest.mark.parametrize("cell", sized_cells())
 def test_cell_is_locally_minimal(signoff, cell):
     """Every group one drawable step smaller fails (a stack forced below its yield size fails the gate),
     or no drawable width lies below it (the floor, or the gap between finger counts)."""
