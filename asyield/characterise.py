@@ -219,8 +219,8 @@ def _fmt(x: float) -> str:
     return f"{x:.9g}"
 
 
-def _header(d: Dut, cond: Conditions) -> dict[str, str]:
-    return {"model_lib": model_lib(cond.corner.section), "options": CHAR_OPTIONS, "temp": _fmt(cond.corner.temp),
+def _header(d: Dut, cond: Conditions, options: str = CHAR_OPTIONS) -> dict[str, str]:
+    return {"model_lib": model_lib(cond.corner.section), "options": options, "temp": _fmt(cond.corner.temp),
             "netlist": str(d.netlist), "subckt": d.subckt, "corner": cond.name, "vdd": _fmt(cond.vdd)}
 
 
@@ -290,8 +290,17 @@ def tran_deck(d: Dut, cond: Conditions, arc_pin: str, when: dict[str, bool], edg
             pin=arc_pin.lower(), out=out.lower(), vmid=_fmt(cond.vdd * DELAY_PCT / 100),
             vlo=_fmt(cond.vdd * SLEW_LO_PCT / 100), vhi=_fmt(cond.vdd * SLEW_HI_PCT / 100),
             in_dir=edge, out_dir="rise" if out_rises else "fall"))
+    # the output's level before the edge, as a nodeset: at ss -40 C the operating point of a wide
+    # stack in fingers (inner nodes between off devices) does not converge from zero (gmin and source
+    # stepping fail) and the run starts from a wrong level
+    before = _fmt(0.0 if out_rises else cond.vdd)
     return template("tran.spice").substitute(
-        **_header(d, cond), inputs=_input_sources(d, when, cond.vdd), dut_ports=d.ports("vpwr"),
+        # transients with the simulator's usual gmin/abstol (OPTIONS): the leakage-grade 1e-18 of the
+        # DC deck stops the operating point of a wide stack in fingers from converging at ss -40 C
+        # (gmin and source stepping fail, the run starts from a wrong level); 1e-15 A is far below
+        # the switching currents the delays and energies come from
+        **_header(d, cond, OPTIONS), inputs=_input_sources(d, when, cond.vdd) + f"\n.nodeset v({out.lower()})={before}",
+        dut_ports=d.ports("vpwr"),
         pin=arc_pin, out=out.lower(), edge=edge, points="\n".join(blocks))
 
 
@@ -397,14 +406,23 @@ def characterise(d: Dut, conds: list[Conditions], step: str = STEP, folder_cell:
         if not keys:
             break
         cmap = {c.name: c for c in conds}
-        jobs = []
+        jobs, owners = [], []
         for (cn, a, edge) in keys:
             pin, _, _, when = arcs[a]
-            jobs.append(Job((fc, step, f"{cn}/{pin}_{edge}_{attempt}"), "tran",
-                            tran_deck(d, cmap[cn], pin, when, edge, todo[(cn, a, edge)])))
+            # a retry runs each point in a session of its own: a point after another in one session
+            # starts its operating point from the last one's end, and at ss -40 C the supply currents
+            # are small enough for that to stick (measured: nand3_1's falling output never rising first)
+            groups = [todo[(cn, a, edge)]] if attempt == 0 else [[p] for p in todo[(cn, a, edge)]]
+            for g in groups:
+                tag = f"{cn}/{pin}_{edge}_{attempt}" + ("" if attempt == 0 else f"_{g[0].i}_{g[0].j}")
+                jobs.append(Job((fc, step, tag), "tran", tran_deck(d, cmap[cn], pin, when, edge, g)))
+                owners.append((cn, a, edge))
         outs = run_jobs(jobs, pool)
+        merged: dict[tuple[str, int, str], str] = {}
+        for key, out in zip(owners, outs):
+            merged[key] = merged.get(key, "") + out
         new_todo: dict[tuple[str, int, str], list[Point]] = {}
-        for (cn, a, edge), out in zip(keys, outs):
+        for (cn, a, edge), out in merged.items():
             rows = _parse_lines(out, "POINT")
             pin, o, sense, _ = arcs[a]
             out_rises = (edge == "rise") == (sense == "positive_unate")
