@@ -5,7 +5,7 @@ from __future__ import annotations
 import importlib
 
 from .cli import register, register_library
-from .errors import InputError
+from .errors import AsyError, InputError
 from .result import StepResult
 
 STEP_FUNCTIONS = {
@@ -51,9 +51,17 @@ def _views(cells: list[str]) -> list[StepResult]:
         raise InputError("views", " ".join(cells), "the views are library files: build them for every cell "
                          f"({' '.join(cell_names())})")
     paths = [build_lef(), *build_views(cells), write_library_cdl()]
+    out = [StepResult("views", True, f"wrote {p}") for p in paths]
+
+    def sheet(cell: str) -> StepResult:
+        try:
+            return StepResult("datasheet", True, f"wrote {write_datasheet(cell)}")
+        except AsyError as e:      # one cell's datasheet failing does not stop the others (UNMET.md)
+            return StepResult("datasheet", False, f"{cell}: {e}")
+
     with ThreadPoolExecutor(max_workers=len(cells)) as ex:
-        paths += list(ex.map(write_datasheet, cells))
-    return [StepResult("views", True, f"wrote {p}") for p in paths]
+        out += list(ex.map(sheet, cells))
+    return out
 
 
 def _datasheet(cell: str) -> list[StepResult]:

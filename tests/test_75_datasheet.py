@@ -34,7 +34,13 @@ from bench.runs import run_all, window
 
 SPEC = load_spec()
 CONDS = liberty_corners()
-CELLS = cell_names()
+# Cells whose datasheet is listed in UNMET.md (the kit cell beside it does not reach its logic levels
+# at ss_n40C at 0.50 V, which the datasheet builder refuses): their datasheet tests are expected to
+# fail (strict: one that starts passing must leave UNMET.md and this table).
+UNMET_DATASHEET = {c: "UNMET.md row 'datasheets beside kit cells that fail at ss_n40C'"
+                   for c in ("nor2_1", "nand3_1", "nor3_1", "aoi21_1")}
+CELLS = [pytest.param(c, marks=pytest.mark.xfail(strict=True, reason=UNMET_DATASHEET[c])) if c in UNMET_DATASHEET
+         else c for c in cell_names()]
 
 
 def _page(cell: str) -> Path:
@@ -104,7 +110,7 @@ def bench_of(cell: str) -> dict:
     return res
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", cell_names())
 def test_layout_draws(cell, tmp_path):
     """The datasheet's area is our drawn layout's: a cell that cannot be drawn yet fails here."""
     r = draw(sized_cell(cell), load_tech(), tmp_path / f"{cell}.gds")

@@ -7,32 +7,26 @@ Supply 0.50 V (provisional, see UNMET.md). Each figure at input transition 100 n
 | figure | unit | ours tt_025C_0v50 | sky130_fd_sc_hd__inv_1 tt_025C_0v50 | ours ss_n40C_0v50 | sky130_fd_sc_hd__inv_1 ss_n40C_0v50 |
 |---|---|---|---|---|---|
 | area | um2 | 3.754 | 3.754 | 3.754 | 3.754 |
-| delay A->Y, output rising (cell_rise) | ns | 149.5 | 1283 | 1.088e+04 | 3.816e+06 |
-| delay A->Y, output falling (cell_fall) | ns | 107.9 | 222.4 | 3635 | 6580 |
-| output rise transition A->Y (20-80 %) | ns | 115.4 | 1678 | 1.393e+04 | 5.155e+06 |
-| output fall transition A->Y (20-80 %) | ns | 52.46 | 216.1 | 5103 | 9536 |
-| input capacitance A, rising | fF | 1.235 | 1.956 | 1.157 | 1.929 |
-| input capacitance A, falling | fF | 1.235 | 1.954 | 1.158 | 1.929 |
-| energy per output cycle A->Y (cell + load) | fJ | 1.546 | 1.785 | 1.555 | 1.791 |
-| leakage, A = 0 | pW | 0.1139 | 0.01252 | < 0.0001 | < 0.0001 |
+| delay A->Y, output rising (cell_rise) | ns | 146.5 | 1234 | 1.052e+04 | 3.662e+06 |
+| delay A->Y, output falling (cell_fall) | ns | 106.6 | 216.3 | 3515 | 6318 |
+| output rise transition A->Y (20-80 %) | ns | 111.8 | 1606 | 1.35e+04 | 4.938e+06 |
+| output fall transition A->Y (20-80 %) | ns | 50.82 | 206.8 | 4945 | 9130 |
+| input capacitance A, rising | fF | 1.083 | 1.77 | 1.006 | 1.743 |
+| input capacitance A, falling | fF | 1.083 | 1.768 | 1.006 | 1.743 |
+| energy per output cycle A->Y (cell + load) | fJ | 1.496 | 1.712 | 1.504 | 1.725 |
+| leakage, A = 0 | pW | 0.1139 | 0.01258 | < 0.0001 | < 0.0001 |
 | leakage, A = 1 | pW | 1.437 | 0.0009035 | < 0.0001 | < 0.0001 |
-| leakage, mean of the states | pW | 0.7753 | 0.006714 | < 0.0001 | < 0.0001 |
+| leakage, mean of the states | pW | 0.7753 | 0.006741 | < 0.0001 | < 0.0001 |
 
 ## Yield
 
 Ours:
 
-- Sizing (reports/inv_1/sizing.toml): widths {'n': 42, 'p': 42}, worst corner sf_125C: 0 failures in 300 samples (seed 1), SNM mean 44.6 mV, sd 10.88 mV, mean/sd 4.10 (gate: >= 3 and no failure).
-- Monte Carlo (reports/inv_1/mc.md), ff_125C (ff) at 125 C: failures 0/1000, SNM mean 154.4 mV, sd 8.82 mV, mean/sd 17.50, min 123.1 mV.
-- Monte Carlo (reports/inv_1/mc.md), fs_025C (sf) at 25 C: failures 0/1000, SNM mean 137.8 mV, sd 11.79 mV, mean/sd 11.69, min 94.5 mV.
-- Monte Carlo (reports/inv_1/mc.md), sf_025C (fs) at 25 C: failures 0/1000, SNM mean 70.7 mV, sd 11.38 mV, mean/sd 6.21, min 29.4 mV.
-- Monte Carlo (reports/inv_1/mc.md), sf_125C (fs) at 125 C: failures 0/1000, SNM mean 44.0 mV, sd 11.29 mV, mean/sd 3.90, min 3.7 mV.
-- Monte Carlo (reports/inv_1/mc.md), ss_n40C (ss) at -40 C: failures 0/1000, SNM mean 197.2 mV, sd 8.69 mV, mean/sd 22.69, min 157.7 mV.
-- Monte Carlo (reports/inv_1/mc.md), tt_025C (tt) at 25 C: failures 0/1000, SNM mean 178.7 mV, sd 9.54 mV, mean/sd 18.73, min 140.1 mV.
+- Sizing (reports/inv_1/sizing.toml): widths {'n': 42, 'p': 42}, worst corner sf_125C: 0 failures in 300 samples (seed 1), SNM mean 21.1 mV, sd 5.89 mV, mean/sd 3.58 (gate: >= 3 and no failure).
 
 The kit's:
 
-- Kit cell sky130_fd_sc_hd__inv_1, judged like ours in its own library (`asyield.kitcells.kit_mc`): against sky130_fd_sc_hd__nand3_1 (V_IH side) and sky130_fd_sc_hd__nor3_1 (V_IL side), inputs tied; 300 samples per corner (seed 1, the kit's `<section>_mm` copies, 25 a deck, 5 below 0 C) at tt_025C, ss_n40C, ff_125C, sf_025C, fs_025C, sf_125C; worst corner sf_125C (kit section fs_mm, 125 C), condition tied: 0 failures in 300 samples, SNM mean 65.1 mV, sd 10.78 mV, mean/sd 6.04.
+- Kit cell sky130_fd_sc_hd__inv_1, judged like ours in its own library (`asyield.kitcells.kit_mc`): against sky130_fd_sc_hd__nand3_1 (V_IH side) and sky130_fd_sc_hd__nor3_1 (V_IL side), inputs tied; 300 samples per corner (seed 1, the kit's `<section>_mm` copies, 25 a deck, 5 below 0 C) at tt_025C, ss_n40C, ff_125C, sf_n40C, sf_125C, fs_n40C, fs_125C; worst corner fs_n40C (kit section sf_mm, -40 C), condition tied: 0 failures in 300 samples, SNM mean 51.6 mV, sd 23.90 mV, mean/sd 2.16.
 
 ## How
 
