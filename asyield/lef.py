@@ -74,9 +74,31 @@ def write_lef(gds: Path, top: str, out: Path, run_dir: Path, cell=None) -> Path:
     made = run_dir / lef_name
     if not made.exists():
         raise ToolError(f"magic wrote no {made}; see {run_dir / 'lef.log'}")
-    text = made.read_text()
-    write_atomic(Path(out), text)
+    write_atomic(Path(out), _obs_without_wells(made.read_text()))
     return Path(out)
+
+
+def _obs_without_wells(text: str) -> str:
+    """Drop nwell/pwell from OBS: `lef write -pinonly` (pins on their labelled li1 shapes only, the
+    rest of a signal net, e.g. a met1 track, as obstruction) lists the wells there too, which no
+    router obstructs on (the kit's cells obstruct li1 and met1 only)."""
+    out, skip, in_obs = [], False, False
+    for line in text.splitlines(keepends=True):
+        t = line.split()
+        if t[:1] == ["OBS"]:
+            in_obs = True
+        elif t[:1] == ["END"] and in_obs and len(t) == 1:
+            in_obs = False
+        if in_obs and t[:1] == ["LAYER"]:
+            skip = t[1] in ("nwell", "pwell")
+            if skip:
+                continue
+        elif in_obs and skip and t[:1] in (["RECT"], ["POLYGON"]):
+            continue
+        else:
+            skip = False if t[:1] != ["RECT"] else skip
+        out.append(line)
+    return "".join(out)
 
 
 def _cell_of(top: str, source: Path):

@@ -18,6 +18,6 @@ foreach {name class use shape} {@pins} {
     if {$shape ne "-"} { port $name shape $shape }
     incr asy_index
 }
-lef write {@lef} -toplayer
+lef write {@lef} -toplayer -pinonly
 puts "ASYIELD-DONE"
 quit -noprompt
