@@ -16,6 +16,7 @@ from asyield.characterise import liberty_corners
 from asyield.errors import InputError
 from asyield.paths import REPO
 from asyield.size import sized_cell
+from asyield.topology import cell_names
 from asyield.spec import load_spec
 from asyield.topology import load_cell
 from asyield.verilog import (parse_function, read_specify, specify_step, timing_sense, to_verilog,
@@ -139,7 +140,7 @@ def test_specify_equals_liberty():
     r = specify_step()
     assert r.passed, r.why
     # the view is what the writer makes of the committed Liberty, exactly
-    assert VIEW.read_text() == write_library_verilog([sized_cell("inv_1")], _typical_liberty())
+    assert VIEW.read_text() == write_library_verilog([sized_cell(n) for n in cell_names()], _typical_liberty())
 
 
 def _damage(tmp_path: Path, which: int, delta_ns: float) -> Path:
