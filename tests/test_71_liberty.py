@@ -114,7 +114,7 @@ def test_every_committed_figure_matches_a_fresh_characterisation(consistency):
     assert consistency.passed, consistency.why
 
 
-def _scale_table(text: str, kind: str, factor: float, at: tuple[int, int] | None = None) -> str:
+def _scale_table_in(text: str, kind: str, factor: float, at: tuple[int, int] | None = None) -> str:
     m = re.search(rf'(\b{kind} \("[^"]*"\) \{{.*?values\()(.*?)(\);)', text, re.S)
     assert m, kind
     rows = re.findall(r'"([^"]*)"', m.group(2))
@@ -126,7 +126,7 @@ def _scale_table(text: str, kind: str, factor: float, at: tuple[int, int] | None
     return text[:m.start(2)] + ", \\\n    ".join(new) + text[m.end(2):]
 
 
-def _swap_tables(text: str, a: str, b: str) -> str:
+def _swap_tables_in(text: str, a: str, b: str) -> str:
     def block(k):
         return re.search(rf'\b{k} \("[^"]*"\) \{{.*?values\((.*?)\);', text, re.S)
     ma, mb = block(a), block(b)
@@ -135,6 +135,23 @@ def _swap_tables(text: str, a: str, b: str) -> str:
     for s, e, v in spans:
         text = text[:s] + v + text[e:]
     return text
+
+
+def _inv_block(text: str) -> tuple[int, int]:
+    """The span of inv_1's cell group in a library text (the damage edits inv_1, the bench's cell)."""
+    a = text.index(f'cell ("{CELL}")')
+    b = text.find("\n  cell (", a + 1)
+    return a, (len(text) if b < 0 else b)
+
+
+def _scale_table(text: str, kind: str, factor: float, at: tuple[int, int] | None = None) -> str:
+    a, b = _inv_block(text)
+    return text[:a] + _scale_table_in(text[a:b], kind, factor, at) + text[b:]
+
+
+def _swap_tables(text: str, a_kind: str, b_kind: str) -> str:
+    a, b = _inv_block(text)
+    return text[:a] + _swap_tables_in(text[a:b], a_kind, b_kind) + text[b:]
 
 
 def _write(tmp_path: Path, name: str, text: str) -> L.Group:
