@@ -288,6 +288,39 @@ def _table(kind: str, tmpl: str, i1, i2, vals) -> Group:
                                       ("values", tuple(_q(_row(r)) for r in vals))])
 
 
+CAP_STEP_PF = 1e-4      # an output's max_capacitance is a multiple of 0.1 fF
+
+
+def _worst_transition(tabs: list[Table], max_transition: float, load: float) -> float:
+    """The largest output transition any of `tabs` gives into `load` at any tabulated input
+    transition up to max_transition (interpolated along the load axis, as STA does)."""
+    out = 0.0
+    for tab in tabs:
+        slews = [s for s in tab.index_1 if s <= max_transition * (1 + 1e-9)] or [tab.index_1[0]]
+        out = max(out, max(tab.at(s, load) for s in slews))
+    return out
+
+
+def output_max_capacitance(tabs: list[Table], max_transition: float, default_cap: float) -> float:
+    """An output pin's max_capacitance: the largest multiple of CAP_STEP_PF, not above the
+    library's default_max_capacitance, into which no transition table of the pin exceeds
+    max_transition (a weak pull-up stack reaches the limit sooner than an inverter, as the kit's
+    per-pin limits do). Both in library units (ns, pF)."""
+    n = int(round(default_cap / CAP_STEP_PF))
+    if _worst_transition(tabs, max_transition, n * CAP_STEP_PF) <= max_transition:
+        return n * CAP_STEP_PF
+    lo, hi = 0, n                       # transition grows with load: bisect on the step count
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if _worst_transition(tabs, max_transition, mid * CAP_STEP_PF) <= max_transition:
+            lo = mid
+        else:
+            hi = mid
+    if lo == 0:
+        raise ValueError(f"transition exceeds max_transition {max_transition:g} at every load")
+    return lo * CAP_STEP_PF
+
+
 def library_group(chars: list) -> Group:
     """The Liberty library group for one corner from CornerChar results (asyield.characterise),
     one per cell, all at the same corner and with the same index ranges."""
@@ -365,9 +398,12 @@ def library_group(chars: list) -> Group:
                 ("max_transition", _num(ch.max_transition_ns)),
                 ("related_power_pin", _q("VPWR")), ("related_ground_pin", _q("VGND"))]))
         for o in cell.outputs:
+            tabs = [Table(tuple(ch.slews_ns), tuple(ch.loads_pf), np.asarray(getattr(a, k), float))
+                    for a in ch.arcs if a.output == o for k in ("rise_transition", "fall_transition")]
+            mc = output_max_capacitance(tabs, ch.max_transition_ns, ch.max_capacitance_pf)
             og = Group("pin", (_q(o),), [
                 ("direction", _q("output")), ("function", _q(f"({cell.function.split('=', 1)[1].strip()})")),
-                ("max_capacitance", _num(ch.max_capacitance_pf)), ("max_transition", _num(ch.max_transition_ns)),
+                ("max_capacitance", _num(mc)), ("max_transition", _num(ch.max_transition_ns)),
                 ("power_down_function", _q("(!VPWR + VGND)")),
                 ("related_power_pin", _q("VPWR")), ("related_ground_pin", _q("VGND"))])
             for arc in ch.arcs:
@@ -497,24 +533,28 @@ def check_limits(lib: Group, max_transition: float, max_capacitance: float) -> l
             if mt is None or not _close(float(mt), max_transition, 1e-6, 0.0):
                 bad.append(f"{where} max_transition {mt}, spec {max_transition:g}")
             if pin.get("direction") == "output":
+                tabs = [table(t.one(k)) for t in pin.sub("timing") for k in ("rise_transition", "fall_transition")]
                 mc = pin.get("max_capacitance")
-                if mc is None or not _close(float(mc), max_capacitance, 1e-6, 0.0):
-                    bad.append(f"{where} max_capacitance {mc}, spec {max_capacitance:g}")
+                want = output_max_capacitance(tabs, max_transition, max_capacitance) if tabs else max_capacitance
+                if mc is None or not _close(float(mc), want, 1e-6, 0.0):
+                    bad.append(f"{where} max_capacitance {mc}, but the spec's {max_capacitance:g} or the load "
+                               f"where a transition reaches max_transition {max_transition:g} gives {want:g}")
+                    if mc is None:
+                        continue
+                mc = float(mc)
                 for t in pin.sub("timing"):
                     for k in ("rise_transition", "fall_transition", "cell_rise", "cell_fall"):
                         tab = table(t.one(k))
                         if max_transition > tab.index_1[-1] * (1 + 1e-9):
                             bad.append(f"{where} {k}: max_transition {max_transition:g} beyond the last "
                                        f"input transition index {tab.index_1[-1]:g}")
-                        if max_capacitance > tab.index_2[-1] * (1 + 1e-9):
-                            bad.append(f"{where} {k}: max_capacitance {max_capacitance:g} beyond the last "
+                        if mc > tab.index_2[-1] * (1 + 1e-9):
+                            bad.append(f"{where} {k}: max_capacitance {mc:g} beyond the last "
                                        f"load index {tab.index_2[-1]:g}")
                     for k in ("rise_transition", "fall_transition"):
-                        tab = table(t.one(k))
-                        slews = [s for s in tab.index_1 if s <= max_transition * (1 + 1e-9)] or [tab.index_1[0]]
-                        worst = max(tab.at(s, max_capacitance) for s in slews)
+                        worst = _worst_transition([table(t.one(k))], max_transition, mc)
                         if worst > max_transition * (1 + 1e-9):
-                            bad.append(f"{where} {k} into max_capacitance {max_capacitance:g} reaches {worst:g}, "
+                            bad.append(f"{where} {k} into max_capacitance {mc:g} reaches {worst:g}, "
                                        f"beyond max_transition {max_transition:g}")
     return bad
 

@@ -16,7 +16,6 @@ from asyield.paths import BUILD
 from asyield.spec import load_spec
 from asyield.topology import cell_names
 
-from conftest import UNMET_SIZING
 from bench.check import LEAK_FLOOR_W, arc_vs_bench, limits_vs_bench, liberty_vs_bench
 from bench.inverter import Case
 from bench.runs import run_all, window
@@ -240,12 +239,55 @@ def test_limits_equal_the_spec_and_are_realistic(committed, bench, cond):
     lib = committed[cond.name][2]
     _, res_max, _, _ = bench[cond.name]
     u = L.units(lib)
-    bad = L.check_limits(lib, cond.max_transition_ns * 1e-9 / u.time, cond.max_capacitance_pf * 1e-12 / u.cap)
-    # a cell whose sizing is an UNMET.md row (its views are at its floor widths) may break the limit;
-    # every other cell must not, and the unmet cell's breach is stated in its row
-    unmet = [d for d in bad if any(f"{SPEC.cell_name(c)}/" in d for c in UNMET_SIZING)]
-    assert [d for d in bad if d not in unmet] == []
+    assert L.check_limits(lib, cond.max_transition_ns * 1e-9 / u.time, cond.max_capacitance_pf * 1e-12 / u.cap) == []
     assert limits_vs_bench(lib, CELL, res_max, cond.max_transition_ns, cond.max_capacitance_pf) == []
+
+
+def _weakest(lib: L.Group) -> tuple[str, float]:
+    """The cell (topology name) whose output has the smallest max_capacitance, and that value (pF)."""
+    u = L.units(lib)
+    mc = {n: lib.one("cell", SPEC.cell_name(n)).one("pin", "Y").num("max_capacitance") * u.cap * 1e12
+          for n in cell_names()}
+    return min(mc.items(), key=lambda kv: kv[1])
+
+
+@pytest.fixture(scope="module")
+def weakest_bench(committed):
+    """The weakest output of the library (a pin max_capacitance below the spec's default) on the
+    independent bench: every input's arc, input at max_transition, into that max_capacitance."""
+    from asyield.topology import load_cell
+    from bench.logic import sensitising
+    jobs, keys = [], []
+    for c in CONDS:
+        lib = committed[c.name][2]
+        lo, hi, mid = _thresholds(lib)
+        name, mc = _weakest(lib)
+        cell = load_cell(name)
+        net = extracted(name, parasitics=True).resolve()
+        for pin in cell.inputs:
+            held = tuple(sensitising(cell.function, cell.inputs, pin).items())
+            d = max(L.table(g.one(k)).at(c.max_transition_ns, mc) for g in
+                    lib.one("cell", SPEC.cell_name(name)).one("pin", "Y").sub("timing") for k in ("cell_rise", "cell_fall"))
+            case = Case(net, SPEC.cell_name(name), cell.pins, c.corner.section, c.corner.temp, c.vdd,
+                        c.max_transition_ns, mc, window(c.max_transition_ns, d, c.max_transition_ns, lo, hi),
+                        lo, hi, mid, inputs=cell.inputs, pin=pin, held=held)
+            jobs.append((case, BUILD / name / STEP / f"bench_{c.name}_maxcap_{pin}"))
+            keys.append((c.name, name, mc))
+    out: dict = {}
+    for k, r in zip(keys, run_all(jobs)):
+        out.setdefault(k[0], (k[1], k[2], []))[2].append(r)
+    return out
+
+
+@pytest.mark.parametrize("cond", CONDS, ids=[c.name for c in CONDS])
+def test_a_reduced_max_capacitance_is_where_the_bench_reaches_max_transition(committed, weakest_bench, cond):
+    """A cell's own max_capacitance (below the default) is the load where its slowest output edge,
+    driven at max_transition, reaches max_transition on the bench: within 5 %, so a limit set at
+    half (or twice) the load where the cell reaches max_transition fails."""
+    name, mc, results = weakest_bench[cond.name]
+    assert mc < cond.max_capacitance_pf, f"no output below the spec's {cond.max_capacitance_pf} pF: nothing to test"
+    worst = max(e.transition_ns for r in results for e in (r.rise_in, r.fall_in))
+    assert abs(worst - cond.max_transition_ns) <= 0.05 * cond.max_transition_ns, (name, mc, worst)
 
 
 @pytest.mark.parametrize("cond", CONDS, ids=[c.name for c in CONDS])
@@ -303,9 +345,10 @@ def test_unreadable_liberty_names_the_file(tmp_path):
 def test_written_library_reads_back_and_is_atomic(consistency, tmp_path):
     from asyield.characterise import CornerChar
     c = CONDS[0]
-    ch = CornerChar.from_json((BUILD / "inv_1" / STEP / c.name / "result.json").read_text())
-    p = L.write_library([ch], tmp_path)
-    assert p.read_text() == (BUILD / "inv_1" / STEP / "fresh" / p.name).read_text()
+    # every cell's fresh result at the corner, in library order, written as one file
+    chs = [CornerChar.from_json((BUILD / n / STEP / c.name / "result.json").read_text()) for n in cell_names()]
+    p = L.write_library(chs, tmp_path)
+    assert p.read_text() == (BUILD / cell_names()[0] / STEP / "fresh" / p.name).read_text()
     assert L.read(p).one("cell", CELL).one("pin", "Y").one("timing").get("timing_sense") == "negative_unate"
     assert [x.name for x in tmp_path.iterdir()] == [p.name]       # no temporary left behind
 

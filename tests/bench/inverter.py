@@ -2,16 +2,17 @@
 kit's equivalents): one arc at a time, the switching input `pin` ramped and the other inputs held
 at the values the caller gives (`held`: the arc's sensitising values, as a Liberty `when`).
 
-One ngspice deck per (netlist, corner, arc) holds separate copies of the cell, each with its own
-supply source: one driven by a rising input ramp, one by a falling ramp (each with its own load),
-and one held at each input state (leakage, every state of the inputs). One transient run, `wrdata` of every node and
-supply current, and all figures measured here in numpy:
+ngspice decks per (netlist, corner, arc), each copy of the cell with its own supply source: a
+transient deck with one copy driven by a rising input ramp and one by a falling ramp (each with its
+own load), and an operating-point deck per input state with one copy held at that state (its
+leakage and output level). `wrdata` of every node and supply current, and all
+figures measured here in numpy:
 - crossings by linear interpolation of the waveforms;
 - the input charge by an integrator in the circuit (a current-controlled current source copying
   the input current into a capacitor), so the simulator integrates it with the same formula as
   the device charges (no error at the ramp's breakpoints);
 - supply energy by the trapezoid rule on the waveform, less each state's DC leakage (an
-  operating point of the held copies before the transient) over the window, less 1/2 C_L VDD^2.
+  operating point of the held copy) over the window, less 1/2 C_L VDD^2.
 The time step is a fixed fraction of the window; the window is given by the caller and the
 run fails loudly when an output has not settled.
 """
@@ -20,7 +21,7 @@ from __future__ import annotations
 import itertools
 import os
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -66,6 +67,7 @@ class Result:
     rise_in: Edge              # the input rises
     fall_in: Edge
     leak_w: dict[str, float]   # state name ("!A", "A", "A&!B" ...) -> W
+    level_v: dict[str, float] = field(default_factory=dict)   # state name -> output level at the operating point
 
     def output_rise(self) -> Edge:
         return self.rise_in if self.rise_in.output_rises else self.fall_in
@@ -104,17 +106,44 @@ def _check(c: Case) -> None:
         raise ValueError(f"case: inputs {c.inputs} not all among the ports {c.pins}")
 
 
+# The decks, each with the options its figures need (measured at ss -40 C, 0.5 V, where a cell
+# leaks about 1e-17 A): the leakage operating point needs gmin and abstol of 1e-18 (gmin 1e-15 S
+# x 0.5 V is 5e-16 A a junction, 40x the leakage) and then converges only at reltol 1e-4 and
+# vntol 1e-7 and with one copy of the cell in the circuit (with the transient copies, or with 8
+# held copies of nor3_1 in one deck, gmin and source stepping fail and the run starts from a wrong
+# level), so each input state has its own deck; the transient keeps reltol 1e-5 and vntol 1e-8 at
+# gmin and abstol 1e-15, whose currents are below 1e-3 of any edge's energy.
+# Inputs held at 1 have their own source, apart from the copy's supply: the charge a held input's
+# gate couples in belongs to the driver of that input, not to the cell's VPWR (Liberty's internal
+# power and leakage are VPWR's).
+LEAK_OPTIONS = ".options gmin=1e-18 abstol=1e-18 reltol=1e-4 vntol=1e-7"
+TRAN_OPTIONS = ".options gmin=1e-15 abstol=1e-15 reltol=1e-5 vntol=1e-8"
+
+
+def _head(c: Case, options: str) -> list[str]:
+    return [f"* independent bench: {c.subckt}, section {c.section}, {c.temp} C, {c.vdd} V",
+            f'.lib "{_pdk() / "libs.tech/combined/sky130.lib.spice"}" {c.section}',
+            options, f".temp {c.temp}", f'.include "{c.netlist}"']
+
+
+def leak_deck(c: Case, state: dict[str, bool], out: str) -> str:
+    """One copy held at one input state: the current it draws from its supply at the operating
+    point, and its output level."""
+    _check(c)
+    v = c.vdd
+    L = _head(c, LEAK_OPTIONS)
+    L += [f"Vp p 0 {v}", f"Vh h 0 {v}", _inst("s", c, {x: ("h" if b else "0") for x, b in state.items()}, "p", "y"),
+          ".control", "op", f"wrdata {out} i(vp) v(y)", ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
 def deck(c: Case, out: str) -> str:
     _check(c)
     held = dict(c.held)
     ramp = c.slew_ns * 1e-9 / (c.hi - c.lo)
     td = 0.02 * c.window_s
     v = c.vdd
-    L = [f"* independent bench: {c.subckt}, section {c.section}, {c.temp} C, {v} V",
-         f'.lib "{_pdk() / "libs.tech/combined/sky130.lib.spice"}" {c.section}',
-         ".options gmin=1e-18 abstol=1e-18 reltol=1e-5 vntol=1e-8",
-         f".temp {c.temp}",
-         f'.include "{c.netlist}"']
+    L = _head(c, TRAN_OPTIONS)
     for tag, v0, v1 in (("r", 0.0, v), ("f", v, 0.0)):
         L += [f"Vp{tag} p{tag} 0 {v}",
               f"Vs{tag} s{tag} 0 pwl(0 {v0} {td} {v0} {td + ramp} {v1})",
@@ -122,14 +151,11 @@ def deck(c: Case, out: str) -> str:
               f"F{tag} 0 q{tag} Vi{tag} 1",
               f"Cq{tag} q{tag} 0 {INTEGRATOR_C}",
               f"Rq{tag} q{tag} 0 {INTEGRATOR_R}",
-              _inst(tag, c, {c.pin: f"a{tag}", **{x: (f"p{tag}" if b else "0") for x, b in held.items()}},
+              f"Vh{tag} h{tag} 0 {v}",
+              _inst(tag, c, {c.pin: f"a{tag}", **{x: (f"h{tag}" if b else "0") for x, b in held.items()}},
                     f"p{tag}", f"y{tag}"),
               f"Cl{tag} y{tag} 0 {c.load_pf}p"]
-    for k, st in enumerate(states(c.inputs)):
-        L += [f"Vp{k} p{k} 0 {v}", _inst(f"s{k}", c, {x: (f"p{k}" if b else "0") for x, b in st.items()},
-                                         f"p{k}", f"y{k}")]
-    leak = " ".join(f"i(vp{k})" for k in range(2 ** len(c.inputs)))
-    L += [".control", "op", f"wrdata leak.dat {leak}",
+    L += [".control",
           f"tran {c.window_s / STEPS} {c.window_s} 0 {c.window_s / STEPS}",
           f"wrdata {out} v(ar) v(yr) v(qr) i(vpr) v(af) v(yf) v(qf) i(vpf)",
           ".endc", ".end"]
@@ -164,19 +190,25 @@ def _edge(c: Case, t, a, y, q, ip, leak_before: float, leak_after: float, input_
 def run(c: Case, folder: Path) -> Result:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "bench.spice").write_text(deck(c, "bench.dat"))
     env = {**os.environ, "OMP_NUM_THREADS": "1"}
-    p = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=folder, capture_output=True, text=True, env=env)
-    (folder / "bench.log").write_text(p.stdout + p.stderr)
-    if p.returncode != 0 or not (folder / "bench.dat").exists():
-        raise RuntimeError(f"bench ngspice failed in {folder}")
+    sts = states(c.inputs)
+    decks = [(f"leak{k}", leak_deck(c, st, f"leak{k}.dat"), f"leak{k}.dat") for k, st in enumerate(sts)]
+    for name, text, data in decks + [("bench", deck(c, "bench.dat"), "bench.dat")]:
+        (folder / data).unlink(missing_ok=True)
+        (folder / f"{name}.spice").write_text(text)
+        p = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, capture_output=True, text=True, env=env)
+        (folder / f"{name}.log").write_text(p.stdout + p.stderr)
+        if p.returncode != 0 or not (folder / data).exists():
+            raise RuntimeError(f"bench ngspice failed in {folder} ({name}.spice)")
+        if "source stepping failed" in p.stdout + p.stderr:    # the last resort failed: a wrong level
+            raise RuntimeError(f"bench ngspice: the operating point did not converge in {folder} ({name}.log)")
     d = np.loadtxt(folder / "bench.dat")
     t = d[:, 0]
     col = lambda k: d[:, 2 * k + 1]         # wrdata writes (time, value) pairs
     ar, yr, qr, ipr, af, yf, qf, ipf = (col(k) for k in range(8))
-    lk = np.loadtxt(folder / "leak.dat").ravel()          # op: (index, i(vp0), index, i(vp1), ...)
-    sts = states(c.inputs)
-    leak = {state_name(st, c.inputs): -float(lk[2 * k + 1]) * c.vdd for k, st in enumerate(sts)}
+    lk = [np.loadtxt(folder / f"leak{k}.dat").ravel() for k in range(len(sts))]   # (index, i(vp), index, v(y))
+    leak = {state_name(st, c.inputs): -float(lk[k][1]) * c.vdd for k, st in enumerate(sts)}
+    level = {state_name(st, c.inputs): float(lk[k][3]) for k, st in enumerate(sts)}
     lo = leak[state_name({**dict(c.held), c.pin: False}, c.inputs)]
     hi = leak[state_name({**dict(c.held), c.pin: True}, c.inputs)]
     rise = _edge(c, t, ar, yr, qr, ipr, lo, hi, True)
@@ -184,4 +216,4 @@ def run(c: Case, folder: Path) -> Result:
     if not (rise.settled and fall.settled):
         raise AssertionError(f"bench window {c.window_s} s too short for {c.subckt} at {c.section} {c.temp} C: "
                              f"outputs end at {yr[-1]:.4f} / {yf[-1]:.4f} V; see {folder}")
-    return Result(c, rise, fall, leak)
+    return Result(c, rise, fall, leak, level)
