@@ -57,10 +57,16 @@ STEPS_PER_EDGE = 200
 SETTLE_AT = 0.999                # the settling check reads the output at this fraction of the window
 
 
-# The shared options with a lower gmin and abstol: a sub-threshold inverter at ss -40 C leaks
-# about 1e-16 A, below what gmin 1e-15 S x 0.5 V (5e-16 A per junction) and abstol 1e-15 A allow
-# (measured: leakage 0.31 fW with gmin 1e-15, 0.058 fW from gmin 1e-17 down; tt unchanged).
-CHAR_OPTIONS = re.sub(r"abstol=\S+", "abstol=1e-18", re.sub(r"gmin=\S+", "gmin=1e-18", OPTIONS))
+# The DC deck's options: the shared ones with gmin and abstol at 1e-16 and more Newton iterations.
+# At ss -40 C a cell leaks about 1e-17 to 1e-16 A; at gmin 1e-18 the operating point of a stack
+# with floating inner nodes does not converge (gmin and source stepping fail and ngspice returns
+# its last iterate: nand3_1 then showed -5.8 nA of 'leakage'); at 1e-16 every state of every cell
+# converges (measured on all six cells at ss, tt and ff) and gmin's own current, up to about
+# 1e-16 S x 0.5 V a junction, keeps ss -40 C figures under 1e-15 W (LEAKAGE_RESOLVED_PW); tt and
+# ff leak 1e-13 A and more, where it is below 1 %.
+CHAR_OPTIONS = re.sub(r"abstol=\S+", "abstol=1e-16", re.sub(r"gmin=\S+", "gmin=1e-16", OPTIONS)) + " itl1=1000"
+LEAKAGE_RESOLVED_PW = 1e-3       # below this a leakage figure is at the level of gmin's own current
+NOT_CONVERGED = "source stepping failed"      # ngspice's last resort for an operating point
 
 
 class DeckTemplate(string.Template):
@@ -232,16 +238,40 @@ def _input_sources(d: Dut, values: dict[str, bool], vdd: float) -> str:
     return "\n".join(lines)
 
 
-def dc_deck(d: Dut, cond: Conditions) -> str:
-    states = []
+@dataclass(frozen=True)
+class DcKind:
+    what: str
+    supply: str          # format fields: vdd, vhalf
+    instance: str        # format fields: dut, drv, subckt
+    let: str             # ngspice vector(s) the echo reads
+    measure: str         # format field: out
+
+
+# Two DC decks, one copy of the cell each: with both copies in one circuit, states of nand3_1 at
+# ss -40 C do not converge (gmin and source stepping fail; ngspice returns its last iterate).
+DC_KINDS = {
+    # the device under test: leakage is the current drawn from its own VPWR source
+    "leak": DcKind("leakage, output level", "Vvpwr vpwr 0 dc {vdd}", "Xdut {dut} {subckt}",
+                   "let leak = -i(vvpwr)", "leak=$&leak out=$&v({out})"),
+    # a copy with its output held at VDD/2 by Vforce: the drive current that sizes the windows
+    "drive": DcKind("drive current at VDD/2", "Vvpwr2 vpwr2 0 dc {vdd}\nVforce yforce 0 dc {vhalf}",
+                    "Xdrv {drv} {subckt}", "let drive = abs(i(vforce))", "drive=$&drive"),
+}
+
+
+def dc_deck(d: Dut, cond: Conditions, kind: str = "leak") -> str:
+    k = DC_KINDS[kind]
+    out = d.cell.outputs[0].lower()
     st = template("dc_state.spice")
-    out = d.cell.outputs[0]
-    for bits in _states(d.cell):
-        alters = "\n".join(f"alter vin_{p.lower()} dc = {_fmt(cond.vdd if b else 0.0)}" for p, b in bits.items())
-        states.append(st.substitute(alters=alters, state=when_text(bits), out=out.lower()))
+    states = [st.substitute(alters="\n".join(f"alter vin_{p.lower()} dc = {_fmt(cond.vdd if b else 0.0)}"
+                                             for p, b in bits.items()),
+                            let=k.let, state=when_text(bits), measure=k.measure.format(out=out))
+              for bits in _states(d.cell)]
     return template("dc.spice").substitute(
-        **_header(d, cond), inputs=_input_sources(d, {}, cond.vdd), dut_ports=d.ports("vpwr"),
-        drv_ports=d.ports("vpwr2", out="yforce"), vhalf=_fmt(cond.vdd / 2), states="\n".join(states))
+        **_header(d, cond), what=k.what, inputs=_input_sources(d, {}, cond.vdd),
+        supply=k.supply.format(vdd=_fmt(cond.vdd), vhalf=_fmt(cond.vdd / 2)),
+        instance=k.instance.format(dut=d.ports("vpwr"), drv=d.ports("vpwr2", out="yforce"), subckt=d.subckt),
+        states="\n".join(states))
 
 
 def _states(cell: Cell) -> list[dict[str, bool]]:
@@ -366,14 +396,22 @@ def characterise(d: Dut, conds: list[Conditions], step: str = STEP, folder_cell:
     arcs = _arcs(d.cell)
     vdd_of = {c.name: c.vdd for c in conds}
     # 1. DC: leakage per state and drive currents.
-    dc_out = run_jobs([Job((fc, step, f"{c.name}/dc"), "dc", dc_deck(d, c)) for c in conds], pool)
+    jobs = [Job((fc, step, f"{c.name}/dc_{kind}"), "dc", dc_deck(d, c, kind)) for c in conds for kind in DC_KINDS]
+    dc_out = iter(run_jobs(jobs, pool))
     leak: dict[str, dict[str, float]] = {}
     drive: dict[str, dict[str, float]] = {}
-    for c, out in zip(conds, dc_out):
-        rows = _parse_lines(out, "STATE")
+    for c in conds:
+        rows: dict[str, dict[str, float | None]] = {}
+        for kind in DC_KINDS:
+            folder = run_dir(fc, step, f"{c.name}/dc_{kind}", fresh=False)
+            if NOT_CONVERGED in (folder / "dc.out").read_text():     # ngspice warns on stderr
+                raise ToolError(f"ngspice DC ({kind}) at {c.name}: an operating point did not converge "
+                                f"({NOT_CONVERGED}); see {folder / 'dc.out'}")
+            for st, r in _parse_lines(next(dc_out), "STATE").items():
+                rows.setdefault(st, {}).update(r)
         if len(rows) != 2 ** len(d.cell.inputs) or any(v is None for r in rows.values() for v in r.values()):
             raise ToolError(f"ngspice DC at {c.name} gave {len(rows)} complete input states; "
-                            f"see {run_dir(fc, step, c.name + '/dc', fresh=False)}")
+                            f"see {run_dir(fc, step, c.name, fresh=False)}/dc_*")
         f = parse_function(d.cell)
         for st, r in rows.items():
             bits = _state_of(st, d.cell)

@@ -19,8 +19,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import liberty
-from .characterise import (Conditions, CornerChar, Dut, _states, characterise, dut, liberty_corners,
-                           when_text)
+from .characterise import (LEAKAGE_RESOLVED_PW, Conditions, CornerChar, Dut, _states, characterise, dut,
+                           liberty_corners, when_text)
 from .errors import AsyError, InputError
 from .kitcells import COLD_BATCH, KIT_LIBERTY, KitMc, kit_cell, kit_full, kit_mc, kit_netlist
 from .paths import REPO, hd, write_atomic
@@ -31,10 +31,9 @@ from .topology import Cell, load_cell
 STEP = "datasheet"
 REPORTS = REPO / "reports"
 DATASHEETS = REPO / "views" / "datasheets"
-# Below about 1e-16 W (2e-16 A at 0.5 V) the simulation does not resolve leakage: the kit inv_1
-# at ss -40 C 0.5 V gives a negative supply current, -1.7e-17 A alone and -1.1e-16 A beside other
-# copies in one deck, whatever gmin (1e-18 .. 1e-24) and abstol. Smaller figures are shown as a bound.
-LEAK_FLOOR_PW = 1e-4
+# Below 1e-15 W (2e-15 A at 0.5 V) a leakage figure is at the level of the operating point's own gmin
+# current (asyield.characterise.LEAKAGE_RESOLVED_PW): smaller figures are shown as a bound.
+LEAK_FLOOR_PW = LEAKAGE_RESOLVED_PW
 
 
 def kit_name(cell_name: str) -> str:
@@ -217,8 +216,8 @@ def datasheet_text(cell_name: str, ours: dict[str, CornerChar], kit: dict[str, C
               "its own instance in the kit's `<section>_mm` deck; failures are SNM <= 0 or a butterfly without "
               "two lobes; per sample the smaller SNM of the two butterflies counts, per corner the worst input "
               "condition, over corners the most failures then the lowest SNM mean/sd.",
-              f"- Leakage below {LEAK_FLOOR_PW:g} pW (2e-16 A) is under what the simulation resolves (the kit "
-              "inv_1 at ss -40 C gives a negative supply current there, whatever gmin and abstol).",
+              f"- Leakage below {LEAK_FLOOR_PW:g} pW (2e-15 A) is under what the simulation resolves: the DC "
+              "operating point needs gmin 1e-16 S to converge at ss -40 C, and gmin's own current is of that order.",
               "- Corners: " + "; ".join(f"{c}: kit model section {ours[c].section}, {ours[c].temp:g} C" for c in corners) + ".",
               f"- Full tables: views/{spec.library}__<corner>.lib.", ""]
     return "\n".join(lines)

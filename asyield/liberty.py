@@ -517,7 +517,7 @@ def diff_libraries(ours: Group, ref: Group, rel: float = 0.01, abs_time_s: float
 
 
 def check_limits(lib: Group, max_transition: float, max_capacitance: float) -> list[str]:
-    """max_transition / max_capacitance of every pin against the spec's values (library units),
+    """No negative leakage; max_transition / max_capacitance of every pin against the spec's values (library units),
     and whether they are realistic for the tables: inside the index ranges, and the worst output
     transition a cell makes into max_capacitance (at any input transition up to max_transition)
     within max_transition."""
@@ -527,6 +527,10 @@ def check_limits(lib: Group, max_transition: float, max_capacitance: float) -> l
         if v is None or not _close(float(v), want, 1e-6, 0.0):
             bad.append(f"library {key} {v}, spec {want:g}")
     for cell in lib.sub("cell"):
+        # a negative leakage is an operating point that did not converge, not a figure
+        leaks = [("cell_leakage_power", cell.get("cell_leakage_power"))] + [
+            (f"leakage_power when {g.get('when')}", g.get("value")) for g in cell.sub("leakage_power")]
+        bad += [f"{cell.name} {k} {v}: negative" for k, v in leaks if v is not None and float(v) < 0]
         for pin in cell.sub("pin"):
             where = f"{cell.name}/{pin.name}"
             mt = pin.get("max_transition")

@@ -212,8 +212,8 @@ def next_smaller(cell: Cell, widths: dict[str, int], group: str, floor: int) -> 
 # The search (one cell, or the reference pair: variables are "cell.group" there).
 
 def _search(floors: dict[str, int], ev, area, grow, smaller, max_evals: int, who: str,
-            corners: tuple[Corner, ...]):
-    """Grow from the floors until a candidate passes (each round tries every variable, side by side,
+            corners: tuple[Corner, ...], start: dict[str, int] | None = None):
+    """Grow from `start` (default the floors) until a candidate passes (each round tries every variable, side by side,
     and takes the least-area passing move, else the one buying the most SNM margin per unit of gate
     area), then bring each variable down to its smallest passing drawable width (k-ary search with the
     others held). ev(widths, tag, corners) -> Evaluation; grow(widths, var, steps) and
@@ -266,12 +266,12 @@ def _search(floors: dict[str, int], ev, area, grow, smaller, max_evals: int, who
         with ThreadPoolExecutor(max_workers=max(1, len(ws))) as ex:
             return list(ex.map(judge, ws))
 
-    start = dict(floors)
-    cur = run(start, corners)                       # the floor at every corner: where it binds
+    start = dict(start or floors)
+    cur = run(start, corners)                       # the start at every corner: where it binds
     if cur.drawable and cur.worst_corner in by_name:
         screen.append(by_name[cur.worst_corner])
     if not cur.drawable:
-        cands = [w for v in floors if (w := grow(start, v, 0))]
+        cands = [w for v in start if (w := grow(start, v, 0))]
         ok = [m for m in judge_all(cands) if m.drawable]
         if not ok:
             raise AsyError(f"sizing {who}: the floors are not drawable: {cur.why}")
@@ -348,6 +348,7 @@ def search(cell_name: str, vdd: float | None = None, samples: int | None = None,
     seed = spec.seed if seed is None else seed
     corners = tech.corners if corners is None else corners
     floors = {g.name: g.floor_steps for g in cell.groups}
+    start = cell.widths()           # the topology's width_steps: the floors unless the file states a start
 
     def ev(w, tag, ks):
         return evaluate(cell, w, vdd, ks, samples, seed, spec, tech, tag, fo4_max_ns, refs)
@@ -357,7 +358,7 @@ def search(cell_name: str, vdd: float | None = None, samples: int | None = None,
 
     cur, minimality, history = _search(floors, ev, lambda w: gate_area_steps(w, cell), grow,
                                        lambda w, v: next_smaller(cell, w, v, floors[v]), max_evals, cell_name,
-                                       tuple(corners))
+                                       tuple(corners), start)
     names = {r.side: r.name for r in refs} if refs else reference_names(spec)
     return SizingResult(cell_name, vdd, samples, seed, [c.name for c in corners], cur, minimality, history, names)
 
@@ -494,6 +495,7 @@ def report_text(res: SizingResult) -> str:
              'schema = "asyield.sizing/1"', f'cell = "{res.cell}"', f"vdd = {res.vdd}",
              f"samples = {res.samples}", f"seed = {res.seed}", f"corners = {_toml_value(res.corners)}",
              f"width_step_um = {tech.width_step}", f"evaluations = {len(res.history)}",
+             *([f"start = {_toml_value(res.history[0].widths)}"] if res.history else []),
              f"references = {_toml_value(res.references)}",
              f'binding = "{ch.worst_corner} / {ch.worst_condition} / {ch.binding_side} ({ch.binding_reference})"',
              "", "[chosen]"]

@@ -159,7 +159,7 @@ class Group:
     network: str           # "pulldown" | "pullup"
     device: str            # key into tech devices ("nfet" | "pfet")
     inputs: tuple[str, ...]
-    width_steps: int
+    width_steps: int       # the width the file gives: where the sizing search starts (the floor unless stated)
     floor_steps: int
     transistors: tuple[Transistor, ...]
 

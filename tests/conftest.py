@@ -56,14 +56,3 @@ def signoff():
     yield s
     s.pool.shutdown(wait=True, cancel_futures=True)
 
-
-# Cells whose constant-yield sizing is listed in UNMET.md: their gate and sizing-report tests are
-# expected to fail (strict: one that starts passing must leave UNMET.md and this table).
-UNMET_SIZING = {"aoi21_1": "UNMET.md row 'aoi21_1 sizing': no committed size passes the gate yet"}
-
-
-def sized_cells():
-    """Every cell as a pytest parameter, those in UNMET_SIZING marked xfail (strict) with their row."""
-    from asyield.topology import cell_names
-    return [pytest.param(c, marks=pytest.mark.xfail(strict=True, reason=UNMET_SIZING[c])) if c in UNMET_SIZING
-            else c for c in cell_names()]

@@ -21,7 +21,6 @@ import numpy as np
 import pytest
 
 from asyield import montecarlo as mc
-from conftest import sized_cells
 from asyield.errors import InputError
 from asyield.paths import kit, run_dir, write_atomic
 from asyield.spec import load_spec
@@ -518,7 +517,7 @@ def test_device_paths_found_in_the_netlist(netlist):
 
 # ------------------------------------------------------------------ the library's gate (its own references)
 
-@pytest.mark.parametrize("cell", sized_cells())
+@pytest.mark.parametrize("cell", cell_names())
 def test_cell_library_gate_at_the_supply(signoff, cell):
     """The CI gate as the library runs it, for every cell at its committed size: against the
     library's nand3_1 and nor3_1 at every corner (the references: each against the other)."""

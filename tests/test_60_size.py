@@ -9,7 +9,6 @@ import tomllib
 import pytest
 
 from asyield import montecarlo as mc
-from conftest import sized_cells
 from asyield.size import evaluate, evaluate_pair, next_smaller, sized_cell, sizing_report_path
 from asyield.spec import load_spec
 from asyield.tech import load_tech
@@ -23,13 +22,15 @@ def _report(cell: str) -> dict:
     return tomllib.loads(sizing_report_path(cell).read_text())
 
 
-@pytest.mark.parametrize("cell", sized_cells())
+@pytest.mark.parametrize("cell", cell_names())
 def test_cell_report_is_for_the_spec(cell):
     r = _report(cell)
     assert r["vdd"] == SPEC.vdd and r["samples"] >= SPEC.ci_samples and r["seed"] == SPEC.seed
     assert r["corners"] == [c.name for c in TECH.corners]
     assert r["chosen"]["passed"] is True and r["chosen"]["yield_ok"] and r["chosen"]["delay_ok"]
     assert sized_cell(cell).widths() == r["chosen"]["widths"]
+    # the search started where the topology file says (its width_steps; the floors unless stated)
+    assert r.get("start", load_cell(cell).widths()) == load_cell(cell).widths()
     assert r["chosen"]["fo4_ns"] <= SPEC.fo4_limit_ns(load_cell(cell))
     if cell in REFS.values():
         assert r["chosen"]["binding_side"] == "pair"          # the references' rule: each against the other
@@ -38,7 +39,7 @@ def test_cell_report_is_for_the_spec(cell):
         assert r["chosen"]["binding_side"] in ("high", "low")
 
 
-@pytest.mark.parametrize("cell", sized_cells())
+@pytest.mark.parametrize("cell", cell_names())
 def test_cell_committed_size_is_what_the_layout_gives(signoff, cell):
     """The committed figures are those of the committed layout: the CI gate re-run on it gives the
     same worst SNM mean/sd (same draws, same extraction)."""
@@ -70,7 +71,7 @@ def _shrink(cell: str) -> dict[str, tuple[dict, object]]:
     return out
 
 
-@pytest.mark.parametrize("cell", sized_cells())
+@pytest.mark.parametrize("cell", cell_names())
 def test_cell_is_locally_minimal(signoff, cell):
     """Every group one drawable step smaller fails (a stack forced below its yield size fails the gate),
     or no drawable width lies below it (the floor, or the gap between finger counts)."""

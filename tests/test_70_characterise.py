@@ -66,10 +66,12 @@ def test_decks_are_complete():
     cond = C.liberty_corners()[1]
     dc = C.dc_deck(_dut(), cond)
     assert "%{" not in dc and f" {cond.corner.section}\n" in dc.splitlines()[1] + "\n"
-    assert f".temp {cond.corner.temp:g}" in dc and "gmin=1e-18" in dc
+    assert f".temp {cond.corner.temp:g}" in dc and f"gmin={1e-16:g}" in dc and "itl1=1000" in dc
     assert re.findall(r'echo "STATE (\S+)', dc) == ["!A", "A"]
-    assert "Xdut a 0 0 vpwr vpwr y sky130_asy_sc_ulv__inv_1" in dc
-    assert "Xdrv a 0 0 vpwr2 vpwr2 yforce sky130_asy_sc_ulv__inv_1" in dc
+    assert "Xdut a 0 0 vpwr vpwr y sky130_asy_sc_ulv__inv_1" in dc and "Xdrv" not in dc   # one copy a deck
+    drive = C.dc_deck(_dut(), cond, "drive")
+    assert "Xdrv a 0 0 vpwr2 vpwr2 yforce sky130_asy_sc_ulv__inv_1" in drive and "Xdut" not in drive
+    assert re.findall(r'echo "STATE (\S+) drive=', drive) == ["!A", "A"]
     pts = [C.Point(0, "rise", 1, 2, 1e-6, 1e-9), C.Point(0, "rise", 4, 0, 2e-6, 1e-9)]
     tr = C.tran_deck(_dut(), cond, "A", {}, "rise", pts)
     assert "%{" not in tr and tr.count("\ntran ") == 2 and tr.count("destroy all") == 2
@@ -147,3 +149,22 @@ def test_a_netlist_that_does_not_do_its_function_is_refused(point):
     p.write_text(swapped)
     with pytest.raises(ToolError):
         C.characterise(C.Dut(load_cell("inv_1"), p, sub, "swapped"), [cond], step="char/test_swapped", pool=1)
+
+
+def test_an_operating_point_that_did_not_converge_is_refused(monkeypatch, point):
+    """ngspice returns its last iterate when gmin and source stepping fail, and says so only on
+    stderr: a DC run whose log holds that warning is refused, though its figures look complete."""
+    cond, _ = point
+    d = C.dut("inv_1")
+
+    def fake(jobs, pool=None):
+        out = []
+        for j in jobs:
+            folder = C.run_dir(*j.folder)
+            (folder / f"{j.name}.out").write_text("Warning: source stepping failed\n")
+            out.append("STATE !A leak=1e-13 out=0.5 drive=1e-9\nSTATE A leak=1e-13 out=0 drive=1e-9\n")
+        return out
+
+    monkeypatch.setattr(C, "run_jobs", fake)
+    with pytest.raises(ToolError, match=C.NOT_CONVERGED):
+        C.characterise(d, [cond], step="char/test_converge", pool=1)

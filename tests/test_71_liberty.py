@@ -209,7 +209,7 @@ def test_damaged_copy_fails_the_bench_comparison(committed, bench, tmp_path, con
     hurt, entry = DAMAGE[damage]
     bad = liberty_vs_bench(_write(tmp_path, "damaged.lib", hurt(text)), CELL, res, i, j)
     if "leakage" in damage and max(res.leak_w.values()) < 10 * LEAK_FLOOR_W:
-        # ss -40 C: the cell leaks less than ten times what the simulation resolves (2e-16 A), so
+        # ss -40 C: the cell leaks less than ten times what the simulation resolves (2e-15 A), so
         # no simulation can tell these states apart; the check must then accept both copies.
         assert not any("leakage" in b for b in bad), bad
         assert all(abs(v) < 10 * LEAK_FLOOR_W for v in res.leak_w.values())
@@ -304,6 +304,20 @@ def test_min_for_max_fails(committed, bench, tmp_path, cond):
     assert any("max_capacitance" in b for b in L.check_limits(bad_lib, spec_mt, spec_mc))
     vs = limits_vs_bench(bad_lib, CELL, res_max, cond.max_transition_ns, cond.max_capacitance_pf)
     assert any("exceeds max_transition" in b for b in vs) and any("max_capacitance" in b for b in vs)
+
+
+@pytest.mark.parametrize("cond", CONDS, ids=[c.name for c in CONDS])
+def test_a_negative_leakage_fails(committed, tmp_path, cond):
+    """The smallest leakage of the library turned negative (a state whose operating point did not
+    converge reads so): the check names it."""
+    text, lib = committed[cond.name][1], committed[cond.name][2]
+    u = L.units(lib)
+    spec_mt, spec_mc = cond.max_transition_ns * 1e-9 / u.time, cond.max_capacitance_pf * 1e-12 / u.cap
+    assert not any("negative" in b for b in L.check_limits(lib, spec_mt, spec_mc))
+    m = min(re.finditer(r"(\n\s*value : )([0-9.e+-]+);(\s*when)", text), key=lambda m: float(m.group(2)))
+    hurt = text[:m.start(2)] + f"-{m.group(2)}" + text[m.end(2):]
+    bad = L.check_limits(_write(tmp_path, "negleak.lib", hurt), spec_mt, spec_mc)
+    assert any("negative" in b and "leakage_power when" in b for b in bad), bad
 
 
 def test_limits_step_names_the_files(tmp_path, committed):

@@ -2,12 +2,15 @@
 * Devices call the kit's sky130_fd_pr subcircuits (as Magic extracts them).
 .SUBCKT sky130_asy_sc_ulv__aoi21_1 A1 A2 B1 VGND VNB VPB VPWR Y
 *.PININFO A1:I A2:I B1:I VGND:I VNB:I VPB:I VPWR:I Y:O
-XMN_B1_1 VGND B1 Y VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 mult=1 m=1
-XMP_B1_1 VPWR B1 sp1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=1 m=1
-XMN_A1_1 Y A1 sn1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 mult=1 m=1
-XMP_A1_1 sp1 A1 Y VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=1 m=1
-XMN_A2_1 sn1 A2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 mult=1 m=1
-XMP_A2_1 Y A2 sp1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=1 m=1
+XMN_B1_1 VGND B1 Y VNB sky130_fd_pr__nfet_01v8_lvt w=0.49 l=0.15 mult=1 m=1
+XMP_B1_1 sp1 B1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.51 l=0.15 mult=1 m=1
+XMP_B1_2 VPWR B1 sp1 VPB sky130_fd_pr__pfet_01v8 w=0.51 l=0.15 mult=1 m=1
+XMN_A1_1 Y A1 sn1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.43 l=0.15 mult=1 m=1
+XMP_A1_1 sp1 A1 Y VPB sky130_fd_pr__pfet_01v8 w=0.51 l=0.15 mult=1 m=1
+XMN_A2_1 sn1 A2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.43 l=0.15 mult=1 m=1
+XMP_A2_1 Y A2 sp1 VPB sky130_fd_pr__pfet_01v8 w=0.51 l=0.15 mult=1 m=1
+XMN_A2_2 VGND A2 sn2 VNB sky130_fd_pr__nfet_01v8_lvt w=0.43 l=0.15 mult=1 m=1
+XMN_A1_2 sn2 A1 Y VNB sky130_fd_pr__nfet_01v8_lvt w=0.43 l=0.15 mult=1 m=1
 .ENDS sky130_asy_sc_ulv__aoi21_1
 
 .SUBCKT sky130_asy_sc_ulv__inv_1 A VGND VNB VPB VPWR Y

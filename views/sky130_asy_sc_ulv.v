@@ -38,9 +38,9 @@ module sky130_asy_sc_ulv__aoi21_1 (
     assign Y = ~(((A1 & A2) | B1));
 `endif
     specify
-        (A1 => Y) = (229.456, 162.027);  // (rise, fall) ns, negative_unate
-        (A2 => Y) = (242.397, 174.609);  // (rise, fall) ns, negative_unate
-        (B1 => Y) = (224.124, 114.649);  // (rise, fall) ns, negative_unate
+        (A1 => Y) = (181.378, 120.710);  // (rise, fall) ns, negative_unate
+        (A2 => Y) = (193.640, 132.023);  // (rise, fall) ns, negative_unate
+        (B1 => Y) = (155.167, 113.845);  // (rise, fall) ns, negative_unate
     endspecify
 endmodule
 `endcelldefine

@@ -10,7 +10,7 @@ from .inverter import Result
 
 REL = 0.05               # 5 % ...
 ABS_NS = 0.002           # ... or 2 ps, whichever is larger (delays and transitions)
-LEAK_FLOOR_W = 1e-16     # leakage below this is under what the simulation resolves (2e-16 A at 0.5 V)
+LEAK_FLOOR_W = 1e-15     # leakage below this is at the level of the operating point's gmin current (2e-15 A at 0.5 V)
 ENERGY_FLOOR_J = 1e-19
 
 

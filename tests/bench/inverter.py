@@ -107,16 +107,16 @@ def _check(c: Case) -> None:
 
 
 # The decks, each with the options its figures need (measured at ss -40 C, 0.5 V, where a cell
-# leaks about 1e-17 A): the leakage operating point needs gmin and abstol of 1e-18 (gmin 1e-15 S
-# x 0.5 V is 5e-16 A a junction, 40x the leakage) and then converges only at reltol 1e-4 and
-# vntol 1e-7 and with one copy of the cell in the circuit (with the transient copies, or with 8
-# held copies of nor3_1 in one deck, gmin and source stepping fail and the run starts from a wrong
-# level), so each input state has its own deck; the transient keeps reltol 1e-5 and vntol 1e-8 at
-# gmin and abstol 1e-15, whose currents are below 1e-3 of any edge's energy.
+# leaks 1e-17 to 1e-16 A): the leakage operating point converges for every state of every cell
+# only with one copy of the cell in the circuit (with the transient copies, or with 8 held copies
+# of nor3_1, gmin and source stepping fail and ngspice returns its last iterate) and at gmin and
+# abstol of 1e-16 (at 1e-18 some states of nand3_1 and aoi21_1 fail even alone; gmin's own current
+# then bounds what is resolved, check.LEAK_FLOOR_W); the transient keeps reltol 1e-5 and vntol 1e-8
+# at gmin and abstol 1e-15, whose currents are below 1e-3 of any edge's energy.
 # Inputs held at 1 have their own source, apart from the copy's supply: the charge a held input's
 # gate couples in belongs to the driver of that input, not to the cell's VPWR (Liberty's internal
 # power and leakage are VPWR's).
-LEAK_OPTIONS = ".options gmin=1e-18 abstol=1e-18 reltol=1e-4 vntol=1e-7"
+LEAK_OPTIONS = ".options gmin=1e-16 abstol=1e-16 reltol=1e-4 vntol=1e-7 itl1=1000"
 TRAN_OPTIONS = ".options gmin=1e-15 abstol=1e-15 reltol=1e-5 vntol=1e-8"
 
 

@@ -47,7 +47,9 @@ Everything generated goes under `build/` (never committed). `UNMET.md` lists the
 - Committed evidence: `reports/<cell>/sizing.toml` (the chosen widths, the binding corner, input
   condition and reference side, and each group's next smaller drawable width with why it fails),
   `reports/<cell>/mc.md` (`make mc`), `reports/bench.md` (`make bench`). `make size` sizes the
-  references first (together, by their rule), then every other cell against them, side by side.
+  references first (together, by their rule), then every other cell against them, side by side. The
+  search starts from each group's `width_steps` in the topology file (the floor unless the file states
+  a start and why, as aoi21_1's does) and the report records that start.
 - Topologies (`cells/<cell>/topology.toml`, schema `asyield.topology/2`): the pull-down as a
   series/parallel expression of the inputs (`(A1 & A2) | B1`: `&` in series, listed from the output
   towards the rail; `|` in parallel); the pull-up is its dual, derived and checked against the

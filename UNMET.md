@@ -10,6 +10,4 @@ while it holds a row. Nothing outside this list may be skipped.
 | block timing cells | repair_design and CTS run in the routed block | skipped (no buffer, clock buffer, tie cell or flip-flop in the library) | those cells do not exist yet |
 | growth of 3-finger-plus nfet stacks | every device group can grow to 6x its 0.42 um floor (2.52 um) | nand3_1 n: up to 1.53 um with its pfets at one finger (3 x 0.51), 2.55 um (5 fingers) only with p >= 0.84 um; 4 fingers never route. aoi21_1 n_a: up to 1.53 um (p_a at one finger). Every other group reaches 2.52 um or more (asyield/layout; tests/test_20_layout.py) | with one poly column per finger on the track pitch, a stack split into 4 or more fingers needs more input joins than the cell has routing resources for (one met1 track in the n row, one in the poly-contact band, one poly bar above the p row) |
 | cell width | the fewest sites (kit: inv_1 3, nand2_1 3, nor2_1 3, nand3_1 4, nor3_1 4, a21oi_1 4) | at floor widths one site more than the kit for every multi-input cell (inv_1 3, nand2_1 4, nor2_1 4, nand3_1 5, nor3_1 5, aoi21_1 5); the sized cells are wider (reports/<cell>/sizing.toml, the datasheets) | columns sit on the li1 tracks with the output strap on the track right of the last column, and the lvtn inset from both side edges costs the first and last column their half-pitch |
-| aoi21_1 sizing | a committed size that passes the gate against nand3_1/nor3_1 at every corner and input condition, and the FO4 limit (40 us for its 2-stacks), locally minimal | not reached in 21 evaluations (the search was stopped for time): at the floor 0.11 (123/300 fail, sf_125C, A2 swept with A1=1 B1=0); with the nfet stack at 2 x 0.42 um the SNM passes in mean (3.2-3.6) but one sample in 300 fails with a single input switching (A1 with A2=1 B1=0; B1 with A1=0 A2=1), and with the stack at 3 x 0.42 um the yield passes (3.30-3.34, 0/300) while the tied-input FO4 at ss_n40C is 56-75 us against 40 us; the views carry aoi21_1 at its floor widths, where its output rise transition into max_capacitance at max_transition input breaks the Liberty limit (1068 ns against 700 ns at tt_025C, 131 us against 80 us at ss_n40C); its gate and sizing-report tests are expected failures and the limit test names it (tests/conftest.py UNMET_SIZING) | the p stack (p_b in series with the p_a pair) sets the tied FO4; the search grows one group a round and needs more rounds than this session had |
 | datasheets beside kit cells that fail at ss_n40C | a one-page datasheet per cell beside the nearest kit cell at the same supply | built for inv_1 and nand2_1; not for nor2_1, nand3_1, nor3_1, aoi21_1: at ss_n40C at 0.50 V the kit cell does not reach its logic level in the DC check the datasheet builder runs (kit nand3_1 high output 0.262 V, nor2_1 low output 32 mV, nor3_1 low 127 mV, a21oi_1 high 0.159 V, against 5 % of VDD) and the builder refuses it; their datasheet tests are strict expected failures (tests/test_75_datasheet.py) | the datasheet must state a kit cell that does not function at a corner instead of refusing it, and its bench must expect that |
-| Liberty transition limit of multi-input cells | every cell's output transition into max_capacitance at max_transition input stays within max_transition | nor2_1 (sized): output rise into 30 fF at 700 ns input reaches 1059 ns at tt_025C (limit 700 ns); tests/test_71_liberty.py fails on it (not skipped) | the library-wide max_capacitance (spec/library.toml) was set for inv_1; a cell with a series pull-up needs its own max_capacitance from its drive |
