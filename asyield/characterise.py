@@ -55,6 +55,12 @@ SELF_CAP_F = 1e-15               # a pad on the load for the window estimate onl
 POINTS_PER_WINDOW = 1000         # tmax = min(window / this, (ramp + tau) / STEPS_PER_EDGE)
 STEPS_PER_EDGE = 200
 SETTLE_AT = 0.999                # the settling check reads the output at this fraction of the window
+# Internal energy is VPWR's from the start of the input ramp until the output is within this
+# fraction of VDD of its final rail: after that, an inner node of a stack left floating by the edge
+# (aoi21_1's pull-up node with B1 rising) drifts to its DC level through leakage for tens of us, and
+# a fixed window would make the figure depend on the window (measured: -0.455, -0.426, -0.405,
+# -0.391 fJ for windows of 0.33, 1, 3 and 10 us at tt).
+ENERGY_END_FRACTION = 0.01
 
 
 # The DC deck's options: the shared ones with gmin and abstol at 1e-16 and more Newton iterations.
@@ -318,6 +324,7 @@ def tran_deck(d: Dut, cond: Conditions, arc_pin: str, when: dict[str, bool], edg
             t1=_fmt(td + ramp), t1a=_fmt(td + ramp * 1.001), t1b=_fmt(td + ramp * 1.01),
             t1c=_fmt(td + ramp * 1.1), tstep=_fmt(tstop / 1000), tstop=_fmt(tstop), tmax=_fmt(min(tstop / POINTS_PER_WINDOW, p.tmax)), tend=_fmt(tstop * SETTLE_AT),
             pin=arc_pin.lower(), out=out.lower(), vmid=_fmt(cond.vdd * DELAY_PCT / 100),
+            vset=_fmt(cond.vdd * ((1 - ENERGY_END_FRACTION) if out_rises else ENERGY_END_FRACTION)),
             vlo=_fmt(cond.vdd * SLEW_LO_PCT / 100), vhi=_fmt(cond.vdd * SLEW_HI_PCT / 100),
             in_dir=edge, out_dir="rise" if out_rises else "fall"))
     # the output's level before the edge, as a nodeset: at ss -40 C the operating point of a wide
@@ -503,11 +510,8 @@ def characterise(d: Dut, conds: list[Conditions], step: str = STEP, folder_cell:
                     for j in range(n2):
                         key = Point(a, edge, i, j, 0).key
                         r = results[(c.name, key)]
-                        p = windows[(c.name, key)]
-                        ramp = _ramp(c.slews_ns[i])
-                        tstop = ramp * 0.05 + 1e-10 + p.window
                         e_dd = -c.vdd * r["qdd"]
-                        e_leak = p_before * r["tin"] + p_after * (tstop - r["tin"])
+                        e_leak = p_before * r["tin"] + p_after * (r["tset"] - r["tin"])
                         cl = c.loads_pf[j] * 1e-12
                         e_int = e_dd - e_leak - 0.5 * cl * c.vdd ** 2
                         t[f"cell_{oe}"][i][j] = (r["tout"] - r["tin"]) * 1e9

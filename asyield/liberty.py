@@ -339,7 +339,8 @@ def library_group(chars: list) -> Group:
         ("comment", _q(f"asyield: ngspice on {c0.source}; kit model section {c0.section}, "
                        f"{c0.temp:g} C, VDD {vdd:g} V. Delay 50 %-50 %, transition 20-80 %, linear input ramps. "
                        f"Pin capacitance at input transition {c0.cap_point[0]:g} ns, load {c0.cap_point[1]:g} pF. "
-                       "Internal power: VPWR energy less leakage less 1/2 C_L VDD^2 per edge (pJ).")),
+                       "Internal power: VPWR energy from the input ramp's start until the output is within 1 % of VDD of "
+                       "its final rail, less leakage over that time, less 1/2 C_L VDD^2, per edge (pJ).")),
         ("technology", (_q("cmos"),)),
         ("delay_model", _q("table_lookup")),
         ("time_unit", _q(TIME_UNIT)),

@@ -201,6 +201,10 @@ class Cell:
     def widths(self) -> dict[str, int]:
         return {g.name: g.width_steps for g in self.groups}
 
+    def at_floors(self) -> "Cell":
+        """A copy with every group at its floor (the topology's width_steps may state a start above it)."""
+        return self.with_widths({g.name: g.floor_steps for g in self.groups})
+
     def with_widths(self, steps: dict[str, int]) -> "Cell":
         """A copy sized to `steps` (group name -> width in grid steps)."""
         unknown = set(steps) - {g.name for g in self.groups}

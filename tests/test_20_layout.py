@@ -36,8 +36,8 @@ PARTIAL = [("inv_1", {"n": 84, "p": 42}), ("inv_1", {"n": 42, "p": 84}),
 
 
 def _cell(name, widths=None):
-    c = load_cell(name)
-    return c.with_widths(widths) if widths else c
+    """The cell at its floors, the given groups at the given widths."""
+    return load_cell(name).at_floors().with_widths(widths or {})
 
 
 def _draw(tmp_path, name="inv_1", **widths):
@@ -275,7 +275,7 @@ def test_binding_and_checked_rules_partition_the_table():
     nand2 = load_cell("nand2_1")
     assert {"m1.4", "m1.5", "ct.1"} <= rules_used(nand2)
     assert {"m1.1", "m1.2"} <= rules_checked(nand2)
-    assert "m1.2" in rules_used(load_cell("aoi21_1").with_widths({"p_b": 134}))
+    assert "m1.2" in rules_used(load_cell("aoi21_1").at_floors().with_widths({"p_b": 134}))
 
 
 def test_edge_rules_halve_onto_the_grid():

@@ -59,7 +59,7 @@ def _fresh(*parts) -> Path:
 def results():
     def job(case):
         name, widths = case
-        cell = load_cell(name).with_widths(widths) if widths else load_cell(name)
+        cell = load_cell(name).at_floors().with_widths(widths)
         return signoff(cell, _fresh(_tag(name, widths)), T)
     with ThreadPoolExecutor(max_workers=workers()) as ex:
         return dict(zip([_tag(*c) for c in CASES], ex.map(job, CASES)))

@@ -124,8 +124,10 @@ def _liberty_numbers(text: str, key: str) -> list[float]:
 
 @pytest.mark.parametrize("corner", [c["name"] for c in _liberty_corners()])
 def test_liberty_limits_match_spec(corner):
-    """Every max_transition and max_capacitance of the committed Liberty (defaults and pins) is the
-    spec's, in the spec's units."""
+    """Every max_transition of the committed Liberty (default and pins) and the default
+    max_capacitance are the spec's, in the spec's units; an output's own max_capacitance is at most
+    the spec's (smaller where the cell's transition reaches max_transition sooner: test_71 checks the
+    value against the tables and the bench)."""
     doc = _spec_doc()
     vdd = f"{doc['supply']['vdd']:.2f}".replace(".", "v")
     lib = REPO / "views" / f"{doc['library']}__{corner}_{vdd}.lib"
@@ -137,7 +139,8 @@ def test_liberty_limits_match_spec(corner):
     tr, cap = _liberty_numbers(text, "max_transition"), _liberty_numbers(text, "max_capacitance")
     assert tr and cap
     assert set(tr) == {doc["char"]["max_transition_ns"][corner]}, tr
-    assert set(cap) == {doc["char"]["max_capacitance_pf"]}, cap
+    spec_cap = doc["char"]["max_capacitance_pf"]
+    assert all(0 < c <= spec_cap for c in cap) and spec_cap in cap, cap
     assert _liberty_numbers(text, "default_max_transition") == [doc["char"]["max_transition_ns"][corner]]
     assert _liberty_numbers(text, "default_max_capacitance") == [doc["char"]["max_capacitance_pf"]]
 

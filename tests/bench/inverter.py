@@ -11,8 +11,9 @@ figures measured here in numpy:
 - the input charge by an integrator in the circuit (a current-controlled current source copying
   the input current into a capacitor), so the simulator integrates it with the same formula as
   the device charges (no error at the ramp's breakpoints);
-- supply energy by the trapezoid rule on the waveform, less each state's DC leakage (an
-  operating point of the held copy) over the window, less 1/2 C_L VDD^2.
+- supply energy by the trapezoid rule on the waveform until the output is within 1 % of VDD of
+  its final rail (the Liberty's stated end), less each state's DC leakage (an operating point of
+  the held copy) over that time, less 1/2 C_L VDD^2.
 The time step is a fixed fraction of the window; the window is given by the caller and the
 run fails loudly when an output has not settled.
 """
@@ -29,6 +30,7 @@ import numpy as np
 STEPS = 40000                  # tmax = window / STEPS
 INTEGRATOR_C = 1e-15           # F: the integrator node reads charge / 1 fF
 INTEGRATOR_R = 1e18            # ohm: a DC path for the operating point; tau = 1000 s
+ENERGY_END = 0.01              # the supply energy counts until the output is this close (x VDD) to its rail
 
 
 @dataclass(frozen=True)
@@ -172,6 +174,13 @@ def _cross(t: np.ndarray, y: np.ndarray, level: float) -> float:
     return float(t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i]))
 
 
+def _integral_to(t: np.ndarray, f: np.ndarray, t_end: float) -> float:
+    """Trapezoid integral of f from t[0] to t_end (f linear between samples)."""
+    k = int(np.searchsorted(t, t_end))
+    f_end = float(np.interp(t_end, t, f))
+    return float(np.trapezoid(f[:k], t[:k])) + 0.5 * (f[k - 1] + f_end) * (t_end - t[k - 1])
+
+
 def _edge(c: Case, t, a, y, q, ip, leak_before: float, leak_after: float, input_rises: bool) -> Edge:
     v = c.vdd
     out_rises = y[-1] > y[0]
@@ -179,8 +188,11 @@ def _edge(c: Case, t, a, y, q, ip, leak_before: float, leak_after: float, input_
     t_out = _cross(t, y, c.mid * v)
     t_lo, t_hi = _cross(t, y, c.lo * v), _cross(t, y, c.hi * v)
     charge = abs(q[-1] - q[0]) * INTEGRATOR_C
-    e_supply = v * float(np.trapezoid(-ip, t))
-    e_leak = leak_before * (t_in - t[0]) + leak_after * (t[-1] - t_in)
+    # energy until the output is within ENERGY_END of its final rail (the Liberty's stated end: an
+    # inner node left floating by the edge drifts for tens of us after the output has settled)
+    t_end = _cross(t, y, (1 - ENERGY_END) * v if out_rises else ENERGY_END * v)
+    e_supply = v * _integral_to(t, -ip, t_end)
+    e_leak = leak_before * (t_in - t[0]) + leak_after * (t_end - t_in)
     internal = e_supply - e_leak - 0.5 * c.load_pf * 1e-12 * v * v
     final = v if out_rises else 0.0
     return Edge(input_rises, bool(out_rises), (t_out - t_in) * 1e9, abs(t_hi - t_lo) * 1e9, charge, internal,

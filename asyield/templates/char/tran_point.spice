@@ -11,6 +11,7 @@ meas tran tlo when v(%{out})=%{vlo} %{out_dir}=1
 meas tran thi when v(%{out})=%{vhi} %{out_dir}=1
 meas tran vend find v(%{out}) at=%{tend}
 meas tran qin integ i(%{src}) from=0 to=%{tstop}
-meas tran qdd integ i(vvpwr) from=0 to=%{tstop}
-echo "POINT %{key} tin=$&tin tout=$&tout tlo=$&tlo thi=$&thi vend=$&vend qin=$&qin qdd=$&qdd"
+meas tran tset when v(%{out})=%{vset} %{out_dir}=1
+meas tran qdd integ i(vvpwr) from=0 to=$&tset
+echo "POINT %{key} tin=$&tin tout=$&tout tlo=$&tlo thi=$&thi vend=$&vend qin=$&qin qdd=$&qdd tset=$&tset"
 destroy all
