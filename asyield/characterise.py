@@ -1,8 +1,9 @@
 """NLDM characterisation with ngspice on the extracted netlist (with parasitics).
 
 Per Liberty corner (tech corners with liberty = true) at the spec's supply:
-- one DC session: leakage power per input state (current drawn from VPWR x VDD) and the drive
-  current of a copy whose output is held at VDD/2 (it sizes the transient windows);
+- two DC sessions, one copy of the cell each: leakage power per input state (current drawn from
+  VPWR x VDD, with the output level checked against the function) and the drive current of a copy
+  whose output is held at VDD/2 (it sizes the transient windows);
 - one transient session per (arc, input edge): every (input slew x output load) point of the
   spec's index ranges, the models loaded once, the load and the input ramp changed with `alter`.
 The sessions run in a thread pool sized from nproc (paths.workers; ASYIELD_JOBS caps it), one
@@ -17,8 +18,9 @@ Definitions (written into the Liberty file's header and attributes):
 - pin capacitance: the charge the input source delivers over the whole edge (until the output
   has settled) / VDD, at the middle point of the table; rise_ and fall_capacitance per edge;
 - internal power (energy per transition, Liberty unit = cap unit x voltage unit^2 = pJ): energy
-  drawn from VPWR over the edge, less the leakage energy over the window (per-state DC leakage,
-  switched at the input's 50 % crossing), less the load's 1/2 C_L VDD^2 (the convention of the
+  drawn from VPWR from the ramp's start until the output is within 1 % of VDD of its final rail,
+  less the leakage energy over that time (per-state DC leakage, switched at the input's 50 %
+  crossing), less the load's 1/2 C_L VDD^2 (the convention of the
   kit's sky130_fd_sc_hd Liberty: rise_power and fall_power each carry -1/2 C_L VDD^2, so a
   rise and a fall sum to the cell's own energy plus C_L VDD^2);
 - timing_sense from the cell's function (asyield.verilog.timing_sense), never per cell.

@@ -397,25 +397,33 @@ def _fresh(d: Path) -> Path:
     return d
 
 
+def _batched(path: Path, work: Path, samples: int, batch: int, pool: ThreadPoolExecutor, submit,
+             curves: list[tuple[str, str]]):
+    """Run `samples` in batches (submit(pool, batch index, size, folder) -> a future of a batch
+    result) unless `path` caches them; save the curves (npz key y_<k> for each (k, curve name)),
+    the input sweep, the delvto draws and the decks. Returns the loaded npz."""
+    if not path.exists():
+        sizes = _batches(samples, batch)
+        bs = [f.result() for f in [submit(pool, b, n, _fresh(work / f"b{b}")) for b, n in enumerate(sizes)]]
+        arr = {f"y_{k}": np.concatenate([b.curves[name] for b in bs]) for k, name in curves}
+        arr["vin"] = bs[0].vin
+        for m in KIT_MODELS:
+            arr[f"dv_{m}"] = np.concatenate([b.delvto.get(m, np.array([])) for b in bs])
+        arr["decks"] = np.array([str(b.deck) for b in bs])
+        _save(path, arr)
+    return np.load(path)
+
+
 def _run_refs(refs: dict[str, Party], corner: Corner, vdd: float, samples: int, seed: int, batch: int,
               pool: ThreadPoolExecutor, base: Path) -> tuple[dict[str, np.ndarray], np.ndarray, dict, list[str]]:
     """The references' curves at one corner, cached in build/_kit/mc/refs_<key>.npz."""
     batch = batch_size(corner, batch)
     key = _key("refs", *(p.subckt for p in refs.values()), corner.name, corner.section, corner.temp, vdd, samples,
                seed, batch)
-    path = base / f"refs_{corner.name}_{key}.npz"
-    if not path.exists():
-        sizes = _batches(samples, batch)
-        futs = [pool.submit(ref_batch, refs, corner, vdd, n, deck_seed(seed, corner.name, "references", b),
-                            _fresh(base / f"refs_{key}" / f"b{b}")) for b, n in enumerate(sizes)]
-        bs = [f.result() for f in futs]
-        arr = {f"y_{s}": np.concatenate([b.curves[s] for b in bs]) for s in refs}
-        arr["vin"] = bs[0].vin
-        for m in KIT_MODELS:
-            arr[f"dv_{m}"] = np.concatenate([b.delvto.get(m, np.array([])) for b in bs])
-        arr["decks"] = np.array([str(b.deck) for b in bs])
-        _save(path, arr)
-    z = np.load(path)
+    z = _batched(base / f"refs_{corner.name}_{key}.npz", base / f"refs_{key}", samples, batch, pool,
+                 lambda ex, b, n, d: ex.submit(ref_batch, refs, corner, vdd, n,
+                                               deck_seed(seed, corner.name, "references", b), d),
+                 [(s, s) for s in refs])
     return ({s: z[f"y_{s}"] for s in refs}, z["vin"], {f"refs:{m}": z[f"dv_{m}"] for m in KIT_MODELS},
             list(z["decks"]))
 
@@ -425,19 +433,10 @@ def _run_cell(p: Party, conds: list[Condition], corner: Corner, vdd: float, samp
     batch = batch_size(corner, batch)
     key = _key("cell", p.subckt, [c.name for c in conds], corner.name, corner.section, corner.temp, vdd, samples,
                seed, batch)
-    path = base / f"{p.subckt}_{corner.name}_{key}.npz"
-    if not path.exists():
-        sizes = _batches(samples, batch)
-        futs = [pool.submit(cell_batch, p, conds, corner, vdd, n, deck_seed(seed, corner.name, p.subckt, b),
-                            _fresh(base / f"{p.subckt}_{key}" / f"b{b}")) for b, n in enumerate(sizes)]
-        bs = [f.result() for f in futs]
-        arr = {f"y_{i}": np.concatenate([b.curves[c.name] for b in bs]) for i, c in enumerate(conds)}
-        arr["vin"] = bs[0].vin
-        for m in KIT_MODELS:
-            arr[f"dv_{m}"] = np.concatenate([b.delvto.get(m, np.array([])) for b in bs])
-        arr["decks"] = np.array([str(b.deck) for b in bs])
-        _save(path, arr)
-    z = np.load(path)
+    z = _batched(base / f"{p.subckt}_{corner.name}_{key}.npz", base / f"{p.subckt}_{key}", samples, batch, pool,
+                 lambda ex, b, n, d: ex.submit(cell_batch, p, conds, corner, vdd, n,
+                                               deck_seed(seed, corner.name, p.subckt, b), d),
+                 [(str(i), c.name) for i, c in enumerate(conds)])
     return ({c.name: z[f"y_{i}"] for i, c in enumerate(conds)}, z["vin"],
             {f"cell:{m}": z[f"dv_{m}"] for m in KIT_MODELS}, list(z["decks"]))
 
