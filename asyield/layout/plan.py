@@ -53,7 +53,11 @@ from ..topology import NETWORKS, Cell, Leaf, Network, Parallel, Series
 MAX_FINGERS = 8                 # fingers per input
 MAX_TRAILS = 300               # complete joint trails evaluated per expansion
 MAX_PAD_CHOICES = 24            # pad placements evaluated per trail
+EXT_MORE_TRAILS = 40            # (extended search) trails tried after one routes at the fewest sites
 ROWS = ("n", "p")
+# (extended search) route resources on another row's track: resource -> (track row, track)
+TRACK_OF = {"band": ("b", "band"), "up_low": ("p", "m1_low"), "up_high": ("p", "m1_high")}
+OWN_TRACK = {"n": ("m1",), "p": ("m1_low",)}     # a Y route on these reaches the strap by a drop when the strap cannot reach it
 ROW_NETWORK = {"n": "pulldown", "p": "pullup"}
 
 
@@ -243,7 +247,7 @@ def expansions(net: Network, network: str, out: str, F: dict[str, int]) -> list[
     for combo in itertools.product(*choices):
         modes = dict(zip(snodes, combo))
         count = itertools.count(1)
-        edges: list[tuple[str, str, str]] = []
+        edges = Edges()
 
         def walk(n: Network, top: str, bot: str, path: tuple, div: int) -> None:
             if isinstance(n, Leaf):
@@ -253,8 +257,11 @@ def expansions(net: Network, network: str, out: str, F: dict[str, int]) -> list[
                     walk(p, top, bot, path + (i,), div)
             else:
                 k = modes[path]
-                for _ in range(k):
+                for ci in range(k):
                     nodes = [top] + [f"{prefix}{next(count)}" for _ in n.parts[1:]] + [bot]
+                    if k > 1:
+                        for v in nodes[1:-1]:
+                            edges.copy_of[v] = ((path, top, bot), ci)
                     for i, (p, a, b) in enumerate(zip(n.parts, nodes, nodes[1:])):
                         walk(p, a, b, path + (i,), div * k)
 
@@ -262,6 +269,14 @@ def expansions(net: Network, network: str, out: str, F: dict[str, int]) -> list[
         desc = ", ".join(f"{'copies x' + str(k) if k > 1 else 'shared'}" for k in combo) or "parallel"
         result.append((desc, edges))
     return result
+
+
+class Edges(list):
+    """A finger graph's edges (input, net a, net b); copy_of: an internal node of a stack copy ->
+    (the copied chain, copy index). Copies of one chain are interchangeable."""
+    def __init__(self, *a):
+        super().__init__(*a)
+        self.copy_of: dict[str, tuple] = {}
 
 
 # --------------------------------------------------------------------------- joint Euler trails
@@ -300,7 +315,7 @@ def _trail_possible(cnt: Counter, cur: str) -> bool:
 
 
 def joint_trails(n_edges, p_edges, order: list[str], starts: dict[str, list[str]], limit: int,
-                 columns: dict[str, int] | None = None):
+                 columns: dict[str, int] | None = None, no_pass: tuple[str, ...] = (), canonical: bool = False):
     """Column sequences that are an Euler trail in both rows: yields (columns, n slots, p slots,
     gates). `columns`: input -> its columns (max of its finger counts in the two rows; default the
     n row's count). In a column of x a row either takes one of its x edges (a gate) or, when it has
@@ -314,23 +329,41 @@ def joint_trails(n_edges, p_edges, order: list[str], starts: dict[str, list[str]
     found = 0
     rank = {x: i for i, x in enumerate(order)}
 
+    # canonical: the copies of a stack chain are interchangeable, so only trails that enter them in
+    # index order (one of each set of relabelings)
+    copy_of = {**getattr(n_edges, "copy_of", {}), **getattr(p_edges, "copy_of", {})} if canonical else {}
+    touched: Counter = Counter()
+
+    def fresh_ok(v):
+        if v not in copy_of:
+            return True
+        key, i = copy_of[v]
+        return touched[(key, i)] > 0 or all(touched[(key, j)] > 0 for j in range(i))
+
+    def touch(v, d):
+        if v in copy_of:
+            touched[copy_of[v]] += d
+
     def nexts(cnt, cur, x):
         out = []
         if cur is None:
             return out
         for (y, a, b), k in cnt.items():
             if y == x and k > 0 and cur in (a, b):
-                out.append(((y, a, b), b if a == cur else a))
+                nn = b if a == cur else a
+                if fresh_ok(nn):
+                    out.append(((y, a, b), nn))
         return sorted(out)
 
     def rem(cnt, x=None):
         return sum(k for (y, _, _), k in cnt.items() if k > 0 and (x is None or y == x))
 
-    def options(cnt, cur, x, left, last_gate):
+    def options(cnt, cur, x, left, last_gate, row):
         opts = [(k, nn) for k, nn in nexts(cnt, cur, x)]
         if rem(cnt, x) < left:
             if cur is not None:
-                opts.append((None, cur))                     # pass over: the same region
+                if row not in no_pass:
+                    opts.append((None, cur))                 # pass over: the same region
                 if rem(cnt) == 0 and last_gate:
                     opts.append((None, None))                # beyond the row's last gate
             else:
@@ -348,8 +381,8 @@ def joint_trails(n_edges, p_edges, order: list[str], starts: dict[str, list[str]
         prev = cols[-1] if cols else None
         inputs = sorted((x for x, v in left.items() if v > 0), key=lambda x: (x != prev, rank[x]))
         for x in inputs:
-            nopts = options(ncnt, ns[-1], x, left[x], bool(gn) and gn[-1])
-            popts = options(pcnt, ps[-1], x, left[x], bool(gp) and gp[-1])
+            nopts = options(ncnt, ns[-1], x, left[x], bool(gn) and gn[-1], "n")
+            popts = options(pcnt, ps[-1], x, left[x], bool(gp) and gp[-1], "p")
             for nk, nn in nopts:
                 for pk, pn in popts:
                     if nk is None and pk is None:
@@ -359,6 +392,8 @@ def joint_trails(n_edges, p_edges, order: list[str], starts: dict[str, list[str]
                     if pk is not None:
                         pcnt[pk] -= 1
                     if ((nn is None or _trail_possible(ncnt, nn)) and (pn is None or _trail_possible(pcnt, pn))):
+                        touch(nn, 1)
+                        touch(pn, 1)
                         cols.append(x)
                         ns.append(nn)
                         ps.append(pn)
@@ -369,6 +404,8 @@ def joint_trails(n_edges, p_edges, order: list[str], starts: dict[str, list[str]
                         left[x] += 1
                         for v in (cols, ns, ps, gn, gp):
                             v.pop()
+                        touch(nn, -1)
+                        touch(pn, -1)
                     if nk is not None:
                         ncnt[nk] += 1
                     if pk is not None:
@@ -377,12 +414,16 @@ def joint_trails(n_edges, p_edges, order: list[str], starts: dict[str, list[str]
                         return
 
     for sn in starts["n"]:
-        if not _trail_possible(ncnt0, sn):
+        if not _trail_possible(ncnt0, sn) or not fresh_ok(sn):
             continue
+        touch(sn, 1)
         for sp in starts["p"]:
-            if not _trail_possible(pcnt0, sp):
+            if not _trail_possible(pcnt0, sp) or not fresh_ok(sp):
                 continue
+            touch(sp, 1)
             yield from dfs([], [sn], [sp], [], [], Counter(ncnt0), Counter(pcnt0), Counter(columns))
+            touch(sp, -1)
+        touch(sn, -1)
 
 
 # --------------------------------------------------------------------------- pads and routing
@@ -397,7 +438,8 @@ def _runs(columns: tuple[str, ...]) -> list[tuple[str, int, int]]:
     return runs
 
 
-def pad_choices(columns, p_top_poly_ok: bool, limit: int, track_of=None, p_gate=None, p_free=None):
+def pad_choices(columns, p_top_poly_ok: bool, limit: int, track_of=None, p_gate=None, p_free=None,
+                extended: bool = False):
     """Pad placements: yields (pads, joins). Pads sit on a column of their run (or jut out at the
     ends); two pads on adjacent positions form a splayed pair; no pad has pad neighbours on both
     sides. Inputs in more than one run are joined by band met1 or a top poly bar (one input each).
@@ -420,6 +462,15 @@ def pad_choices(columns, p_top_poly_ok: bool, limit: int, track_of=None, p_gate=
               [k for ks in itertools.permutations(kinds + ["p_m1"], len(split)) if "p_m1" in ks
                for k in [dict(zip(split, ks))]]]
     gate_only = p_gate
+    if extended:
+        # the extended search (only where the one below finds nothing): a join kind may serve more
+        # than one input (their spans apart); the bar reaches columns with a p gate or an absent p row
+        reach = None if p_gate is None else tuple(a or b for a, b in zip(p_gate, p_free or [False] * C))
+        allk = kinds + ["p_m1"]
+        opts = sorted((dict(zip(split, ks)) for ks in itertools.product(allk, repeat=len(split))),
+                      key=lambda k: (len(set(k.values())) != len(k), sum(v == "p_m1" for v in k.values())))
+        yield from _pad_phase(columns, runs, by_input, C, opts, limit * 8, track_of, reach, per_kinds=max(2, limit // 4))
+        return
     for kinds_options in phases:
         yield from _pad_phase(columns, runs, by_input, C, kinds_options, limit, track_of, gate_only)
     if p_gate is not None and p_free is not None and p_top_poly_ok and any(p_free):
@@ -438,19 +489,34 @@ def _bar_reaches(runs, run_ids, reach) -> bool:
     return reach is None or all(any(reach[c] for c in range(runs[i][1], runs[i][2] + 1)) for i in run_ids)
 
 
-def _pad_phase(columns, runs, by_input, C, kinds_options, limit, track_of, p_gate):
+def _pad_phase(columns, runs, by_input, C, kinds_options, limit, track_of, p_gate, per_kinds=None):
     count = 0
     for kinds in kinds_options:
         # top_poly inputs: only one run carries a pad (try each)
         padless_sets = [()]
         tp = [x for x, k in kinds.items() if k == "top_poly"]
+        if any(not _bar_reaches(runs, by_input[x], p_gate) for x in tp):
+            continue                # the bar must reach every run of its input
+        if len(tp) > 1:             # bars side by side: their column spans apart
+            spans = sorted((min(c for c in range(C) if columns[c] == x), max(c for c in range(C) if columns[c] == x))
+                           for x in tp)
+            if any(b[0] <= a[1] for a, b in zip(spans, spans[1:])):
+                continue
         if tp:
-            x = tp[0]
-            padless_sets = [tuple(r for r in by_input[x] if r != keep) for keep in by_input[x]]
-            if not _bar_reaches(runs, by_input[x], p_gate):
-                continue            # the bar must reach every run of its input
+            padless_sets = [tuple(r for x, keep in zip(tp, keeps) for r in by_input[x] if r != keep)
+                            for keeps in itertools.product(*(by_input[x] for x in tp))]
         for padless in padless_sets:
+            n_kinds = 0
             for pads in _place(runs, C, set(padless), track_of or (lambda q: q + 1)):
+                if per_kinds is not None:
+                    # inputs sharing a met1 join kind: their pad spans apart
+                    sp = {}
+                    for x, k in kinds.items():
+                        if k in ("band_met1", "n_m1", "p_m1"):
+                            q = [p.pos for p in pads if p.input == x]
+                            sp.setdefault(k, []).append((min(q), max(q)))
+                    if any(b[0] <= a[1] for v in sp.values() for a, b in zip(sorted(v), sorted(v)[1:])):
+                        continue
                 joins = []
                 bad = False
                 for x, k in kinds.items():
@@ -464,8 +530,11 @@ def _pad_phase(columns, runs, by_input, C, kinds_options, limit, track_of, p_gat
                     continue
                 yield pads, tuple(joins)
                 count += 1
+                n_kinds += 1
                 if count >= limit:
                     return
+                if per_kinds is not None and n_kinds >= per_kinds:
+                    break
 
 
 def _place(runs, C, padless: set[int], track_of):
@@ -538,7 +607,7 @@ def regions(slots: tuple[str | None, ...], gates: tuple[bool, ...] | None) -> li
 
 def route(slots: dict[str, tuple[str, ...]], pads: tuple[Pad, ...], out: str, rails: dict[str, str],
           n_joins: tuple[tuple[int, ...], ...] = (), gates: dict[str, tuple[bool, ...]] | None = None,
-          p_joins: tuple[tuple[int, ...], ...] = ()) -> _Routing | None:
+          p_joins: tuple[tuple[int, ...], ...] = (), band_joins: tuple[tuple[int, ...], ...] | None = None) -> _Routing | None:
     """Connect every net that appears in more than one diffusion region of a row, and Y everywhere,
     with the fewest met1 shapes; None when the resources cannot. n_joins: pad columns of inputs
     joined on the n-row met1 track (li1 drops from the pads over their gates). gates: row -> gate
@@ -565,15 +634,27 @@ def route(slots: dict[str, tuple[str, ...]], pads: tuple[Pad, ...], out: str, ra
                  and (s - 1) not in pad_pos and s not in pad_pos]
     XY = C + 1                            # the Y strap's position, right of every slot
 
+    extended = band_joins is not None
+    # (extended search) a slot's li1 reaches the band's met1 track where no pad sits beside it
+    band_ok = lambda sl: extended and all((s - 1) not in pad_pos and s not in pad_pos for s in sl)
+    # (extended search) an n-row slot's li1 rises through the band into the p-row region where the
+    # p row is absent at that slot, onto a p-row met1 track
+    up_ok = lambda sl: band_ok(sl) and all(slots["p"][s] is None for s in sl)
+
+    def more(r, sl):
+        return (["band"] if band_ok(sl) else []) + (["up_low", "up_high"] if r == "n" and up_ok(sl) else [])
+
     items = []                            # (row, net, slots, options)
     for r, net, sl in internal:
-        items.append((r, net, sl, ["m1"] if r == "n" else ["li_top", "m1_low", "m1_high"]))
+        items.append((r, net, sl, (["m1"] if r == "n" else ["li_top", "m1_low", "m1_high"]) + more(r, sl)))
     for r in ROWS:
-        if y_slots[r]:
+        # (extended search: each Y slot on its own route)
+        for ys in ([(s,) for s in y_slots[r] if s != C] if extended else [tuple(y_slots[r])] if y_slots[r] else []):
             opts = [None, "m1"] if r == "n" else [None, "m1_low", "li_top", "m1_high"]
             if r == "p" and y_limit["p"]:
                 opts = [None, "m1_low"]
-            items.append((r, out, tuple(y_slots[r]), opts))
+            opts = opts + [o for o in more(r, ys) if not (y_limit["p"] and o in ("up_low", "up_high"))]
+            items.append((r, out, ys, opts))
     for cols in n_joins:
         if any(contacted["n"][s] for c in cols for s in (c, c + 1)):
             return None
@@ -581,30 +662,71 @@ def route(slots: dict[str, tuple[str, ...]], pads: tuple[Pad, ...], out: str, ra
         if any(contacted["p"][s] for c in cols for s in (c, c + 1)):
             return None
     best = None
-    for combo in itertools.product(*(it[3] for it in items)):
+
+    def pruned():
+        """(extended search) the combinations in product order, leaving out those whose spans
+        conflict or whose met1 count exceeds the best found so far (they cannot win)."""
+        base = [("n", "m1", 2 * min(cols) + 1, 2 * max(cols) + 1, "") for cols in n_joins]
+        base += [("p", "m1_high", 2 * min(cols) + 1, 2 * max(cols) + 1, "") for cols in p_joins]
+        base += [("b", "band", 2 * min(cols) + 1, 2 * max(cols) + 1, "") for cols in band_joins or ()]
+
+        def rec(i, combo, spans, band_use, met1):
+            if best is not None and met1 > best[0][0]:
+                return
+            if i == len(items):
+                yield tuple(combo)
+                return
+            r, net, sl, opts = items[i]
+            for res in opts:
+                if res is None:
+                    yield from rec(i + 1, combo + [res], spans, band_use, met1)
+                    continue
+                lo, hi = 2 * min(sl), 2 * (XY if net == out else max(sl))
+                rk, rs = TRACK_OF.get(res, (r, res))
+                if any(r2 == rk and res2 == rs and not (hi < lo2 or hi2 < lo) and not (net and net == net2)
+                       for r2, res2, lo2, hi2, net2 in spans):
+                    continue
+                bu = band_use
+                if res == "band":
+                    if any(band_use.get(q, net) != net for q in sl):
+                        continue
+                    bu = {**band_use, **{q: net for q in sl}}
+                yield from rec(i + 1, combo + [res], spans + [(rk, rs, lo, hi, net)], bu,
+                               met1 + (res in ("m1", "m1_low", "m1_high", "band", "up_low", "up_high")))
+
+        yield from rec(0, [], base, {}, 0)
+
+    for combo in (pruned() if extended else itertools.product(*(it[3] for it in items))):
         # spans in half slots: slot s -> 2s, column c -> 2c + 1, the Y strap -> 2 XY
         spans = [("n", "m1", 2 * min(cols) + 1, 2 * max(cols) + 1, "") for cols in n_joins]
         spans += [("p", "m1_high", 2 * min(cols) + 1, 2 * max(cols) + 1, "") for cols in p_joins]
+        spans += [("b", "band", 2 * min(cols) + 1, 2 * max(cols) + 1, "") for cols in band_joins or ()]
         ok = True
+        band_use: dict[int, str] = {}
         for (r, net, sl, _), res in zip(items, combo):
             if res is None:
                 continue
             lo, hi = 2 * min(sl), 2 * (XY if net == out else max(sl))
-            for r2, res2, lo2, hi2, _ in spans:
-                if r2 == r and res2 == res and not (hi < lo2 or hi2 < lo):
+            rk, rs = TRACK_OF.get(res, (r, res))
+            for r2, res2, lo2, hi2, net2 in spans:
+                if r2 == rk and res2 == rs and not (hi < lo2 or hi2 < lo) and not (net and net == net2):
                     ok = False
-            spans.append((r, res, lo, hi, net))
+            spans.append((rk, rs, lo, hi, net))
+            if res == "band":
+                for i in sl:
+                    if band_use.setdefault(i, net) != net:
+                        ok = False
         if not ok:
             continue
         # li_top spans must not pass a slot whose li1 rises to the top (VPWR straps, m1_high nets)
         high_slots = {i for i, s in enumerate(slots["p"]) if s == rails["p"] and contacted["p"][i]}
         for (r, net, sl, _), res in zip(items, combo):
-            if r == "p" and res == "m1_high":
+            if res == "m1_high" and r == "p" or res == "up_high":
                 high_slots |= set(sl)
         rises = {2 * c + 1 for cols in p_joins for c in cols}
         for r, res, lo, hi, net in spans:
             if r == "p" and res == "li_top":
-                own = {i for i, s in enumerate(slots["p"]) if s == net}
+                own = {i for i, s in enumerate(slots["p"]) if s == net and net}
                 if any(lo <= 2 * i <= hi and i not in own for i in high_slots) or any(lo <= q <= hi for q in rises):
                     ok = False
         if not ok:
@@ -637,14 +759,14 @@ def route(slots: dict[str, tuple[str, ...]], pads: tuple[Pad, ...], out: str, ra
                 for i in sl:
                     union((r, i), "S")
         used_x = []
-        for s in crossable:
+        for s in [s for s in crossable if band_use.get(s, out) == out]:
             if find(("n", s)) != find(("p", s)):
                 union(("n", s), ("p", s))
                 used_x.append(s)
         if len({find(nd) for nd in nodes}) != 1:
             continue
-        met1 = sum(1 for res in combo if res in ("m1", "m1_low", "m1_high"))
-        drops = sum(1 for (r, net, sl, _), res in zip(items, combo) if net == out and y_limit[r] and res in ("m1", "m1_low"))
+        met1 = sum(1 for res in combo if res in ("m1", "m1_low", "m1_high", "band", "up_low", "up_high"))
+        drops = sum(1 for (r, net, sl, _), res in zip(items, combo) if net == out and y_limit[r] and res in OWN_TRACK[r])
         key = (met1, drops, len(used_x), sum(1 for res in combo if res == "li_top"))
         if best is None or key < best[0]:
             best = (key, combo, used_x, stubs)
@@ -659,7 +781,7 @@ def route(slots: dict[str, tuple[str, ...]], pads: tuple[Pad, ...], out: str, ra
     for (r, net, sl, _), res in zip(items, combo):
         if res is None:
             continue
-        drop = net == out and y_limit[r] and res in ("m1", "m1_low")
+        drop = net == out and y_limit[r] and res in OWN_TRACK[r]
         routes.append(Route(r, res, net, sl, net == out, drop))
         if r == "p" and res in ("li_top", "m1_high"):
             for i in sl:
@@ -698,12 +820,19 @@ def plan(cell: Cell, lim: FingerLimits, sites_of: Callable[[int, int, int], int]
     try:
         pl = _plan(cell, lim, sites_of, K)
     except PlanError as first:
-        if K2 is None or K2 == K:
-            raise
         try:
+            if K2 is None or K2 == K:
+                raise
             return _plan(cell, lim, sites_of, K2)
         except PlanError:
-            raise first from None
+            pass
+        # only where the searches above find nothing: the extended routing resources
+        for k in [K] + ([K2] if K2 is not None and K2 != K else []):
+            try:
+                return _plan(cell, lim, sites_of, k, extended=True)
+            except PlanError:
+                pass
+        raise first from None
     if K2 is not None and K2 != K and bar_rises(pl):
         # the partial-column plan needs a bar column rising through the empty p-row region, which the
         # older search did not have: where the full-column form draws as well, it is kept (the
@@ -726,7 +855,8 @@ def _rank(pl: Plan) -> tuple:
     return (pl.sites, pl.met1, len(pl.crossings), sum(1 for j in pl.joins if j.kind == "top_poly"))
 
 
-def _plan(cell: Cell, lim: FingerLimits, sites_of: Callable[[int, int, int], int], K: dict[str, int]) -> Plan:
+def _plan(cell: Cell, lim: FingerLimits, sites_of: Callable[[int, int, int], int], K: dict[str, int],
+          extended: bool = False) -> Plan:
     out = cell.outputs[0]
     Fr = row_fingers(cell, K)
     F = input_columns(cell, K)
@@ -740,14 +870,34 @@ def _plan(cell: Cell, lim: FingerLimits, sites_of: Callable[[int, int, int], int
     exps = {r: expansions(cell.network(ROW_NETWORK[r]), ROW_NETWORK[r], out, Fr[r]) for r in ROWS}
     best = None
     cache: dict = {}
+    pad_cache: dict = {}
     n_max = max(w for (r_, _), (w, _) in per_w.items() if r_ == "n")
     lower = sites_of(C, C + 1, n_max)      # (no skipped track, no jutting pad on the right)
     order = list(cell.inputs)
     done = lambda b: b is not None and b[0][:2] == (lower, 0) and not b[0][4]
+    if extended:
+        # (extended search) at the fewest sites possible, a bounded number of further trails for
+        # fewer met1 shapes
+        since = [0]
+
+        def done(b):
+            if b is None or b[0][0] > lower:
+                return False
+            since[0] += 1
+            return since[0] > EXT_MORE_TRAILS
+    stop = False
     for (nd, ne), (pdsc, pe) in itertools.product(exps["n"], exps["p"]):
         starts = {r: sorted({v for e in (ne if r == "n" else pe) for v in e[1:]},
                             key=lambda v: (v != rails[r], v != out, v)) for r in ROWS}
-        for cols, ns, ps, gates in joint_trails(ne, pe, order, starts, MAX_TRAILS, F):
+        trails = joint_trails(ne, pe, order, starts, MAX_TRAILS, F)
+        if extended:
+            # first the trails where the row with fewer gates passes over no column (it takes its
+            # gates in adjacent columns at one end and is absent beyond: room for the other row's
+            # nets to rise through the band); stack copies entered in order (one of each relabeling)
+            minority = min(ROWS, key=lambda r: (len(ne if r == "n" else pe), r))
+            trails = itertools.chain(joint_trails(ne, pe, order, starts, MAX_TRAILS, F, no_pass=(minority,), canonical=True),
+                                     joint_trails(ne, pe, order, starts, MAX_TRAILS, F, canonical=True))
+        for cols, ns, ps, gates in trails:
             sl = {"n": ns, "p": ps}
             # where one row's finger width changes between two gates in neighbouring columns, a taller
             # finger's source/drain needs more room than the pitch gives (lim.mixed_why): skip one
@@ -761,7 +911,14 @@ def _plan(cell: Cell, lim: FingerLimits, sites_of: Callable[[int, int, int], int
                 col_track.append(t_)
             track_of = lambda q, ct=col_track: 0 if q == -1 else (ct[-1] + 1 if q == C else ct[q])
             p_free = tuple(ps[c] is None and ps[c + 1] is None for c in range(C))
-            for pads, joins in pad_choices(cols, p_top_ok, MAX_PAD_CHOICES, track_of, gates["p"], p_free):
+            if extended:
+                pk = (cols, gates["p"], p_free, tuple(col_track))
+                if pk not in pad_cache:
+                    pad_cache[pk] = list(pad_choices(cols, p_top_ok, MAX_PAD_CHOICES, track_of, gates["p"], p_free, True))
+                choices = pad_cache[pk]
+            else:
+                choices = pad_choices(cols, p_top_ok, MAX_PAD_CHOICES, track_of, gates["p"], p_free)
+            for pads, joins in choices:
                 jut_right = any(p.pos == C for p in pads)
                 y_track = col_track[-1] + 1 + (1 if jut_right else 0)
                 sites = sites_of(col_track[-1], y_track, n_max)
@@ -769,9 +926,10 @@ def _plan(cell: Cell, lim: FingerLimits, sites_of: Callable[[int, int, int], int
                     continue
                 nj = tuple(j.pads for j in joins if j.kind == "n_m1")
                 pj = tuple(j.pads for j in joins if j.kind == "p_m1")
-                ck = (cols, ns, ps, gates["n"], gates["p"], frozenset(p.pos for p in pads), nj, pj)
+                bj = tuple(j.pads for j in joins if j.kind == "band_met1") if extended else ()
+                ck = (cols, ns, ps, gates["n"], gates["p"], frozenset(p.pos for p in pads), nj, pj, bj)
                 if ck not in cache:
-                    cache[ck] = route(sl, pads, out, rails, nj, gates, pj)
+                    cache[ck] = route(sl, pads, out, rails, nj, gates, pj, bj if extended else None)
                 rt = cache[ck]
                 if rt is None:
                     continue
@@ -782,11 +940,12 @@ def _plan(cell: Cell, lim: FingerLimits, sites_of: Callable[[int, int, int], int
                 key = (sites, met1, len(rt.crossings), sum(1 for j in joins if j.kind == "top_poly"), int(bar_up))
                 if best is None or key < best[0]:
                     best = (key, cols, sl, pads, joins, rt, y_track, {"n": nd, "p": pdsc}, tuple(col_track), gates)
-                if done(best):
+                if not extended and done(best):
                     break
             if done(best):
+                stop = True
                 break
-        if done(best):
+        if stop:
             break
     if best is None:
         raise PlanError(f"{cell.name}: no routable arrangement of {C} columns "

@@ -422,17 +422,28 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
     if any(rt.resource in ("m1", "m1_low", "m1_high") for rt in pl.routes) or met1_joins:
         # m1.2 sets the track under VPWR (where a route or an input join uses it); elsewhere the
         # met1 shapes have slack to it, and every met1 shape (ct.1 plus two enclosures) to m1.1
-        high = any(rt.resource == "m1_high" for rt in pl.routes) or any(j.kind == "p_m1" for j in pl.joins)
+        high = any(rt.resource in ("m1_high", "up_high") for rt in pl.routes) or any(j.kind == "p_m1" for j in pl.joins)
         m1_sp = r.bind("m1.2") if high else r.peek("m1.2")
         r.check("m1.1", ct + 2 * min(m1_enc, m1_enc2), what="met1 track and jog width")
         m1_high_y1 = H - m1_h - m1_sp
         r.check("m1.2", m1_y["m1"][0] - m1_enc - m1_h, what="n-row met1 track to the VGND rail")
     mcon_y = {"m1": m1_y["m1"][0], "m1_low": m1_y["m1_low"][0], "m1_high": m1_high_y1 - m1_enc - ct}
-    for (row, s), rt in route_of.items():
-        if rt.resource == "m1_high":
-            li_extent[(row, s)][1] = max(li_extent[(row, s)][1], mcon_y["m1_high"] + ct)
-        if rt.resource == "li_top":
-            li_extent[(row, s)][1] = lt_y1
+    # (extended routing) the band's met1 track at the poly contacts' level; an n-row slot rising
+    # through the band onto a p-row track where the p row is absent
+    mcon_y.update({"band": pc_y0 + ((lic - ct) // 2) // grid * grid, "up_low": mcon_y["m1_low"],
+                   "up_high": mcon_y["m1_high"]})
+    for rt in pl.routes:
+        for s in rt.slots:
+            ext = li_extent[(rt.row, s)]
+            if rt.resource == "m1_high" or rt.resource in ("up_low", "up_high"):
+                ext[1] = max(ext[1], mcon_y[rt.resource] + ct)
+            if rt.resource == "li_top":
+                ext[1] = lt_y1
+            if rt.resource == "band":
+                if rt.row == "n":
+                    ext[1] = max(ext[1], mcon_y["band"] + ct)
+                else:
+                    ext[0] = min(ext[0], mcon_y["band"])
 
     # the Y strap: attachments and limits
     strap_lo = li_h + li_sp
@@ -502,8 +513,12 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
         d.add("li1.drawing", lix(s)[0], li_extent[("n", s)][0], lix(s)[1], li_extent[("p", s)][1])
 
     # met1 tracks and li1 top routes
+    mcons: set[tuple[int, int]] = set()
+
     def mcon(x: int, y0: int) -> None:
-        d.add("mcon.drawing", x - ct_half, y0, x - ct_half + ct, y0 + ct)
+        if (x, y0) not in mcons:             # (routes of one net on one track share their mcons)
+            mcons.add((x, y0))
+            d.add("mcon.drawing", x - ct_half, y0, x - ct_half + ct, y0 + ct)
 
     for rt in pl.routes:
         xs_ = [g.slot(s) for s in rt.slots]
@@ -523,6 +538,7 @@ def draw_static_cmos(cell: Cell, tech: Tech, r: Rules) -> tuple[Drawing, int, Pl
         b = d.add("met1.drawing", min(xs_) - ct_half - m1_enc2, y0 - m1_enc, x1, y0 + ct + m1_enc)
         r.check("m1.6", b.w * b.h, what="met1 track area")
     drop_boxes = []
+    drops = list({(rt.row, rt.resource, my0): (rt, my0) for rt, my0 in drops}.values())
     for rt, my0 in drops:
         mcon(xY, my0)
         ty0 = mcon_y[rt.resource] - m1_enc
