@@ -54,6 +54,8 @@ MAX_FINGERS = 8                 # fingers per input
 MAX_TRAILS = 300               # complete joint trails evaluated per expansion
 MAX_PAD_CHOICES = 24            # pad placements evaluated per trail
 EXT_MORE_TRAILS = 40            # (extended search) trails tried after one routes at the fewest sites
+EXT_Y_SLOTS = 4                 # (extended search) a row's Y slots routed one by one up to this many
+EXT_ROUTE_LEAVES = 3000         # (extended search) route combinations evaluated per arrangement
 ROWS = ("n", "p")
 # (extended search) route resources on another row's track: resource -> (track row, track)
 TRACK_OF = {"band": ("b", "band"), "up_low": ("p", "m1_low"), "up_high": ("p", "m1_high")}
@@ -502,12 +504,26 @@ def _pad_phase(columns, runs, by_input, C, kinds_options, limit, track_of, p_gat
                            for x in tp)
             if any(b[0] <= a[1] for a, b in zip(spans, spans[1:])):
                 continue
+        if per_kinds is not None:
+            # inputs sharing a met1 join kind: a pad on every run, so each input's pads span at
+            # least from its first run's end to its last run's start; those must lie apart
+            need = {}
+            for x, k in kinds.items():
+                if k in ("band_met1", "n_m1", "p_m1"):
+                    rs = by_input[x]
+                    need.setdefault(k, []).append((runs[rs[0]][2], runs[rs[-1]][1]))
+            if any(b[0] <= a[1] for v in need.values() for a, b in zip(sorted(v), sorted(v)[1:])):
+                continue
         if tp:
             padless_sets = [tuple(r for x, keep in zip(tp, keeps) for r in by_input[x] if r != keep)
                             for keeps in itertools.product(*(by_input[x] for x in tp))]
         for padless in padless_sets:
             n_kinds = 0
+            seen = 0
             for pads in _place(runs, C, set(padless), track_of or (lambda q: q + 1)):
+                seen += 1
+                if per_kinds is not None and seen > 16 * per_kinds:
+                    break           # (a bounded look at each set's placements)
                 if per_kinds is not None:
                     # inputs sharing a met1 join kind: their pad spans apart
                     sp = {}
@@ -649,7 +665,8 @@ def route(slots: dict[str, tuple[str, ...]], pads: tuple[Pad, ...], out: str, ra
         items.append((r, net, sl, (["m1"] if r == "n" else ["li_top", "m1_low", "m1_high"]) + more(r, sl)))
     for r in ROWS:
         # (extended search: each Y slot on its own route)
-        for ys in ([(s,) for s in y_slots[r] if s != C] if extended else [tuple(y_slots[r])] if y_slots[r] else []):
+        per_slot = extended and len(y_slots[r]) <= EXT_Y_SLOTS
+        for ys in ([(s,) for s in y_slots[r] if s != C] if per_slot else [tuple(y_slots[r])] if y_slots[r] else []):
             opts = [None, "m1"] if r == "n" else [None, "m1_low", "li_top", "m1_high"]
             if r == "p" and y_limit["p"]:
                 opts = [None, "m1_low"]
@@ -670,10 +687,13 @@ def route(slots: dict[str, tuple[str, ...]], pads: tuple[Pad, ...], out: str, ra
         base += [("p", "m1_high", 2 * min(cols) + 1, 2 * max(cols) + 1, "") for cols in p_joins]
         base += [("b", "band", 2 * min(cols) + 1, 2 * max(cols) + 1, "") for cols in band_joins or ()]
 
+        leaves = [0]
+
         def rec(i, combo, spans, band_use, met1):
-            if best is not None and met1 > best[0][0]:
+            if best is not None and met1 > best[0][0] or leaves[0] >= EXT_ROUTE_LEAVES:
                 return
             if i == len(items):
+                leaves[0] += 1
                 yield tuple(combo)
                 return
             r, net, sl, opts = items[i]
