@@ -68,7 +68,7 @@ def test_template_footprint_and_markers(tmp_path):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_sites_at_floor(tmp_path, name):
-    r = _draw(tmp_path, name)
+    r = _draw(tmp_path, name, **{g.name: g.floor_steps for g in load_cell(name).groups})
     assert r.sites == FLOOR_SITES[name] and r.width == pytest.approx(r.sites * T.template["site_width"])
     assert set(r.fingers.values()) == {1}
 
@@ -245,16 +245,22 @@ REFUSALS = [
     ("inv_1", {"n": 85, "p": 85}, r"equal fingers on the", {"n": 84, "p": 84}),  # 2 x 0.425 is off the grid
     ("nor2_1", {"n": 42, "p": 137}, r"equal fingers on the", {"n": 42, "p": 138}),  # p: 1.37 um has no k x 0.01 split
     ("inv_1", {"n": 42, "p": 537}, r"exceeds 8 fingers", {"n": 42, "p": 536}),    # p: 8 x 0.67 at most
-    # 4 n fingers per input against 1 p finger: every arrangement needs more input joins than the
-    # template's tracks hold (the largest nand3 stack with pfets at the floor is 3 x 0.51 um)
-    ("nand3_1", {"n": 168, "p": 42}, r"no routable arrangement of 12 columns", {"n": 153, "p": 42}),
+    # the nand3 stack grows to the generator's finger limit with its pfets at one finger (8 stack
+    # copies: Y rises through the band where the p row is absent)
+    ("nand3_1", {"n": 409, "p": 42}, r"exceeds 8 fingers", {"n": 408, "p": 42}),
+    # 8 p fingers wider than 0.64 um leave no room for the poly bar above the p row: nand2_1 at its
+    # committed n (2 fingers) routes 8 x 0.64 um, not 8 x 0.65
+    ("nand2_1", {"n": 84, "p": 520}, r"no routable arrangement of 16 columns", {"n": 84, "p": 512}),
+    # the nor3 p stack: 7 fingers of 0.67 um route, 8 fingers do not (the narrowest 8-finger width
+    # above 4.69 um is 8 x 0.59)
+    ("nor3_1", {"n": 42, "p": 472}, r"no routable arrangement of 24 columns", {"n": 42, "p": 469}),
     ("inv_1", {"n": 41, "p": 42}, r"below the nfet bin floor", {"n": 42, "p": 42}),
     ("inv_1", {"n": 409, "p": 409}, r"exceeds 8 fingers", {"n": 408, "p": 408}),
-    ("nand3_1", {"n": 188, "p": 188}, r"no routable arrangement", {"n": 141, "p": 141}),
+    ("nand3_1", {"n": 141, "p": 520}, r"no routable arrangement of 24 columns", {"n": 141, "p": 512}),
 ]
 
 
-@pytest.mark.parametrize("name,bad,match,ok", REFUSALS, ids=[f"{c}-{m}" for c, _, m, _ in REFUSALS])
+@pytest.mark.parametrize("name,bad,match,ok", REFUSALS, ids=[f"{c}-{'-'.join(f'{k}{v}' for k, v in b.items())}" for c, b, _, _ in REFUSALS])
 def test_refuses_what_it_cannot_draw(tmp_path, name, bad, match, ok):
     """Just past each limit the generator names the rule or the reason; at it, it draws."""
     with pytest.raises(LayoutError, match=match):
@@ -307,3 +313,62 @@ def test_each_checked_rule_can_stop_the_generator(tmp_path, rid):
     strict = T.with_rule(rid, r.value * 100 if r.kind == "area" else r.value + 2.0)
     with pytest.raises(LayoutError, match=rid.replace(".", r"\.")):
         draw(load_cell("inv_1"), strict, tmp_path / "inv.gds")
+
+
+# The largest width (steps) each group draws at in the static_cmos template, with the other groups
+# at their committed widths (reports/<cell>/sizing.toml) and at their floors (0.42 um): (committed,
+# floor). 408 = 8 x 0.51 um (n) and 536 = 8 x 0.67 um (p) are the generator's finger limit; below
+# it the limit is routing: 8 p fingers route only at <= 0.64 um (the poly bar above the p row), and
+# nor3_1's p stack routes in at most 7 fingers. Stated in asyield/layout/__init__.py. Some wide
+# splits below a limit do not route (measured: nand3_1 p at its committed n 3.35, 4.02, 4.69 um;
+# aoi21_1 p_a at its committed widths the same; nor3_1 p 4.02 um); every group draws at 2.52 um and
+# above (tests/test_21_generator_signoff.py signs each off at 2.52 um).
+LARGEST = {
+    "inv_1": {"n": (408, 408), "p": (536, 536)},
+    "nand2_1": {"n": (408, 408), "p": (512, 536)},
+    "nor2_1": {"n": (408, 408), "p": (536, 536)},
+    "nand3_1": {"n": (408, 408), "p": (512, 536)},
+    "nor3_1": {"n": (408, 408), "p": (469, 469)},
+    "aoi21_1": {"n_a": (408, 408), "n_b": (408, 408), "p_a": (512, 536), "p_b": (536, 536)},
+}
+
+
+def _largest_cases():
+    from asyield.size import sized_cell
+    out = {}
+    for name, groups in LARGEST.items():
+        committed = {g.name: g.width_steps for g in sized_cell(name).groups}
+        for g, (wc, wf) in groups.items():
+            for w, base in ((wc, dict(committed)), (wf, {k: 42 for k in committed})):
+                base[g] = w
+                out.setdefault((name, tuple(sorted(base.items()))), (name, g, base))
+    return list(out.values())
+
+
+def _plans(case):
+    name, group, widths = case
+    try:
+        pl = plan_cell(_cell(name, widths), T)
+        return pl.sites, dict(pl.fingers)
+    except LayoutError as e:
+        return str(e), None
+
+
+def test_largest_widths_are_stated_and_draw():
+    """Every group's largest width is at least 6x its floor, is stated in the layout package's
+    docstring, and plans (the other groups at committed widths and at floors; in a process pool)."""
+    import asyield.layout as L
+    from concurrent.futures import ProcessPoolExecutor
+    from asyield.paths import workers
+    doc = " ".join(L.__doc__.split())
+    for name, groups in LARGEST.items():
+        assert {g.name for g in load_cell(name).groups} == set(groups), name
+        for g, ws in groups.items():
+            assert min(ws) >= 252, (name, g)
+            stated = f"{name} {g} {ws[0] / 100:.2f}/{ws[1] / 100:.2f}"
+            assert stated in doc, stated
+    cases = _largest_cases()
+    with ProcessPoolExecutor(max_workers=workers()) as ex:
+        for (name, group, widths), (sites, fingers) in zip(cases, ex.map(_plans, cases)):
+            assert fingers is not None, (name, widths, sites)
+            assert fingers[group] == 8 or (name, group) == ("nor3_1", "p"), (name, widths, fingers)

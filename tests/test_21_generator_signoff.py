@@ -10,7 +10,7 @@ Also: netgen's parallel merging lets a layout with shared-net fingers match the 
 from __future__ import annotations
 
 import shutil
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import gdstk
@@ -22,6 +22,7 @@ from asyield.layout import draw
 from asyield.layout.signoff import signoff
 from asyield.lvs import PROPERTY_ERRORS, lvs
 from asyield.paths import BUILD, workers, write_atomic
+from asyield.size import sized_cell
 from asyield.tech import load_tech
 from asyield.topology import load_cell
 
@@ -75,6 +76,57 @@ def test_drc_and_lvs_clean(results, name, widths):
         pl = r["layout"].arrangement
         one_row = any(pl.gates["n"][c] != pl.gates["p"][c] for c in range(pl.n_columns))
         assert one_row == (_tag(name, widths) in PARTIAL)
+
+
+# Growth: every device group of every cell at 6x its 0.42 um floor (252 width steps), the other
+# groups at their committed widths (reports/<cell>/sizing.toml) and at their floors; each distinct
+# size once.
+GROWTH_STEPS = 252
+
+
+def _growth_cases():
+    out = {}
+    for name in ["inv_1", "nand2_1", "nor2_1", "nand3_1", "nor3_1", "aoi21_1"]:
+        committed = {g.name: g.width_steps for g in sized_cell(name).groups}
+        for g in committed:
+            for base in ("committed", "floor"):
+                w = dict(committed) if base == "committed" else {k: 42 for k in committed}
+                w[g] = GROWTH_STEPS
+                out.setdefault(_tag(name, w), (name, g, w))
+    return list(out.values())
+
+
+GROWTH = _growth_cases()
+
+
+def _growth_job(case):
+    """In its own process (the planner is pure Python): draw, DRC, LVS; plain results back."""
+    name, group, widths = case
+    r = signoff(load_cell(name).with_widths(widths), _fresh("growth", _tag(name, widths)), T)
+    lay = r["layout"]
+    return {"drc": (r["drc"].passed, r["drc"].why), "lvs": (r["lvs"].passed, r["lvs"].why), "sites": lay.sites,
+            "fingers": dict(lay.fingers), "widths": {k: round(v * 100) for k, v in lay.widths.items()}}
+
+
+@pytest.fixture(scope="module")
+def growth():
+    with ProcessPoolExecutor(max_workers=workers()) as ex:
+        return dict(zip([_tag(n, w) for n, _, w in GROWTH], ex.map(_growth_job, GROWTH)))
+
+
+def test_growth_covers_every_group_of_every_cell():
+    assert {(n, g) for n, g, _ in GROWTH} == {(n, g.name) for n in ["inv_1", "nand2_1", "nor2_1", "nand3_1",
+                                                                     "nor3_1", "aoi21_1"] for g in load_cell(n).groups}
+
+
+@pytest.mark.parametrize("name,group,widths", GROWTH, ids=[_tag(n, w) for n, _, w in GROWTH])
+def test_every_group_grows_to_six_times_its_floor(growth, name, group, widths):
+    """Drawn at 2.52 um (fingers as the generator chooses them), clean in Magic full DRC, the kit
+    KLayout deck and our own rules between kit taps, and LVS-clean against the drawn netlist."""
+    r = growth[_tag(name, widths)]
+    assert r["widths"][group] == GROWTH_STEPS and r["fingers"][group] > 1
+    assert r["drc"][0], r["drc"][1]
+    assert r["lvs"][0], r["lvs"][1]
 
 
 def test_shared_net_fingers_match_the_topology_cdl():

@@ -4,6 +4,28 @@ rules.py: the Rules recorder (bind / check), Box, Label, Drawing, nm helpers.
 plan.py: fingers, column order, diffusion sharing, routing plan (pure, no geometry).
 static_cmos.py: geometry from a plan (the "static_cmos" template, every cell of the library).
 netlist.py: the drawn netlist (one device per finger) as CDL.
+
+Growth. A group is drawn as k <= 8 equal fingers of 0.42-0.51 um (n) or 0.42-0.67 um (p) on the
+0.01 um grid, so its largest width is at most 4.08 um (n) or 5.36 um (p). Where the routing search
+of plan.py finds no arrangement, an extended search runs (and only then, so every size that drew
+before draws as before): a join kind may serve several inputs with their spans apart, each Y slot
+routes on its own (on the band's met1 track, or rising through the band onto a p-row met1 track
+where the p row is absent), stack copies are entered in order, and the row with fewer gates takes
+them in adjacent columns first. Every group of every cell draws at 2.52 um (6x the 0.42 um floor)
+with the other groups at their committed widths and at their floors (DRC- and LVS-clean:
+tests/test_21_generator_signoff.py). The largest width each group draws at, other groups at their
+committed widths / at their floors (um; tests/test_20_layout.py LARGEST):
+    inv_1 n 4.08/4.08, inv_1 p 5.36/5.36
+    nand2_1 n 4.08/4.08, nand2_1 p 5.12/5.36
+    nor2_1 n 4.08/4.08, nor2_1 p 5.36/5.36
+    nand3_1 n 4.08/4.08, nand3_1 p 5.12/5.36
+    nor3_1 n 4.08/4.08, nor3_1 p 4.69/4.69
+    aoi21_1 n_a 4.08/4.08, aoi21_1 n_b 4.08/4.08, aoi21_1 p_a 5.12/5.36, aoi21_1 p_b 5.36/5.36
+5.12 um is 8 p fingers of 0.64 um: wider p fingers leave no room for the poly bar above the p row,
+which those arrangements need; nor3_1's p stack routes in at most 7 fingers (4.69 um). Some wide
+splits below a limit do not route (measured: nand3_1 p at its committed n 3.35, 4.02 and 4.69 um,
+aoi21_1 p_a at its committed widths the same, nor3_1 p 4.02 um); the sizing search
+(asyield.size.grow_to_drawable) steps over them.
 """
 from __future__ import annotations
 

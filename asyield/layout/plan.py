@@ -54,7 +54,7 @@ MAX_FINGERS = 8                 # fingers per input
 MAX_TRAILS = 300               # complete joint trails evaluated per expansion
 MAX_PAD_CHOICES = 24            # pad placements evaluated per trail
 EXT_MORE_TRAILS = 40            # (extended search) trails tried after one routes at the fewest sites
-EXT_Y_SLOTS = 4                 # (extended search) a row's Y slots routed one by one up to this many
+EXT_Y_SLOTS = 4                 # (extended search) a row's Y slots routed one by one up to this many (not the stub's)
 EXT_ROUTE_LEAVES = 3000         # (extended search) route combinations evaluated per arrangement
 ROWS = ("n", "p")
 # (extended search) route resources on another row's track: resource -> (track row, track)
@@ -665,7 +665,7 @@ def route(slots: dict[str, tuple[str, ...]], pads: tuple[Pad, ...], out: str, ra
         items.append((r, net, sl, (["m1"] if r == "n" else ["li_top", "m1_low", "m1_high"]) + more(r, sl)))
     for r in ROWS:
         # (extended search: each Y slot on its own route)
-        per_slot = extended and len(y_slots[r]) <= EXT_Y_SLOTS
+        per_slot = extended and sum(1 for s in y_slots[r] if s != C) <= EXT_Y_SLOTS
         for ys in ([(s,) for s in y_slots[r] if s != C] if per_slot else [tuple(y_slots[r])] if y_slots[r] else []):
             opts = [None, "m1"] if r == "n" else [None, "m1_low", "li_top", "m1_high"]
             if r == "p" and y_limit["p"]:

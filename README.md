@@ -60,5 +60,9 @@ Everything generated goes under `build/` (never committed). `UNMET.md` lists the
   li1 track pitch, every column an n and a p gate of one input, rows ordered along Euler trails of the
   two networks (diffusion shared where the nets allow), fingers (a group wider than one finger is k
   equal fingers, each on the 0.01 um grid and >= 0.42 um; series chains as stack copies or on shared
-  nets), li1 first and met1 only where li1 cannot reach, pins on li1 on the kit's tracks. The CDL
+  nets), li1 first and met1 only where li1 cannot reach, pins on li1 on the kit's tracks. Every
+  group of every cell draws at 2.52 um (6x its floor) with the others at their committed widths or
+  floors; the largest width per group (4.08 um n, 5.36 um p at the 8-finger limit; 5.12 um for a p
+  group whose arrangement needs the poly bar above the p row; nor3_1's p stack 4.69 um) is stated in
+  `asyield/layout/__init__.py` and `tests/test_20_layout.py` (LARGEST). The CDL
   (LVS reference and view) is the topology expanded by the same finger rule, never read from a layout. Worker pools size themselves from `nproc` (`ASYIELD_JOBS` caps them).

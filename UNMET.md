@@ -8,6 +8,5 @@ while it holds a row. Nothing outside this list may be skipped.
 | supply | fixed by our own minimum-energy sweep of an 11-stage FO4 inverter chain | provisional 0.50 V (spec/library.toml) | the chain bench and the energy sweep are not built yet (issue 6) |
 | leakage at ss_n40C | leakage_power per state resolved by simulation | below 1e-4 pW, under what ngspice resolves here (the kit inv_1 gives a negative supply current there) | needs a leakage bench with a resolution below 1e-16 A; the Liberty carries the raw values |
 | block timing cells | repair_design and CTS run in the routed block | skipped (no buffer, clock buffer, tie cell or flip-flop in the library) | those cells do not exist yet |
-| growth of 3-finger-plus nfet stacks | every device group can grow to 6x its 0.42 um floor (2.52 um) | nand3_1 n: up to 1.53 um with its pfets at one finger (3 x 0.51), 2.55 um (5 fingers) only with p >= 0.84 um; 4 fingers never route. aoi21_1 n_a: up to 1.53 um (p_a at one finger). Every other group reaches 2.52 um or more (asyield/layout; tests/test_20_layout.py) | with one poly column per finger on the track pitch, a stack split into 4 or more fingers needs more input joins than the cell has routing resources for (one met1 track in the n row, one in the poly-contact band, one poly bar above the p row) |
 | cell width | the fewest sites (kit: inv_1 3, nand2_1 3, nor2_1 3, nand3_1 4, nor3_1 4, a21oi_1 4) | at floor widths one site more than the kit for every multi-input cell (inv_1 3, nand2_1 4, nor2_1 4, nand3_1 5, nor3_1 5, aoi21_1 5); the sized cells are wider (reports/<cell>/sizing.toml, the datasheets) | columns sit on the li1 tracks with the output strap on the track right of the last column, and the lvtn inset from both side edges costs the first and last column their half-pitch |
 | datasheets beside kit cells that fail at ss_n40C | a one-page datasheet per cell beside the nearest kit cell at the same supply | built for inv_1 and nand2_1; not for nor2_1, nand3_1, nor3_1, aoi21_1: at ss_n40C at 0.50 V the kit cell does not reach its logic level in the DC check the datasheet builder runs (kit nand3_1 high output 0.262 V, nor2_1 low output 32 mV, nor3_1 low 127 mV, a21oi_1 high 0.159 V, against 5 % of VDD) and the builder refuses it; their datasheet tests are strict expected failures (tests/test_75_datasheet.py) | the datasheet must state a kit cell that does not function at a corner instead of refusing it, and its bench must expect that |
