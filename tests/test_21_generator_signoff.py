@@ -32,7 +32,9 @@ CASES = [("inv_1", {}), ("inv_1", {"n": 84, "p": 84}),
          ("nor2_1", {}), ("nor2_1", {"n": 84, "p": 134}),
          ("nand3_1", {}), ("nand3_1", {"n": 141, "p": 141}),
          ("nor3_1", {}), ("nor3_1", {"n": 84, "p": 134}),
-         ("aoi21_1", {}), ("aoi21_1", {"n_b": 84, "p_b": 134}),
+         ("aoi21_1", {}), ("aoi21_1", {"n_a": 42, "n_b": 84, "p_a": 42, "p_b": 134}),   # (aoi21_1's topology
+         # starts above its floors, n_a 0.84 um in two fingers against p_a 0.51 in one: the A inputs at
+         # their floors keep this multi-finger case in full columns)
          # partial columns (one size per cell: an input's n and p finger counts differ)
          ("inv_1", {"n": 84, "p": 42}), ("nand2_1", {"n": 84, "p": 42}), ("nor2_1", {"n": 42, "p": 100}),
          ("nand3_1", {"n": 94, "p": 42}), ("nor3_1", {"n": 42, "p": 134}), ("aoi21_1", {"n_a": 84, "p_a": 42}),
