@@ -24,7 +24,7 @@ from asyield.lvs import PROPERTY_ERRORS, lvs
 from asyield.paths import BUILD, workers, write_atomic
 from asyield.size import sized_cell
 from asyield.tech import load_tech
-from asyield.topology import load_cell
+from asyield.topology import cell_names, load_cell
 
 T = load_tech()
 CASES = [("inv_1", {}), ("inv_1", {"n": 84, "p": 84}),
@@ -88,11 +88,12 @@ GROWTH_STEPS = 252
 
 def _growth_cases():
     out = {}
-    for name in ["inv_1", "nand2_1", "nor2_1", "nand3_1", "nor3_1", "aoi21_1"]:
+    for name in cell_names():
         committed = {g.name: g.width_steps for g in sized_cell(name).groups}
+        floors = {g.name: g.floor_steps for g in sized_cell(name).groups}
         for g in committed:
             for base in ("committed", "floor"):
-                w = dict(committed) if base == "committed" else {k: 42 for k in committed}
+                w = dict(committed) if base == "committed" else dict(floors)
                 w[g] = GROWTH_STEPS
                 out.setdefault(_tag(name, w), (name, g, w))
     return list(out.values())
@@ -117,8 +118,7 @@ def growth():
 
 
 def test_growth_covers_every_group_of_every_cell():
-    assert {(n, g) for n, g, _ in GROWTH} == {(n, g.name) for n in ["inv_1", "nand2_1", "nor2_1", "nand3_1",
-                                                                     "nor3_1", "aoi21_1"] for g in load_cell(n).groups}
+    assert {(n, g) for n, g, _ in GROWTH} == {(n, g.name) for n in cell_names() for g in load_cell(n).groups}
 
 
 @pytest.mark.parametrize("name,group,widths", GROWTH, ids=[_tag(n, w) for n, _, w in GROWTH])
