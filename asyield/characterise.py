@@ -17,13 +17,21 @@ Definitions (written into the Liberty file's header and attributes):
 - pin capacitance: the charge the input source delivers over the whole edge (until the output
   has settled) / VDD, at the middle point of the table; rise_ and fall_capacitance per edge;
 - internal power (energy per transition, Liberty unit = cap unit x voltage unit^2 = pJ): energy
-  drawn from VPWR over the edge, less the leakage energy over the window (per-state DC leakage,
+  drawn from VPWR over the edge, less the static energy over the window (each state's supply
+  current at the transient's own operating point, so the simulator's gmin currents cancel,
   switched at the input's 50 % crossing), less the load's 1/2 C_L VDD^2 (the convention of the
   kit's sky130_fd_sc_hd Liberty: rise_power and fall_power each carry -1/2 C_L VDD^2, so a
   rise and a fall sum to the cell's own energy plus C_L VDD^2);
 - timing_sense from the cell's function (asyield.verilog.timing_sense), never per cell.
-A window is accepted only if every measure exists and the output ended within 0.2 % of VDD of
-its rail; otherwise the point is re-run with a window 4x longer (at most MAX_RETRIES times).
+Both edges of an arc at a table point get the longer of their two windows: an edge that turns a
+series network off leaves that network's inner nodes to charge through its leakage on the time
+scale of the network's own edge (measured, the kit's a21oi_1 at ss -40 C, A1 rising: the output
+falls in 21 us, the supply draws 0.027 fJ in the edge's own 0.15 ms window and 0.145 fJ in the 72 ms
+of the opposite edge's, 0.036 fJ of it static, of a 1.9 fJ cycle). A window is accepted only if
+every measure exists and the output ended within 0.2 % of VDD of its rail; otherwise the point is
+re-run with a window 4x longer (at most MAX_RETRIES times).
+Every input state's DC output must be within 5 % of VDD of the level the function gives: a cell that
+is not is refused, except a kit cell shown beside ours, whose failing states are recorded as faults.
 """
 from __future__ import annotations
 
@@ -31,7 +39,7 @@ import json
 import re
 import string
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -55,6 +63,7 @@ SELF_CAP_F = 1e-15               # a pad on the load for the window estimate onl
 POINTS_PER_WINDOW = 1000         # tmax = min(window / this, (ramp + tau) / STEPS_PER_EDGE)
 STEPS_PER_EDGE = 200
 SETTLE_AT = 0.999                # the settling check reads the output at this fraction of the window
+LEVEL_FRACTION = 0.05            # a DC output further than this x VDD from its function's level: a fault
 
 
 # The shared options with a lower gmin and abstol: a sub-threshold inverter at ss -40 C leaks
@@ -163,6 +172,14 @@ class ArcChar:
     cap_in_fall: list[list[float]]
 
 
+@dataclass(frozen=True)
+class Fault:
+    """An input state whose DC output is more than LEVEL_FRACTION x VDD from the level the function gives."""
+    state: str                          # when text, e.g. A&!B
+    level_v: float                      # the DC output
+    want_v: float                       # the function's level (0 or VDD)
+
+
 @dataclass
 class CornerChar:
     cell: str                           # e.g. inv_1
@@ -185,6 +202,8 @@ class CornerChar:
     cap_point: tuple[float, float] = (0.0, 0.0)    # (slew ns, load pF) of the pin capacitance
     retries: int = 0
     area_um2: float = 0.0
+    # the cell does not function here (characterise(..., faults_ok=True) only): no arcs, leakage kept
+    faults: list[Fault] = field(default_factory=list)
 
     @property
     def cell_leakage_pw(self) -> float:
@@ -200,6 +219,7 @@ class CornerChar:
         d["arcs"] = [ArcChar(**a) for a in d["arcs"]]
         d["pin_cap_pf"] = {k: tuple(v) for k, v in d["pin_cap_pf"].items()}
         d["cap_point"] = tuple(d["cap_point"])
+        d["faults"] = [Fault(**f) for f in d.get("faults", [])]
         return CornerChar(**d)
 
 
@@ -232,16 +252,60 @@ def _input_sources(d: Dut, values: dict[str, bool], vdd: float) -> str:
     return "\n".join(lines)
 
 
-def dc_deck(d: Dut, cond: Conditions) -> str:
-    states = []
-    st = template("dc_state.spice")
-    out = d.cell.outputs[0]
-    for bits in _states(d.cell):
-        alters = "\n".join(f"alter vin_{p.lower()} dc = {_fmt(cond.vdd if b else 0.0)}" for p, b in bits.items())
-        states.append(st.substitute(alters=alters, state=when_text(bits), out=out.lower()))
+# The operating points run one per deck, one copy of the cell per deck, inputs as plain DC sources.
+# At ss -40 C and gmin 1e-18, Newton, gmin and source stepping fail for some states of stacked
+# cells (more often with several copies or states in one deck), and ngspice then takes a transient
+# from zero with the sources on for 10 us as the operating point, while sub-threshold nodes take
+# seconds to charge: it gave outputs mid-rail and supply currents of +-nA (measured on the kit's
+# nand3_1, nor2_1, nor3_1, a21oi_1 and our nand3_1), cells that seemed not to function. Such a
+# deck (its log says "Transient op started") is run again with the next options of DC_OPTIONS,
+# and refused when the last fails too. Measured at ss -40 C over every state of the six cells and
+# their kit cells: reltol 1e-3 converges 16 of the 21 decks that fail at 1e-4, gmin 1e-16 the
+# other 5; gmin 1e-16 adds up to ~5e-16 A to a state's supply current (ours nand3_1), so it comes last.
+DC_OPTIONS = (CHAR_OPTIONS, CHAR_OPTIONS.replace("reltol=1e-4", "reltol=1e-3"),
+              CHAR_OPTIONS.replace("gmin=1e-18", "gmin=1e-16"))
+TRANSIENT_OP = "Transient op started"     # ngspice's log line when it fell back to a transient
+
+
+def dc_deck(d: Dut, cond: Conditions, state: dict[str, bool], what: str, options: str = CHAR_OPTIONS) -> str:
+    """One copy of the cell at one input state: `what` = "leak" (the current from its VPWR with the
+    output free, and the output level) or "drive" (the current into its output held at VDD/2)."""
+    out = d.cell.outputs[0].lower()
+    if what == "leak":
+        instance = f"Xdut {d.ports('vpwr')} {d.subckt}"
+        measure, prints = f"let leak = -i(vvpwr)\nlet out = v({out})", "leak=$&leak out=$&out"
+    else:
+        instance = f"Vforce yforce 0 dc {_fmt(cond.vdd / 2)}\nXdrv {d.ports('vpwr', out='yforce')} {d.subckt}"
+        measure, prints = "let drive = abs(i(vforce))", "drive=$&drive"
+    inputs = "\n".join(f"Vin_{p.lower()} {p.lower()} 0 dc {_fmt(cond.vdd if state[p] else 0.0)}" for p in d.cell.inputs)
     return template("dc.spice").substitute(
-        **_header(d, cond), inputs=_input_sources(d, {}, cond.vdd), dut_ports=d.ports("vpwr"),
-        drv_ports=d.ports("vpwr2", out="yforce"), vhalf=_fmt(cond.vdd / 2), states="\n".join(states))
+        **_header(d, cond, options), inputs=inputs, instance=instance, measure=measure, prints=prints, what=what,
+        state=when_text(state))
+
+
+def run_dc(d: Dut, conds: list[Conditions], fc: str, step: str, pool: int | None) -> dict[str, dict[str, dict]]:
+    """{corner: {state: {"leak", "out", "drive"}}}: every state's decks, each re-run down DC_OPTIONS
+    while ngspice fell back to its transient operating point; ToolError if the last options do too."""
+    sts = _states(d.cell)
+    todo = [(c, what, k) for c in conds for what in ("leak", "drive") for k in range(len(sts))]
+    per: dict[str, dict[str, dict]] = {c.name: {} for c in conds}
+    for n, options in enumerate(DC_OPTIONS):
+        folder = lambda c, what, k: (fc, step, f"{c.name}/dc/{what}{k}_{n}")
+        outs = run_jobs([Job(folder(*j), "dc", dc_deck(d, j[0], sts[j[2]], j[1], options)) for j in todo], pool)
+        again = []
+        for j, out in zip(todo, outs):
+            if TRANSIENT_OP in (run_dir(*folder(*j), fresh=False) / "dc.out").read_text():
+                again.append(j)
+                continue
+            for st, vals in _parse_lines(out, "STATE").items():
+                per[j[0].name].setdefault(st, {}).update(vals)
+        todo = again
+        if not todo:
+            return per
+    c, what, k = todo[0]
+    raise ToolError(f"{d.subckt} at {c.name}, inputs {when_text(sts[k]) or 'none'}: no DC operating point "
+                    f"({what}) with any of {len(DC_OPTIONS)} option sets; see "
+                    f"{run_dir(fc, step, f'{c.name}/dc/{what}{k}_{len(DC_OPTIONS) - 1}', fresh=False)}")
 
 
 def _states(cell: Cell) -> list[dict[str, bool]]:
@@ -358,29 +422,44 @@ def _arcs(cell: Cell) -> list[tuple[str, str, str, dict[str, bool]]]:
     return arcs
 
 
+def _faults(d: Dut, c: Conditions, rows: dict[str, dict[str, float | None]]) -> list[Fault]:
+    """The input states whose DC output is off the function's level by more than LEVEL_FRACTION x VDD."""
+    f = parse_function(d.cell)
+    out = []
+    for st, r in rows.items():
+        want = c.vdd if f(_state_of(st, d.cell)) else 0.0
+        if abs(r["out"] - want) > LEVEL_FRACTION * c.vdd:
+            out.append(Fault(st, float(r["out"]), want))
+    return out
+
+
 def characterise(d: Dut, conds: list[Conditions], step: str = STEP, folder_cell: str | None = None,
-                 pool: int | None = None) -> dict[str, CornerChar]:
+                 pool: int | None = None, faults_ok: bool = False) -> dict[str, CornerChar]:
     """Characterise `d` at every condition; return {full corner name: CornerChar}. Run folders
-    build/<folder_cell>/<step>/<corner>/<session>/."""
+    build/<folder_cell>/<step>/<corner>/<session>/. A DC output off its function's level is a
+    ToolError; with `faults_ok` (a kit cell shown beside ours) it is recorded in CornerChar.faults
+    instead, and that corner keeps its leakage but gets no arcs (an output short of its rail may
+    have no 20-80 % crossing to time)."""
     fc = folder_cell or d.cell.name
     arcs = _arcs(d.cell)
     vdd_of = {c.name: c.vdd for c in conds}
-    # 1. DC: leakage per state and drive currents.
-    dc_out = run_jobs([Job((fc, step, f"{c.name}/dc"), "dc", dc_deck(d, c)) for c in conds], pool)
+    # 1. DC: leakage, output level and drive current per state, each in its own deck.
+    per = run_dc(d, conds, fc, step, pool)
+    sts = _states(d.cell)
     leak: dict[str, dict[str, float]] = {}
     drive: dict[str, dict[str, float]] = {}
-    for c, out in zip(conds, dc_out):
-        rows = _parse_lines(out, "STATE")
-        if len(rows) != 2 ** len(d.cell.inputs) or any(v is None for r in rows.values() for v in r.values()):
-            raise ToolError(f"ngspice DC at {c.name} gave {len(rows)} complete input states; "
+    faults: dict[str, list[Fault]] = {}
+    for c in conds:
+        rows = per[c.name]
+        if (len(rows) != len(sts) or any(set(r) != {"leak", "out", "drive"} for r in rows.values())
+                or any(v is None for r in rows.values() for v in r.values())):
+            raise ToolError(f"ngspice DC at {c.name} gave {len(rows)} input states, not all complete; "
                             f"see {run_dir(fc, step, c.name + '/dc', fresh=False)}")
-        f = parse_function(d.cell)
-        for st, r in rows.items():
-            bits = _state_of(st, d.cell)
-            want = c.vdd if f(bits) else 0.0
-            if abs(r["out"] - want) > 0.05 * c.vdd:
-                raise ToolError(f"{d.subckt} at {c.name}, inputs {st or 'none'}: output {r['out']:.4f} V, "
-                                f"the function gives {want:.2f} V")
+        faults[c.name] = _faults(d, c, rows)
+        if faults[c.name] and not faults_ok:
+            x = faults[c.name][0]
+            raise ToolError(f"{d.subckt} at {c.name}, inputs {x.state or 'none'}: output {x.level_v:.4f} V, "
+                            f"the function gives {x.want_v:.2f} V")
         leak[c.name] = {st: r["leak"] * c.vdd * 1e12 for st, r in rows.items()}
         drive[c.name] = {st: r["drive"] * 1e9 for st, r in rows.items()}
 
@@ -389,17 +468,22 @@ def characterise(d: Dut, conds: list[Conditions], step: str = STEP, folder_cell:
     windows: dict[tuple[str, str], Point] = {}
     todo: dict[tuple[str, int, str], list[Point]] = {}
     for c in conds:
+        if faults[c.name]:
+            continue
         for a, (pin, _, _, when) in enumerate(arcs):
+            pts: dict[str, list[Point]] = {}
             for edge in ("rise", "fall"):
                 # the edge is driven by the network that is on in the final state
                 i_on = drive[c.name][when_text({**when, pin: edge == "rise"}, d.cell.inputs)] * 1e-9
-                pts = []
+                pts[edge] = []
                 for i, s in enumerate(c.slews_ns):
                     for j, l in enumerate(c.loads_pf):
                         tau = (l * 1e-12 + SELF_CAP_F) * c.vdd / max(i_on, 1e-18)
-                        pts.append(Point(a, edge, i, j, _ramp(s) * 1.1 + WINDOW_TAUS * tau,
-                                         (_ramp(s) + tau) / STEPS_PER_EDGE))
-                todo[(c.name, a, edge)] = pts
+                        pts[edge].append(Point(a, edge, i, j, _ramp(s) * 1.1 + WINDOW_TAUS * tau,
+                                               (_ramp(s) + tau) / STEPS_PER_EDGE))
+            for edge, other in (("rise", "fall"), ("fall", "rise")):     # the longer window of the two
+                todo[(c.name, a, edge)] = [replace(p, window=max(p.window, q.window))
+                                           for p, q in zip(pts[edge], pts[other])]
     retries = 0
     for attempt in range(MAX_RETRIES + 1):
         keys = [k for k, v in todo.items() if v]
@@ -449,7 +533,7 @@ def characterise(d: Dut, conds: list[Conditions], step: str = STEP, folder_cell:
     chars = {}
     for c in conds:
         arc_chars = []
-        for a, (pin, o, sense, when) in enumerate(arcs):
+        for a, (pin, o, sense, when) in enumerate([] if faults[c.name] else arcs):
             n1, n2 = len(c.slews_ns), len(c.loads_pf)
             t = {k: [[0.0] * n2 for _ in range(n1)] for k in
                  ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
@@ -457,15 +541,16 @@ def characterise(d: Dut, conds: list[Conditions], step: str = STEP, folder_cell:
             for edge in ("rise", "fall"):
                 out_rises = (edge == "rise") == (sense == "positive_unate")
                 oe = "rise" if out_rises else "fall"
-                st_before = {**when, pin: edge == "fall"}
-                st_after = {**when, pin: edge == "rise"}
-                p_before = leak[c.name][when_text(st_before, d.cell.inputs)] * 1e-12
-                p_after = leak[c.name][when_text(st_after, d.cell.inputs)] * 1e-12
+                other = "fall" if edge == "rise" else "rise"
                 for i in range(n1):
                     for j in range(n2):
                         key = Point(a, edge, i, j, 0).key
                         r = results[(c.name, key)]
                         p = windows[(c.name, key)]
+                        # static power before and after the edge: this session's and the opposite
+                        # edge's (which starts in this edge's final state) operating point
+                        p_before = -r["istatic"] * c.vdd
+                        p_after = -results[(c.name, Point(a, other, i, j, 0).key)]["istatic"] * c.vdd
                         ramp = _ramp(c.slews_ns[i])
                         tstop = ramp * 0.05 + 1e-10 + p.window
                         e_dd = -c.vdd * r["qdd"]
@@ -486,7 +571,8 @@ def characterise(d: Dut, conds: list[Conditions], step: str = STEP, folder_cell:
             temp=c.corner.temp, vdd=c.vdd, slews_ns=list(c.slews_ns), loads_pf=list(c.loads_pf),
             max_transition_ns=c.max_transition_ns, max_capacitance_pf=c.max_capacitance_pf,
             source=d.source, netlist=_rel(d.netlist), arcs=arc_chars, leakage_pw=leak[c.name],
-            drive_na=drive[c.name], pin_cap_pf=caps, cap_point=(c.slews_ns[mi], c.loads_pf[mj]), retries=retries)
+            drive_na=drive[c.name], pin_cap_pf=caps, cap_point=(c.slews_ns[mi], c.loads_pf[mj]), retries=retries,
+            faults=faults[c.name])
     return chars
 
 

@@ -64,12 +64,14 @@ def _dut() -> C.Dut:
 
 def test_decks_are_complete():
     cond = C.liberty_corners()[1]
-    dc = C.dc_deck(_dut(), cond)
+    dc = C.dc_deck(_dut(), cond, {"A": True}, "leak")
     assert "%{" not in dc and f" {cond.corner.section}\n" in dc.splitlines()[1] + "\n"
     assert f".temp {cond.corner.temp:g}" in dc and "gmin=1e-18" in dc
-    assert re.findall(r'echo "STATE (\S+)', dc) == ["!A", "A"]
-    assert "Xdut a 0 0 vpwr vpwr y sky130_asy_sc_ulv__inv_1" in dc
-    assert "Xdrv a 0 0 vpwr2 vpwr2 yforce sky130_asy_sc_ulv__inv_1" in dc
+    assert re.findall(r'echo "STATE (\S+) (.*)"', dc) == [("A", "leak=$&leak out=$&out")]
+    assert "Vin_a a 0 dc 0.5\n" in dc and "Xdut a 0 0 vpwr vpwr y sky130_asy_sc_ulv__inv_1" in dc
+    drv = C.dc_deck(_dut(), cond, {"A": False}, "drive", C.DC_OPTIONS[-1])
+    assert "Vin_a a 0 dc 0\n" in drv and "Xdrv a 0 0 vpwr vpwr yforce sky130_asy_sc_ulv__inv_1" in drv
+    assert re.findall(r'echo "STATE (\S+) (.*)"', drv) == [("!A", "drive=$&drive")] and "gmin=1e-16" in drv
     pts = [C.Point(0, "rise", 1, 2, 1e-6, 1e-9), C.Point(0, "rise", 4, 0, 2e-6, 1e-9)]
     tr = C.tran_deck(_dut(), cond, "A", {}, "rise", pts)
     assert "%{" not in tr and tr.count("\ntran ") == 2 and tr.count("destroy all") == 2
@@ -147,3 +149,18 @@ def test_a_netlist_that_does_not_do_its_function_is_refused(point):
     p.write_text(swapped)
     with pytest.raises(ToolError):
         C.characterise(C.Dut(load_cell("inv_1"), p, sub, "swapped"), [cond], step="char/test_swapped", pool=1)
+
+
+def test_a_kit_cell_that_does_not_function_is_recorded_with_faults_ok(point):
+    """With faults_ok (the datasheet's kit column) the inverter under a buffer's function is not
+    refused: each state is a fault at the inverter's own level, leakage is measured, no arc is run."""
+    cond, _ = point
+    net = extracted("inv_1", parasitics=True)
+    buf = C.Dut(replace(load_cell("inv_1"), function="Y = A"), net, "sky130_asy_sc_ulv__inv_1", "wrong function")
+    ch = C.characterise(buf, [cond], step="char/test_faults", pool=1, faults_ok=True)[cond.name]
+    got = {f.state: (f.level_v, f.want_v) for f in ch.faults}
+    assert set(got) == {"!A", "A"} and ch.arcs == []
+    assert got["!A"][0] == pytest.approx(cond.vdd, abs=1e-3) and got["!A"][1] == 0.0
+    assert got["A"][0] == pytest.approx(0.0, abs=1e-3) and got["A"][1] == cond.vdd
+    assert set(ch.leakage_pw) == {"!A", "A"} and all(v > 0 for v in ch.leakage_pw.values())
+    assert C.CornerChar.from_json(ch.to_json()) == ch

@@ -12,5 +12,6 @@ meas tran thi when v(%{out})=%{vhi} %{out_dir}=1
 meas tran vend find v(%{out}) at=%{tend}
 meas tran qin integ i(%{src}) from=0 to=%{tstop}
 meas tran qdd integ i(vvpwr) from=0 to=%{tstop}
-echo "POINT %{key} tin=$&tin tout=$&tout tlo=$&tlo thi=$&thi vend=$&vend qin=$&qin qdd=$&qdd"
+meas tran istatic find i(vvpwr) at=0
+echo "POINT %{key} tin=$&tin tout=$&tout tlo=$&tlo thi=$&thi vend=$&vend qin=$&qin qdd=$&qdd istatic=$&istatic"
 destroy all
