@@ -8,7 +8,10 @@ parasitics: ours from asyield.extract, the kit's from its own GDS (the kit's SPI
 no drain/source areas, AD/AS/PD/PS = 0, which would give each junction ngspice's fixed 1e-14 A;
 extracting the kit layout gives it real areas and wiring, the same treatment as ours).
 Rows per input pin (its arc to the output, the other inputs at their sensitising values as in the
-Liberty `when`), leakage per input state and its mean, area.
+Liberty `when`), leakage per input state and its mean, area. A kit cell whose DC output misses its
+logic level at a corner (by more than 5 % of VDD) is shown, not refused: its timing, capacitance and
+energy cells there read `n/f` and a line under the table names the corner, the input states and the
+levels; its leakage is still measured. Our cell has no such leniency (characterise refuses it).
 Our Monte Carlo figures are read from the committed reports (reports/<cell>/sizing.toml, mc.md);
 the kit cell's come from asyield.kitcells.kit_mc (cached in build/_kit/mc, independent of our cell).
 """
@@ -19,8 +22,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import liberty
-from .characterise import (Conditions, CornerChar, Dut, _states, characterise, dut, liberty_corners,
-                           when_text)
+from .characterise import (LEVEL_FRACTION, ArcChar, Conditions, CornerChar, Dut, _arcs, _state_of, _states,
+                           characterise, dut, liberty_corners, when_text)
 from .errors import AsyError, InputError
 from .kitcells import COLD_BATCH, KIT_LIBERTY, KitMc, kit_cell, kit_full, kit_mc, kit_netlist
 from .paths import REPO, hd, write_atomic
@@ -35,6 +38,9 @@ DATASHEETS = REPO / "views" / "datasheets"
 # at ss -40 C 0.5 V gives a negative supply current, -1.7e-17 A alone and -1.1e-16 A beside other
 # copies in one deck, whatever gmin (1e-18 .. 1e-24) and abstol. Smaller figures are shown as a bound.
 LEAK_FLOOR_PW = 1e-4
+# What a timing, capacitance or energy cell reads where the cell does not function at the corner (a
+# DC output more than LEVEL_FRACTION x VDD from its level; the note under the table says where).
+NOT_FUNCTIONING = "n/f"
 
 
 def kit_name(cell_name: str) -> str:
@@ -75,30 +81,40 @@ class Row:
     key: str
     label: str
     unit: str
-    value: float
+    value: float | None                 # None: the cell does not function at this corner (NOT_FUNCTIONING)
+
+
+def _arc_values(ch: CornerChar, a: ArcChar) -> list[float]:
+    """Delay rise/fall, transition rise/fall (ns), input capacitance rise/fall (fF), energy per
+    output cycle (fJ) of one arc at the stated point."""
+    e = (a.rise_power[0][0] + a.fall_power[0][0]) * 1e-12 + ch.loads_pf[0] * 1e-12 * ch.vdd ** 2
+    return [a.cell_rise[0][0], a.cell_fall[0][0], a.rise_transition[0][0], a.fall_transition[0][0],
+            a.cap_in_rise[0][0] * 1e3, a.cap_in_fall[0][0] * 1e3, e * 1e15]
 
 
 def rows(ch: CornerChar, cell: Cell) -> list[Row]:
     """The figures of one cell at one corner at the stated point: per input pin (its arc to the
     output with the other inputs at their sensitising values) delay rise/fall, output transitions,
     input capacitance rise/fall and energy per output cycle (cell + load: rise_power + fall_power +
-    C_L VDD^2); then leakage per input state and its mean."""
+    C_L VDD^2), None for each where the cell does not function (ch.faults); then leakage per input
+    state and its mean."""
     out: list[Row] = []
-    cl = ch.loads_pf[0] * 1e-12
-    for a in ch.arcs:
-        arc = arc_text(a.pin, a.output, a.when)
-        e = (a.rise_power[0][0] + a.fall_power[0][0]) * 1e-12 + cl * ch.vdd ** 2
-        out += [Row(f"tplh_{a.pin}", f"delay {arc}, output rising (cell_rise)", "ns", a.cell_rise[0][0]),
-                Row(f"tphl_{a.pin}", f"delay {arc}, output falling (cell_fall)", "ns", a.cell_fall[0][0]),
-                Row(f"rise_tr_{a.pin}", f"output rise transition {arc} (20-80 %)", "ns", a.rise_transition[0][0]),
-                Row(f"fall_tr_{a.pin}", f"output fall transition {arc} (20-80 %)", "ns", a.fall_transition[0][0]),
-                Row(f"cap_rise_{a.pin}", f"input capacitance {a.pin}, rising", "fF", a.cap_in_rise[0][0] * 1e3),
-                Row(f"cap_fall_{a.pin}", f"input capacitance {a.pin}, falling", "fF", a.cap_in_fall[0][0] * 1e3),
-                Row(f"energy_{a.pin}", f"energy per output cycle {arc} (cell + load)", "fJ", e * 1e15)]
-    pins = {a.pin for a in ch.arcs}
-    missing = [p for p in cell.inputs if p not in pins]
+    arcs = _arcs(cell)
+    got = {a.pin: a for a in ch.arcs}
+    missing = [p for p in cell.inputs if p not in ({a[0] for a in arcs} if ch.faults else got)]
     if missing:
         raise AsyError(f"{ch.subckt} at {ch.name}: no arc from input(s) {missing}")
+    for pin, o, _, when in arcs:
+        vals = [None] * 7 if ch.faults else _arc_values(ch, got[pin])
+        arc = arc_text(pin, o, when)
+        labels = [(f"tplh_{pin}", f"delay {arc}, output rising (cell_rise)", "ns"),
+                  (f"tphl_{pin}", f"delay {arc}, output falling (cell_fall)", "ns"),
+                  (f"rise_tr_{pin}", f"output rise transition {arc} (20-80 %)", "ns"),
+                  (f"fall_tr_{pin}", f"output fall transition {arc} (20-80 %)", "ns"),
+                  (f"cap_rise_{pin}", f"input capacitance {pin}, rising", "fF"),
+                  (f"cap_fall_{pin}", f"input capacitance {pin}, falling", "fF"),
+                  (f"energy_{pin}", f"energy per output cycle {arc} (cell + load)", "fJ")]
+        out += [Row(k, label, u, v) for (k, label, u), v in zip(labels, vals)]
     for st in _states(cell):
         key = when_text(st)
         if key not in ch.leakage_pw:
@@ -151,10 +167,24 @@ def _g(x: float) -> str:
     return f"{x:.4g}"
 
 
-def _cell_text(unit: str, x: float) -> str:
+def _cell_text(unit: str, x: float | None) -> str:
+    if x is None:
+        return NOT_FUNCTIONING
     if unit == "pW" and abs(x) < LEAK_FLOOR_PW:
         return f"< {LEAK_FLOOR_PW:g}"
     return _g(x)
+
+
+def fault_note(column: str, ch: CornerChar, cell: Cell) -> str:
+    """The line under the table for a column that reads NOT_FUNCTIONING: the cell, the corner, each
+    failing input state with its DC output and the function's level, the criterion."""
+    states = "; ".join(f"inputs {state_text(_state_of(f.state, cell))}: output {f.level_v:.4f} V, "
+                       f"the function gives {f.want_v:.2f} V" for f in ch.faults)
+    return (f"- `{NOT_FUNCTIONING}` in column {column}: {ch.subckt} does not function at {ch.name} (kit model "
+            f"section {ch.section}, {ch.temp:g} C): its DC output is more than {LEVEL_FRACTION * 100:g} % of VDD "
+            f"({LEVEL_FRACTION * ch.vdd * 1e3:g} mV) from the level its function gives at {states}. Its delays, "
+            "output transitions, input capacitances and energies are not measured there (an output short of its "
+            "rail need not cross 20 % and 80 % of VDD); its leakage per state is.")
 
 
 def kit_mc_lines(r: KitMc) -> list[str]:
@@ -201,6 +231,10 @@ def datasheet_text(cell_name: str, ours: dict[str, CornerChar], kit: dict[str, C
                 raise AsyError(f"{cell_name}: rows differ between columns at {c}: {r0.label!r}")
         lines.append(f"| {r0.label} | {r0.unit} | " + " | ".join(
             f"{_cell_text(r0.unit, ro[c][i].value)} | {_cell_text(r0.unit, rk[c][i].value)}" for c in corners) + " |")
+    notes = [fault_note(f"{who} {c}", ch[c], cell) for c in corners for who, ch in (("ours", ours), (kn, kit))
+             if ch[c].faults]
+    if notes:
+        lines += [""] + notes
     lines += ["", "## Yield", "", "Ours:", ""] + mc_summary(cell_name)
     lines += ["", "The kit's:", ""] + kit_mc_lines(kit_yield)
     lines += ["", "## How", "",
@@ -233,7 +267,9 @@ def simulate(cell_name: str, pool: int | None = None) -> tuple[dict[str, CornerC
     """Our cell and the kit's at the stated point at every Liberty corner (same bench)."""
     conds = point_conditions()
     ours = characterise(dut(cell_name), conds, step=f"{STEP}/ours", folder_cell=cell_name, pool=pool)
-    kit = characterise(kit_dut(cell_name), conds, step=f"{STEP}/kit", folder_cell=cell_name, pool=pool)
+    # the kit cell may not function at a corner (its DC output short of a rail): the datasheet states it
+    kit = characterise(kit_dut(cell_name), conds, step=f"{STEP}/kit", folder_cell=cell_name, pool=pool,
+                       faults_ok=True)
     return ours, kit
 
 
@@ -247,8 +283,9 @@ def write_datasheet(cell_name: str, pool: int | None = None, out_dir: Path | Non
     return write_atomic((out_dir or DATASHEETS) / f"{cell_name}.md", text)
 
 
-def read_datasheet(path: Path) -> dict[tuple[str, str], tuple[float, bool]]:
-    """The table of a datasheet: {(row label, column header): (value, is an upper bound)}."""
+def read_datasheet(path: Path) -> dict[tuple[str, str], tuple[float | None, bool]]:
+    """The table of a datasheet: {(row label, column header): (value, is an upper bound)}; value
+    None where the cell reads NOT_FUNCTIONING."""
     path = Path(path)
     rows = [l for l in path.read_text().splitlines() if l.startswith("|")]
     if len(rows) < 3:
@@ -258,6 +295,9 @@ def read_datasheet(path: Path) -> dict[tuple[str, str], tuple[float, bool]]:
     for r in rows[2:]:
         f = [x.strip() for x in r.strip("|").split("|")]
         for h, v in zip(head[2:], f[2:]):
+            if v == NOT_FUNCTIONING:
+                out[(f[0], h)] = (None, False)
+                continue
             try:
                 out[(f[0], h)] = (float(v[1:]), True) if v.startswith("<") else (float(v), False)
             except ValueError:
