@@ -1,12 +1,14 @@
-* asyield characterise: DC per input state (%{what}) - %{subckt} at %{corner}
+* asyield characterise: operating point at inputs %{state} (%{what}) - %{subckt} at %{corner}
 %{model_lib}
 %{options}
 .temp %{temp}
 .include "%{netlist}"
-%{supply}
+Vvpwr vpwr 0 dc %{vdd}
 %{inputs}
 %{instance}
 .control
-%{states}
+op
+%{measure}
+echo "STATE %{state} %{prints}"
 .endc
 .end

@@ -13,5 +13,6 @@ meas tran vend find v(%{out}) at=%{tend}
 meas tran qin integ i(%{src}) from=0 to=%{tstop}
 meas tran tset when v(%{out})=%{vset} %{out_dir}=1
 meas tran qdd integ i(vvpwr) from=0 to=$&tset
-echo "POINT %{key} tin=$&tin tout=$&tout tlo=$&tlo thi=$&thi vend=$&vend qin=$&qin qdd=$&qdd tset=$&tset"
+meas tran istatic find i(vvpwr) at=0
+echo "POINT %{key} tin=$&tin tout=$&tout tlo=$&tlo thi=$&thi vend=$&vend qin=$&qin qdd=$&qdd tset=$&tset istatic=$&istatic"
 destroy all

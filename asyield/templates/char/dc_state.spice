@@ -1,5 +1,0 @@
-%{alters}
-op
-%{let}
-echo "STATE %{state} %{measure}"
-destroy all
