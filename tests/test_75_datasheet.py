@@ -2,7 +2,10 @@
 cell's (spec [datasheet] kit mapping), against the independent bench (tests/bench/, one run per
 input pin with the other inputs at their sensitising values, found by the bench from the function
 text) at the datasheet's stated point; the area against our layout and the kit's LEF; the yield
-lines against the committed reports and the kit Monte Carlo's stated parameters.
+lines against the committed reports and the kit Monte Carlo's stated parameters. A column the
+datasheet reads `n/f` (the kit cell does not function at that corner) is checked against the bench's
+own operating points: the stated input states are off their level by more than 5 % of VDD there too,
+at the stated levels; its leakage rows are compared, its transient rows are not (nor run).
 
 Parametrized over every cell of the library: a cell whose layout cannot be drawn yet (or whose
 datasheet is not written) fails here, it is not skipped."""
@@ -28,19 +31,14 @@ from asyield.tech import load_tech
 from asyield.topology import cell_names, load_cell
 
 from bench import logic
-from bench.check import arc_label, datasheet_rows, datasheet_vs_bench
+from bench.check import (arc_label, datasheet_claims, datasheet_rows, datasheet_vs_bench, levels_vs_bench,
+                         not_functioning)
 from bench.inverter import Case
 from bench.runs import run_all, window
 
 SPEC = load_spec()
 CONDS = liberty_corners()
-# Cells whose datasheet is listed in UNMET.md (the kit cell beside it does not reach its logic levels
-# at ss_n40C at 0.50 V, which the datasheet builder refuses): their datasheet tests are expected to
-# fail (strict: one that starts passing must leave UNMET.md and this table).
-UNMET_DATASHEET = {c: "UNMET.md row 'datasheets beside kit cells that fail at ss_n40C'"
-                   for c in ("nor2_1", "nand3_1", "nor3_1", "aoi21_1")}
-CELLS = [pytest.param(c, marks=pytest.mark.xfail(strict=True, reason=UNMET_DATASHEET[c])) if c in UNMET_DATASHEET
-         else c for c in cell_names()]
+CELLS = cell_names()
 
 
 def _page(cell: str) -> Path:
@@ -79,8 +77,14 @@ def table_of(cell: str) -> dict:
     return _TABLES[cell]
 
 
+def claims_of(cell: str) -> dict:
+    """Column -> the datasheet's note that the cell does not function there."""
+    return datasheet_claims(_text(cell), load_cell(cell).inputs)
+
+
 def bench_of(cell: str) -> dict:
-    """Ours and the kit cell at the datasheet's point, every Liberty corner, one bench run per input pin."""
+    """Ours and the kit cell at the datasheet's point, every Liberty corner, one bench run per input pin;
+    a column the datasheet reads n/f gets the operating points alone (bench.inverter.run_levels)."""
     if cell in _BENCH:
         return _BENCH[cell]
     table = table_of(cell)
@@ -94,20 +98,29 @@ def bench_of(cell: str) -> dict:
     for cond in CONDS:
         for who, (net, sub) in nets.items():
             col = _col(who, cell, cond)
-            for p in c.inputs:
-                arc = arc_label(p, out, held[p])
-                d = max(table[(f"delay {arc}, output {e} (cell_{k})", col)][0]
-                        for e, k in (("rising", "rise"), ("falling", "fall")))
-                tr = max(table[(f"output {e} transition {arc} (20-80 %)", col)][0] for e in ("rise", "fall"))
+            nf = not_functioning(table, col)
+            for p in c.inputs[:1] if nf else c.inputs:
                 case = Case(net, sub, c.pins, cond.corner.section, cond.corner.temp, cond.vdd, slew, load,
-                            window(slew, d, tr), inputs=c.inputs, pin=p, held=tuple(held[p].items()))
-                jobs.append((case, BUILD / cell / "datasheet" / f"bench_{who}_{cond.name}_{p}"))
+                            _window(table, col, p, out, held[p], slew), inputs=c.inputs, pin=p,
+                            held=tuple(held[p].items()))
+                jobs.append((case, BUILD / cell / "datasheet" / f"bench_{who}_{cond.name}_{p}", nf))
                 keys.append((who, cond.name, p))
     res: dict = {}
     for (who, cn, p), r in zip(keys, run_all(jobs)):
         res.setdefault((who, cn), {})[p] = r
     _BENCH[cell] = res
     return res
+
+
+def _window(table: dict, col: str, p: str, out: str, held: dict[str, bool], slew: float) -> float:
+    """The transient window from the datasheet's own delay and transition on pin p's arc (none where
+    the column reads n/f: no transient runs there)."""
+    if not_functioning(table, col):
+        return 0.0
+    arc = arc_label(p, out, held)
+    d = max(table[(f"delay {arc}, output {e} (cell_{k})", col)][0] for e, k in (("rising", "rise"), ("falling", "fall")))
+    tr = max(table[(f"output {e} transition {arc} (20-80 %)", col)][0] for e in ("rise", "fall"))
+    return window(slew, d, tr)
 
 
 @pytest.mark.parametrize("cell", cell_names())
@@ -123,6 +136,29 @@ def test_layout_draws(cell, tmp_path):
 def test_datasheet_figures_match_the_independent_bench(cell, who, cond):
     bad = datasheet_vs_bench(table_of(cell), _col(who, cell, cond), bench_of(cell)[(who, cond.name)], _rows(cell))
     assert bad == []
+
+
+def _levels_check(table: dict, claims: dict, cell: str, who: str, cond) -> list[str]:
+    col = _col(who, cell, cond)
+    first = next(iter(bench_of(cell)[(who, cond.name)].values()))
+    return levels_vs_bench(table, col, claims.get(col), first.level_v, load_cell(cell).function, cond.vdd)
+
+
+@pytest.mark.parametrize("who", ["ours", "kit"])
+@pytest.mark.parametrize("cond", CONDS, ids=[c.name for c in CONDS])
+@pytest.mark.parametrize("cell", CELLS)
+def test_where_the_cell_functions_is_the_benchs(cell, who, cond):
+    """A column reads n/f exactly where the bench's operating points put the output more than 5 % of
+    VDD off the function's level, with a note naming the cell, the corner and those states at the
+    bench's levels; our cell functions everywhere (characterise refuses it otherwise)."""
+    claims = claims_of(cell)
+    assert set(claims) <= {_col(w, cell, c) for w in ("kit",) for c in CONDS}, "n/f only in kit columns"
+    col = _col(who, cell, cond)
+    if col in claims:
+        k = claims[col]
+        assert (k.subckt, k.corner, k.section, k.temp) == (kit_name(cell), cond.name, cond.corner.section,
+                                                          cond.corner.temp)
+    assert _levels_check(table_of(cell), claims, cell, who, cond) == []
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -285,3 +321,115 @@ def test_damaged_datasheets_fail(cell, tmp_path):
     assert any(leak in x for x in bad)
     # a row dropped
     assert any("missing" in x for x in check("\n".join(l for l in text.splitlines() if not l.startswith(f"| {rd[1]} |"))))
+
+
+
+def _set_column(text: str, col: str, value) -> str:
+    """Every table row but area: the cell in column `col` becomes value(row label, its text)."""
+    head = next(l for l in text.splitlines() if l.startswith("| figure |"))
+    k = [h.strip() for h in head.strip("|").split("|")].index(col)
+    lines = text.splitlines()
+    for n, l in enumerate(lines):
+        cells = l.strip("|").split("|")
+        row = cells[0].strip()
+        if l.startswith("| ") and row not in ("figure", "area"):
+            cells[k] = f" {value(row, cells[k].strip())} "
+            lines[n] = "|" + "|".join(cells) + "|"
+    return "\n".join(lines) + "\n"
+
+
+
+def _words(state: str) -> str:
+    """'!A&B' -> 'A = 0, B = 1' (the datasheet's wording)."""
+    return ", ".join(f"{t.lstrip('!')} = {0 if t.startswith('!') else 1}" for t in state.split("&"))
+
+
+def _note(col: str, subckt: str, cond, states: dict[str, tuple[float, float]]) -> str:
+    """A note under the table in the datasheet's wording: the cell does not function in `col`."""
+    at = "; ".join(f"inputs {_words(st)}: output {y:.4f} V, the function gives {w:.2f} V" for st, (y, w) in states.items())
+    return (f"- `n/f` in column {col}: {subckt} does not function at {cond.name} (kit model section "
+            f"{cond.corner.section}, {cond.corner.temp:g} C): its DC output is more than 5 % of VDD "
+            f"({cond.vdd * 50:g} mV) from the level its function gives at {at}. Its delays, output transitions, "
+            "input capacitances and energies are not measured there (an output short of its rail need not cross "
+            "20 % and 80 % of VDD); its leakage per state is.")
+
+
+def test_fault_note_reads_back():
+    """The builder's note under the table reads back as the claim it states (cell, corner, states, levels)."""
+    from asyield.characterise import CornerChar, Fault
+    from asyield.datasheet import fault_note
+    cell = load_cell("nand2_1")
+    ch = CornerChar("nand2_1", "sky130_fd_sc_hd__nand2_1", "ss_n40C", "ss_n40C_0v50", "ss", -40.0, 0.5, [100.0], [0.005],
+                    700.0, 0.03, "src", "net", [], {}, {}, faults=[Fault("!A&B", 0.2619, 0.5), Fault("A&B", 0.0389, 0.0)])
+    text = fault_note("sky130_fd_sc_hd__nand2_1 ss_n40C_0v50", ch, cell)
+    k = datasheet_claims(text, cell.inputs)["sky130_fd_sc_hd__nand2_1 ss_n40C_0v50"]
+    assert (k.subckt, k.corner, k.section, k.temp, k.threshold_v) == ("sky130_fd_sc_hd__nand2_1", "ss_n40C_0v50", "ss",
+                                                                      -40.0, pytest.approx(0.025))
+    assert k.states == {"!A&B": (0.2619, 0.5), "A&B": (0.0389, 0.0)}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_damaged_function_claims_fail(cell, tmp_path):
+    """Where the cell functions on the bench, n/f fails (with a note naming a state, and without a note).
+    Where the bench shows a fault (the bench's own levels judged against the cell's function negated:
+    no kit cell fails at the committed corners), figures fail and a true note passes; a stated level
+    halved, a failing state left out, and a leakage doubled in that column each fail."""
+    text = _text(cell)
+    lc = load_cell(cell)
+    table = table_of(cell)
+    read = lambda t: (_damaged(tmp_path, t), datasheet_claims(t, lc.inputs))
+    leak_only = lambda f: (lambda r, v: v if r.startswith("leakage") else f(r, v))
+    with_note = lambda t, note: t.replace("\n## Yield", f"\n{note}\n\n## Yield")
+
+    # our column at the first corner marked n/f, with a note claiming all inputs at 0
+    c = CONDS[0]
+    col = _col("ours", cell, c)
+    zero = "&".join(f"!{x}" for x in lc.inputs)
+    want = c.vdd if logic.evaluate(lc.function, dict.fromkeys(lc.inputs, False)) else 0.0
+    nf = _set_column(text, col, leak_only(lambda r, v: "n/f"))
+    bad = _levels_check(*read(with_note(nf, _note(col, SPEC.cell_name(cell), c, {zero: (c.vdd / 2, want)}))), cell, "ours", c)
+    assert any(f"stated fault at {zero}" in b and "within 5 % of VDD" in b for b in bad), bad
+    assert any("no note" in b for b in _levels_check(*read(nf), cell, "ours", c))
+
+    # the kit column at the first corner against a function the cell does not compute
+    col = _col("kit", cell, c)
+    out, expr = (x.strip() for x in lc.function.split("=", 1))
+    wrong = f"{out} = !({expr})"
+    res = bench_of(cell)[("kit", c.name)]
+    level = next(iter(res.values())).level_v
+    off = {st: (y, 0.0 if logic.evaluate(lc.function, {t.lstrip("!"): not t.startswith("!") for t in st.split("&")})
+                else c.vdd) for st, y in level.items()}
+
+    def check(t: str) -> list[str]:
+        table, claims = read(t)
+        return levels_vs_bench(table, col, claims.get(col), level, wrong, c.vdd)
+
+    assert check(text) and all("gives figures, but on the bench" in b for b in check(text)), check(text)
+    nf = _set_column(text, col, leak_only(lambda r, v: "n/f"))
+    assert check(with_note(nf, _note(col, kit_name(cell), c, off))) == []
+    st0, (y0, w0) = next((st, v) for st, v in off.items() if v[0] > c.vdd / 2)       # a high output, halved
+    bad = check(with_note(nf, _note(col, kit_name(cell), c, {**off, st0: (y0 / 2, w0)})))
+    assert any(f"at {st0} stated output" in b for b in bad), bad
+    bad = check(with_note(nf, _note(col, kit_name(cell), c, {k: v for k, v in off.items() if k != st0})))
+    assert any(st0 in b and "not in the note" in b for b in bad), bad
+    # the leakage rows of an n/f column are still compared
+    leak = next(r for (r, h), (v, bound) in table.items()
+                if h == col and r.startswith("leakage, ") and v is not None and not bound)
+    doubled = _set_column(nf, col, lambda r, v: f"{float(v) * 2:.4g}" if r == leak else v)
+    bad = datasheet_vs_bench(_damaged(tmp_path, doubled), col, res, _rows(cell))
+    assert [b for b in bad if leak in b] and all(leak in b for b in bad), bad
+    assert datasheet_vs_bench(_damaged(tmp_path, nf), col, res, _rows(cell)) == []
+
+
+def test_read_datasheet_takes_the_marker_and_refuses_other_words(tmp_path):
+    """n/f reads as None; any other word in a figure cell is refused, naming the file and the row."""
+    head = "| figure | unit | ours tt_025C_0v50 | kit tt_025C_0v50 |\n|---|---|---|---|\n"
+    p = tmp_path / "sheet.md"
+    p.write_text(head + "| delay A->Y | ns | 1.5 | n/f |\n| leakage, A = 0 | pW | < 0.0001 | 0.002 |\n")
+    assert read_datasheet(p) == {("delay A->Y", "ours tt_025C_0v50"): (1.5, False),
+                                 ("delay A->Y", "kit tt_025C_0v50"): (None, False),
+                                 ("leakage, A = 0", "ours tt_025C_0v50"): (0.0001, True),
+                                 ("leakage, A = 0", "kit tt_025C_0v50"): (0.002, False)}
+    p.write_text(head + "| delay A->Y | ns | 1.5 | n/a |\n")
+    with pytest.raises(InputError, match=r"sheet\.md.*delay A->Y.*kit tt_025C_0v50.*'n/a'"):
+        read_datasheet(p)

@@ -3,15 +3,20 @@ Each returns the list of differences, each naming the entry, so a test can asser
 from __future__ import annotations
 
 import itertools
+import re
+from dataclasses import dataclass
 
 from asyield import liberty as L
 
-from .inverter import Result
+from . import logic
+from .inverter import Levels, Result
 
 REL = 0.05               # 5 % ...
 ABS_NS = 0.002           # ... or 2 ps, whichever is larger (delays and transitions)
 LEAK_FLOOR_W = 1e-15     # leakage below this is at the level of the operating point's gmin current (2e-15 A at 0.5 V)
 ENERGY_FLOOR_J = 1e-19
+LEVEL_FRACTION = 0.05    # a DC output further than this x VDD from the function's level: the cell does not function
+ABS_LEVEL_V = 0.002      # a stated DC level within 5 % or 2 mV of the bench's, whichever is larger
 
 
 def _near(x: float, ref: float, rel: float, floor: float) -> bool:
@@ -125,11 +130,22 @@ def datasheet_rows(inputs: tuple[str, ...], out: str, held: dict[str, dict[str, 
     return rows
 
 
-def datasheet_vs_bench(table: dict, column: str, res: dict[str, Result], rows: dict) -> list[str]:
+def not_functioning(table: dict, column: str) -> bool:
+    """The column reads n/f (None from read_datasheet) somewhere: the datasheet says the cell does not
+    function at its corner."""
+    return any(v is None for (_, h), (v, _) in table.items() if h == column)
+
+
+def datasheet_vs_bench(table: dict, column: str, res: dict[str, Result | Levels], rows: dict) -> list[str]:
     """One column of a datasheet (read by asyield.datasheet.read_datasheet) against the bench runs
     (one per input pin), row by row (datasheet_rows): 5 % (or 2 ps); leakage shown as an upper bound
-    must be below it on the bench too; every leakage state agrees between the arcs' runs."""
+    must be below it on the bench too; every leakage state agrees between the arcs' runs. A column that
+    reads n/f (not_functioning) must read it in every row but leakage, and only leakage is compared
+    (levels_vs_bench checks the claim itself)."""
     bad = []
+    nf = not_functioning(table, column)
+    if not nf and any(isinstance(r, Levels) for r in res.values()):
+        return [f"{column}: the column gives figures, the bench ran no transient for it"]
     first = next(iter(res.values()))
     for p, r in res.items():
         for st, w in r.leak_w.items():
@@ -140,6 +156,13 @@ def datasheet_vs_bench(table: dict, column: str, res: dict[str, Result], rows: d
             bad.append(f"{row} / {column}: missing")
             continue
         v, bound = table[(row, column)]
+        leak = row.startswith("leakage")
+        if leak and v is None:
+            bad.append(f"{row} / {column}: n/f in a leakage row")
+        elif not leak and nf and v is not None:
+            bad.append(f"{row} / {column}: {v:g} where the rest of the column reads n/f")
+        if v is None or (nf and not leak):
+            continue
         b = get(res)
         if bound:
             if abs(b) >= v * scale:
@@ -189,4 +212,73 @@ def arc_vs_bench(lib: L.Group, cell: str, res: Result, i: int, j: int) -> list[s
     want_when = "&".join(p if v else f"!{p}" for p, v in held.items())
     if held and t.get("when") not in (None, want_when) and set(t.get("when", "").split("&")) != set(want_when.split("&")):
         bad.append(f"{pin}: when {t.get('when')!r}, bench held {want_when!r}")
+    return bad
+
+
+@dataclass(frozen=True)
+class Claim:
+    """A datasheet's line under the table for a column that reads n/f."""
+    subckt: str
+    corner: str                               # full corner name, e.g. ss_n40C_0v50
+    section: str
+    temp: float
+    threshold_v: float                        # the stated criterion (5 % of VDD) in volts
+    states: dict[str, tuple[float, float]]    # state name -> (DC output V, the function's level V)
+
+
+_NOTE = re.compile(r"^- `n/f` in column (.+?): (\S+) does not function at (\S+) \(kit model section (\w+), "
+                   r"(-?[0-9.]+) C\): its DC output is more than 5 % of VDD \(([0-9.]+) mV\) from the level its "
+                   r"function gives at (.+?)\. Its delays, output transitions, input capacitances and energies are "
+                   r"not measured there", re.M)
+_STATE = re.compile(r"^inputs ((?:\w+ = [01](?:, )?)+): output (-?[0-9.]+) V, the function gives ([0-9.]+) V$")
+
+
+def datasheet_claims(text: str, inputs: tuple[str, ...]) -> dict[str, Claim]:
+    """Column -> the datasheet's statement that the cell does not function there (its n/f note)."""
+    out = {}
+    for m in _NOTE.finditer(text):
+        states = {}
+        for part in m.group(7).split("; "):
+            s = _STATE.match(part)
+            if not s:
+                raise AssertionError(f"n/f note for {m.group(1)}: cannot read {part!r}")
+            vals = dict((k, v == "1") for k, v in (x.split(" = ") for x in s.group(1).split(", ")))
+            if set(vals) != set(inputs):
+                raise AssertionError(f"n/f note for {m.group(1)}: state {s.group(1)!r} does not give inputs {inputs}")
+            states["&".join(x if vals[x] else f"!{x}" for x in inputs)] = (float(s.group(2)), float(s.group(3)))
+        out[m.group(1)] = Claim(m.group(2), m.group(3), m.group(4), float(m.group(5)), float(m.group(6)) * 1e-3, states)
+    return out
+
+
+def levels_vs_bench(table: dict, column: str, claim: Claim | None, level_v: dict[str, float], function: str,
+                    vdd: float) -> list[str]:
+    """Whether the cell functions in a column, against the bench's operating points (level per state):
+    a column that reads n/f needs a claim (its note) and the reverse; each claimed state is off the
+    function's level by more than 5 % of VDD on the bench too, at the stated level (5 % or 2 mV) and
+    the function's; the claim names every state the bench finds off; a column with figures has none."""
+    off = {}
+    for st, y in level_v.items():
+        want = vdd if logic.evaluate(function, {t.lstrip("!"): not t.startswith("!") for t in st.split("&")}) else 0.0
+        if abs(y - want) > LEVEL_FRACTION * vdd:
+            off[st] = (y, want)
+    nf = not_functioning(table, column)
+    if claim is None:
+        if nf:
+            return [f"{column} reads n/f with no note saying where the cell does not function"]
+        return [f"{column} gives figures, but on the bench the output at {st} is {y:.4f} V, more than 5 % of VDD "
+                f"from the function's {w:.2f} V" for st, (y, w) in off.items()]
+    bad = [] if nf else [f"{column}: a note says the cell does not function, but the column gives figures"]
+    if abs(claim.threshold_v - LEVEL_FRACTION * vdd) > 1e-9:
+        bad.append(f"{column}: criterion {claim.threshold_v * 1e3:g} mV, 5 % of VDD is {LEVEL_FRACTION * vdd * 1e3:g} mV")
+    for st, (y, w) in claim.states.items():
+        if st not in off:
+            bad.append(f"{column}: stated fault at {st} ({y:.4f} V), bench output {level_v.get(st, float('nan')):.4f} V "
+                       "is within 5 % of VDD of the function's level")
+            continue
+        if abs(w - off[st][1]) > 1e-9:
+            bad.append(f"{column}: at {st} the function gives {off[st][1]:.2f} V, stated {w:.2f} V")
+        if not _near(y, off[st][0], REL, ABS_LEVEL_V):
+            bad.append(f"{column}: at {st} stated output {y:.4f} V, bench {off[st][0]:.4f} V")
+    bad += [f"{column}: bench output at {st} is {y:.4f} V (function {w:.2f} V), not in the note"
+            for st, (y, w) in off.items() if st not in claim.states]
     return bad

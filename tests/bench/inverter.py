@@ -12,10 +12,14 @@ figures measured here in numpy:
   the input current into a capacitor), so the simulator integrates it with the same formula as
   the device charges (no error at the ramp's breakpoints);
 - supply energy by the trapezoid rule on the waveform until the output is within 1 % of VDD of
-  its final rail (the Liberty's stated end), less each state's DC leakage (an operating point of
-  the held copy) over that time, less 1/2 C_L VDD^2.
+  its final rail (the Liberty's stated end), less each state's static supply current over that
+  time, less 1/2 C_L VDD^2; the static current is the transient's own at t = 0 of the copy that
+  starts in that state (the rise copy starts where the fall copy ends), so the gmin currents of
+  the transient's options cancel (1e-15 A a copy at ss -40 C, against leakage of 1e-17 A: 5 % of a
+  2 fJ cycle over a 0.14 s window).
 The time step is a fixed fraction of the window; the window is given by the caller and the
-run fails loudly when an output has not settled.
+run fails loudly when an output has not settled. `run_levels` runs the operating-point decks alone,
+for a cell that does not reach its logic levels at a corner (its edges have nothing to time).
 """
 from __future__ import annotations
 
@@ -109,17 +113,23 @@ def _check(c: Case) -> None:
 
 
 # The decks, each with the options its figures need (measured at ss -40 C, 0.5 V, where a cell
-# leaks 1e-17 to 1e-16 A): the leakage operating point converges for every state of every cell
-# only with one copy of the cell in the circuit (with the transient copies, or with 8 held copies
-# of nor3_1, gmin and source stepping fail and ngspice returns its last iterate) and at gmin and
-# abstol of 1e-16 (at 1e-18 some states of nand3_1 and aoi21_1 fail even alone; gmin's own current
-# then bounds what is resolved, check.LEAK_FLOOR_W); the transient keeps reltol 1e-5 and vntol 1e-8
-# at gmin and abstol 1e-15, whose currents are below 1e-3 of any edge's energy.
+# leaks 1e-17 to 1e-16 A): the leakage operating point needs gmin and abstol of 1e-18 (gmin 1e-15 S
+# x 0.5 V is 5e-16 A a junction) and converges only with one copy of the cell in the circuit (with
+# the transient copies, or with 8 held copies of nor3_1, gmin and source stepping fail); the
+# transient keeps reltol 1e-5 and vntol 1e-8 at gmin and abstol 1e-15.
 # Inputs held at 1 have their own source, apart from the copy's supply: the charge a held input's
 # gate couples in belongs to the driver of that input, not to the cell's VPWR (Liberty's internal
 # power and leakage are VPWR's).
-LEAK_OPTIONS = ".options gmin=1e-16 abstol=1e-16 reltol=1e-4 vntol=1e-7 itl1=1000"
+# Even so, some states of stacked cells at ss -40 C fail every method and ngspice takes a 10 us
+# transient from zero as the operating point, far from settled (measured: outputs mid-rail, supply
+# currents of +-nA, on the kit's nand3_1, nor3_1, a21oi_1 and our nand3_1): such a state's deck is
+# run again with the next options of LEAK_RETRY (reltol 1e-3, then gmin 1e-16, which adds up to
+# ~5e-16 A to a supply current) and fails the run when the last falls back too.
+LEAK_OPTIONS = ".options gmin=1e-18 abstol=1e-18 reltol=1e-4 vntol=1e-7"
+LEAK_RETRY = (LEAK_OPTIONS, LEAK_OPTIONS.replace("reltol=1e-4", "reltol=1e-3"),
+              LEAK_OPTIONS.replace("gmin=1e-18", "gmin=1e-16"))
 TRAN_OPTIONS = ".options gmin=1e-15 abstol=1e-15 reltol=1e-5 vntol=1e-8"
+FALLBACK = "source stepping failed"     # every method failed: ngspice's transient operating point follows
 
 
 def _head(c: Case, options: str) -> list[str]:
@@ -128,12 +138,12 @@ def _head(c: Case, options: str) -> list[str]:
             options, f".temp {c.temp}", f'.include "{c.netlist}"']
 
 
-def leak_deck(c: Case, state: dict[str, bool], out: str) -> str:
+def leak_deck(c: Case, state: dict[str, bool], out: str, options: str = LEAK_OPTIONS) -> str:
     """One copy held at one input state: the current it draws from its supply at the operating
     point, and its output level."""
     _check(c)
     v = c.vdd
-    L = _head(c, LEAK_OPTIONS)
+    L = _head(c, options)
     L += [f"Vp p 0 {v}", f"Vh h 0 {v}", _inst("s", c, {x: ("h" if b else "0") for x, b in state.items()}, "p", "y"),
           ".control", "op", f"wrdata {out} i(vp) v(y)", ".endc", ".end"]
     return "\n".join(L) + "\n"
@@ -199,33 +209,61 @@ def _edge(c: Case, t, a, y, q, ip, leak_before: float, leak_after: float, input_
                 abs(y[-1] - final) < 0.002 * v)
 
 
-def run(c: Case, folder: Path) -> Result:
+@dataclass(frozen=True)
+class Levels:
+    """The operating-point decks alone: per input state the supply leakage and the output level."""
+    case: Case
+    leak_w: dict[str, float]
+    level_v: dict[str, float]
+
+
+def _ngspice(folder: Path, name: str, text: str, data: str) -> bool:
+    """Run one deck; False when its operating point fell back to ngspice's transient (FALLBACK)."""
+    (folder / data).unlink(missing_ok=True)
+    (folder / f"{name}.spice").write_text(text)
+    p = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, capture_output=True, text=True,
+                       env={**os.environ, "OMP_NUM_THREADS": "1"})
+    (folder / f"{name}.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0 or not (folder / data).exists():
+        raise RuntimeError(f"bench ngspice failed in {folder} ({name}.spice)")
+    return FALLBACK not in p.stdout + p.stderr
+
+
+def _converged(folder: Path, name: str, decks: list[str], data: str) -> None:
+    """Run the first deck whose operating point converges; fail when none does."""
+    if not any(_ngspice(folder, name, text, data) for text in decks):
+        raise RuntimeError(f"bench ngspice: the operating point did not converge in {folder} ({name}.log)")
+
+
+def _folder(folder: Path) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    env = {**os.environ, "OMP_NUM_THREADS": "1"}
+    return folder
+
+
+def run_levels(c: Case, folder: Path) -> Levels:
+    """Leakage and output level per input state, no transient: for a cell whose output may not reach
+    its rails at this corner (its edges need not cross the delay and slew thresholds)."""
+    _folder(folder)
     sts = states(c.inputs)
-    decks = [(f"leak{k}", leak_deck(c, st, f"leak{k}.dat"), f"leak{k}.dat") for k, st in enumerate(sts)]
-    for name, text, data in decks + [("bench", deck(c, "bench.dat"), "bench.dat")]:
-        (folder / data).unlink(missing_ok=True)
-        (folder / f"{name}.spice").write_text(text)
-        p = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, capture_output=True, text=True, env=env)
-        (folder / f"{name}.log").write_text(p.stdout + p.stderr)
-        if p.returncode != 0 or not (folder / data).exists():
-            raise RuntimeError(f"bench ngspice failed in {folder} ({name}.spice)")
-        if "source stepping failed" in p.stdout + p.stderr:    # the last resort failed: a wrong level
-            raise RuntimeError(f"bench ngspice: the operating point did not converge in {folder} ({name}.log)")
+    for k, st in enumerate(sts):
+        _converged(folder, f"leak{k}", [leak_deck(c, st, f"leak{k}.dat", o) for o in LEAK_RETRY], f"leak{k}.dat")
+    lk = [np.loadtxt(folder / f"leak{k}.dat").ravel() for k in range(len(sts))]   # (index, i(vp), index, v(y))
+    return Levels(c, {state_name(st, c.inputs): -float(lk[k][1]) * c.vdd for k, st in enumerate(sts)},
+                  {state_name(st, c.inputs): float(lk[k][3]) for k, st in enumerate(sts)})
+
+
+def run(c: Case, folder: Path) -> Result:
+    lv = run_levels(c, folder)
+    _converged(folder, "bench", [deck(c, "bench.dat")], "bench.dat")
     d = np.loadtxt(folder / "bench.dat")
     t = d[:, 0]
     col = lambda k: d[:, 2 * k + 1]         # wrdata writes (time, value) pairs
     ar, yr, qr, ipr, af, yf, qf, ipf = (col(k) for k in range(8))
-    lk = [np.loadtxt(folder / f"leak{k}.dat").ravel() for k in range(len(sts))]   # (index, i(vp), index, v(y))
-    leak = {state_name(st, c.inputs): -float(lk[k][1]) * c.vdd for k, st in enumerate(sts)}
-    level = {state_name(st, c.inputs): float(lk[k][3]) for k, st in enumerate(sts)}
-    lo = leak[state_name({**dict(c.held), c.pin: False}, c.inputs)]
-    hi = leak[state_name({**dict(c.held), c.pin: True}, c.inputs)]
+    lo, hi = -ipr[0] * c.vdd, -ipf[0] * c.vdd     # static power: pin low (rise copy), pin high (fall copy)
     rise = _edge(c, t, ar, yr, qr, ipr, lo, hi, True)
     fall = _edge(c, t, af, yf, qf, ipf, hi, lo, False)
     if not (rise.settled and fall.settled):
         raise AssertionError(f"bench window {c.window_s} s too short for {c.subckt} at {c.section} {c.temp} C: "
                              f"outputs end at {yr[-1]:.4f} / {yf[-1]:.4f} V; see {folder}")
-    return Result(c, rise, fall, leak, level)
+    return Result(c, rise, fall, lv.leak_w, lv.level_v)

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from functools import lru_cache
 from pathlib import Path
 
-from .inverter import Case, Result, run
+from .inverter import Case, Levels, Result, run, run_levels
 
 WINDOW_DELAYS = 6.0      # window = ramp + this x (delay + transition) of the expected edge
 
@@ -18,11 +18,12 @@ def window(slew_ns: float, delay_ns: float, transition_ns: float, lo: float = 0.
 
 
 @lru_cache(maxsize=None)
-def cached(case: Case, folder: str) -> Result:
-    return run(case, Path(folder))
+def cached(case: Case, folder: str, levels_only: bool = False) -> Result | Levels:
+    return run_levels(case, Path(folder)) if levels_only else run(case, Path(folder))
 
 
-def run_all(jobs: list[tuple[Case, Path]]) -> list[Result]:
+def run_all(jobs: list[tuple[Case, Path]] | list[tuple[Case, Path, bool]]) -> list:
+    """Each job (case, folder[, levels only]): a Result, or Levels where levels only is True."""
     n = max(1, min(len(jobs), int(os.environ.get("ASYIELD_JOBS") or os.cpu_count() or 1)))
     with ThreadPoolExecutor(max_workers=n) as ex:
-        return list(ex.map(lambda j: cached(j[0], str(j[1])), jobs))
+        return list(ex.map(lambda j: cached(j[0], str(j[1]), *j[2:]), jobs))

@@ -8,12 +8,12 @@ Supply 0.50 V (provisional, see UNMET.md). Each figure at input transition 100 n
 |---|---|---|---|---|---|
 | area | um2 | 3.754 | 3.754 | 3.754 | 3.754 |
 | delay A->Y, output rising (cell_rise) | ns | 146.5 | 1234 | 1.052e+04 | 3.662e+06 |
-| delay A->Y, output falling (cell_fall) | ns | 106.6 | 216.3 | 3515 | 6318 |
+| delay A->Y, output falling (cell_fall) | ns | 106.6 | 216.3 | 3519 | 6324 |
 | output rise transition A->Y (20-80 %) | ns | 111.8 | 1606 | 1.35e+04 | 4.938e+06 |
 | output fall transition A->Y (20-80 %) | ns | 50.82 | 206.8 | 4945 | 9130 |
-| input capacitance A, rising | fF | 1.083 | 1.77 | 1.006 | 1.743 |
+| input capacitance A, rising | fF | 1.083 | 1.77 | 1.005 | 1.743 |
 | input capacitance A, falling | fF | 1.083 | 1.768 | 1.006 | 1.743 |
-| energy per output cycle A->Y (cell + load) | fJ | 1.496 | 1.712 | 1.504 | 1.725 |
+| energy per output cycle A->Y (cell + load) | fJ | 1.496 | 1.712 | 1.504 | 1.717 |
 | leakage, A = 0 | pW | 0.1139 | 0.01258 | < 0.0001 | < 0.0001 |
 | leakage, A = 1 | pW | 1.437 | 0.0009035 | < 0.0001 | < 0.0001 |
 | leakage, mean of the states | pW | 0.7753 | 0.006741 | < 0.0001 | < 0.0001 |
@@ -26,7 +26,7 @@ Ours:
 
 The kit's:
 
-- Kit cell sky130_fd_sc_hd__inv_1, judged like ours in its own library (`asyield.kitcells.kit_mc`): against sky130_fd_sc_hd__nand3_1 (V_IH side) and sky130_fd_sc_hd__nor3_1 (V_IL side), inputs tied; 300 samples per corner (seed 1, the kit's `<section>_mm` copies, 25 a deck, 5 below 0 C) at tt_025C, ss_n40C, ff_125C, sf_n40C, sf_125C, fs_n40C, fs_125C; worst corner fs_n40C (kit section sf_mm, -40 C), condition tied: 0 failures in 300 samples, SNM mean 51.6 mV, sd 23.90 mV, mean/sd 2.16.
+- Kit cell sky130_fd_sc_hd__inv_1, judged like ours in its own library (`asyield.kitcells.kit_mc`): against sky130_fd_sc_hd__nand3_1 (V_IH side) and sky130_fd_sc_hd__nor3_1 (V_IL side), inputs tied; 300 samples per corner (seed 1, the kit's `<section>_mm` copies, 25 a deck, 5 below 0 C) at tt_025C, ss_n40C, ff_125C, sf_n40C, sf_125C, fs_n40C, fs_125C; worst corner fs_n40C (kit section sf_mm, -40 C), condition tied: 0 failures in 300 samples, SNM mean 50.7 mV, sd 24.12 mV, mean/sd 2.10.
 
 ## How
 

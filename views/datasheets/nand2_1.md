@@ -8,24 +8,24 @@ Supply 0.50 V (provisional, see UNMET.md). Each figure at input transition 100 n
 |---|---|---|---|---|---|
 | area | um2 | 7.507 | 3.754 | 7.507 | 3.754 |
 | delay A->Y (B=1), output rising (cell_rise) | ns | 165.4 | 1309 | 1.284e+04 | 3.891e+06 |
-| delay A->Y (B=1), output falling (cell_fall) | ns | 116.8 | 509.7 | 6179 | 2.139e+04 |
+| delay A->Y (B=1), output falling (cell_fall) | ns | 116.8 | 509.7 | 6178 | 2.139e+04 |
 | output rise transition A->Y (B=1) (20-80 %) | ns | 132 | 1701 | 1.599e+04 | 5.228e+06 |
 | output fall transition A->Y (B=1) (20-80 %) | ns | 66.63 | 544.1 | 7365 | 2.573e+04 |
 | input capacitance A, rising | fF | 2.128 | 1.83 | 2.004 | 1.804 |
 | input capacitance A, falling | fF | 2.127 | 1.829 | 2.004 | 1.799 |
-| energy per output cycle A->Y (B=1) (cell + load) | fJ | 1.794 | 1.821 | 1.815 | 1.831 |
+| energy per output cycle A->Y (B=1) (cell + load) | fJ | 1.794 | 1.821 | 1.815 | 1.822 |
 | delay B->Y (A=1), output rising (cell_rise) | ns | 176.4 | 1392 | 1.375e+04 | 4.238e+06 |
-| delay B->Y (A=1), output falling (cell_fall) | ns | 128.5 | 538.5 | 6421 | 2.174e+04 |
+| delay B->Y (A=1), output falling (cell_fall) | ns | 128.5 | 538.5 | 6412 | 2.174e+04 |
 | output rise transition B->Y (A=1) (20-80 %) | ns | 139.9 | 1769 | 1.658e+04 | 5.507e+06 |
 | output fall transition B->Y (A=1) (20-80 %) | ns | 66.63 | 544.1 | 7365 | 2.573e+04 |
-| input capacitance B, rising | fF | 1.586 | 1.769 | 1.435 | 1.716 |
+| input capacitance B, rising | fF | 1.586 | 1.768 | 1.437 | 1.716 |
 | input capacitance B, falling | fF | 1.53 | 1.726 | 1.39 | 1.713 |
-| energy per output cycle B->Y (A=1) (cell + load) | fJ | 1.954 | 1.922 | 1.92 | 1.951 |
-| leakage, A = 0, B = 0 | pW | 0.08102 | 0.003695 | < 0.0001 | 0.0001409 |
-| leakage, A = 0, B = 1 | pW | 0.2278 | 0.01269 | < 0.0001 | 0.0001409 |
-| leakage, A = 1, B = 0 | pW | 0.2037 | 0.01047 | < 0.0001 | 0.0001409 |
-| leakage, A = 1, B = 1 | pW | 2.873 | 0.00137 | 0.0001179 | 0.0001414 |
-| leakage, mean of the states | pW | 0.8465 | 0.007054 | < 0.0001 | 0.0001411 |
+| energy per output cycle B->Y (A=1) (cell + load) | fJ | 1.954 | 1.922 | 1.919 | 1.934 |
+| leakage, A = 0, B = 0 | pW | 0.08102 | 0.003695 | < 0.0001 | 0.0001407 |
+| leakage, A = 0, B = 1 | pW | 0.2278 | 0.01269 | < 0.0001 | 0.0001407 |
+| leakage, A = 1, B = 0 | pW | 0.2037 | 0.01047 | < 0.0001 | 0.0001407 |
+| leakage, A = 1, B = 1 | pW | 2.873 | 0.00137 | 0.0001173 | 0.0001414 |
+| leakage, mean of the states | pW | 0.8465 | 0.007055 | < 0.0001 | 0.0001409 |
 
 ## Yield
 
@@ -35,7 +35,7 @@ Ours:
 
 The kit's:
 
-- Kit cell sky130_fd_sc_hd__nand2_1, judged like ours in its own library (`asyield.kitcells.kit_mc`): against sky130_fd_sc_hd__nand3_1 (V_IH side) and sky130_fd_sc_hd__nor3_1 (V_IL side), inputs tied; 300 samples per corner (seed 1, the kit's `<section>_mm` copies, 25 a deck, 5 below 0 C) at tt_025C, ss_n40C, ff_125C, sf_n40C, sf_125C, fs_n40C, fs_125C; worst corner fs_n40C (kit section sf_mm, -40 C), condition tied: 0 failures in 300 samples, SNM mean 56.0 mV, sd 30.13 mV, mean/sd 1.86.
+- Kit cell sky130_fd_sc_hd__nand2_1, judged like ours in its own library (`asyield.kitcells.kit_mc`): against sky130_fd_sc_hd__nand3_1 (V_IH side) and sky130_fd_sc_hd__nor3_1 (V_IL side), inputs tied; 300 samples per corner (seed 1, the kit's `<section>_mm` copies, 25 a deck, 5 below 0 C) at tt_025C, ss_n40C, ff_125C, sf_n40C, sf_125C, fs_n40C, fs_125C; worst corner fs_n40C (kit section sf_mm, -40 C), condition tied: 0 failures in 300 samples, SNM mean 54.6 mV, sd 30.05 mV, mean/sd 1.82.
 
 ## How
 
