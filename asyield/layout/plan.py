@@ -38,6 +38,17 @@ Routing resources (met1 only where li1 cannot reach; pins stay on li1):
   P Y P Y then absent (its Y on the p-row met1 track to the strap); B joined on the n-row met1
   track (its three columns have uncontacted n slots on both sides), C by the band met1, A by the
   top bar (its last column rises through the empty p-row region).
+
+Extended search (plan(): only where every search above finds nothing, so a size that drew before
+draws as before): a join kind serves several inputs with their spans apart; each Y slot (up to
+EXT_Y_SLOTS per row) routes on its own, also on the band's met1 track ("band": the slot's li1 enters
+the band where no pad sits beside it) or, from the n row, rising through the band onto a p-row met1
+track where the p row is absent ("up_low", "up_high"); routes of one net may share a track; stack
+copies are entered in index order (one trail per relabeling) and the row with fewer gates first
+passes over no column. It stops EXT_MORE_TRAILS trails after one routes at the fewest sites possible
+(so its met1 count is the least found, not proven least). E.g. nand3_1 n 6 x 0.42, p 0.42: columns
+A B C C B A A B C C B A A B C C B A, A on the top bar, B on the n-row track, C on the band met1, Y
+crossing at slot 0, rising at slots 6 and 12 onto the p row's Y track, a stub at slot 18.
 """
 from __future__ import annotations
 
