@@ -38,9 +38,9 @@ module sky130_asy_sc_ulv__aoi21_1 (
     assign Y = ~(((A1 & A2) | B1));
 `endif
     specify
-        (A1 => Y) = (181.378, 120.710);  // (rise, fall) ns, negative_unate
-        (A2 => Y) = (193.640, 132.023);  // (rise, fall) ns, negative_unate
-        (B1 => Y) = (155.167, 113.845);  // (rise, fall) ns, negative_unate
+        (A1 => Y) = (181.378, 120.709);  // (rise, fall) ns, negative_unate
+        (A2 => Y) = (193.640, 132.020);  // (rise, fall) ns, negative_unate
+        (B1 => Y) = (155.167, 113.843);  // (rise, fall) ns, negative_unate
     endspecify
 endmodule
 `endcelldefine
@@ -76,7 +76,7 @@ module sky130_asy_sc_ulv__inv_1 (
     assign Y = ~A;
 `endif
     specify
-        (A => Y) = (146.540, 106.572);  // (rise, fall) ns, negative_unate
+        (A => Y) = (146.540, 106.569);  // (rise, fall) ns, negative_unate
     endspecify
 endmodule
 `endcelldefine
@@ -114,8 +114,8 @@ module sky130_asy_sc_ulv__nand2_1 (
     assign Y = ~((A & B));
 `endif
     specify
-        (A => Y) = (165.452, 116.869);  // (rise, fall) ns, negative_unate
-        (B => Y) = (176.435, 128.307);  // (rise, fall) ns, negative_unate
+        (A => Y) = (165.452, 116.868);  // (rise, fall) ns, negative_unate
+        (B => Y) = (176.435, 128.305);  // (rise, fall) ns, negative_unate
     endspecify
 endmodule
 `endcelldefine
@@ -155,9 +155,9 @@ module sky130_asy_sc_ulv__nand3_1 (
     assign Y = ~((A & B & C));
 `endif
     specify
-        (A => Y) = (180.294, 114.557);  // (rise, fall) ns, negative_unate
-        (B => Y) = (203.151, 133.890);  // (rise, fall) ns, negative_unate
-        (C => Y) = (218.855, 144.278);  // (rise, fall) ns, negative_unate
+        (A => Y) = (180.294, 114.556);  // (rise, fall) ns, negative_unate
+        (B => Y) = (203.151, 133.888);  // (rise, fall) ns, negative_unate
+        (C => Y) = (218.855, 144.277);  // (rise, fall) ns, negative_unate
     endspecify
 endmodule
 `endcelldefine
@@ -195,8 +195,8 @@ module sky130_asy_sc_ulv__nor2_1 (
     assign Y = ~((A | B));
 `endif
     specify
-        (A => Y) = (224.114, 109.008);  // (rise, fall) ns, negative_unate
-        (B => Y) = (239.506, 110.611);  // (rise, fall) ns, negative_unate
+        (A => Y) = (224.114, 109.003);  // (rise, fall) ns, negative_unate
+        (B => Y) = (239.506, 110.606);  // (rise, fall) ns, negative_unate
     endspecify
 endmodule
 `endcelldefine
@@ -236,9 +236,9 @@ module sky130_asy_sc_ulv__nor3_1 (
     assign Y = ~((A | B | C));
 `endif
     specify
-        (A => Y) = (297.933, 111.434);  // (rise, fall) ns, negative_unate
-        (B => Y) = (319.924, 113.207);  // (rise, fall) ns, negative_unate
-        (C => Y) = (333.673, 114.311);  // (rise, fall) ns, negative_unate
+        (A => Y) = (297.933, 111.428);  // (rise, fall) ns, negative_unate
+        (B => Y) = (319.924, 113.202);  // (rise, fall) ns, negative_unate
+        (C => Y) = (333.673, 114.305);  // (rise, fall) ns, negative_unate
     endspecify
 endmodule
 `endcelldefine

@@ -6,43 +6,43 @@ Supply 0.50 V (provisional, see UNMET.md). Each figure at input transition 100 n
 
 | figure | unit | ours tt_025C_0v50 | sky130_fd_sc_hd__a21oi_1 tt_025C_0v50 | ours ss_n40C_0v50 | sky130_fd_sc_hd__a21oi_1 ss_n40C_0v50 |
 |---|---|---|---|---|---|
-| area | um2 | 6.256 | 5.005 | 6.256 | 5.005 |
-| delay A1->Y (A2=1 B1=0), output rising (cell_rise) | ns | 229.4 | 3714 | 2.216e+04 | 1.122e+07 |
-| delay A1->Y (A2=1 B1=0), output falling (cell_fall) | ns | 162 | 539.9 | 1.106e+04 | 2.111e+04 |
-| output rise transition A1->Y (A2=1 B1=0) (20-80 %) | ns | 218.8 | 3778 | 2.702e+04 | 1.256e+07 |
-| output fall transition A1->Y (A2=1 B1=0) (20-80 %) | ns | 124.9 | 565.6 | 1.378e+04 | 2.59e+04 |
-| input capacitance A1, rising | fF | 1.055 | 1.923 | 0.9784 | 1.885 |
-| input capacitance A1, falling | fF | 1.055 | 1.964 | 0.9785 | 1.886 |
-| energy per output cycle A1->Y (A2=1 B1=0) (cell + load) | fJ | 1.66 | 2.024 | 1.665 | 1.933 |
-| delay A2->Y (A1=1 B1=0), output rising (cell_rise) | ns | 242.4 | 3929 | 2.34e+04 | 1.217e+07 |
-| delay A2->Y (A1=1 B1=0), output falling (cell_fall) | ns | 174.8 | 565.3 | 1.143e+04 | 2.128e+04 |
-| output rise transition A2->Y (A1=1 B1=0) (20-80 %) | ns | 226.4 | 3964 | 2.759e+04 | 1.34e+07 |
-| output fall transition A2->Y (A1=1 B1=0) (20-80 %) | ns | 124.9 | 565.2 | 1.378e+04 | 2.589e+04 |
-| input capacitance A2, rising | fF | 1.067 | 1.688 | 0.9773 | 1.624 |
-| input capacitance A2, falling | fF | 1.043 | 1.692 | 0.9567 | 1.623 |
-| energy per output cycle A2->Y (A1=1 B1=0) (cell + load) | fJ | 1.751 | 2.128 | 1.732 | 2.044 |
-| delay B1->Y (A1=0 A2=0), output rising (cell_rise) | ns | 224.2 | 2239 | 2.015e+04 | 7.349e+06 |
-| delay B1->Y (A1=0 A2=0), output falling (cell_fall) | ns | 114.6 | 225.8 | 4109 | 6737 |
-| output rise transition B1->Y (A1=0 A2=0) (20-80 %) | ns | 168.6 | 2722 | 2.104e+04 | 8.974e+06 |
-| output fall transition B1->Y (A1=0 A2=0) (20-80 %) | ns | 59.65 | 218.4 | 5667 | 9648 |
-| input capacitance B1, rising | fF | 1.078 | 1.913 | 0.9948 | 1.886 |
-| input capacitance B1, falling | fF | 1.084 | 1.911 | 1.003 | 1.886 |
-| energy per output cycle B1->Y (A1=0 A2=0) (cell + load) | fJ | 1.832 | 1.82 | 1.777 | 1.824 |
-| leakage, A1 = 0, A2 = 0, B1 = 0 | pW | 0.1541 | 0.01577 | < 0.0001 | < 0.0001 |
-| leakage, A1 = 0, A2 = 0, B1 = 1 | pW | 1.293 | 0.0009042 | < 0.0001 | < 0.0001 |
-| leakage, A1 = 0, A2 = 1, B1 = 0 | pW | 0.2275 | 0.02466 | < 0.0001 | < 0.0001 |
-| leakage, A1 = 0, A2 = 1, B1 = 1 | pW | 1.261 | 0.0009042 | < 0.0001 | < 0.0001 |
-| leakage, A1 = 1, A2 = 0, B1 = 0 | pW | 0.2155 | 0.02251 | < 0.0001 | < 0.0001 |
-| leakage, A1 = 1, A2 = 0, B1 = 1 | pW | 1.261 | 0.0009042 | < 0.0001 | < 0.0001 |
-| leakage, A1 = 1, A2 = 1, B1 = 0 | pW | 2.872 | 0.001717 | 0.0001234 | < 0.0001 |
-| leakage, A1 = 1, A2 = 1, B1 = 1 | pW | 0.667 | 0.0006744 | < 0.0001 | < 0.0001 |
-| leakage, mean of the states | pW | 0.994 | 0.008506 | < 0.0001 | < 0.0001 |
+| area | um2 | 10.01 | 5.005 | 10.01 | 5.005 |
+| delay A1->Y (A2=1 B1=0), output rising (cell_rise) | ns | 181.3 | 3714 | 1.331e+04 | 1.122e+07 |
+| delay A1->Y (A2=1 B1=0), output falling (cell_fall) | ns | 120.6 | 539.9 | 6441 | 2.111e+04 |
+| output rise transition A1->Y (A2=1 B1=0) (20-80 %) | ns | 155.9 | 3778 | 1.639e+04 | 1.256e+07 |
+| output fall transition A1->Y (A2=1 B1=0) (20-80 %) | ns | 71.67 | 565.6 | 7739 | 2.59e+04 |
+| input capacitance A1, rising | fF | 2.259 | 1.923 | 2.132 | 1.885 |
+| input capacitance A1, falling | fF | 2.259 | 1.964 | 2.132 | 1.886 |
+| energy per output cycle A1->Y (A2=1 B1=0) (cell + load) | fJ | 1.968 | 1.944 | 1.996 | 1.821 |
+| delay A2->Y (A1=1 B1=0), output rising (cell_rise) | ns | 193.6 | 3929 | 1.417e+04 | 1.217e+07 |
+| delay A2->Y (A1=1 B1=0), output falling (cell_fall) | ns | 132.3 | 565.3 | 6657 | 2.128e+04 |
+| output rise transition A2->Y (A1=1 B1=0) (20-80 %) | ns | 164.7 | 3964 | 1.694e+04 | 1.34e+07 |
+| output fall transition A2->Y (A1=1 B1=0) (20-80 %) | ns | 71.67 | 565.2 | 7739 | 2.589e+04 |
+| input capacitance A2, rising | fF | 1.692 | 1.688 | 1.539 | 1.624 |
+| input capacitance A2, falling | fF | 1.635 | 1.692 | 1.49 | 1.623 |
+| energy per output cycle A2->Y (A1=1 B1=0) (cell + load) | fJ | 2.108 | 2.032 | 2.083 | 1.924 |
+| delay B1->Y (A1=0 A2=0), output rising (cell_rise) | ns | 155.5 | 2239 | 1.015e+04 | 7.349e+06 |
+| delay B1->Y (A1=0 A2=0), output falling (cell_fall) | ns | 113.8 | 225.8 | 3494 | 6737 |
+| output rise transition B1->Y (A1=0 A2=0) (20-80 %) | ns | 102.1 | 2722 | 1.086e+04 | 8.974e+06 |
+| output fall transition B1->Y (A1=0 A2=0) (20-80 %) | ns | 58.27 | 218.4 | 4755 | 9648 |
+| input capacitance B1, rising | fF | 1.714 | 1.913 | 1.583 | 1.886 |
+| input capacitance B1, falling | fF | 1.732 | 1.911 | 1.611 | 1.886 |
+| energy per output cycle B1->Y (A1=0 A2=0) (cell + load) | fJ | 2.139 | 1.801 | 2.103 | 1.806 |
+| leakage, A1 = 0, A2 = 0, B1 = 0 | pW | 0.2148 | 0.01577 | < 0.001 | < 0.001 |
+| leakage, A1 = 0, A2 = 0, B1 = 1 | pW | 4.166 | < 0.001 | < 0.001 | < 0.001 |
+| leakage, A1 = 0, A2 = 1, B1 = 0 | pW | 0.3653 | 0.02466 | < 0.001 | < 0.001 |
+| leakage, A1 = 0, A2 = 1, B1 = 1 | pW | 4.015 | < 0.001 | < 0.001 | < 0.001 |
+| leakage, A1 = 1, A2 = 0, B1 = 0 | pW | 0.3404 | 0.02251 | < 0.001 | < 0.001 |
+| leakage, A1 = 1, A2 = 0, B1 = 1 | pW | 4.015 | < 0.001 | < 0.001 | < 0.001 |
+| leakage, A1 = 1, A2 = 1, B1 = 0 | pW | 5.084 | 0.001717 | < 0.001 | < 0.001 |
+| leakage, A1 = 1, A2 = 1, B1 = 1 | pW | 1.634 | < 0.001 | < 0.001 | < 0.001 |
+| leakage, mean of the states | pW | 2.479 | 0.008506 | < 0.001 | < 0.001 |
 
 ## Yield
 
 Ours:
 
-- Monte Carlo failure count and SNM statistics: not yet measured (no reports/aoi21_1/sizing.toml or mc.md).
+- Sizing (reports/aoi21_1/sizing.toml): widths {'n_a': 86, 'n_b': 49, 'p_a': 51, 'p_b': 102}, worst corner sf_125C: 0 failures in 300 samples (seed 1), SNM mean 20.0 mV, sd 6.49 mV, mean/sd 3.09 (gate: >= 3 and no failure).
 
 The kit's:
 
@@ -50,10 +50,10 @@ The kit's:
 
 ## How
 
-- Ours: Magic extraction with parasitics (asyield.extract) (`build/aoi21_1/extract/pex/sky130_asy_sc_ulv__aoi21_1.pex.spice`), devices sky130_fd_pr__nfet_01v8_lvt W 0.42 um (n_a), sky130_fd_pr__nfet_01v8_lvt W 0.42 um (n_b), sky130_fd_pr__pfet_01v8 W 0.42 um (p_a), sky130_fd_pr__pfet_01v8 W 0.42 um (p_b).
+- Ours: Magic extraction with parasitics (asyield.extract) (`build/aoi21_1/extract/pex/sky130_asy_sc_ulv__aoi21_1.pex.spice`), devices sky130_fd_pr__nfet_01v8_lvt W 0.86 um (n_a), sky130_fd_pr__nfet_01v8_lvt W 0.49 um (n_b), sky130_fd_pr__pfet_01v8 W 0.51 um (p_a), sky130_fd_pr__pfet_01v8 W 1.02 um (p_b).
 - Kit: Magic extraction with parasitics of the kit's sky130_fd_sc_hd__a21oi_1 layout. The kit's SPICE/CDL netlists carry AD/AS/PD/PS = 0 (ngspice would then give every junction a fixed 1e-14 A); the extraction gives the kit cell real junction areas and wiring parasitics, as ours has. Its area is the kit Liberty's.
 - Our Monte Carlo lines are the committed reports' (reports/<cell>/sizing.toml, mc.md), judged as those reports state; the kit cell's are computed here, against the kit's own references.
 - Kit Monte Carlo: the kit cell and the references are the kit GDS extractions; the kit's models (nfet_01v8, pfet_01v8_hvt) carry mismatch the delvto-alter method cannot take, so each sample is its own instance in the kit's `<section>_mm` deck; failures are SNM <= 0 or a butterfly without two lobes; per sample the smaller SNM of the two butterflies counts, per corner the worst input condition, over corners the most failures then the lowest SNM mean/sd.
-- Leakage below 0.0001 pW (2e-16 A) is under what the simulation resolves (the kit inv_1 at ss -40 C gives a negative supply current there, whatever gmin and abstol).
+- Leakage below 0.001 pW (2e-15 A) is under what the simulation resolves: the DC operating point needs gmin 1e-16 S to converge at ss -40 C, and gmin's own current is of that order.
 - Corners: tt_025C_0v50: kit model section tt, 25 C; ss_n40C_0v50: kit model section ss, -40 C.
 - Full tables: views/sky130_asy_sc_ulv__<corner>.lib.

@@ -13,10 +13,10 @@ Supply 0.50 V (provisional, see UNMET.md). Each figure at input transition 100 n
 | output fall transition A->Y (20-80 %) | ns | 50.82 | 206.8 | 4945 | 9130 |
 | input capacitance A, rising | fF | 1.083 | 1.77 | 1.005 | 1.743 |
 | input capacitance A, falling | fF | 1.083 | 1.768 | 1.006 | 1.743 |
-| energy per output cycle A->Y (cell + load) | fJ | 1.496 | 1.712 | 1.504 | 1.717 |
-| leakage, A = 0 | pW | 0.1139 | 0.01258 | < 0.0001 | < 0.0001 |
-| leakage, A = 1 | pW | 1.437 | 0.0009035 | < 0.0001 | < 0.0001 |
-| leakage, mean of the states | pW | 0.7753 | 0.006741 | < 0.0001 | < 0.0001 |
+| energy per output cycle A->Y (cell + load) | fJ | 1.481 | 1.695 | 1.489 | 1.701 |
+| leakage, A = 0 | pW | 0.1139 | 0.01258 | < 0.001 | < 0.001 |
+| leakage, A = 1 | pW | 1.437 | < 0.001 | < 0.001 | < 0.001 |
+| leakage, mean of the states | pW | 0.7753 | 0.006741 | < 0.001 | < 0.001 |
 
 ## Yield
 
@@ -34,6 +34,6 @@ The kit's:
 - Kit: Magic extraction with parasitics of the kit's sky130_fd_sc_hd__inv_1 layout. The kit's SPICE/CDL netlists carry AD/AS/PD/PS = 0 (ngspice would then give every junction a fixed 1e-14 A); the extraction gives the kit cell real junction areas and wiring parasitics, as ours has. Its area is the kit Liberty's.
 - Our Monte Carlo lines are the committed reports' (reports/<cell>/sizing.toml, mc.md), judged as those reports state; the kit cell's are computed here, against the kit's own references.
 - Kit Monte Carlo: the kit cell and the references are the kit GDS extractions; the kit's models (nfet_01v8, pfet_01v8_hvt) carry mismatch the delvto-alter method cannot take, so each sample is its own instance in the kit's `<section>_mm` deck; failures are SNM <= 0 or a butterfly without two lobes; per sample the smaller SNM of the two butterflies counts, per corner the worst input condition, over corners the most failures then the lowest SNM mean/sd.
-- Leakage below 0.0001 pW (2e-16 A) is under what the simulation resolves (the kit inv_1 at ss -40 C gives a negative supply current there, whatever gmin and abstol).
+- Leakage below 0.001 pW (2e-15 A) is under what the simulation resolves: the DC operating point needs gmin 1e-16 S to converge at ss -40 C, and gmin's own current is of that order.
 - Corners: tt_025C_0v50: kit model section tt, 25 C; ss_n40C_0v50: kit model section ss, -40 C.
 - Full tables: views/sky130_asy_sc_ulv__<corner>.lib.

@@ -13,19 +13,19 @@ Supply 0.50 V (provisional, see UNMET.md). Each figure at input transition 100 n
 | output fall transition A->Y (B=1) (20-80 %) | ns | 66.63 | 544.1 | 7365 | 2.573e+04 |
 | input capacitance A, rising | fF | 2.128 | 1.83 | 2.004 | 1.804 |
 | input capacitance A, falling | fF | 2.127 | 1.829 | 2.004 | 1.799 |
-| energy per output cycle A->Y (B=1) (cell + load) | fJ | 1.794 | 1.821 | 1.815 | 1.822 |
+| energy per output cycle A->Y (B=1) (cell + load) | fJ | 1.777 | 1.803 | 1.798 | 1.807 |
 | delay B->Y (A=1), output rising (cell_rise) | ns | 176.4 | 1392 | 1.375e+04 | 4.238e+06 |
 | delay B->Y (A=1), output falling (cell_fall) | ns | 128.5 | 538.5 | 6412 | 2.174e+04 |
 | output rise transition B->Y (A=1) (20-80 %) | ns | 139.9 | 1769 | 1.658e+04 | 5.507e+06 |
 | output fall transition B->Y (A=1) (20-80 %) | ns | 66.63 | 544.1 | 7365 | 2.573e+04 |
 | input capacitance B, rising | fF | 1.586 | 1.768 | 1.437 | 1.716 |
 | input capacitance B, falling | fF | 1.53 | 1.726 | 1.39 | 1.713 |
-| energy per output cycle B->Y (A=1) (cell + load) | fJ | 1.954 | 1.922 | 1.919 | 1.934 |
-| leakage, A = 0, B = 0 | pW | 0.08102 | 0.003695 | < 0.0001 | 0.0001407 |
-| leakage, A = 0, B = 1 | pW | 0.2278 | 0.01269 | < 0.0001 | 0.0001407 |
-| leakage, A = 1, B = 0 | pW | 0.2037 | 0.01047 | < 0.0001 | 0.0001407 |
-| leakage, A = 1, B = 1 | pW | 2.873 | 0.00137 | 0.0001173 | 0.0001414 |
-| leakage, mean of the states | pW | 0.8465 | 0.007055 | < 0.0001 | 0.0001409 |
+| energy per output cycle B->Y (A=1) (cell + load) | fJ | 1.913 | 1.888 | 1.885 | 1.909 |
+| leakage, A = 0, B = 0 | pW | 0.08102 | 0.003695 | < 0.001 | < 0.001 |
+| leakage, A = 0, B = 1 | pW | 0.2278 | 0.01269 | < 0.001 | < 0.001 |
+| leakage, A = 1, B = 0 | pW | 0.2037 | 0.01047 | < 0.001 | < 0.001 |
+| leakage, A = 1, B = 1 | pW | 2.873 | 0.00137 | < 0.001 | < 0.001 |
+| leakage, mean of the states | pW | 0.8465 | 0.007055 | < 0.001 | < 0.001 |
 
 ## Yield
 
@@ -43,6 +43,6 @@ The kit's:
 - Kit: Magic extraction with parasitics of the kit's sky130_fd_sc_hd__nand2_1 layout. The kit's SPICE/CDL netlists carry AD/AS/PD/PS = 0 (ngspice would then give every junction a fixed 1e-14 A); the extraction gives the kit cell real junction areas and wiring parasitics, as ours has. Its area is the kit Liberty's.
 - Our Monte Carlo lines are the committed reports' (reports/<cell>/sizing.toml, mc.md), judged as those reports state; the kit cell's are computed here, against the kit's own references.
 - Kit Monte Carlo: the kit cell and the references are the kit GDS extractions; the kit's models (nfet_01v8, pfet_01v8_hvt) carry mismatch the delvto-alter method cannot take, so each sample is its own instance in the kit's `<section>_mm` deck; failures are SNM <= 0 or a butterfly without two lobes; per sample the smaller SNM of the two butterflies counts, per corner the worst input condition, over corners the most failures then the lowest SNM mean/sd.
-- Leakage below 0.0001 pW (2e-16 A) is under what the simulation resolves (the kit inv_1 at ss -40 C gives a negative supply current there, whatever gmin and abstol).
+- Leakage below 0.001 pW (2e-15 A) is under what the simulation resolves: the DC operating point needs gmin 1e-16 S to converge at ss -40 C, and gmin's own current is of that order.
 - Corners: tt_025C_0v50: kit model section tt, 25 C; ss_n40C_0v50: kit model section ss, -40 C.
 - Full tables: views/sky130_asy_sc_ulv__<corner>.lib.

@@ -13,30 +13,30 @@ Supply 0.50 V (provisional, see UNMET.md). Each figure at input transition 100 n
 | output fall transition A->Y (B=1 C=1) (20-80 %) | ns | 66.88 | 993.7 | 6789 | 4.811e+04 |
 | input capacitance A, rising | fF | 3.109 | 1.841 | 2.929 | 1.816 |
 | input capacitance A, falling | fF | 3.109 | 1.841 | 2.929 | 1.812 |
-| energy per output cycle A->Y (B=1 C=1) (cell + load) | fJ | 2.019 | 2.068 | 2.05 | 2.072 |
+| energy per output cycle A->Y (B=1 C=1) (cell + load) | fJ | 2 | 2.048 | 2.031 | 2.055 |
 | delay B->Y (A=1 C=1), output rising (cell_rise) | ns | 203 | 1587 | 1.679e+04 | 4.855e+06 |
 | delay B->Y (A=1 C=1), output falling (cell_fall) | ns | 133.9 | 988.6 | 7050 | 4.431e+04 |
 | output rise transition B->Y (A=1 C=1) (20-80 %) | ns | 160.1 | 2015 | 1.88e+04 | 6.271e+06 |
 | output fall transition B->Y (A=1 C=1) (20-80 %) | ns | 67.03 | 993.7 | 6789 | 4.811e+04 |
 | input capacitance B, rising | fF | 3.486 | 1.923 | 3.261 | 1.87 |
 | input capacitance B, falling | fF | 3.383 | 1.878 | 3.174 | 1.866 |
-| energy per output cycle B->Y (A=1 C=1) (cell + load) | fJ | 2.322 | 2.2 | 2.273 | 2.218 |
+| energy per output cycle B->Y (A=1 C=1) (cell + load) | fJ | 2.267 | 2.165 | 2.227 | 2.191 |
 | delay C->Y (A=1 B=1), output rising (cell_rise) | ns | 218.7 | 1635 | 1.824e+04 | 5.114e+06 |
 | delay C->Y (A=1 B=1), output falling (cell_fall) | ns | 144.6 | 1003 | 7289 | 4.381e+04 |
 | output rise transition C->Y (A=1 B=1) (20-80 %) | ns | 169.5 | 2065 | 1.955e+04 | 6.482e+06 |
 | output fall transition C->Y (A=1 B=1) (20-80 %) | ns | 67.03 | 993.7 | 6789 | 4.811e+04 |
 | input capacitance C, rising | fF | 3.158 | 1.799 | 2.929 | 1.747 |
 | input capacitance C, falling | fF | 3.047 | 1.752 | 2.846 | 1.742 |
-| energy per output cycle C->Y (A=1 B=1) (cell + load) | fJ | 2.54 | 2.266 | 2.436 | 2.301 |
-| leakage, A = 0, B = 0, C = 0 | pW | 0.08032 | 0.002371 | < 0.0001 | < 0.0001 |
-| leakage, A = 0, B = 0, C = 1 | pW | 0.1328 | 0.003703 | < 0.0001 | < 0.0001 |
-| leakage, A = 0, B = 1, C = 0 | pW | 0.1332 | 0.003703 | < 0.0001 | < 0.0001 |
-| leakage, A = 0, B = 1, C = 1 | pW | 0.3806 | 0.01259 | < 0.0001 | < 0.0001 |
-| leakage, A = 1, B = 0, C = 0 | pW | 0.1294 | 0.003703 | < 0.0001 | < 0.0001 |
-| leakage, A = 1, B = 0, C = 1 | pW | 0.3386 | 0.01048 | < 0.0001 | < 0.0001 |
-| leakage, A = 1, B = 1, C = 0 | pW | 0.3297 | 0.01025 | < 0.0001 | < 0.0001 |
-| leakage, A = 1, B = 1, C = 1 | pW | 4.31 | 0.002153 | 0.0001579 | < 0.0001 |
-| leakage, mean of the states | pW | 0.7293 | 0.006119 | < 0.0001 | < 0.0001 |
+| energy per output cycle C->Y (A=1 B=1) (cell + load) | fJ | 2.452 | 2.219 | 2.366 | 2.266 |
+| leakage, A = 0, B = 0, C = 0 | pW | 0.08032 | 0.002371 | < 0.001 | < 0.001 |
+| leakage, A = 0, B = 0, C = 1 | pW | 0.1328 | 0.003703 | < 0.001 | < 0.001 |
+| leakage, A = 0, B = 1, C = 0 | pW | 0.1332 | 0.003703 | < 0.001 | < 0.001 |
+| leakage, A = 0, B = 1, C = 1 | pW | 0.3806 | 0.01259 | < 0.001 | < 0.001 |
+| leakage, A = 1, B = 0, C = 0 | pW | 0.1294 | 0.003703 | < 0.001 | < 0.001 |
+| leakage, A = 1, B = 0, C = 1 | pW | 0.3386 | 0.01048 | < 0.001 | < 0.001 |
+| leakage, A = 1, B = 1, C = 0 | pW | 0.3297 | 0.01025 | < 0.001 | < 0.001 |
+| leakage, A = 1, B = 1, C = 1 | pW | 4.31 | 0.002153 | < 0.001 | < 0.001 |
+| leakage, mean of the states | pW | 0.7293 | 0.006119 | < 0.001 | < 0.001 |
 
 ## Yield
 
@@ -54,6 +54,6 @@ The kit's:
 - Kit: Magic extraction with parasitics of the kit's sky130_fd_sc_hd__nand3_1 layout. The kit's SPICE/CDL netlists carry AD/AS/PD/PS = 0 (ngspice would then give every junction a fixed 1e-14 A); the extraction gives the kit cell real junction areas and wiring parasitics, as ours has. Its area is the kit Liberty's.
 - Our Monte Carlo lines are the committed reports' (reports/<cell>/sizing.toml, mc.md), judged as those reports state; the kit cell's are computed here, against the kit's own references.
 - Kit Monte Carlo: the kit cell and the references are the kit GDS extractions; the kit's models (nfet_01v8, pfet_01v8_hvt) carry mismatch the delvto-alter method cannot take, so each sample is its own instance in the kit's `<section>_mm` deck; failures are SNM <= 0 or a butterfly without two lobes; per sample the smaller SNM of the two butterflies counts, per corner the worst input condition, over corners the most failures then the lowest SNM mean/sd.
-- Leakage below 0.0001 pW (2e-16 A) is under what the simulation resolves (the kit inv_1 at ss -40 C gives a negative supply current there, whatever gmin and abstol).
+- Leakage below 0.001 pW (2e-15 A) is under what the simulation resolves: the DC operating point needs gmin 1e-16 S to converge at ss -40 C, and gmin's own current is of that order.
 - Corners: tt_025C_0v50: kit model section tt, 25 C; ss_n40C_0v50: kit model section ss, -40 C.
 - Full tables: views/sky130_asy_sc_ulv__<corner>.lib.

@@ -13,19 +13,19 @@ Supply 0.50 V (provisional, see UNMET.md). Each figure at input transition 100 n
 | output fall transition A->Y (B=0) (20-80 %) | ns | 53.99 | 223.6 | 5256 | 9716 |
 | input capacitance A, rising | fF | 1.055 | 1.778 | 0.9769 | 1.743 |
 | input capacitance A, falling | fF | 1.054 | 1.8 | 0.9776 | 1.744 |
-| energy per output cycle A->Y (B=0) (cell + load) | fJ | 1.593 | 1.912 | 1.6 | 1.865 |
+| energy per output cycle A->Y (B=0) (cell + load) | fJ | 1.577 | 1.856 | 1.585 | 1.795 |
 | delay B->Y (A=0), output rising (cell_rise) | ns | 239.8 | 3206 | 2.231e+04 | 1.062e+07 |
 | delay B->Y (A=0), output falling (cell_fall) | ns | 110.6 | 225 | 3820 | 6697 |
 | output rise transition B->Y (A=0) (20-80 %) | ns | 210.2 | 3790 | 2.597e+04 | 1.261e+07 |
 | output fall transition B->Y (A=0) (20-80 %) | ns | 55.55 | 218.2 | 5345 | 9645 |
 | input capacitance B, rising | fF | 1.072 | 1.848 | 0.9889 | 1.821 |
 | input capacitance B, falling | fF | 1.075 | 1.846 | 0.9953 | 1.821 |
-| energy per output cycle B->Y (A=0) (cell + load) | fJ | 1.667 | 1.812 | 1.647 | 1.815 |
-| leakage, A = 0, B = 0 | pW | 0.2275 | 0.02465 | < 0.0001 | < 0.0001 |
-| leakage, A = 0, B = 1 | pW | 1.261 | 0.0009018 | < 0.0001 | < 0.0001 |
-| leakage, A = 1, B = 0 | pW | 1.436 | 0.0009068 | < 0.0001 | < 0.0001 |
-| leakage, A = 1, B = 1 | pW | 0.5426 | 0.0005497 | < 0.0001 | < 0.0001 |
-| leakage, mean of the states | pW | 0.8669 | 0.006752 | < 0.0001 | < 0.0001 |
+| energy per output cycle B->Y (A=0) (cell + load) | fJ | 1.632 | 1.795 | 1.617 | 1.8 |
+| leakage, A = 0, B = 0 | pW | 0.2275 | 0.02465 | < 0.001 | < 0.001 |
+| leakage, A = 0, B = 1 | pW | 1.261 | < 0.001 | < 0.001 | < 0.001 |
+| leakage, A = 1, B = 0 | pW | 1.436 | < 0.001 | < 0.001 | < 0.001 |
+| leakage, A = 1, B = 1 | pW | 0.5426 | < 0.001 | < 0.001 | < 0.001 |
+| leakage, mean of the states | pW | 0.8669 | 0.006752 | < 0.001 | < 0.001 |
 
 ## Yield
 
@@ -43,6 +43,6 @@ The kit's:
 - Kit: Magic extraction with parasitics of the kit's sky130_fd_sc_hd__nor2_1 layout. The kit's SPICE/CDL netlists carry AD/AS/PD/PS = 0 (ngspice would then give every junction a fixed 1e-14 A); the extraction gives the kit cell real junction areas and wiring parasitics, as ours has. Its area is the kit Liberty's.
 - Our Monte Carlo lines are the committed reports' (reports/<cell>/sizing.toml, mc.md), judged as those reports state; the kit cell's are computed here, against the kit's own references.
 - Kit Monte Carlo: the kit cell and the references are the kit GDS extractions; the kit's models (nfet_01v8, pfet_01v8_hvt) carry mismatch the delvto-alter method cannot take, so each sample is its own instance in the kit's `<section>_mm` deck; failures are SNM <= 0 or a butterfly without two lobes; per sample the smaller SNM of the two butterflies counts, per corner the worst input condition, over corners the most failures then the lowest SNM mean/sd.
-- Leakage below 0.0001 pW (2e-16 A) is under what the simulation resolves (the kit inv_1 at ss -40 C gives a negative supply current there, whatever gmin and abstol).
+- Leakage below 0.001 pW (2e-15 A) is under what the simulation resolves: the DC operating point needs gmin 1e-16 S to converge at ss -40 C, and gmin's own current is of that order.
 - Corners: tt_025C_0v50: kit model section tt, 25 C; ss_n40C_0v50: kit model section ss, -40 C.
 - Full tables: views/sky130_asy_sc_ulv__<corner>.lib.

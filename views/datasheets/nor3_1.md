@@ -13,30 +13,30 @@ Supply 0.50 V (provisional, see UNMET.md). Each figure at input transition 100 n
 | output fall transition A->Y (B=0 C=0) (20-80 %) | ns | 57.44 | 256.6 | 5609 | 1.097e+04 |
 | input capacitance A, rising | fF | 1.07 | 1.923 | 0.992 | 1.888 |
 | input capacitance A, falling | fF | 1.07 | 1.945 | 0.9928 | 1.889 |
-| energy per output cycle A->Y (B=0 C=0) (cell + load) | fJ | 1.694 | 2.256 | 1.705 | 2.154 |
+| energy per output cycle A->Y (B=0 C=0) (cell + load) | fJ | 1.677 | 2.147 | 1.688 | 2.034 |
 | delay B->Y (A=0 C=0), output rising (cell_rise) | ns | 320.1 | 6378 | 3.25e+04 | 2.086e+07 |
 | delay B->Y (A=0 C=0), output falling (cell_fall) | ns | 113.2 | 252.3 | 4063 | 7609 |
 | output rise transition B->Y (A=0 C=0) (20-80 %) | ns | 303 | 6622 | 3.689e+04 | 2.293e+07 |
 | output fall transition B->Y (A=0 C=0) (20-80 %) | ns | 59.08 | 252.4 | 5703 | 1.102e+04 |
 | input capacitance B, rising | fF | 1.044 | 2.053 | 0.9602 | 2.015 |
 | input capacitance B, falling | fF | 1.046 | 2.076 | 0.9663 | 2.016 |
-| energy per output cycle B->Y (A=0 C=0) (cell + load) | fJ | 1.774 | 2.186 | 1.757 | 2.132 |
+| energy per output cycle B->Y (A=0 C=0) (cell + load) | fJ | 1.737 | 2.123 | 1.725 | 2.058 |
 | delay C->Y (A=0 B=0), output rising (cell_rise) | ns | 334.2 | 5662 | 3.321e+04 | 1.963e+07 |
 | delay C->Y (A=0 B=0), output falling (cell_fall) | ns | 114.3 | 243.3 | 4125 | 7514 |
 | output rise transition C->Y (A=0 B=0) (20-80 %) | ns | 303 | 6622 | 3.689e+04 | 2.293e+07 |
 | output fall transition C->Y (A=0 B=0) (20-80 %) | ns | 60.23 | 246.6 | 5778 | 1.094e+04 |
 | input capacitance C, rising | fF | 1.075 | 1.859 | 0.9922 | 1.831 |
 | input capacitance C, falling | fF | 1.078 | 1.856 | 0.9986 | 1.831 |
-| energy per output cycle C->Y (A=0 B=0) (cell + load) | fJ | 1.845 | 2.038 | 1.803 | 2.038 |
-| leakage, A = 0, B = 0, C = 0 | pW | 0.3414 | 0.0372 | < 0.0001 | < 0.0001 |
-| leakage, A = 0, B = 0, C = 1 | pW | 1.328 | 0.0009031 | < 0.0001 | < 0.0001 |
-| leakage, A = 0, B = 1, C = 0 | pW | 1.365 | 0.000932 | < 0.0001 | < 0.0001 |
-| leakage, A = 0, B = 1, C = 1 | pW | 0.5574 | 0.0005562 | < 0.0001 | < 0.0001 |
-| leakage, A = 1, B = 0, C = 0 | pW | 1.568 | 0.001037 | < 0.0001 | < 0.0001 |
-| leakage, A = 1, B = 0, C = 1 | pW | 0.581 | 0.0005868 | < 0.0001 | < 0.0001 |
-| leakage, A = 1, B = 1, C = 0 | pW | 0.5809 | 0.0006583 | < 0.0001 | < 0.0001 |
-| leakage, A = 1, B = 1, C = 1 | pW | 0.3545 | 0.0005074 | < 0.0001 | < 0.0001 |
-| leakage, mean of the states | pW | 0.8345 | 0.005298 | < 0.0001 | < 0.0001 |
+| energy per output cycle C->Y (A=0 B=0) (cell + load) | fJ | 1.783 | 2.018 | 1.754 | 2.023 |
+| leakage, A = 0, B = 0, C = 0 | pW | 0.3414 | 0.0372 | < 0.001 | < 0.001 |
+| leakage, A = 0, B = 0, C = 1 | pW | 1.328 | < 0.001 | < 0.001 | < 0.001 |
+| leakage, A = 0, B = 1, C = 0 | pW | 1.365 | < 0.001 | < 0.001 | < 0.001 |
+| leakage, A = 0, B = 1, C = 1 | pW | 0.5574 | < 0.001 | < 0.001 | < 0.001 |
+| leakage, A = 1, B = 0, C = 0 | pW | 1.568 | 0.001037 | < 0.001 | < 0.001 |
+| leakage, A = 1, B = 0, C = 1 | pW | 0.581 | < 0.001 | < 0.001 | < 0.001 |
+| leakage, A = 1, B = 1, C = 0 | pW | 0.5809 | < 0.001 | < 0.001 | < 0.001 |
+| leakage, A = 1, B = 1, C = 1 | pW | 0.3545 | < 0.001 | < 0.001 | < 0.001 |
+| leakage, mean of the states | pW | 0.8345 | 0.005298 | < 0.001 | < 0.001 |
 
 ## Yield
 
@@ -54,6 +54,6 @@ The kit's:
 - Kit: Magic extraction with parasitics of the kit's sky130_fd_sc_hd__nor3_1 layout. The kit's SPICE/CDL netlists carry AD/AS/PD/PS = 0 (ngspice would then give every junction a fixed 1e-14 A); the extraction gives the kit cell real junction areas and wiring parasitics, as ours has. Its area is the kit Liberty's.
 - Our Monte Carlo lines are the committed reports' (reports/<cell>/sizing.toml, mc.md), judged as those reports state; the kit cell's are computed here, against the kit's own references.
 - Kit Monte Carlo: the kit cell and the references are the kit GDS extractions; the kit's models (nfet_01v8, pfet_01v8_hvt) carry mismatch the delvto-alter method cannot take, so each sample is its own instance in the kit's `<section>_mm` deck; failures are SNM <= 0 or a butterfly without two lobes; per sample the smaller SNM of the two butterflies counts, per corner the worst input condition, over corners the most failures then the lowest SNM mean/sd.
-- Leakage below 0.0001 pW (2e-16 A) is under what the simulation resolves (the kit inv_1 at ss -40 C gives a negative supply current there, whatever gmin and abstol).
+- Leakage below 0.001 pW (2e-15 A) is under what the simulation resolves: the DC operating point needs gmin 1e-16 S to converge at ss -40 C, and gmin's own current is of that order.
 - Corners: tt_025C_0v50: kit model section tt, 25 C; ss_n40C_0v50: kit model section ss, -40 C.
 - Full tables: views/sky130_asy_sc_ulv__<corner>.lib.
