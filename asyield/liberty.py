@@ -518,20 +518,24 @@ def diff_libraries(ours: Group, ref: Group, rel: float = 0.01, abs_time_s: float
 
 
 def check_limits(lib: Group, max_transition: float, max_capacitance: float) -> list[str]:
-    """No negative leakage; max_transition / max_capacitance of every pin against the spec's values (library units),
+    """No leakage negative beyond what the simulation resolves; max_transition / max_capacitance of every pin against the spec's values (library units),
     and whether they are realistic for the tables: inside the index ranges, and the worst output
     transition a cell makes into max_capacitance (at any input transition up to max_transition)
     within max_transition."""
+    from .characterise import LEAKAGE_RESOLVED_PW
+    resolved = LEAKAGE_RESOLVED_PW * 1e-12 / units(lib).leakage
     bad = []
     for key, want in (("default_max_transition", max_transition), ("default_max_capacitance", max_capacitance)):
         v = lib.get(key)
         if v is None or not _close(float(v), want, 1e-6, 0.0):
             bad.append(f"library {key} {v}, spec {want:g}")
     for cell in lib.sub("cell"):
-        # a negative leakage is an operating point that did not converge, not a figure
+        # a leakage negative by more than the simulation resolves is an operating point that did not
+        # converge (nand3_1 read -2895 pW so), not a figure; within it, it is the solver's noise
         leaks = [("cell_leakage_power", cell.get("cell_leakage_power"))] + [
             (f"leakage_power when {g.get('when')}", g.get("value")) for g in cell.sub("leakage_power")]
-        bad += [f"{cell.name} {k} {v}: negative" for k, v in leaks if v is not None and float(v) < 0]
+        bad += [f"{cell.name} {k} {v}: negative beyond the resolved {resolved:g}" for k, v in leaks
+                if v is not None and float(v) < -resolved]
         for pin in cell.sub("pin"):
             where = f"{cell.name}/{pin.name}"
             mt = pin.get("max_transition")

@@ -308,16 +308,19 @@ def test_min_for_max_fails(committed, bench, tmp_path, cond):
 
 @pytest.mark.parametrize("cond", CONDS, ids=[c.name for c in CONDS])
 def test_a_negative_leakage_fails(committed, tmp_path, cond):
-    """The smallest leakage of the library turned negative (a state whose operating point did not
-    converge reads so): the check names it."""
+    """A leakage negative by more than the simulation resolves (what a state whose operating point
+    did not converge reads) fails, just past that bound; just inside it, it is noise and passes."""
+    from asyield.characterise import LEAKAGE_RESOLVED_PW
     text, lib = committed[cond.name][1], committed[cond.name][2]
     u = L.units(lib)
     spec_mt, spec_mc = cond.max_transition_ns * 1e-9 / u.time, cond.max_capacitance_pf * 1e-12 / u.cap
     assert not any("negative" in b for b in L.check_limits(lib, spec_mt, spec_mc))
-    m = min(re.finditer(r"(\n\s*value : )([0-9.e+-]+);(\s*when)", text), key=lambda m: float(m.group(2)))
-    hurt = text[:m.start(2)] + f"-{m.group(2)}" + text[m.end(2):]
-    bad = L.check_limits(_write(tmp_path, "negleak.lib", hurt), spec_mt, spec_mc)
-    assert any("negative" in b and "leakage_power when" in b for b in bad), bad
+    m = next(re.finditer(r"(\n\s*value : )([0-9.e+-]+);(\s*when)", text))
+    resolved = LEAKAGE_RESOLVED_PW * 1e-12 / u.leakage
+    for f, fails in ((2.0, True), (0.5, False)):
+        hurt = text[:m.start(2)] + f"{-f * resolved:g}" + text[m.end(2):]
+        bad = L.check_limits(_write(tmp_path, f"negleak{f}.lib", hurt), spec_mt, spec_mc)
+        assert any("negative" in b and "leakage_power when" in b for b in bad) == fails, (f, bad)
 
 
 def test_limits_step_names_the_files(tmp_path, committed):
