@@ -9,3 +9,4 @@ while it holds a row. Nothing outside this list may be skipped.
 | leakage at ss_n40C | leakage_power per state resolved by simulation | 4e-5 to 4e-4 pW per state for the six cells, below the 1e-3 pW (2e-15 A) that the simulation resolves: the DC operating point of a stack at ss -40 C converges only at gmin 1e-16 S (at 1e-18 ngspice's gmin and source stepping fail for states of nand3_1 and aoi21_1 and it returns its last iterate, which read -2.9 nW), and gmin's own current is of that order (leakage rises 1.1e-16 A with each input held high) | needs a leakage bench with a resolution below 1e-16 A (e.g. a converged 1e-16 solution as the start of a 1e-18 one); the Liberty carries the raw values, the datasheets show them as a bound |
 | block timing cells | repair_design and CTS run in the routed block | skipped (no buffer, clock buffer, tie cell or flip-flop in the library) | those cells do not exist yet |
 | cell width | the fewest sites (kit: inv_1 3, nand2_1 3, nor2_1 3, nand3_1 4, nor3_1 4, a21oi_1 4) | at floor widths one site more than the kit for every multi-input cell (inv_1 3, nand2_1 4, nor2_1 4, nand3_1 5, nor3_1 5, aoi21_1 5); the sized cells are wider (reports/<cell>/sizing.toml, the datasheets) | columns sit on the li1 tracks with the output strap on the track right of the last column, and the lvtn inset from both side edges costs the first and last column their half-pitch |
+| CI time | `.ci/run` ends within 60 minutes on 2 cores with the whole library | not measured on 2 cores; a clean clone on 8 cores here passed 85 % of the suite in 54 minutes (2026-12-17) | test_75's kit benches at ss_n40C need windows of about 0.1 s (the kit's high-Vt pull-ups take milliseconds there), tests/test_20_layout.py plans its widest and refused sizes serially (10.5 min), and tests/test_21 signs off 21 growth sizes; the wide plans want a process pool and the kit benches a shorter stated point |
