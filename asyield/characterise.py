@@ -1,9 +1,10 @@
 """NLDM characterisation with ngspice on the extracted netlist (with parasitics).
 
 Per Liberty corner (tech corners with liberty = true) at the spec's supply:
-- two DC sessions, one copy of the cell each: leakage power per input state (current drawn from
-  VPWR x VDD, with the output level checked against the function) and the drive current of a copy
-  whose output is held at VDD/2 (it sizes the transient windows);
+- one DC operating point per (input state, figure), one copy of the cell a deck, re-run down
+  DC_OPTIONS where ngspice fell back to its transient op: leakage power per input state (current
+  drawn from VPWR x VDD, with the output level checked against the function) and the drive current
+  of a copy whose output is held at VDD/2 (it sizes the transient windows);
 - one transient session per (arc, input edge): every (input slew x output load) point of the
   spec's index ranges, the models loaded once, the load and the input ramp changed with `alter`.
 The sessions run in a thread pool sized from nproc (paths.workers; ASYIELD_JOBS caps it), one
@@ -476,7 +477,6 @@ def characterise(d: Dut, conds: list[Conditions], step: str = STEP, folder_cell:
 
     # 2. Transients: one session per (corner, arc, input edge); retries for unsettled points.
     results: dict[tuple[str, str], dict[str, float]] = {}
-    windows: dict[tuple[str, str], Point] = {}
     todo: dict[tuple[str, int, str], list[Point]] = {}
     for c in conds:
         if faults[c.name]:
@@ -528,7 +528,6 @@ def characterise(d: Dut, conds: list[Conditions], step: str = STEP, folder_cell:
                       and abs(r["vend"] - final) <= SETTLE_FRACTION * vdd_of[cn])
                 if ok:
                     results[(cn, p.key)] = r  # type: ignore[assignment]
-                    windows[(cn, p.key)] = p
                 else:
                     new_todo.setdefault((cn, a, edge), []).append(
                         Point(p.arc, p.edge, p.i, p.j, p.window * 4, p.tmax))
