@@ -445,13 +445,21 @@ def _faults(d: Dut, c: Conditions, rows: dict[str, dict[str, float | None]]) -> 
     return out
 
 
+def sampled_points(arc: int, n1: int, n2: int) -> frozenset[tuple[int, int]]:
+    """The table points a sampled characterisation simulates for arc number `arc`: a Latin square
+    (every input transition and every load once; the arcs of a cell on different diagonals) and the
+    middle point, where pin capacitance is taken."""
+    return frozenset({(i, (i + arc) % n2) for i in range(n1)} | {(n1 // 2, n2 // 2)})
+
+
 def characterise(d: Dut, conds: list[Conditions], step: str = STEP, folder_cell: str | None = None,
-                 pool: int | None = None, faults_ok: bool = False) -> dict[str, CornerChar]:
+                 pool: int | None = None, faults_ok: bool = False, sampled: bool = False) -> dict[str, CornerChar]:
     """Characterise `d` at every condition; return {full corner name: CornerChar}. Run folders
     build/<folder_cell>/<step>/<corner>/<session>/. A DC output off its function's level is a
     ToolError; with `faults_ok` (a kit cell shown beside ours) it is recorded in CornerChar.faults
     instead, and that corner keeps its leakage but gets no arcs (an output short of its rail may
-    have no 20-80 % crossing to time)."""
+    have no 20-80 % crossing to time). `sampled`: each arc's transients only at sampled_points (the
+    other table entries NaN: a check of committed tables, never a view)."""
     fc = folder_cell or d.cell.name
     arcs = _arcs(d.cell)
     vdd_of = {c.name: c.vdd for c in conds}
@@ -487,8 +495,11 @@ def characterise(d: Dut, conds: list[Conditions], step: str = STEP, folder_cell:
                 # the edge is driven by the network that is on in the final state
                 i_on = drive[c.name][when_text({**when, pin: edge == "rise"}, d.cell.inputs)] * 1e-9
                 pts[edge] = []
+                keep = sampled_points(a, len(c.slews_ns), len(c.loads_pf)) if sampled else None
                 for i, s in enumerate(c.slews_ns):
                     for j, l in enumerate(c.loads_pf):
+                        if keep is not None and (i, j) not in keep:
+                            continue
                         tau = (l * 1e-12 + SELF_CAP_F) * c.vdd / max(i_on, 1e-18)
                         pts[edge].append(Point(a, edge, i, j, _ramp(s) * 1.1 + WINDOW_TAUS * tau,
                                                (_ramp(s) + tau) / STEPS_PER_EDGE))
@@ -545,7 +556,7 @@ def characterise(d: Dut, conds: list[Conditions], step: str = STEP, folder_cell:
         arc_chars = []
         for a, (pin, o, sense, when) in enumerate([] if faults[c.name] else arcs):
             n1, n2 = len(c.slews_ns), len(c.loads_pf)
-            t = {k: [[0.0] * n2 for _ in range(n1)] for k in
+            t = {k: [[float("nan")] * n2 for _ in range(n1)] for k in
                  ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
                   "cap_in_rise", "cap_in_fall")}
             for edge in ("rise", "fall"):
@@ -555,6 +566,8 @@ def characterise(d: Dut, conds: list[Conditions], step: str = STEP, folder_cell:
                 for i in range(n1):
                     for j in range(n2):
                         key = Point(a, edge, i, j, 0).key
+                        if (c.name, key) not in results:
+                            continue            # (sampled: not simulated)
                         r = results[(c.name, key)]
                         # static power before and after the edge: this session's and the opposite
                         # edge's (which starts in this edge's final state) operating point
@@ -608,11 +621,11 @@ def cell_area(cell: Cell) -> float:
     return round(r.width * r.height, 6)
 
 
-def characterise_cell(cell_name: str, pool: int | None = None) -> dict[str, CornerChar]:
+def characterise_cell(cell_name: str, pool: int | None = None, sampled: bool = False) -> dict[str, CornerChar]:
     """Our cell at every Liberty corner; each corner's result saved as
-    build/<cell>/char/<corner>/result.json."""
+    build/<cell>/char/<corner>/result.json (`sampled`: see characterise)."""
     d = dut(cell_name)
-    chars = characterise(d, liberty_corners(), pool=pool)
+    chars = characterise(d, liberty_corners(), pool=pool, sampled=sampled)
     area = cell_area(d.cell)
     for name, ch in chars.items():
         ch.area_um2 = area

@@ -401,7 +401,9 @@ def library_group(chars: list) -> Group:
         for o in cell.outputs:
             tabs = [Table(tuple(ch.slews_ns), tuple(ch.loads_pf), np.asarray(getattr(a, k), float))
                     for a in ch.arcs if a.output == o for k in ("rise_transition", "fall_transition")]
-            mc = output_max_capacitance(tabs, ch.max_transition_ns, ch.max_capacitance_pf)
+            # (a sampled characterisation's tables have holes: no limit to derive, NaN)
+            mc = (output_max_capacitance(tabs, ch.max_transition_ns, ch.max_capacitance_pf)
+                  if all(np.isfinite(t.values).all() for t in tabs) else float("nan"))
             og = Group("pin", (_q(o),), [
                 ("direction", _q("output")), ("function", _q(f"({cell.function.split('=', 1)[1].strip()})")),
                 ("max_capacitance", _num(mc)), ("max_transition", _num(ch.max_transition_ns)),
@@ -475,10 +477,17 @@ def _close(a: float, b: float, rel: float, abs_tol: float) -> bool:
     return abs(a - b) <= max(rel * abs(b), abs_tol)
 
 
-def diff_libraries(ours: Group, ref: Group, rel: float = 0.01, abs_time_s: float = 0.5e-12) -> list[str]:
+def _nan(s: object) -> bool:
+    return isinstance(s, str) and s.strip().lower() == "nan"
+
+
+def diff_libraries(ours: Group, ref: Group, rel: float = 0.01, abs_time_s: float = 0.5e-12,
+                   sampled: bool = False) -> list[str]:
     """Every difference between two Liberty groups: structure, text attributes, and numbers off
     by more than `rel` (or, in delay and transition tables, by more than `abs_time_s`, whichever
-    is larger). `ref` is the fresh one; each difference names its place."""
+    is larger). `ref` is the fresh one; each difference names its place. `sampled`: `ref` is a
+    sampled characterisation, its NaN entries were not simulated and are not compared (anywhere
+    else a NaN is a difference)."""
     t_unit = units(ref).time if ref.kind == "library" else 1e-9
     out: list[str] = []
 
@@ -500,8 +509,12 @@ def diff_libraries(ours: Group, ref: Group, rel: float = 0.01, abs_time_s: float
                     out.append(f"{here}.{k}: {len(xa)} numbers, fresh has {len(xb)}")
                     continue
                 for n, (x, y) in enumerate(zip(xa, xb)):
+                    if sampled and y != y:
+                        continue
                     if not _close(x, y, rel, abs_tol if k == "values" else 1e-15):
                         out.append(f"{here}.{k}[{n}]: {x:g}, fresh {y:g}")
+            elif sampled and _nan(vb):
+                continue
             elif _is_num(va) and _is_num(vb):
                 if not _close(float(va), float(vb), rel, abs_tol):
                     out.append(f"{here}.{k}: {va}, fresh {vb}")
@@ -590,9 +603,13 @@ def limits_step(views: Path | None = None) -> "StepResult":
 
 
 def consistency_step(cell_names: list[str] | None = None, views: Path | None = None,
-                     pool: int | None = None) -> "StepResult":
+                     pool: int | None = None, sampled: bool = False) -> "StepResult":
     """Re-characterise and compare every committed Liberty figure with the fresh one (1 % or
-    0.5 ps). The fresh files are written to build/<first cell>/char/fresh/ for inspection."""
+    0.5 ps). The fresh files are written to build/<first cell>/char/fresh/ for inspection.
+    `sampled` (CI): the transients only at characterise.sampled_points of each arc's tables, a
+    Latin square and the middle point (6 of 25 points; a stale view differs everywhere), and the
+    derived max_capacitance not compared (limits_step recomputes it from the committed tables);
+    the DC figures (leakage per state) and pin capacitances in full."""
     from .characterise import STEP, characterise_cell
     from .paths import run_dir, write_atomic
     from .result import StepResult
@@ -602,7 +619,7 @@ def consistency_step(cell_names: list[str] | None = None, views: Path | None = N
     per: dict[str, list] = {}
     # cells side by side (asyield.tools keeps the ngspice processes to the cores), results in cell order
     with ThreadPoolExecutor(max_workers=max(1, len(names))) as ex:
-        for chars in ex.map(lambda n: characterise_cell(n, pool=pool), names):
+        for chars in ex.map(lambda n: characterise_cell(n, pool=pool, sampled=sampled), names):
             for cn, ch in chars.items():
                 per.setdefault(cn, []).append(ch)
     bad, data = [], {}
@@ -615,7 +632,7 @@ def consistency_step(cell_names: list[str] | None = None, views: Path | None = N
             continue
         lib, fresh = read(committed), parse(text, fresh_path)
         if sorted(names) == all_cells():
-            d = diff_libraries(lib, fresh)
+            d = diff_libraries(lib, fresh, sampled=sampled)
         else:                               # a subset: each fresh cell against its committed group
             have = {c.name: c for c in lib.sub("cell")}
             d = []
@@ -623,9 +640,10 @@ def consistency_step(cell_names: list[str] | None = None, views: Path | None = N
                 if c.name not in have:
                     d.append(f"/cell({c.name}): not in the committed library")
                 else:
-                    d += diff_libraries(have[c.name], c, rel=0.01)
+                    d += diff_libraries(have[c.name], c, rel=0.01, sampled=sampled)
         data[cn] = d
         bad += [f"{committed.name}{x}" for x in d]
+    what = "every sampled table point and every other figure" if sampled else "every figure"
     why = (f"{len(bad)} difference(s): " + "; ".join(bad[:5])) if bad else \
-        f"every figure of {len(per)} Liberty file(s) within 1 % or 0.5 ps of a fresh characterisation"
+        f"{what} of {len(per)} Liberty file(s) within 1 % or 0.5 ps of a fresh characterisation"
     return StepResult("liberty consistency", not bad, why, data)

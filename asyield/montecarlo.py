@@ -33,7 +33,7 @@ import sys
 import threading
 import time
 import zlib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -636,14 +636,66 @@ def _result(name: str, corner: Corner, temp: float, vdd: float, samples: int, se
                     last_delvto=cv.last, delvto_trace=cv.trace, wall_s=time.monotonic() - t0, **kw)
 
 
+# The references' curves at a corner do not depend on the cell judged against them (their own draws,
+# their own stream): one session per (references, corner, supply, samples, seed) serves every cell and
+# candidate judged in this process, and the references' own pair rule. Each copy in a deck is its own
+# circuit on the common swept input, so a curve does not depend on what else shares the session.
+_REF_CURVES: dict[tuple, Future] = {}
+_REF_LOCK = threading.Lock()
+
+
+def _file_key(p: Path) -> tuple:
+    st = Path(p).stat()
+    return str(Path(p).resolve()), st.st_mtime_ns, st.st_size
+
+
+def reference_curves(refs: tuple[Reference, ...], corner: Corner, vdd: float, samples: int, seed: int,
+                     temp: float, mismatch_scale: float = 1.0, trace: bool = False) -> tuple[dict[str, Party], Curves]:
+    """Both references (inputs tied, each with its own draws) in one session: their parties and curves,
+    computed once per process for each set of arguments (run folder build/<high>/mc/refs_<label>/<corner>)."""
+    key = (tuple((r.side, r.name, tuple(sorted(r.cell.widths().items())), _file_key(r.netlist), r.mismatch_scale,
+                  r.delvto_shift) for r in refs),
+           corner.name, corner.section, float(temp), float(vdd), samples, seed, mismatch_scale, trace)
+    with _REF_LOCK:
+        fut = _REF_CURVES.get(key)
+        mine = fut is None
+        if mine:
+            fut = _REF_CURVES[key] = Future()
+    if not mine:
+        return fut.result()
+    try:
+        rp = ref_parties(refs, corner, samples, seed, mismatch_scale)
+        copies = [Copy(f"XR{s[0].upper()}", rp[s], tied(rp[s].cell), f"yr{s[0]}") for s in SIDES]
+        label = _label(refs[0].netlist, vdd, samples, seed, f"{_refs_key(refs)}|{temp:g}|{mismatch_scale}|{trace}")
+        out_dir = run_dir(refs[0].name, "mc", f"refs_{label}/{corner.name}")
+        cv = session(copies, corner, vdd, samples, seed, out_dir, temp,
+                     f"references {refs[0].name} / {refs[1].name}", trace)
+        fut.set_result((rp, cv))
+    except BaseException as e:
+        fut.set_exception(e)
+        with _REF_LOCK:                 # a failure is not cached: the next caller tries again
+            _REF_CURVES.pop(key, None)
+        raise
+    return rp, cv
+
+
+def _merged(a: Curves, b: Curves) -> Curves:
+    """Two sessions' curves on the same sweep as one (the cell's copies and the references')."""
+    if a.vin.shape != b.vin.shape or not np.allclose(a.vin, b.vin):
+        raise ToolError("the cell's and the references' sessions swept different inputs")
+    return Curves(a.vin, {**a.out, **b.out}, {**a.sigma, **b.sigma}, {**a.base, **b.base}, {**a.models, **b.models},
+                  {**a.owner, **b.owner}, {**a.last, **b.last}, {**a.trace, **b.trace})
+
+
 def run_corner(netlist: Path, cell: Cell | str, corner: Corner, vdd: float, samples: int, seed: int,
                out_dir: Path, temp: float | None = None, refs: tuple[Reference, ...] | None = None,
                conds: list[Condition] | None = None, mismatch_scale: float = 1.0,
                trace: bool = False) -> list[McResult]:
     """One ngspice session at one corner: a copy of the cell per input condition (all with the
-    cell's one set of draws), one copy of each reference (with its own draws); per sample and
-    condition SNM = min(butterfly vs the high reference, butterfly vs the low reference). One
-    McResult per condition. mismatch_scale multiplies every sigma (1.0 = the kit)."""
+    cell's one set of draws), judged against each reference's curves (reference_curves: with its own
+    draws, one session shared by every cell at the corner); per sample and condition SNM =
+    min(butterfly vs the high reference, butterfly vs the low reference). One McResult per
+    condition. mismatch_scale multiplies every sigma (1.0 = the kit)."""
     t0 = time.monotonic()
     _check_samples(samples)
     c = _cell(cell)
@@ -651,11 +703,10 @@ def run_corner(netlist: Path, cell: Cell | str, corner: Corner, vdd: float, samp
     conds = conds or conditions(c)
     temp = corner.temp if temp is None else temp
     me = party("cell", f"cell:{c.name}", c, netlist, corner, samples, seed, mismatch_scale)
-    rp = ref_parties(refs, corner, samples, seed, mismatch_scale)
+    _, rcv = reference_curves(refs, corner, vdd, samples, seed, temp, mismatch_scale, trace)
     copies = [Copy(f"XC{k}", me, k_, f"yc{k}") for k, k_ in enumerate(conds)]
-    copies += [Copy(f"XR{s[0].upper()}", rp[s], tied(rp[s].cell), f"yr{s[0]}") for s in SIDES]
-    cv = session(copies, corner, vdd, samples, seed, out_dir, temp, f"{c.name} against {refs[0].name} and "
-                 f"{refs[1].name}, {len(conds)} input condition(s)", trace)
+    cv = _merged(session(copies, corner, vdd, samples, seed, out_dir, temp, f"{c.name} against {refs[0].name} and "
+                         f"{refs[1].name}, {len(conds)} input condition(s)", trace), rcv)
     out = []
     for k, cond in enumerate(conds):
         sides = {s: _snm(cv.vin, cv.out[f"yc{k}"], cv.out[f"yr{s[0]}"]) for s in SIDES}
@@ -678,17 +729,14 @@ def run_mc(netlist: Path, cell: Cell | str, corner: Corner, vdd: float, samples:
 
 
 def pair_mc(high: Reference, low: Reference, corner: Corner, vdd: float, samples: int, seed: int,
-            out_dir: Path, temp: float | None = None, mismatch_scale: float = 1.0,
-            trace: bool = False) -> McResult:
+            temp: float | None = None, mismatch_scale: float = 1.0, trace: bool = False) -> McResult:
     """The references' own rule: the butterfly of the high reference (nand3_1, inputs tied) against
     the mirrored low reference (nor3_1, tied), both with their own draws (the same streams every
-    cell is judged against); one SNM per sample."""
+    cell is judged against, the same session: reference_curves); one SNM per sample."""
     t0 = time.monotonic()
     _check_samples(samples)
     temp = corner.temp if temp is None else temp
-    rp = ref_parties((high, low), corner, samples, seed, mismatch_scale)
-    copies = [Copy(f"XR{s[0].upper()}", rp[s], tied(rp[s].cell), f"yr{s[0]}") for s in SIDES]
-    cv = session(copies, corner, vdd, samples, seed, out_dir, temp, f"reference pair {high.name} / {low.name}", trace)
+    _, cv = reference_curves((high, low), corner, vdd, samples, seed, temp, mismatch_scale, trace)
     snm, bist = _snm(cv.vin, cv.out["yrh"], cv.out["yrl"])
     return _result(high.name, corner, temp, vdd, samples, seed, cv, high.netlist, t0, snm=snm, bistable=bist,
                    condition="tied", side="pair", reference=low.name, references=(high.name, low.name),
@@ -802,15 +850,13 @@ def yield_at(netlist_path: Path, cell: Cell | str, vdd: float, corners: tuple[Co
 
 
 def pair_corners(vdd: float, corners: tuple[Corner, ...], samples: int, seed: int,
-                 refs: tuple[Reference, ...] | None = None, label: str | None = None) -> list[McResult]:
-    """pair_mc at every corner in a worker pool (run folders under build/<high>/mc/pair_<label>/)."""
+                 refs: tuple[Reference, ...] | None = None) -> list[McResult]:
+    """pair_mc at every corner in a worker pool (run folders under build/<high>/mc/refs_<label>/)."""
     high, low = refs or references()
-    label = label or _label(high.netlist, vdd, samples, seed, _refs_key((high, low)))
     jobs = _jobs(corners, (None,))
 
     def one(job: tuple[Corner, float | None, str]) -> McResult:
-        k, _, tag = job
-        return pair_mc(high, low, k, vdd, samples, seed, run_dir(high.name, "mc", f"pair_{label}/{tag}"))
+        return pair_mc(high, low, job[0], vdd, samples, seed)
 
     with ThreadPoolExecutor(max_workers=workers(len(jobs))) as ex:
         return list(ex.map(one, jobs))

@@ -22,9 +22,74 @@ OPTIONS = ".options gmin=1e-15 reltol=1e-4 abstol=1e-15 vntol=1e-7 noinit"
 TEMPLATES = Path(__file__).resolve().parent / "templates" / "ngspice"
 
 
-def model_lib(section: str) -> str:
-    """The kit's combined model library at one section (tt, ss, ff, sf, fs, or *_mm)."""
+# The kit's combined library loads every device family in every deck: 5.5 s before a one-point
+# operating point of nand2_1 that then takes 0.1 s (measured). Our decks use the 1.8 V core FETs
+# only, so model_lib points them at fet_library(): each section of the kit's sky130.lib.spice with
+# its parameters and models_global as the kit has them, models_fet.spice cut to the subcircuits of
+# CORE_FETS (verbatim), and the bjt, diode, resistor, capacitor and legacy model files left out
+# (0.7 s the same deck). CORE_FETS: ours (nfet_01v8_lvt, pfet_01v8) and those of the kit's
+# sky130_fd_sc_hd cells shown beside them (nfet_01v8, pfet_01v8_hvt); a deck with any other device
+# fails in ngspice ("unknown subckt"). tests/test_16_models.py checks every section against the
+# kit's own file; the independent bench (tests/bench) loads the kit's file itself.
+CORE_FETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8",
+             "sky130_fd_pr__pfet_01v8_hvt")
+FET_LIB_KEEP = ("continuous/parameters_", "parameters/", "continuous/models_global.spice")
+
+
+def kit_model_lib(section: str) -> str:
+    """The kit's own combined model library at one section."""
     return f'.lib "{kit() / "libs.tech/combined/sky130.lib.spice"}" {section}'
+
+
+def model_lib(section: str) -> str:
+    """The model library at one section (tt, ss, ff, sf, fs, or *_mm): fet_library()."""
+    return f'.lib "{fet_library()}" {section}'
+
+
+def _core_fets(models_fet: str) -> str:
+    """The .subckt ... .ends blocks of CORE_FETS, verbatim; ToolError if one is missing."""
+    out, keep, found = [], False, set()
+    for line in models_fet.splitlines():
+        if line.startswith(".subckt"):
+            name = line.split()[1]
+            keep = name in CORE_FETS
+            found |= {name} if keep else set()
+        if keep:
+            out.append(line)
+        if line.startswith(".ends"):
+            keep = False
+    if set(CORE_FETS) - found:
+        raise ToolError(f"the kit's models_fet.spice has no subcircuit {sorted(set(CORE_FETS) - found)[0]}")
+    return "\n".join(out) + "\n"
+
+
+@lru_cache(maxsize=None)
+def fet_library() -> Path:
+    """The FET-only copy of the kit's sky130.lib.spice (see CORE_FETS), made once per kit in a cache
+    folder outside the repository (ASYIELD_CACHE, else ~/.cache/asyield); written atomically."""
+    import hashlib
+    comb = kit() / "libs.tech/combined"
+    lib, fet = comb / "sky130.lib.spice", comb / "continuous/models_fet.spice"
+    key = hashlib.sha256(repr([(str(p), p.stat().st_mtime_ns, p.stat().st_size) for p in (lib, fet)]
+                              + [CORE_FETS, FET_LIB_KEEP]).encode()).hexdigest()[:16]
+    d = Path(os.environ.get("ASYIELD_CACHE") or Path.home() / ".cache" / "asyield") / "models" / key
+    out = d / "sky130_core_fets.lib.spice"
+    if out.exists():
+        return out
+    fets = write_atomic(d / "models_fet_core.spice", "* the kit's models_fet.spice, only "
+                        + ", ".join(CORE_FETS) + f" (from {fet})\n" + _core_fets(fet.read_text()))
+    lines = [f"* {lib}, FET models only (asyield.simulate.fet_library)"]
+    for line in lib.read_text().splitlines():
+        m = re.match(r"\.include\s+(\S+)", line)
+        if not m:
+            lines.append(line)
+        elif m.group(1) == "continuous/models_fet.spice":
+            lines.append(f'.include "{fets}"')
+        elif m.group(1).startswith(FET_LIB_KEEP):
+            lines.append(f'.include "{comb / m.group(1)}"')
+        else:
+            lines.append(f"* (left out) {line}")
+    return write_atomic(out, "\n".join(lines) + "\n")
 
 
 def env_one_thread() -> dict[str, str]:

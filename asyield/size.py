@@ -391,7 +391,7 @@ def evaluate_pair(cells: dict[str, Cell], widths: dict[str, int], vdd: float, co
         nets[side] = extract(lay.gds, lay.top, rd / "extract", parasitics=True).spice
         sized[side] = c
     refs = references(nets, sized)
-    mc = worst(pair_corners(vdd, corners, samples, seed, refs, label=f"{tag}_{vdd:g}_{samples}"))
+    mc = worst(pair_corners(vdd, corners, samples, seed, refs))
     yg = yield_gate(mc, spec)
     for side, name in names.items():
         c = sized[side]

@@ -56,3 +56,28 @@ def signoff():
     yield s
     s.pool.shutdown(wait=True, cancel_futures=True)
 
+
+
+# --------------------------------------------------------------------------- CPU per test
+# With ASYIELD_CPU_LOG=<file>, each test's wall time and CPU time (this process and the tool runs it
+# waited for) are appended to the file: the suite's time on N cores is about max(wall, CPU / N) per
+# test, so one run on any machine tells where a 2-core CI spends its time.
+
+import os  # noqa: E402
+import resource  # noqa: E402
+import time  # noqa: E402
+
+
+def _cpu() -> float:
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    log = os.environ.get("ASYIELD_CPU_LOG")
+    t0, c0 = time.monotonic(), _cpu()
+    yield
+    if log:
+        with open(log, "a") as f:
+            f.write(f"{item.nodeid}\t{time.monotonic() - t0:.1f}\t{_cpu() - c0:.1f}\n")

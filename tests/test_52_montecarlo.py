@@ -194,7 +194,7 @@ def alter_vs_mm(netlist, standins, request):
     independently drawn copies in one butterfly, the judge's own session code)."""
     tt = TECH.corner(request.param)
     jobs = {f"alter x{s:.3f}": (lambda s=s: mc.pair_mc(*standins, tt, SPEC.vdd, ALTER_SAMPLES, SPEC.seed,
-                                                          _rd(f"alter_{tt.name}_{s:.3f}"), mismatch_scale=s))
+                                                          mismatch_scale=s))
             for s in (1.0, math.sqrt(2), 1 / math.sqrt(2))}
     for sd in MM_SEEDS:
         jobs[f"mm {sd}"] = (lambda sd=sd: mc.mm_reference(netlist, CELL, tt.section, SPEC.vdd, MM_COPIES, (sd,),
@@ -441,8 +441,8 @@ def sized_standins(netlist) -> tuple[mc.Reference, mc.Reference]:
 def test_pair_rule_refuses_minimum_references_and_passes_sized_ones(standins, sized_standins):
     k = TECH.corner("sf_125C")
     with ThreadPoolExecutor(2) as ex:
-        lo, hi = ex.map(lambda j: mc.pair_mc(*j[0], k, YIELD_VDD, SPEC.ci_samples, SPEC.seed, _rd(j[1])),
-                        [(standins, "pair_min"), (sized_standins, "pair_sized")])
+        lo, hi = ex.map(lambda j: mc.pair_mc(*j, k, YIELD_VDD, SPEC.ci_samples, SPEC.seed),
+                        [standins, sized_standins])
     g_lo, g_hi = mc.yield_gate(lo, SPEC), mc.yield_gate(hi, SPEC)
     print(f"\nminimum stand-ins: {g_lo}\nsized stand-ins: {g_hi}")
     assert lo.side == "pair" and "reference pair" in g_lo.why

@@ -1,5 +1,6 @@
 """Liberty views (issue #2 i, j and "Also"): the committed files against a fresh characterisation
-(1 % or 0.5 ps), every entry type against the independent bench (tests/bench/, 5 % or 2 ps),
+(1 % or 0.5 ps; in CI sampled: each arc's tables at a Latin square of points and the middle one, every
+other figure in full; `python -m asyield char` compares every point), every entry type against the independent bench (tests/bench/, 5 % or 2 ps),
 limits against the spec, and damaged copies that each check must reject."""
 from __future__ import annotations
 
@@ -13,6 +14,7 @@ from asyield.characterise import STEP, liberty_corners
 from asyield.extract import extracted
 from asyield.errors import InputError
 from asyield.paths import BUILD
+from asyield.simulate import fet_library
 from asyield.spec import load_spec
 from asyield.topology import cell_names
 
@@ -38,8 +40,8 @@ def committed() -> dict[str, tuple[Path, str, L.Group]]:
 
 @pytest.fixture(scope="module")
 def consistency(committed):
-    """One fresh characterisation of the library (both corners in parallel), compared."""
-    return L.consistency_step()
+    """One fresh sampled characterisation of the library (both corners in parallel), compared."""
+    return L.consistency_step(sampled=True)
 
 
 @pytest.fixture(scope="module")
@@ -78,7 +80,7 @@ def bench(committed):
                                 ("max", c.max_transition_ns, c.max_capacitance_pf)):
             d, tr = _edge_time(lib, slew, load)
             case = Case(net, CELL, PINS, c.corner.section, c.corner.temp, c.vdd, slew, load,
-                        window(slew, d, tr, lo, hi), lo, hi, mid)
+                        window(slew, d, tr, lo, hi), lo, hi, mid, lib=str(fet_library()))
             jobs.append((case, BUILD / "inv_1" / STEP / f"bench_{c.name}_{tag}"))
             keys.append((c.name, tag))
     res = dict(zip(keys, run_all(jobs)))
@@ -112,6 +114,28 @@ def test_committed_liberty_header(committed, cond):
 
 def test_every_committed_figure_matches_a_fresh_characterisation(consistency):
     assert consistency.passed, consistency.why
+    assert "every sampled table point" in consistency.why
+
+
+def test_sampled_points_cover_every_index_and_differ_between_arcs():
+    from asyield.characterise import sampled_points
+    for n in (5, 7):
+        pts = [sampled_points(a, n, n) for a in range(3)]
+        for p in pts:
+            assert {i for i, _ in p} == set(range(n)) == {j for _, j in p} and (n // 2, n // 2) in p
+            assert len(p) <= n + 1
+        assert len(pts[0] | pts[1] | pts[2]) > 2 * n
+
+
+def test_a_hole_is_a_difference_unless_sampled(committed, fresh):
+    """The fresh sampled library has NaN where it did not simulate: skipped only when the comparison
+    is told it is sampled; the committed file itself has no NaN."""
+    for c in CONDS:
+        lib = committed[c.name][2]
+        assert not re.search(r"\bnan\b", committed[c.name][1], re.I)
+        holes = L.diff_libraries(lib, fresh[c.name])
+        assert holes and all("fresh nan" in d or "fresh 'nan'" in d for d in holes), holes[:3]
+        assert L.diff_libraries(lib, fresh[c.name], sampled=True) == []
 
 
 def _scale_table_in(text: str, kind: str, factor: float, at: tuple[int, int] | None = None) -> str:
@@ -164,15 +188,18 @@ def _write(tmp_path: Path, name: str, text: str) -> L.Group:
 def test_damaged_copy_fails_the_fresh_comparison(committed, fresh, tmp_path, cond):
     p, text, lib = committed[cond.name]
     ref = fresh[cond.name]
-    assert L.diff_libraries(lib, ref) == []
-    halved = L.diff_libraries(_write(tmp_path, "halved.lib", _scale_table(text, "cell_fall", 0.5)), ref)
+    diff = lambda lib_: L.diff_libraries(lib_, ref, sampled=True)
+    assert diff(lib) == []
+    halved = diff(_write(tmp_path, "halved.lib", _scale_table(text, "cell_fall", 0.5)))
     assert halved and all("cell_fall" in d for d in halved)
     i, j, _ = _mid(lib)
     for f, ok in ((1.011, False), (0.989, False), (1.009, True), (0.991, True)):
-        d = L.diff_libraries(_write(tmp_path, f"s{f}.lib", _scale_table(text, "rise_transition", f, (i, j))), ref)
+        d = diff(_write(tmp_path, f"s{f}.lib", _scale_table(text, "rise_transition", f, (i, j))))
         assert (d == []) == ok, (f, d)
+    # a sampled point off the middle and off the middle row: (0, 0) is on inv_1's one arc's diagonal
+    assert diff(_write(tmp_path, "corner.lib", _scale_table(text, "fall_power", 1.5, (0, 0))))
     gone = _write(tmp_path, "sense.lib", text.replace('"negative_unate"', '"positive_unate"'))
-    assert any("timing_sense" in d for d in L.diff_libraries(gone, ref))
+    assert any("timing_sense" in d for d in diff(gone))
 
 
 # --------------------------------------------------------------------------- j + Also: independent bench
@@ -270,7 +297,7 @@ def weakest_bench(committed):
                     lib.one("cell", SPEC.cell_name(name)).one("pin", "Y").sub("timing") for k in ("cell_rise", "cell_fall"))
             case = Case(net, SPEC.cell_name(name), cell.pins, c.corner.section, c.corner.temp, c.vdd,
                         c.max_transition_ns, mc, window(c.max_transition_ns, d, c.max_transition_ns, lo, hi),
-                        lo, hi, mid, inputs=cell.inputs, pin=pin, held=held)
+                        lo, hi, mid, inputs=cell.inputs, pin=pin, held=held, lib=str(fet_library()))
             jobs.append((case, BUILD / name / STEP / f"bench_{c.name}_maxcap_{pin}"))
             keys.append((c.name, name, mc))
     out: dict = {}
@@ -399,7 +426,8 @@ def multi_bench(committed):
             tr = max(L.table(g.one(k)).at(t.index_1[i], t.index_2[j]) for g in tm.sub("timing")
                      for k in ("rise_transition", "fall_transition"))
             case = Case(net, name, pins, c.corner.section, c.corner.temp, c.vdd, t.index_1[i], t.index_2[j],
-                        window(t.index_1[i], d, tr, lo, hi), lo, hi, mid, inputs=cell.inputs, pin=pin, held=held)
+                        window(t.index_1[i], d, tr, lo, hi), lo, hi, mid, inputs=cell.inputs, pin=pin, held=held,
+                        lib=str(fet_library()))
             jobs.append((case, BUILD / MULTI / STEP / f"bench_{c.name}_{pin}"))
             keys.append((c.name, pin, i, j))
     return dict(zip(keys, run_all(jobs)))

@@ -25,6 +25,7 @@ from asyield.extract import extracted
 from asyield.kitcells import REFERENCES, conditions, kit_cell, kit_full
 from asyield.layout import draw
 from asyield.paths import BUILD, hd
+from asyield.simulate import fet_library
 from asyield.size import sized_cell
 from asyield.spec import SPEC_PATH, load_spec
 from asyield.tech import load_tech
@@ -102,7 +103,7 @@ def bench_of(cell: str) -> dict:
             for p in c.inputs[:1] if nf else c.inputs:
                 case = Case(net, sub, c.pins, cond.corner.section, cond.corner.temp, cond.vdd, slew, load,
                             _window(table, col, p, out, held[p], slew), inputs=c.inputs, pin=p,
-                            held=tuple(held[p].items()))
+                            held=tuple(held[p].items()), lib=str(fet_library()))
                 jobs.append((case, BUILD / cell / "datasheet" / f"bench_{who}_{cond.name}_{p}", nf))
                 keys.append((who, cond.name, p))
     res: dict = {}

@@ -54,6 +54,7 @@ class Case:
     inputs: tuple[str, ...] = ("A",)           # input pins, in the order state names use
     pin: str = "A"                             # the input that switches
     held: tuple[tuple[str, bool], ...] = ()    # the other inputs' values during the arc
+    lib: str = ""              # the model library file; "" = the kit's combined sky130.lib.spice
 
 
 @dataclass(frozen=True)
@@ -134,7 +135,7 @@ FALLBACK = "source stepping failed"     # every method failed: ngspice's transie
 
 def _head(c: Case, options: str) -> list[str]:
     return [f"* independent bench: {c.subckt}, section {c.section}, {c.temp} C, {c.vdd} V",
-            f'.lib "{_pdk() / "libs.tech/combined/sky130.lib.spice"}" {c.section}',
+            f'.lib "{c.lib or _pdk() / "libs.tech/combined/sky130.lib.spice"}" {c.section}',
             options, f".temp {c.temp}", f'.include "{c.netlist}"']
 
 

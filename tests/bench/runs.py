@@ -24,6 +24,6 @@ def cached(case: Case, folder: str, levels_only: bool = False) -> Result | Level
 
 def run_all(jobs: list[tuple[Case, Path]] | list[tuple[Case, Path, bool]]) -> list:
     """Each job (case, folder[, levels only]): a Result, or Levels where levels only is True."""
-    n = max(1, min(len(jobs), int(os.environ.get("ASYIELD_JOBS") or os.cpu_count() or 1)))
+    n = max(1, min(len(jobs), int(os.environ.get("ASYIELD_JOBS") or len(os.sched_getaffinity(0)))))
     with ThreadPoolExecutor(max_workers=n) as ex:
         return list(ex.map(lambda j: cached(j[0], str(j[1]), *j[2:]), jobs))
