@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import os
 import shutil
+import threading
 from pathlib import Path
 
 from .errors import NoKit
@@ -48,9 +49,10 @@ def run_dir(cell: str, step: str, worker: str | None = None, fresh: bool = True)
 
 
 def write_atomic(path: Path, text: str) -> Path:
-    """Write via a temporary file and rename, so nothing half-written is left behind."""
+    """Write via a temporary file and rename, so nothing half-written is left behind (the temporary
+    file's name is the process's and the thread's: threads of one process may write one path)."""
     path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(f".{path.name}.tmp{os.getpid()}")
+    tmp = path.with_name(f".{path.name}.tmp{os.getpid()}_{threading.get_ident()}")
     tmp.write_text(text)
     os.replace(tmp, path)
     return path

@@ -8,6 +8,7 @@ from __future__ import annotations
 import os
 import re
 import string
+import threading
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -63,8 +64,16 @@ def _core_fets(models_fet: str) -> str:
     return "\n".join(out) + "\n"
 
 
+_FET_LIB_LOCK = threading.Lock()
+
+
 @lru_cache(maxsize=None)
 def fet_library() -> Path:
+    with _FET_LIB_LOCK:               # (threads asking at once: one makes it, the others wait)
+        return _fet_library()
+
+
+def _fet_library() -> Path:
     """The FET-only copy of the kit's sky130.lib.spice (see CORE_FETS), made once per kit in a cache
     folder outside the repository (ASYIELD_CACHE, else ~/.cache/asyield); written atomically."""
     import hashlib

@@ -5,6 +5,7 @@ and refuses (naming the rule or the reason) a size it cannot draw legally. No to
 from __future__ import annotations
 
 import math
+import re
 from collections import defaultdict
 
 import gdstk
@@ -260,13 +261,51 @@ REFUSALS = [
 ]
 
 
+def _key(name: str, widths: dict) -> tuple:
+    return name, tuple(sorted(_cell(name, widths).widths().items()))
+
+
+def _attempt(job: tuple[str, dict, str]) -> dict:
+    """In a worker process (the planner is pure Python): draw one size into its own clean folder;
+    what it gave, or the LayoutError's message, and whether a GDS file was left there."""
+    import shutil
+    from pathlib import Path
+    name, widths, folder = job
+    d = Path(folder)
+    shutil.rmtree(d, ignore_errors=True)
+    d.mkdir(parents=True)
+    try:
+        lay = draw(_cell(name, widths), T, d / f"{name}.gds")
+        return {"error": None, "gds": lay.gds.exists(), "sites": lay.sites, "fingers": dict(lay.fingers)}
+    except LayoutError as e:
+        return {"error": str(e), "gds": any(d.iterdir()), "sites": None, "fingers": None}
+
+
+@pytest.fixture(scope="module")
+def attempts(tmp_path_factory) -> dict[tuple, dict]:
+    """Every refused size, the size at each refusal's limit and every largest-width case, each
+    distinct size once, in a process pool (the widest searches first)."""
+    from concurrent.futures import ProcessPoolExecutor
+    from asyield.paths import workers
+    sizes = [(c, b) for c, b, _, _ in REFUSALS] + [(c, ok) for c, _, _, ok in REFUSALS]
+    sizes += [(name, widths) for name, _, widths in _largest_cases()]
+    jobs = {}
+    for name, widths in sizes:
+        jobs.setdefault(_key(name, widths), (name, widths))
+    order = sorted(jobs, key=lambda k: -sum(w for _, w in k[1]))
+    root = tmp_path_factory.mktemp("attempts")
+    with ProcessPoolExecutor(max_workers=workers(len(order))) as ex:
+        res = ex.map(_attempt, [(*jobs[k], str(root / f"{n}")) for n, k in enumerate(order)])
+        return dict(zip(order, res))
+
+
 @pytest.mark.parametrize("name,bad,match,ok", REFUSALS, ids=[f"{c}-{'-'.join(f'{k}{v}' for k, v in b.items())}" for c, b, _, _ in REFUSALS])
-def test_refuses_what_it_cannot_draw(tmp_path, name, bad, match, ok):
+def test_refuses_what_it_cannot_draw(attempts, name, bad, match, ok):
     """Just past each limit the generator names the rule or the reason; at it, it draws."""
-    with pytest.raises(LayoutError, match=match):
-        _draw(tmp_path, name, **bad)
-    assert not (tmp_path / f"{name}.gds").exists()           # nothing half-written
-    assert _draw(tmp_path, name, **ok).gds.exists()
+    r = attempts[_key(name, bad)]
+    assert r["error"] is not None and re.search(match, r["error"]), r
+    assert not r["gds"]                                     # nothing half-written
+    assert attempts[_key(name, ok)]["error"] is None and attempts[_key(name, ok)]["gds"]
 
 
 def test_binding_and_checked_rules_partition_the_table():
@@ -345,21 +384,10 @@ def _largest_cases():
     return list(out.values())
 
 
-def _plans(case):
-    name, group, widths = case
-    try:
-        pl = plan_cell(_cell(name, widths), T)
-        return pl.sites, dict(pl.fingers)
-    except LayoutError as e:
-        return str(e), None
-
-
-def test_largest_widths_are_stated_and_draw():
+def test_largest_widths_are_stated_and_draw(attempts):
     """Every group's largest width is at least 6x its floor, is stated in the layout package's
-    docstring, and plans (the other groups at committed widths and at floors; in a process pool)."""
+    docstring, and draws (the other groups at committed widths and at floors)."""
     import asyield.layout as L
-    from concurrent.futures import ProcessPoolExecutor
-    from asyield.paths import workers
     doc = " ".join(L.__doc__.split())
     for name, groups in LARGEST.items():
         assert {g.name for g in load_cell(name).groups} == set(groups), name
@@ -367,8 +395,7 @@ def test_largest_widths_are_stated_and_draw():
             assert min(ws) >= 252, (name, g)
             stated = f"{name} {g} {ws[0] / 100:.2f}/{ws[1] / 100:.2f}"
             assert stated in doc, stated
-    cases = _largest_cases()
-    with ProcessPoolExecutor(max_workers=workers()) as ex:
-        for (name, group, widths), (sites, fingers) in zip(cases, ex.map(_plans, cases)):
-            assert fingers is not None, (name, widths, sites)
-            assert fingers[group] == 8 or (name, group) == ("nor3_1", "p"), (name, widths, fingers)
+    for name, group, widths in _largest_cases():
+        r = attempts[_key(name, widths)]
+        assert r["error"] is None, (name, widths, r["error"])
+        assert r["fingers"][group] == 8 or (name, group) == ("nor3_1", "p"), (name, widths, r["fingers"])
