@@ -51,24 +51,26 @@ def test_cell_committed_size_is_what_the_layout_gives(signoff, cell):
 
 def _shrink(cell: str) -> dict[str, tuple[dict, object]]:
     """Each group's next smaller drawable width judged at the corner where the sizing saw it fail
-    (one corner proves a failure), with the delay limit."""
+    (one corner proves a failure), with the delay limit; the groups side by side."""
+    from concurrent.futures import ThreadPoolExecutor
     r = _report(cell)
-    out = {}
-    for key, m in r["minimality"].items():
+
+    def one(item: tuple[str, dict]):
+        key, m = item
         if not m["drawable"]:
-            out[key] = (m, None)
-            continue
+            return None
         k = (TECH.corner(m["corner"]),)
         if cell in REFS.values():
             cells = {n: load_cell(n) for n in REFS.values()}
             both = {f"{n}.{g}": v for n in cells for g, v in _report(n)["chosen"]["widths"].items()}
-            e = evaluate_pair(cells, {**both, f"{cell}.{key}": m["width"]}, SPEC.vdd, k, SPEC.ci_samples, SPEC.seed,
-                              SPEC, TECH, f"t_min_{cell}_{key}")
-        else:
-            w = {**r["chosen"]["widths"], key: m["width"]}
-            e = evaluate(load_cell(cell), w, SPEC.vdd, k, SPEC.ci_samples, SPEC.seed, SPEC, TECH, f"t_min_{key}")
-        out[key] = (m, e)
-    return out
+            return evaluate_pair(cells, {**both, f"{cell}.{key}": m["width"]}, SPEC.vdd, k, SPEC.ci_samples,
+                                 SPEC.seed, SPEC, TECH, f"t_min_{cell}_{key}")
+        w = {**r["chosen"]["widths"], key: m["width"]}
+        return evaluate(load_cell(cell), w, SPEC.vdd, k, SPEC.ci_samples, SPEC.seed, SPEC, TECH, f"t_min_{key}")
+
+    items = list(r["minimality"].items())
+    with ThreadPoolExecutor(max_workers=len(items)) as ex:
+        return {key: (m, e) for (key, m), e in zip(items, ex.map(one, items))}
 
 
 @pytest.mark.parametrize("cell", cell_names())

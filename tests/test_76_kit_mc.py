@@ -12,7 +12,7 @@ import pytest
 
 from asyield import kitcells as kc
 from asyield.montecarlo import butterfly_snm
-from asyield.simulate import device_instances
+from asyield.simulate import device_instances, model_lib
 from asyield.tech import load_tech
 from asyield.topology import load_cell
 
@@ -46,7 +46,7 @@ def test_reference_and_cell_copies_are_the_kits(runs):
     assert len(ref_decks) == len(cell_decks) == SAMPLES // BATCH
     for d in ref_decks + cell_decks:
         text = open(d).read()
-        assert re.search(rf'^\.lib ".*sky130\.lib\.spice" {CORNER.section}_mm$', text, re.M)
+        assert model_lib(f"{CORNER.section}_mm") in text.splitlines()      # the kit's *_mm section (FET copy)
         assert re.search(r"^\.options seed=\d+$", text, re.M)
         for inc in re.findall(r'^\.include "(.*)"$', text, re.M):
             assert "/_kit/sky130_fd_sc_hd__" in inc and inc.endswith(".pex.spice"), inc
