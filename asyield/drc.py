@@ -195,6 +195,99 @@ def own_rules(gds: Path, run_dir: Path, top: str | None = None, tech: Tech | Non
 
 
 # ---------------------------------------------------------------------------------------------------
+# Many layouts in one KLayout run: KLayout's start-up and the decks' set-up are most of a small
+# layout's run (measured: the kit deck 3.4 s and our rules 3.6 s on one cell between taps, the same
+# on ten), so sign-off of many drawings runs both decks once on a panel of them and splits the report.
+
+PANEL_GAP_UM = 10.0          # between two drawings' bands: far beyond any rule's reach
+PANEL_SUFFIX = "__p"
+
+
+def panel_gds(items: Mapping[str, tuple[Path, str]], out_gds: Path) -> tuple[Path, str, dict[str, tuple[float, float]]]:
+    """Every (GDS, top) of `items` in one GDS, each in a band of its own (its cells renamed with
+    PANEL_SUFFIX and its index; the kit's cells once, by name). Returns (path, top, key -> band (y0, y1))."""
+    lib = gdstk.Library(name="asyield_panel", unit=1e-6, precision=1e-9)
+    top = gdstk.Cell("asy_panel")
+    kit_cells: set[str] = set()
+    bands: dict[str, tuple[float, float]] = {}
+    y = 0.0
+    for i, (key, (gds, name)) in enumerate(items.items()):
+        cells = {c.name: c for c in gdstk.read_gds(str(gds)).cells}
+        if name not in cells:
+            raise ToolError(f"{gds}: no cell {name}")
+        for c in cells.values():
+            if c.name.startswith("sky130_fd_sc_hd__"):
+                if c.name not in kit_cells:
+                    kit_cells.add(c.name)
+                    lib.add(c)
+            else:
+                c.name = f"{c.name}{PANEL_SUFFIX}{i}"
+                lib.add(c)
+        (x0, y0), (x1, y1) = cells[name].bounding_box()
+        top.add(gdstk.Reference(cells[name], (-x0, y - y0)))
+        bands[key] = (y, y + (y1 - y0))
+        y += (y1 - y0) + PANEL_GAP_UM
+    lib.add(top)
+    out_gds = Path(out_gds)
+    out_gds.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out_gds.with_name(f".{out_gds.name}.tmp")
+    lib.write_gds(str(tmp))
+    tmp.replace(out_gds)
+    return out_gds, top.name, bands
+
+
+def _lyrdb_items(path: Path) -> list[tuple[str, str, list[float]]]:
+    """(category, cell, the y coordinates of its values) of every item of a KLayout report."""
+    root = ET.parse(path).getroot()
+    out = []
+    items = root.find("items")
+    for it in (items.findall("item") if items is not None else []):
+        ys = [float(m) for v in it.iter("value") for m in re.findall(r"[-0-9.e]+,([-0-9.e]+)", v.text or "")]
+        out.append(((it.findtext("category") or "").strip("'"), it.findtext("cell") or "", ys))
+    return out
+
+
+def _owner(cell: str, ys: list[float], keys: list[str], bands: dict[str, tuple[float, float]]) -> str:
+    """The drawing an item belongs to: by its cell's panel suffix, else (found in the panel's top
+    cell, coordinates the panel's) by the band its coordinates lie in."""
+    m = re.search(rf"{PANEL_SUFFIX}(\d+)$", cell)
+    if m:
+        return keys[int(m.group(1))]
+    y = sum(ys) / len(ys) if ys else float("nan")
+    for k, (a, b) in bands.items():
+        if a - PANEL_GAP_UM / 2 <= y <= b + PANEL_GAP_UM / 2:
+            return k
+    raise ToolError(f"a KLayout item in {cell} at y={y:g} lies in no drawing's band")
+
+
+def klayout_panel(items: Mapping[str, tuple[Path, str]], run_dir: Path) -> dict[str, dict[str, StepResult]]:
+    """The kit deck and our own rules once on a panel of `items` (key -> (GDS, top)); each key's
+    share of both reports as its own results {'klayout': ..., 'own': ...}, in the words of a single run."""
+    d = Path(run_dir)
+    gds, top, bands = panel_gds(items, d / "panel.gds")
+    keys = list(items)
+    runs = {"klayout": _timed(lambda: klayout_drc(gds, d / "klayout", top))(),
+            "own": _timed(lambda: own_rules(gds, d / "own", top))()}
+    reports = {"klayout": d / "klayout" / "kit_deck.lyrdb", "own": d / "own" / "own_rules.lyrdb"}
+    tools = {"klayout": "KLayout sky130A_mr.drc", "own": f"KLayout {OWN_RULES.name}"}
+    out: dict[str, dict[str, StepResult]] = {k: {} for k in keys}
+    for tool, r in runs.items():
+        _, texts, _ = parse_lyrdb(reports[tool])
+        texts = {k: v.split(" : ", 1)[-1] for k, v in texts.items()}
+        per: dict[str, Counter] = {k: Counter() for k in keys}
+        for cat, cell, ys in _lyrdb_items(reports[tool]):
+            per[_owner(cell, ys, keys, bands)][cat] += 1
+        if sum(sum(c.values()) for c in per.values()) != r.data["errors"]:
+            raise ToolError(f"the panel's {tool} report does not split into its drawings; see {reports[tool]}")
+        for k in keys:
+            out[k][tool] = StepResult(r.step, not per[k], _summary(tools[tool], per[k], texts),
+                                      {"errors": sum(per[k].values()), "by_rule": dict(per[k]),
+                                       "run_dir": str(d / tool), "panel": True,
+                                       "seconds": round(r.data["seconds"] / len(keys), 2)})
+    return out
+
+
+# ---------------------------------------------------------------------------------------------------
 # The gate
 
 

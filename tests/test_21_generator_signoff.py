@@ -3,14 +3,13 @@ size (and one partial-column size: an input's nfet and pfet with different finge
 nand3_1 stack in 3 fingers with its pfets at one), between
 two kit tap cells, is clean in Magic full DRC, the kit KLayout deck and our own rule
 script, and its Magic extraction matches the drawn netlist (one device per finger) in netgen. The
-cases run in a thread pool of asyield.paths.workers(); each in its own clean folder under build/.
+cases run by asyield.layout.signoff.signoff_many (the KLayout decks once on a panel of them); each in its own clean folder under build/.
 
 Also: netgen's parallel merging lets a layout with shared-net fingers match the topology's CDL
 (W totals), and a finger deleted from a multi-finger device fails LVS on the width property."""
 from __future__ import annotations
 
 import shutil
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import gdstk
@@ -19,9 +18,9 @@ import pytest
 from asyield.cdl import cdl
 from asyield.extract import extract
 from asyield.layout import draw
-from asyield.layout.signoff import signoff
+from asyield.layout.signoff import signoff_many
 from asyield.lvs import PROPERTY_ERRORS, lvs
-from asyield.paths import BUILD, workers, write_atomic
+from asyield.paths import BUILD, write_atomic
 from asyield.size import sized_cell
 from asyield.tech import load_tech
 from asyield.topology import cell_names, load_cell
@@ -60,12 +59,8 @@ def _fresh(*parts) -> Path:
 
 @pytest.fixture(scope="module")
 def results():
-    def job(case):
-        name, widths = case
-        cell = load_cell(name).at_floors().with_widths(widths)
-        return signoff(cell, _fresh(_tag(name, widths)), T)
-    with ThreadPoolExecutor(max_workers=workers()) as ex:
-        return dict(zip([_tag(*c) for c in CASES], ex.map(job, CASES)))
+    cells = {_tag(n, w): load_cell(n).at_floors().with_widths(w) for n, w in CASES}
+    return signoff_many(cells, _fresh("cases"), T)
 
 
 @pytest.mark.parametrize("name,widths", CASES, ids=[_tag(*c) for c in CASES])
@@ -102,19 +97,37 @@ def _growth_cases():
 GROWTH = _growth_cases()
 
 
-def _growth_job(case):
-    """In its own process (the planner is pure Python): draw, DRC, LVS; plain results back."""
-    name, group, widths = case
-    r = signoff(load_cell(name).with_widths(widths), _fresh("growth", _tag(name, widths)), T)
-    lay = r["layout"]
-    return {"drc": (r["drc"].passed, r["drc"].why), "lvs": (r["lvs"].passed, r["lvs"].why), "sites": lay.sites,
-            "fingers": dict(lay.fingers), "widths": {k: round(v * 100) for k, v in lay.widths.items()}}
-
-
 @pytest.fixture(scope="module")
 def growth():
-    with ProcessPoolExecutor(max_workers=workers()) as ex:
-        return dict(zip([_tag(n, w) for n, _, w in GROWTH], ex.map(_growth_job, GROWTH)))
+    """Draw, DRC, LVS of every growth size; plain results back."""
+    res = signoff_many({_tag(n, w): load_cell(n).with_widths(w) for n, _, w in GROWTH}, _fresh("growth"), T)
+    return {k: {"drc": (r["drc"].passed, r["drc"].why), "lvs": (r["lvs"].passed, r["lvs"].why),
+                "sites": r["layout"].sites, "fingers": dict(r["layout"].fingers),
+                "widths": {g: round(v * 100) for g, v in r["layout"].widths.items()}} for k, r in res.items()}
+
+
+def test_a_panel_splits_its_report_by_drawing():
+    """Two drawings in one KLayout run: inv_1 clean, and a copy with a 0.2 um lvtn square added in its
+    p row (below lvtn's width and area); the square's errors are the copy's alone, in both decks, and
+    the clean one has none."""
+    from asyield.drc import klayout_panel
+    cell = load_cell("inv_1")
+    d = _fresh("panel_split")
+    lay = draw(cell, T, d / "cell" / "inv_1.gds")
+    from asyield import arrays
+    from asyield.layout.signoff import between_taps
+    ok = arrays.build(between_taps(lay), lay.gds, lay.top, d / "ok" / "lone.gds")
+    lib = gdstk.read_gds(str(lay.gds))
+    top = {c.name: c for c in lib.cells}[lay.top]
+    ly, dt = T.layer("lvtn.drawing")
+    top.add(gdstk.rectangle((0.60, 2.20), (0.80, 2.40), layer=ly, datatype=dt))
+    (d / "bad").mkdir()
+    lib.write_gds(str(d / "bad" / "inv_1.gds"))
+    bad = arrays.build(between_taps(lay), d / "bad" / "inv_1.gds", lay.top, d / "bad" / "lone.gds")
+    r = klayout_panel({"ok": ok, "bad": bad}, d / "panel")
+    for tool in ("klayout", "own"):
+        assert r["ok"][tool].passed, r["ok"][tool].why
+        assert not r["bad"][tool].passed and "lvtn" in r["bad"][tool].why, r["bad"][tool].why
 
 
 def test_growth_covers_every_group_of_every_cell():

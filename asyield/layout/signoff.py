@@ -1,6 +1,7 @@
 """Sign-off of one drawing: the cell between two kit tap cells through Magic full DRC, the kit
 KLayout deck and our own rule script, then Magic extraction and netgen LVS against the drawn
-netlist (one device per finger, netlist.plan_cdl). Each run in its own clean folder."""
+netlist (one device per finger, netlist.plan_cdl). Each run in its own clean folder.
+signoff_many does the same for many drawings at once, the two KLayout decks on one panel of them."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -37,3 +38,41 @@ def signoff(cell: Cell, run_dir: Path, tech: Tech | None = None) -> dict[str, St
     res["lvs"] = lvs(net.spice, sch, lay.top, run_dir / "lvs")
     res["layout"] = lay
     return res
+
+
+def _draw_job(job: tuple[Cell, Path, Tech]) -> LayoutResult:
+    cell, d, t = job
+    return draw(cell, t, Path(d) / "cell" / f"{cell.name}.gds")
+
+
+def signoff_many(cells: dict[str, Cell], run_dir: Path, tech: Tech | None = None) -> dict[str, dict[str, StepResult]]:
+    """signoff() of every cell of `cells` (key -> cell at its widths), each under run_dir/<key>/
+    (must be new): the drawings in a process pool (the planner is pure Python), the kit deck and our
+    own rules once on a panel of every drawing between its taps (drc.klayout_panel), Magic DRC,
+    extraction and LVS per drawing in a thread pool. A drawing that fails raises its LayoutError."""
+    from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+
+    from ..drc import _timed, gate, klayout_panel, magic_drc
+    from ..extract import extract
+    from ..lvs import lvs
+    from ..paths import workers, write_atomic
+    t = tech or load_tech()
+    run_dir = Path(run_dir)
+    keys = list(cells)
+    with ProcessPoolExecutor(max_workers=workers(len(keys))) as ex:
+        lays = dict(zip(keys, ex.map(_draw_job, [(cells[k], run_dir / k, t) for k in keys])))
+    lone = {k: arrays.build(between_taps(lay), lay.gds, lay.top, run_dir / k / "lone" / "lone.gds")
+            for k, lay in lays.items()}
+    panel = klayout_panel(lone, run_dir / "_panel")
+
+    def rest(k: str) -> dict[str, StepResult]:
+        lay, (gds, top), cell = lays[k], lone[k], cells[k]
+        res = {"drc": gate({"magic": _timed(lambda: magic_drc(gds, top, run_dir / k / "drc" / "magic"))(), **panel[k]})}
+        net = extract(lay.gds, lay.top, run_dir / k / "extract", parasitics=False, ports=cell.pins)
+        sch = write_atomic(run_dir / k / "lvs" / f"{lay.top}.sch.spice", plan_cdl(cell, lay.arrangement, t))
+        res["lvs"] = lvs(net.spice, sch, lay.top, run_dir / k / "lvs")
+        res["layout"] = lay
+        return res
+
+    with ThreadPoolExecutor(max_workers=workers(len(keys))) as ex:
+        return dict(zip(keys, ex.map(rest, keys)))
