@@ -26,6 +26,8 @@ from __future__ import annotations
 import itertools
 import os
 import subprocess
+import threading
+from concurrent.futures import Future
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -242,9 +244,37 @@ def _folder(folder: Path) -> Path:
     return folder
 
 
+# The operating points depend on the netlist, the corner and the supply, not on the arc: every case
+# of one cell at one corner shares them (one set of decks, in the first case's folder).
+_LEVELS: dict[tuple, Future] = {}
+_LEVELS_LOCK = threading.Lock()
+
+
 def run_levels(c: Case, folder: Path) -> Levels:
     """Leakage and output level per input state, no transient: for a cell whose output may not reach
     its rails at this corner (its edges need not cross the delay and slew thresholds)."""
+    st = Path(c.netlist).stat()
+    key = (str(c.netlist), st.st_mtime_ns, st.st_size, c.subckt, c.pins, c.section, c.temp, c.vdd, c.inputs, c.lib)
+    with _LEVELS_LOCK:
+        fut = _LEVELS.get(key)
+        mine = fut is None
+        if mine:
+            fut = _LEVELS[key] = Future()
+    if mine:
+        try:
+            lv = _levels(c, folder)
+            fut.set_result((lv.leak_w, lv.level_v))
+        except BaseException as e:
+            fut.set_exception(e)
+            with _LEVELS_LOCK:
+                _LEVELS.pop(key, None)
+            raise
+    leak, level = fut.result()
+    _folder(folder)
+    return Levels(c, dict(leak), dict(level))
+
+
+def _levels(c: Case, folder: Path) -> Levels:
     _folder(folder)
     sts = states(c.inputs)
     for k, st in enumerate(sts):
