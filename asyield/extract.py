@@ -211,6 +211,20 @@ def extract_capacitance(gds: Path, top: str, run_dir: Path,
     return _extract(gds, top, run_dir, "cap", ports)
 
 
+def wire_capacitance(gds: Path, top: str, run_dir: Path, ports: Sequence[str]) -> float:
+    """Total capacitance (F) of a layout without devices (a drawn wire, for a bench's interconnect),
+    from a capacitance-only Magic run in `run_dir`: every C card of its netlist summed."""
+    gds = Path(gds).resolve()
+    if not gds.exists():
+        raise InputError(gds, "file", "GDS does not exist")
+    spice = _magic_netlist(gds, top, run_dir, _SCRIPTS["cap"][0], _SUFFIX["cap"], tuple(ports))
+    net = parse_netlist(spice, top)
+    if net.devices or not net.capacitors:
+        raise ToolError(f"{spice}: a wire extracts to C cards only; found {len(net.devices)} devices and "
+                        f"{len(net.capacitors)} C cards")
+    return sum(c[3] for c in net.capacitors)
+
+
 def _extract(gds: Path, top: str, run_dir: Path, kind: str, ports: Sequence[str] | None) -> ExtractResult:
     gds = Path(gds).resolve()
     if not gds.exists():
