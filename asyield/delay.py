@@ -61,7 +61,8 @@ def _ports(netlist: Path, subckt: str, cell: Cell, a: str, y: str) -> str:
     return " ".join(nets[p] for p in ports)
 
 
-def _run(netlist: Path, c: Cell, corner: Corner, vdd: float, run_dir: Path, coarse_ns: float) -> dict[str, float] | None:
+def _run(netlist: Path, c: Cell, corner: Corner, vdd: float, run_dir: Path, coarse_ns: float,
+         wire_f: float = 0.0) -> dict[str, float] | None:
     """One session; None when the coarse window was too short for an edge to cross VDD/2."""
     subckt = load_spec().cell_name(c.name)
     if subckt.lower() not in subckts(netlist):
@@ -78,7 +79,7 @@ def _run(netlist: Path, c: Cell, corner: Corner, vdd: float, run_dir: Path, coar
         lib=model_lib(corner.section), netlist=Path(netlist).resolve(), options=OPTIONS,
         t1=f"{t1:.12g}", t1e=f"{t1 + edge:.12g}", t2=f"{t2:.12g}", t2e=f"{t2 + edge:.12g}", subckt=subckt,
         tstep=f"{win / COARSE_STEPS:.4g}", tstop=f"{t2 + win:.12g}", tmax=f"{win / COARSE_STEPS:.4g}",
-        half=f"{vdd / 2:g}", v10=f"{0.1 * vdd:g}", v90=f"{0.9 * vdd:g}", **p)
+        half=f"{vdd / 2:g}", v10=f"{0.1 * vdd:g}", v90=f"{0.9 * vdd:g}", wires=_wires(wire_f), **p)
     try:
         out = run_ngspice(deck, run_dir, "fo4")
     except ToolError:
@@ -100,15 +101,26 @@ def _run(netlist: Path, c: Cell, corner: Corner, vdd: float, run_dir: Path, coar
     return vals
 
 
-def fo4_delay(netlist: Path, cell: Cell | str, corner: Corner | str, vdd: float, run_dir: Path | None = None) -> Fo4:
+def _wires(wire_f: float) -> str:
+    """A lumped wire capacitor on each driven net (b, a, y), or none: pins joined ideally."""
+    if wire_f < 0 or not wire_f < 1e-9:
+        raise InputError("fo4_delay", f"wire_f {wire_f!r}", "must be a capacitance in F, at least 0 and below 1 nF")
+    if wire_f == 0:
+        return "* no wires: pins joined ideally"
+    return "\n".join(f"CW{n} {n} 0 {wire_f:.6e}" for n in ("b", "a", "y"))
+
+
+def fo4_delay(netlist: Path, cell: Cell | str, corner: Corner | str, vdd: float, run_dir: Path | None = None,
+              wire_f: float = 0.0) -> Fo4:
     """tpLH and tpHL (ns) of the cell driving four copies of itself at one corner and supply (one
-    ngspice session: a coarse transient for the delay scale, then a fine one)."""
+    ngspice session: a coarse transient for the delay scale, then a fine one). `wire_f`: a wire
+    capacitor (F) on each driven net (asyield.chain's wire between stages); 0 joins pins ideally."""
     c = _cell(cell)
     k = corner if isinstance(corner, Corner) else load_tech().corner(corner)
     run_dir = run_dir or make_run_dir(c.name, "delay", k.full(vdd))
     coarse = COARSE_NS
     for _ in range(COARSE_TRIES):
-        v = _run(Path(netlist), c, k, vdd, run_dir, coarse)
+        v = _run(Path(netlist), c, k, vdd, run_dir, coarse, wire_f)
         if v is not None:
             break
         coarse *= COARSE_GROWTH

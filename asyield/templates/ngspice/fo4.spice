@@ -3,6 +3,7 @@
 * the driver (b -> a) drives the device under test and 3 more copies; the DUT (a -> y) drives 4
 * copies (their gates are its load). Two FO4 stages ahead of the DUT give it an FO4 input slew.
 * Delays 50 %-50 % from the DUT input (a) to its output (y); VIN rising makes a rise and y fall.
+* Wires: a lumped capacitor on each driven net (b, a, y) when a bench asks for one (asyield.chain).
 * Two transients in one session: a coarse one in a ${coarse_ns} ns window finds the delay scale d
 * (tpLH + tpHL); the fine one uses a window of ${k_window} d per edge and a max step of d / ${k_step}.
 ${lib}
@@ -25,6 +26,7 @@ XL1 ${p_l1} ${subckt}
 XL2 ${p_l2} ${subckt}
 XL3 ${p_l3} ${subckt}
 XL4 ${p_l4} ${subckt}
+${wires}
 .control
 set numdgt=12
 tran ${tstep} ${tstop} 0 ${tmax}
