@@ -89,10 +89,19 @@ def _timed(fn, cell: str):
     return list(fn(cell)), time.monotonic() - t0
 
 
+# Commands with arguments of their own (not a step over cells): name -> (module, function(argv) -> exit code).
+COMMANDS = {"chain": ("chain", "main")}
+
+
 def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] in COMMANDS:
+        import importlib
+        module, function = COMMANDS[argv[0]]
+        return getattr(importlib.import_module(f"asyield.{module}"), function)(argv[1:])
     _load_step_modules()
     ap = argparse.ArgumentParser(prog="asyield", description=__doc__)
-    ap.add_argument("step", choices=sorted(STEPS | LIBRARY_STEPS))
+    ap.add_argument("step", choices=sorted(STEPS | LIBRARY_STEPS | COMMANDS))
     ap.add_argument("cells", nargs="*", help="cells (default: every cell under cells/)")
     a = ap.parse_args(argv)
     failed = False
