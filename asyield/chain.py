@@ -486,9 +486,10 @@ def _values(out: str) -> dict[str, float]:
 
 
 def run_chain(widths: Mapping[str, int] | None = None, vdd: float = 0.5, bench: Bench = Bench(),
-              cell: str = CELL, tag: str = "") -> Chain:
+              cell: str = CELL, tag: str = "", k_window: float = K_WINDOW) -> Chain:
     """The chain at `widths` (group -> grid steps; default the committed sizing) and `vdd`: draw and
-    extract (prepare), then one ngspice session per attempt (module docstring: retries by count)."""
+    extract (prepare), then one ngspice session per attempt (module docstring: retries by count).
+    `tag` names the run folder beside the supply's; `k_window` the first fine window (K_WINDOW)."""
     from .size import sized_cell
     t0 = time.monotonic()
     c = chain_cell(cell)
@@ -502,7 +503,9 @@ def run_chain(widths: Mapping[str, int] | None = None, vdd: float = 0.5, bench: 
     name = f"{corner.full(vdd)}" + (f"_{tag}" if tag else "")
     rd = d.folder / name
     rd.mkdir(parents=True, exist_ok=True)
-    coarse, k_window, sessions = COARSE_NS, K_WINDOW, 0
+    if not k_window > 0:
+        raise InputError("chain bench", f"k_window {k_window!r}", "must be positive")
+    coarse, sessions = COARSE_NS, 0
     coarse_left, window_left = COARSE_TRIES, WINDOW_TRIES
     while True:
         sessions += 1
@@ -533,8 +536,8 @@ def run_chain(widths: Mapping[str, int] | None = None, vdd: float = 0.5, bench: 
             break
         window_left -= 1
         if not window_left:
-            raise ToolError(f"chain at {vdd:g} V did not settle after {WINDOW_TRIES} window increases: {m.why}; "
-                            f"see {rd}")
+            raise ToolError(f"chain at {vdd:g} V did not settle in {WINDOW_TRIES} session(s), the window "
+                            f"{WINDOW_GROWTH}x longer each time: {m.why}; see {rd}")
         k_window *= WINDOW_GROWTH
     return Chain(c.name, w, vdd, corner.name, bench, m.t_ns[0], m.t_ns[1], m.e_fj[0], m.e_fj[1],
                  m.e_raw_fj[0], m.e_raw_fj[1], m.p_pw[0], m.p_pw[1], m.stage_delays_ns, m.stage_leak_pw,
@@ -643,7 +646,8 @@ TOL_E_OP = 0.03
 
 
 def _close(step: str, got: float, want: float, rel: float, unit: str, route: str) -> StepResult:
-    ok = math.isfinite(got) and math.isfinite(want) and abs(got - want) <= rel * abs(want)
+    got, want = float(got), float(want)
+    ok = bool(math.isfinite(got) and math.isfinite(want) and abs(got - want) <= rel * abs(want))
     dev = (got - want) / want if want else math.inf
     return StepResult(step, ok, f"chain {got:.6g} {unit}, {route} {want:.6g} {unit}: {dev:+.3%} "
                       f"({'within' if ok else 'outside'} {rel:.0%})", {"got": got, "want": want, "rel": rel})
@@ -664,10 +668,11 @@ def check_routes(ch: Chain, fo4: Route, lib: Route) -> list[StepResult]:
         worst = max(((abs(g - w) / w, k, e, g, w) for k, (gs, ws) in enumerate(zip(ch.stage_delays_ns, fo4.stage_ns))
                      for e, (g, w) in enumerate(zip(gs, ws))))
         dev, k, e, g, w = worst
-        out.append(StepResult("stage delays", dev <= TOL_FO4,
-                              f"worst stage {k + 1}, input {('rising', 'falling')[e]}: chain {g:.6g} ns, "
-                              f"{fo4.name} {w:.6g} ns: {dev:.3%} ({'within' if dev <= TOL_FO4 else 'outside'} "
-                              f"{TOL_FO4:.0%})"))
+        out.append(StepResult(f"stage delays (worst: stage {k + 1}, input {('rising', 'falling')[e]})",
+                              bool(dev <= TOL_FO4),
+                              f"chain {g:.6g} ns, {fo4.name} {w:.6g} ns: {(g - w) / w:+.3%} "
+                              f"({'within' if dev <= TOL_FO4 else 'outside'} {TOL_FO4:.0%})",
+                              {"got": g, "want": w, "rel": TOL_FO4}))
     for e, edge in enumerate(("rising", "falling")):
         out.append(_close(f"E_dyn, input {edge}", (ch.e_rise_fj, ch.e_fall_fj)[e], lib.e_fj[e], TOL_LIB_E, "fJ", lib.name))
     for s_, state in enumerate(("low", "high")):
@@ -760,6 +765,14 @@ def write_report(cell: str = CELL, supplies: tuple[float, ...] = REPORT_SUPPLIES
              "the wires, the leakage removal, the windows and the step rule). Figures in ns, fJ, pW; E_op(alpha) = "
              "alpha E_dyn + P_leak T_chain with E_dyn the mean over both input edges and P_leak the mean over both "
              "static states.", "",
+             "The bench: two shaping stages, then 11 counted stages, each driving the next stage and 3 dummy "
+             "copies (the last stage 4 copies); every instance the cell drawn at the widths and extracted by Magic "
+             "with parasitics. Wires: the cells abutted in a row [stage][3 dummies][next stage], each stage's "
+             "output a minimum-width met1 wire from its Y pin to the next stage's A pin (length from the drawn "
+             "cell's pins), its capacitance from a capacitance-only Magic extraction of the wire alone (over "
+             "field), lumped on the output; wire resistance and contacts left out. Only the 11 stages' supplies "
+             "are counted. tt, 25 C. The committed inv_1 sizing is its floors (reports/inv_1/sizing.toml), so "
+             "the committed and minimum width sets are one run; 2x minimum is shown beside them.", "",
              f"Machine: {_machine()}. Wall time of the whole report: {took:.0f} s.", ""]
     lines += ["| widths (n/p steps) | VDD (V) | wire (um / fF) | T_chain (ns) rise / fall / mean | "
               "E_dyn (fJ) rise / fall / mean | P_leak (pW) low / high / mean | "
@@ -786,7 +799,7 @@ def write_report(cell: str = CELL, supplies: tuple[float, ...] = REPORT_SUPPLIES
         for r in checks:
             failed += not r.passed
             got, want = r.data.get("got"), r.data.get("want")
-            dev = f"{(got - want) / want:+.3%}" if got is not None else r.why.split(": ", 1)[-1]
+            dev = f"{(got - want) / want:+.3%}" if got is not None else r.why
             lines.append(f"| {ws} | {ch.vdd:.2f} | {r.step} | {'' if got is None else f'{got:.6g}'} | "
                          f"{'' if want is None else f'{want:.6g}'} | {dev} | {'pass' if r.passed else 'FAIL'} |")
         if lib:
