@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 PIP_PKGS := gdstk==1.0.2 numpy==2.4.6 scipy==1.17.1 pytest==9.2.0
 
 .PHONY: lib venv layout size drc extract lvs function delay mcgate mc char views lef datasheet \
-        block xor bench test clean
+        block xor bench chain chain-report test clean
 
 lib: views
 
@@ -35,6 +35,16 @@ block: venv
 
 bench: venv
 	$(PY) -m asyield bench $(CELLS)
+
+# The 11-stage FO4 chain of inv_1 (asyield.chain): `make chain VDD=0.45 WIDTHS=n=42,p=42` prints its
+# figures (WIDTHS default: the committed sizing); `make chain-report` writes reports/supply/chain_check.md.
+VDD ?= 0.50
+WIDTHS ?=
+chain: venv
+	$(PY) -m asyield chain --vdd $(VDD) $(if $(WIDTHS),--widths $(WIDTHS))
+
+chain-report: venv
+	$(PY) -m asyield chain --report
 
 test: venv
 	$(PY) -m pytest -q --durations=40 tests

@@ -34,8 +34,8 @@ Figures (units: ns, fJ, pW; pW x ns = 1e-6 fJ):
 Windows and steps. Coarse window COARSE_NS per edge, max step window / COARSE_STEPS; if an edge
 does not reach the chain's end it is re-run COARSE_GROWTH times longer (at most COARSE_TRIES
 sessions). Fine window per edge K_WINDOW x the longer coarse chain delay; max step the mean stage
-delay / K_STEP. A fine run is accepted only if settled: every stage output within SETTLE_V x VDD of
-its rail at each window's end, and the last fifth of each window drawing no more than its static
+delay / K_STEP. A fine run is accepted only if settled: every node within SETTLE_V x VDD of its
+operating-point level at each window's end, and the last fifth of each window drawing no more than its static
 current's energy, within SETTLE_E of the edge's E_dyn (the window cuts off no energy that counts);
 otherwise it is re-run with a window WINDOW_GROWTH times longer (at most
 WINDOW_TRIES sessions). Limits by count, never by seconds.
@@ -84,8 +84,9 @@ COARSE_STEPS = 2000             # coarse max step = window / this (only the dela
 K_WINDOW = 3.0                  # fine window per edge = K_WINDOW x the longer coarse chain delay ...
 WINDOW_GROWTH = 4               # ... 4x longer if the run did not settle ...
 WINDOW_TRIES = 3                # ... at most this many sessions
-K_STEP = 100                    # fine max step = mean stage delay / K_STEP (1 % of a stage delay)
-SETTLE_V = 0.002                # every stage output within 0.2 % of VDD of its rail at a window's end
+K_STEP = 100                    # fine max step = mean stage delay / K_STEP (1 % of a stage delay; measured at
+                                # 0.50 V, 42/42: K_STEP 200 moved T_chain by 0.0005 % and E_dyn by 0.0001 %)
+SETTLE_V = 0.002                # every node within 0.2 % of VDD of its operating-point level at a window's end
 SETTLE_E = 1e-3                 # the last fifth of a window draws at most 0.1 % of the edge's E_dyn beyond leakage
 WIRE_LAYER = "met1"
 WIRE_RULE = "m1.1"              # met1 minimum width: the wire between stages
@@ -370,10 +371,18 @@ def chain_deck(d: Drawn, vdd: float, corner: Corner, bench: Bench, coarse_ns: fl
         first=nodes[0], last=nodes[-1], half=f"{vdd / 2:.9g}",
         last_r="fall" if n % 2 else "rise", last_f="rise" if n % 2 else "fall",
         wave=wave, vectors=vectors,
-        let_high="\n".join(f"let ihigh{k} = vs{k}#branch" for k in range(1, n + 1)),
-        print_high=" ".join(f"ihigh{k}" for k in range(1, n + 1)),
-        let_low="\n".join(f"let ilow{k} = vs{k}#branch" for k in range(1, n + 1)),
-        print_low=" ".join(f"ilow{k}" for k in range(1, n + 1)))
+        let_high=_op_lets("high", nodes, n), print_high=_op_names("high", n),
+        let_low=_op_lets("low", nodes, n), print_low=_op_names("low", n))
+
+
+def _op_lets(state: str, nodes: list[str], n: int) -> str:
+    """ngspice `let`s that keep an operating point's stage currents and node levels by name."""
+    return "\n".join([f"let i{state}{k} = vs{k}#branch" for k in range(1, n + 1)]
+                     + [f"let v{state}{k} = v({x})" for k, x in enumerate(nodes)])
+
+
+def _op_names(state: str, n: int) -> str:
+    return " ".join([f"i{state}{k}" for k in range(1, n + 1)] + [f"v{state}{k}" for k in range(n + 1)])
 
 
 # ---------------------------------------------------------------------------------------------
@@ -430,21 +439,23 @@ class Measured:
     stage_leak_pw: tuple = ()
 
 
-def measure(w: Waves, vdd: float, t1: float, window: float, i_low: np.ndarray, i_high: np.ndarray) -> Measured:
+def measure(w: Waves, vdd: float, t1: float, window: float, i_low: np.ndarray, i_high: np.ndarray,
+            v_low: np.ndarray, v_high: np.ndarray) -> Measured:
     """The figures from one fine run: edges at t1 (rising) and t1 + window (falling); i_low and
-    i_high: each counted stage's supply current (A, drawn) at the operating point of each state."""
+    i_high: each counted stage's supply current (A, drawn) at the operating point of each state;
+    v_low and v_high: each node's level (n0..nN) there."""
     stages = w.i.shape[0]
     t2, t3 = t1 + window, t1 + 2 * window
     half = vdd / 2
-    # settled (1): every stage output at its rail at each window's end (node k is high after the
-    # rising edge when k is even: n0 is the chain input)
-    for end, high0 in ((t2, True), (t3, False)):
+    # settled (1): every node at its operating-point level of the state at each window's end (the
+    # level, not the rail: a sub-threshold output stops short of its rail by the leakage divider,
+    # 1.2 mV at 0.25 V measured)
+    for end, want_v in ((t2, v_high), (t3, v_low)):
         for k in range(stages + 1):
-            want = vdd if (high0 == (k % 2 == 0)) else 0.0
-            got = float(np.interp(end, w.t, w.v[k]))
+            want, got = float(want_v[k]), float(np.interp(end, w.t, w.v[k]))
             if abs(got - want) > SETTLE_V * vdd:
                 return Measured(False, f"node n{k} at {got:.5f} V at t = {end * 1e9:.6g} ns, not within "
-                                f"{SETTLE_V:.1%} of VDD of {want:g} V")
+                                f"{SETTLE_V:.1%} of VDD of its operating-point level {want:.5f} V")
     cross = {}
     for e, (a, rising0) in enumerate(((t1, True), (t2, False))):
         for k in range(stages + 1):
@@ -476,6 +487,21 @@ def measure(w: Waves, vdd: float, t1: float, window: float, i_low: np.ndarray, i
     p = (float(np.sum(i_low)) * vdd * 1e12, float(np.sum(i_high)) * vdd * 1e12)
     leak_stages = tuple((float(lo) * vdd * 1e12, float(hi) * vdd * 1e12) for lo, hi in zip(i_low, i_high))
     return Measured(True, "settled", t_edge, tuple(e_dyn), tuple(e_raw), p, delays, leak_stages)
+
+
+LEVEL_FRACTION = 0.10            # a static node further than this x VDD from its logic rail: the chain fails
+
+
+def check_levels(v_low: np.ndarray, v_high: np.ndarray, vdd: float, where: Path) -> None:
+    """ToolError unless every node of both operating points is within LEVEL_FRACTION x VDD of its
+    logic level (node k is low with the chain input low when k is even): a chain that does not
+    hold its levels has no delay or energy to report."""
+    for state, vs, low_even in (("low", v_low, True), ("high", v_high, False)):
+        for k, x in enumerate(vs):
+            want = 0.0 if (k % 2 == 0) == low_even else vdd
+            if abs(x - want) > LEVEL_FRACTION * vdd:
+                raise ToolError(f"the chain does not hold its levels at {vdd:g} V: with its input {state}, node n{k} "
+                                f"is at {x:.4f} V, not within {LEVEL_FRACTION:.0%} of VDD of {want:g} V; see {where}")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -529,9 +555,12 @@ def run_chain(widths: Mapping[str, int] | None = None, vdd: float = 0.5, bench: 
         try:
             i_low = -np.array([v[f"ilow{k}"] for k in range(1, bench.stages + 1)])
             i_high = -np.array([v[f"ihigh{k}"] for k in range(1, bench.stages + 1)])
+            v_low = np.array([v[f"vlow{k}"] for k in range(bench.stages + 1)])
+            v_high = np.array([v[f"vhigh{k}"] for k in range(bench.stages + 1)])
         except KeyError as e:
-            raise ToolError(f"ngspice printed no operating-point current {e}; see {rd / 'chain.out'}") from None
-        m = measure(read_waves(wave, bench.stages), vdd, EDGE_NS * 1e-9, window, i_low, i_high)
+            raise ToolError(f"ngspice printed no operating-point value {e}; see {rd / 'chain.out'}") from None
+        check_levels(v_low, v_high, vdd, rd)
+        m = measure(read_waves(wave, bench.stages), vdd, EDGE_NS * 1e-9, window, i_low, i_high, v_low, v_high)
         if m.settled:
             break
         window_left -= 1

@@ -197,9 +197,15 @@ def _synthetic(stages=3, vdd=0.5, t1=1e-9, window=200e-9, q=(1e-15, 2e-15, 3e-15
     return ch.Waves(t, v, i), i_low, i_high
 
 
+def _measure(w, lo, hi, vdd=0.5):
+    """measure() with the synthetic nodes' ideal levels as the operating points."""
+    v_low = np.array([0.0 if k % 2 == 0 else vdd for k in range(w.v.shape[0])])
+    return ch.measure(w, vdd, 1e-9, 200e-9, lo, hi, v_low, vdd - v_low)
+
+
 def test_measure_recovers_known_figures():
     w, lo, hi = _synthetic()
-    m = ch.measure(w, 0.5, 1e-9, 200e-9, lo, hi)
+    m = _measure(w, lo, hi)
     assert m.settled, m.why
     assert m.t_ns == pytest.approx((30.0, 30.0), rel=1e-6)
     for k in range(3):
@@ -212,18 +218,35 @@ def test_measure_recovers_known_figures():
 
 def test_measure_refuses_an_unsettled_output():
     w, lo, hi = _synthetic(short_by=0.002)         # 0.4 % of VDD off the rail at the windows' ends
-    m = ch.measure(w, 0.5, 1e-9, 200e-9, lo, hi)
+    m = _measure(w, lo, hi)
     assert not m.settled and "n3" in m.why
 
 
 def test_measure_refuses_energy_drawn_at_the_windows_end():
     # 40 ns x I x 0.5 V x 3 stages beyond leakage, against E_dyn 3 fJ (and the tail itself in it)
     w, lo, hi = _synthetic(tail=4e-11)              # 2.4 aJ: 0.08 % of E_dyn, within SETTLE_E (0.1 %)
-    m = ch.measure(w, 0.5, 1e-9, 200e-9, lo, hi)
+    m = _measure(w, lo, hi)
     assert m.settled, m.why
     w, lo, hi = _synthetic(tail=6e-11)              # 3.6 aJ: 0.12 %
-    m = ch.measure(w, 0.5, 1e-9, 200e-9, lo, hi)
+    m = _measure(w, lo, hi)
     assert not m.settled and "last fifth" in m.why
+
+
+@pytest.mark.parametrize("off,fails", [(0.099, False), (0.101, True)])
+def test_a_chain_that_does_not_hold_its_levels_is_refused(tmp_path, off, fails):
+    """Operating-point levels more than 10 % of VDD from the logic level (node k low with the input
+    low when k is even) mean the chain does not work at that supply: refused, naming the node."""
+    vdd = 0.3
+    v_low = np.array([0.0 if k % 2 == 0 else vdd for k in range(12)])
+    v_bad = v_low.copy()
+    v_bad[5] = vdd * (1 - off)                      # n5 is high with the input low
+    if fails:
+        with pytest.raises(ToolError, match="node n5"):
+            ch.check_levels(v_bad, vdd - v_low, vdd, tmp_path)
+        with pytest.raises(ToolError, match="input high, node n5"):
+            ch.check_levels(v_low, vdd - v_bad, vdd, tmp_path)
+    else:
+        ch.check_levels(v_bad, vdd - v_bad, vdd, tmp_path)
 
 
 def test_a_window_too_short_is_retried_longer_by_count(runs, monkeypatch):

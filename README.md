@@ -27,6 +27,7 @@ Icarus Verilog on `PATH`:
 | routed block (Yosys, OpenROAD, OpenSTA; Magic/KLayout DRC, netgen LVS) | `block` | `make block` |
 | kit XOR | `xor` | `make xor` |
 | step times | `bench` | `make bench` |
+| the 11-stage FO4 chain of inv_1 at any supply and widths: T_chain, E_dyn, P_leak, E_op(alpha) (issue 6; checked against the FO4 bench and the Liberty) | `chain` | `make chain`, `make chain-report` |
 
 Everything generated goes under `build/` (never committed). `UNMET.md` lists the figures not yet met.
 
