@@ -57,7 +57,7 @@ import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict, dataclass, field, replace
+from dataclasses import dataclass
 from pathlib import Path
 from typing import Mapping
 
@@ -261,7 +261,8 @@ def prepare(cell: Cell, widths: Mapping[str, int], tech: Tech | None = None) -> 
         except LayoutError as e:
             raise InputError(cell.path, f"widths {widths_tag(w)}", f"not drawable: {e}") from None
         pins = _pin_x(lay.gds, top)
-        length = round(DUMMIES + 1, 6) * lay.width - pins["Y"] + pins["A"]
+        # the FO4 row [stage][DUMMIES dummies][next stage]: Y of the stage to A of the next
+        length = (DUMMIES + 1) * lay.width - pins["Y"] + pins["A"]
         key = f"{PREPARE_VERSION} {gds_digest(lay.gds)} {length:.4f}\n"
         stamp, spice, wire_file = folder / "prepare.key", folder / "extract" / f"{top}.pex.spice", folder / "wire_f"
         if not (stamp.exists() and stamp.read_text() == key and spice.exists() and wire_file.exists()):
@@ -291,8 +292,9 @@ def _draw_wire(gds: Path, length_um: float, tech: Tech) -> Path:
     length = round(length_um / grid) * grid
     lib = gdstk.Library(name="chain_wire", unit=1e-6, precision=1e-9)
     c = lib.new_cell("wire")
-    c.add(gdstk.rectangle((0, 0), (length, w), *_layer(tech, f"{WIRE_LAYER}.drawing")))
-    c.add(gdstk.rectangle((0, 0), (w, w), *_layer(tech, f"{WIRE_LAYER}.pin")))
+    for layer, (x1, y1) in ((f"{WIRE_LAYER}.drawing", (length, w)), (f"{WIRE_LAYER}.pin", (w, w))):
+        ly, dt = tech.layer(layer)
+        c.add(gdstk.rectangle((0, 0), (x1, y1), layer=ly, datatype=dt))
     ly, dt = tech.layer(f"{WIRE_LAYER}.label")
     c.add(gdstk.Label("W", (w / 2, w / 2), layer=ly, texttype=dt))
     gds.parent.mkdir(parents=True, exist_ok=True)
@@ -300,11 +302,6 @@ def _draw_wire(gds: Path, length_um: float, tech: Tech) -> Path:
     lib.write_gds(str(tmp))
     tmp.replace(gds)
     return gds
-
-
-def _layer(tech: Tech, name: str) -> tuple:
-    ly, dt = tech.layer(name)
-    return (ly, dt)
 
 
 # ---------------------------------------------------------------------------------------------

@@ -265,6 +265,19 @@ def test_a_window_too_short_is_retried_longer_by_count(runs, monkeypatch):
         ch.run_chain(WIDTHS, VDD, tag="retry_fail", k_window=0.5)
 
 
+def test_the_wire_capacitance_is_magics_and_grows_with_length(tmp_path):
+    """The wire between stages: Magic's capacitance-only extraction of a drawn met1 wire, twice as
+    long giving about twice the capacitance (the ends' fringe aside: within 5 %)."""
+    from asyield.extract import wire_capacitance
+    from asyield.tech import load_tech
+    t = load_tech()
+    c = [wire_capacitance(ch._draw_wire(tmp_path / f"w{n}" / "wire.gds", n * 4.6, t), "wire", tmp_path / f"w{n}",
+                          ("W",)) for n in (1, 2)]
+    print(f"\nmet1 4.6 um: {c[0] * 1e15:.4f} fF, 9.2 um: {c[1] * 1e15:.4f} fF")
+    assert 0.05e-15 < c[0] < 1e-15
+    assert c[1] == pytest.approx(2 * c[0], rel=0.05)
+
+
 # ---------------------------------------------------------------------------------------------
 # Bad input
 
