@@ -5,9 +5,9 @@ The bench. Two shaping stages, then 11 counted stages; every stage (shaping ones
 next stage and 3 dummy copies, and the last counted stage drives 4 copies, so every stage sees
 the same FO4 load and every counted stage an FO4 input edge. Every instance is the cell drawn at
 the widths under test (asyield.layout) and extracted by Magic with parasitics (asyield.extract).
-One ngspice session (asyield.simulate.run_checked) at tt, 25 C: a coarse transient for the chain's
-delay scale, then a fine one of two windows (chain input rising, then falling) whose waveforms
-are measured here.
+One ngspice session (asyield.simulate.run_checked) at tt, 25 C: the operating points of both
+static states, a coarse transient for the chain's delay scale, then a fine one of two windows
+(chain input rising, then falling) whose waveforms are measured here.
 
 Wires. The cells are abutted in a row [stage k][3 dummies][stage k+1]: each stage's output is a
 met1 wire of minimum width (m1.1) from its Y pin to the A pin of the next stage, passing the
@@ -35,16 +35,17 @@ Windows and steps. Coarse window COARSE_NS per edge, max step window / COARSE_ST
 does not reach the chain's end it is re-run COARSE_GROWTH times longer (at most COARSE_TRIES
 sessions). Fine window per edge K_WINDOW x the longer coarse chain delay; max step the mean stage
 delay / K_STEP. A fine run is accepted only if settled: every node within SETTLE_V x VDD of its
-operating-point level at each window's end, and the last fifth of each window drawing no more than its static
-current's energy, within SETTLE_E of the edge's E_dyn (the window cuts off no energy that counts);
-otherwise it is re-run with a window WINDOW_GROWTH times longer (at most
-WINDOW_TRIES sessions). Limits by count, never by seconds.
+operating-point level at each window's end, and the last fifth of each window drawing no more
+than its static current's energy, within SETTLE_E of the edge's E_dyn (the window cuts off no
+energy that counts); otherwise it is re-run with a window WINDOW_GROWTH times longer (at most
+WINDOW_TRIES sessions). Limits by count, never by seconds. A chain whose operating points are
+more than LEVEL_FRACTION x VDD off its logic levels is refused (it does not work at that supply).
 
-Second routes (check_routes; tests/test_90_chain.py): T_chain, E_dyn, P_leak and E_op against the
-committed Liberty of the cell at the same supply (liberty_route: NLDM delays and slews carried
-through the chain as static timing does, internal power + 1/2 C_L VDD^2 per stage, leakage per
-input state), and T_chain of a wire-free chain against the stages' sum of asyield.delay's FO4
-delays (fo4_route).
+Second routes (check_routes, with the tolerances and why above them; tests/test_90_chain.py):
+T_chain per edge and every stage's delay against asyield.delay's FO4 bench on the same extracted
+cell with the same wire (fo4_route: the stages' sum of tpHL and tpLH); E_dyn per edge, P_leak per
+state and E_op against the committed Liberty of the cell at the same supply (liberty_route:
+internal power + 1/2 C_L VDD^2 per stage at its NLDM slew and load, leakage per input state).
 """
 from __future__ import annotations
 
@@ -536,27 +537,29 @@ def run_chain(widths: Mapping[str, int] | None = None, vdd: float = 0.5, bench: 
         wave.unlink(missing_ok=True)
         deck = chain_deck(d, vdd, corner, bench, coarse, k_window, wave.name)
         try:
-            out = run_checked(deck, rd, "chain")
-        except ToolError:
-            log = (rd / "chain.out").read_text()
-            if "coarse_r" in _values(log) and "coarse_f" in _values(log):
-                raise
-            coarse_left -= 1                       # an edge did not reach the chain's end: longer coarse window
-            if not coarse_left:
-                raise ToolError(f"chain at {vdd:g} V: no edge reached stage {bench.stages}'s output within "
-                                f"{coarse:g} ns after {COARSE_TRIES} sessions; see {rd / 'chain.out'}") from None
-            coarse *= COARSE_GROWTH
-            continue
+            out, failed = run_checked(deck, rd, "chain"), None
+        except ToolError as e:
+            out, failed = (rd / "chain.out").read_text(), e
         v = _values(out)
-        window = v["fine_t2"] - EDGE_NS * 1e-9
         try:
             i_low = -np.array([v[f"ilow{k}"] for k in range(1, bench.stages + 1)])
             i_high = -np.array([v[f"ihigh{k}"] for k in range(1, bench.stages + 1)])
             v_low = np.array([v[f"vlow{k}"] for k in range(bench.stages + 1)])
             v_high = np.array([v[f"vhigh{k}"] for k in range(bench.stages + 1)])
         except KeyError as e:
-            raise ToolError(f"ngspice printed no operating-point value {e}; see {rd / 'chain.out'}") from None
+            raise ToolError(f"ngspice printed no operating-point value {e}; see {rd / 'chain.out'}") from failed
+        # a chain that does not hold its levels is refused before any window is grown for it
         check_levels(v_low, v_high, vdd, rd)
+        if failed is not None:
+            if "coarse_r" in v and "coarse_f" in v:
+                raise failed
+            coarse_left -= 1                       # an edge did not reach the chain's end: longer coarse window
+            if not coarse_left:
+                raise ToolError(f"chain at {vdd:g} V: no edge reached stage {bench.stages}'s output within "
+                                f"{coarse:g} ns after {COARSE_TRIES} sessions; see {rd / 'chain.out'}") from None
+            coarse *= COARSE_GROWTH
+            continue
+        window = v["fine_t2"] - EDGE_NS * 1e-9
         m = measure(read_waves(wave, bench.stages), vdd, EDGE_NS * 1e-9, window, i_low, i_high, v_low, v_high)
         if m.settled:
             break
