@@ -4,16 +4,16 @@ Measured by `python -m asyield chain --report` (asyield/chain.py; its docstring 
 
 The bench: two shaping stages, then 11 counted stages, each driving the next stage and 3 dummy copies (the last stage 4 copies); every instance the cell drawn at the widths and extracted by Magic with parasitics. Wires: the cells abutted in a row [stage][3 dummies][next stage], each stage's output a minimum-width met1 wire from its Y pin to the next stage's A pin (length from the drawn cell's pins), its capacitance from a capacitance-only Magic extraction of the wire alone (over field), lumped on the output; wire resistance and contacts left out. Only the 11 stages' supplies are counted. tt, 25 C. The committed inv_1 sizing is its floors (reports/inv_1/sizing.toml), so the committed and minimum width sets are one run; 2x minimum is shown beside them.
 
-Machine: vm (AMD EPYC, 8 cores), this run on 2 core(s) 6,7, 2 chain(s) at a time. Wall time of the whole report: 118 s.
+Machine: vm (AMD EPYC, 8 cores), this run on 2 core(s) 6,7, 2 chain(s) at a time. Wall time of the whole report: 98 s.
 
 | widths (n/p steps) | VDD (V) | wire (um / fF) | T_chain (ns) rise / fall / mean | E_dyn (fJ) rise / fall / mean | P_leak (pW) low / high / mean | E_op(0.1) (fJ) | E_op(0.5) (fJ) | E_op(1) (fJ) | run (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| committed = minimum 42/42 | 0.40 | 4.60 / 0.4012 | 6507.0 / 6471.1 / 6489.0 | 4.4908 / 5.3988 / 4.9448 | 5.5690 / 6.5045 / 6.0367 | 0.5337 | 2.5116 | 4.9840 | 13 |
-| committed = minimum 42/42 | 0.50 | 4.60 / 0.4012 | 1343.4 / 1329.3 / 1336.4 | 7.1375 / 8.5796 / 7.8585 | 7.8698 / 9.1926 / 8.5312 | 0.7973 | 3.9407 | 7.8699 | 14 |
-| committed = minimum 42/42 | 0.60 | 4.60 / 0.4012 | 325.7 / 321.9 / 323.8 | 10.4921 / 12.6128 / 11.5524 | 10.6338 / 12.4227 / 11.5282 | 1.1590 | 5.7800 | 11.5562 | 10 |
-| 2x minimum 84/84 | 0.40 | 5.98 / 0.5182 | 5873.0 / 5843.8 / 5858.4 | 8.0871 / 9.7700 / 8.9286 | 11.1353 / 13.0063 / 12.0708 | 0.9636 | 4.5350 | 8.9993 | 50 |
-| 2x minimum 84/84 | 0.50 | 5.98 / 0.5182 | 1216.7 / 1202.5 / 1209.6 | 12.8858 / 15.5609 / 14.2234 | 15.7367 / 18.3824 / 17.0596 | 1.4430 | 7.1323 | 14.2440 | 37 |
-| 2x minimum 84/84 | 0.60 | 5.98 / 0.5182 | 296.3 / 292.2 / 294.2 | 18.9949 / 22.9340 / 20.9645 | 21.2646 / 24.8426 / 23.0536 | 2.1032 | 10.4890 | 20.9712 | 34 |
+| committed = minimum 42/42 | 0.40 | 4.60 / 0.4012 | 6507.0 / 6471.1 / 6489.0 | 4.4908 / 5.3988 / 4.9448 | 5.5690 / 6.5045 / 6.0367 | 0.5337 | 2.5116 | 4.9840 | 14 |
+| committed = minimum 42/42 | 0.50 | 4.60 / 0.4012 | 1343.4 / 1329.3 / 1336.4 | 7.1375 / 8.5796 / 7.8585 | 7.8698 / 9.1926 / 8.5312 | 0.7973 | 3.9407 | 7.8699 | 13 |
+| committed = minimum 42/42 | 0.60 | 4.60 / 0.4012 | 325.7 / 321.9 / 323.8 | 10.4921 / 12.6128 / 11.5524 | 10.6338 / 12.4227 / 11.5282 | 1.1590 | 5.7800 | 11.5562 | 12 |
+| 2x minimum 84/84 | 0.40 | 5.98 / 0.5182 | 5873.0 / 5843.8 / 5858.4 | 8.0871 / 9.7700 / 8.9286 | 11.1353 / 13.0063 / 12.0708 | 0.9636 | 4.5350 | 8.9993 | 31 |
+| 2x minimum 84/84 | 0.50 | 5.98 / 0.5182 | 1216.7 / 1202.5 / 1209.6 | 12.8858 / 15.5609 / 14.2234 | 15.7367 / 18.3824 / 17.0596 | 1.4430 | 7.1323 | 14.2440 | 36 |
+| 2x minimum 84/84 | 0.60 | 5.98 / 0.5182 | 296.3 / 292.2 / 294.2 | 18.9949 / 22.9340 / 20.9645 | 21.2646 / 24.8426 / 23.0536 | 2.1032 | 10.4890 | 20.9712 | 35 |
 
 ## Second routes
 
