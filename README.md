@@ -67,3 +67,13 @@ Everything generated goes under `build/` (never committed). `UNMET.md` lists the
   group whose arrangement needs the poly bar above the p row; nor3_1's p stack 4.69 um) is stated in
   `asyield/layout/__init__.py` and `tests/test_20_layout.py` (LARGEST). The CDL
   (LVS reference and view) is the topology expanded by the same finger rule, never read from a layout. Worker pools size themselves from `nproc` (`ASYIELD_JOBS` caps them).
+- Models: every ngspice deck loads `asyield.simulate.fet_library()`, the kit's `sky130.lib.spice`
+  with each section's parameters as the kit has them and `models_fet.spice` cut to the four FETs the
+  decks use (ours and the kit hd cells'), made at run time in a cache folder outside the repository
+  (`ASYIELD_CACHE`, else `~/.cache/asyield`): 0.7 s to load a deck against the kit file's 5.5 s.
+  `tests/test_16_models.py` checks every section the flow uses against the kit's own file (equal
+  drain currents to 12 digits).
+- Tests: `make test` runs them serially, each heavy step inside a test spread over the cores
+  (per-cell sign-off once per cell, all cells at once; many drawings' KLayout runs on one panel).
+  `ASYIELD_CPU_LOG=<file> make test` appends each test's wall and CPU seconds to the file (a 2-core
+  machine takes about max(wall, CPU / 2) per test).
