@@ -27,12 +27,14 @@ from __future__ import annotations
 
 import argparse
 import itertools
+import math
 import os
 import re
 import sys
 import threading
 import time
 import zlib
+from collections.abc import Callable
 from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -146,11 +148,21 @@ def butterfly_snm(vin: np.ndarray, y1: np.ndarray, y2: np.ndarray, n: int = SNM_
     lobes, snm = -(the smallest gap |d| at an interior dip of the merged run), i.e. how far the
     missing lobe is from reappearing, or 0.0 if there is no such dip.
     """
+    pos, neg, bist = butterfly_lobes(vin, y1, y2, n)
+    return min(pos, neg), bist
+
+
+def butterfly_lobes(vin: np.ndarray, y1: np.ndarray, y2: np.ndarray, n: int = SNM_GRID) -> tuple[float, float, bool]:
+    """Each lobe of the butterfly on its own: (the d > 0 lobe, the d < 0 lobe, bistable), as in
+    butterfly_snm, whose SNM is the smaller of the two. A missing lobe's value is butterfly_snm's
+    negative gap (0.0 without a dip); the lobe that remains then counts its largest |d|. The
+    estimator (asyield.estimate) bounds each lobe's failure on its own: a lobe's square is a smooth
+    function of the device offsets, their minimum is not."""
     c1 = y1 - vin                     # falls with vin (the VTC falls)
     c2 = vin - y2                     # rises with vin
     lo, hi = max(c1.min(), c2.min()), min(c1.max(), c2.max())
     if not hi > lo:
-        return 0.0, False
+        return 0.0, 0.0, False
     c = np.linspace(lo, hi, n)
     o1, o2 = np.argsort(c1, kind="stable"), np.argsort(c2, kind="stable")
     x1 = np.interp(c, c1[o1], vin[o1])
@@ -165,14 +177,20 @@ def butterfly_snm(vin: np.ndarray, y1: np.ndarray, y2: np.ndarray, n: int = SNM_
     lobes_p = [np.max(d[a:b]) for a, b in inner if pos[a]]
     lobes_n = [np.max(-d[a:b]) for a, b in inner if not pos[a]]
     if lobes_p and lobes_n:
-        return float(min(max(lobes_p), max(lobes_n))), True
+        return float(max(lobes_p)), float(max(lobes_n)), True
     # one lobe only: the merged run is the longest; its interior dip in |d| is the missing lobe's gap
     a, b = max(runs, key=lambda r: r[1] - r[0])
     ad = np.abs(d[a:b])
-    if ad.size < 3:
-        return 0.0, False
-    dips = np.flatnonzero((ad[1:-1] <= ad[:-2]) & (ad[1:-1] <= ad[2:])) + 1
-    return (float(-ad[dips].min()) if dips.size else 0.0), False
+    present = float(max(lobes_p or lobes_n or [ad.max()]))
+    missing = 0.0
+    if ad.size >= 3:
+        dips = np.flatnonzero((ad[1:-1] <= ad[:-2]) & (ad[1:-1] <= ad[2:])) + 1
+        missing = float(-ad[dips].min()) if dips.size else 0.0
+    present = max(present, 0.0)
+    # which lobe is missing: the sign with no inner run; with no inner run at all (one crossing), the
+    # lobe of the merged run's sign is the one left (the missing one closed between its crossings)
+    d_pos_left = bool(lobes_p) if (lobes_p or lobes_n) else bool(pos[a])
+    return (present, missing, False) if d_pos_left else (missing, present, False)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -327,6 +345,7 @@ class McResult:
     reference: str = ""      # the binding side's reference cell
     references: tuple[str, ...] = ()          # (high, low) reference names
     snm_sides: dict = field(default_factory=dict)    # side -> SNM per sample against that reference
+    lobes: dict = field(default_factory=dict)        # "<side><+|->" -> that lobe per sample (SNM = their min)
     netlist: str = ""
     sigma_vth: dict = field(default_factory=dict)    # device path -> sigma of its delvto offset (V)
     base_delvto: dict = field(default_factory=dict)  # device path -> delvto at the corner (V)
@@ -375,22 +394,76 @@ class McResult:
 
 
 def yield_gate(result: McResult, spec: Spec | None = None) -> StepResult:
-    """Pass iff SNM mean/sd >= spec.snm_sigma AND fails/samples <= spec.max_fail_fraction."""
+    """The gate of one (corner, condition), by spec.estimator: "point" passes iff SNM mean/sd >=
+    spec.snm_sigma AND fails/samples <= spec.max_fail_fraction; "bound" passes iff the upper bound
+    on P(fail) at spec.bound.confidence is within spec.yield_target (asyield.estimate) AND, where
+    that bound is the normal one, fails/samples <= spec.max_fail_fraction (the count bound counts
+    the failures itself)."""
     spec = spec or load_spec()
     est, frac = result.estimator, result.fails / result.samples
-    ok_est, ok_cnt = est >= spec.snm_sigma, frac <= spec.max_fail_fraction
+    ok_cnt = frac <= spec.max_fail_fraction
     allowed = int(np.floor(spec.max_fail_fraction * result.samples + 1e-9))
-    why = (f"{result.cell} at {result.corner} (kit section {result.section}, {result.temp:g} C), "
-           f"{result.vdd:.2f} V, {result.judged()}: SNM mean/sd {est:.2f} "
-           f"({'>=' if ok_est else '<'} {spec.snm_sigma:g}; mean {result.mean * 1e3:.1f} mV, "
-           f"sd {result.sd * 1e3:.1f} mV); {result.fails}/{result.samples} samples fail "
-           f"({'within' if ok_cnt else 'over'} the limit of {allowed}, "
-           f"{spec.max_fail_fraction * 100:g} % of samples)")
-    return StepResult(STEP, ok_est and ok_cnt, why,
-                      {"corner": result.corner, "condition": result.condition, "side": result.side,
-                       "reference": result.reference, "vdd": result.vdd, "samples": result.samples,
-                       "seed": result.seed, "mean_v": result.mean, "sd_v": result.sd,
-                       "estimator": est, "fails": result.fails})
+    where = (f"{result.cell} at {result.corner} (kit section {result.section}, {result.temp:g} C), "
+             f"{result.vdd:.2f} V, {result.judged()}")
+    data = {"corner": result.corner, "condition": result.condition, "side": result.side,
+            "reference": result.reference, "vdd": result.vdd, "samples": result.samples,
+            "seed": result.seed, "mean_v": result.mean, "sd_v": result.sd,
+            "estimator": est, "fails": result.fails, "method": spec.estimator}
+    count = (f"{result.fails}/{result.samples} samples fail ({'within' if ok_cnt else 'over'} the limit of "
+             f"{allowed}, {spec.max_fail_fraction * 100:g} % of samples)")
+    if spec.estimator == "bound":
+        return _bound_gate(result, spec, where, count, ok_cnt, data)
+    ok_est = est >= spec.snm_sigma
+    why = (f"{where}: SNM mean/sd {est:.2f} ({'>=' if ok_est else '<'} {spec.snm_sigma:g}; mean "
+           f"{result.mean * 1e3:.1f} mV, sd {result.sd * 1e3:.1f} mV); {count}")
+    return StepResult(STEP, ok_est and ok_cnt, why, data)
+
+
+def _bound_gate(result: McResult, spec: Spec, where: str, count: str, ok_cnt: bool, data: dict) -> StepResult:
+    from .estimate import estimate
+    # the lobes where the run kept them; a result without them (synthetic) is one lobe, its SNM
+    e = estimate(result.lobes or {"snm": result.snm}, (result.snm <= 0) | ~result.bistable, spec.yield_target,
+                 spec.bound)
+    raw = e.method == "normal bound"          # the count bound judges the failures itself
+    passed = e.passed and (ok_cnt or not raw)
+    why = (f"{where}: {e.why}; SNM mean {result.mean * 1e3:.1f} mV, sd {result.sd * 1e3:.1f} mV, mean/sd "
+           f"{result.estimator:.2f}; " + (count if raw else f"{result.fails}/{result.samples} samples fail"))
+    return StepResult(STEP, passed, why, {
+        **data, "method": e.method, "p_upper": e.p_upper, "target": e.target, "confidence": spec.bound.confidence,
+        "needs_samples": e.needs_samples, "tail_passed": e.tail is None or e.tail.passed,
+        "tail_shift": e.tail.shift if e.tail else math.nan, "tail_limit": e.tail.limit if e.tail else math.nan,
+        "tail_points": e.tail.points if e.tail else 0,
+        "lobes": {k: b.p_upper for k, b in e.bounds.items()}})
+
+
+def _gate_rank(g: StepResult) -> tuple:
+    """Order of the gates of one cell, the binding one first: failing before passing, then by
+    method (no bound at all, then the highest bound; the point estimate: most failures, lowest
+    mean/sd)."""
+    d = g.data
+    if d.get("method", "point") == "point":
+        return (g.passed, -d["fails"] / d["samples"], d["estimator"])
+    p = d["p_upper"]
+    return (g.passed, 0 if d["needs_samples"] else 1, -p if p == p else 0.0)
+
+
+def judge(results: list[McResult], spec: Spec | None = None,
+          rerun: Callable[[str], list[McResult]] | None = None) -> tuple[StepResult, list[McResult]]:
+    """The gate of a cell over every (corner, condition) result. "point": the gate of the worst
+    result (worst()). "bound": every result's own gate; where a tail check failed and the run has
+    fewer than spec.bound.fallback_samples, rerun(corner) runs that corner again with that many
+    (all its conditions, the same stream: the first samples are the same draws) and the rerun's
+    results replace the corner's. The binding gate and the results it was taken over."""
+    spec = spec or load_spec()
+    if spec.estimator != "bound":
+        return yield_gate(worst(results), spec), results
+    gates = [yield_gate(r, spec) for r in results]
+    again = sorted({r.corner for r, g in zip(results, gates) if g.data["needs_samples"]})
+    if again and rerun is not None:
+        more = {c: rerun(c) for c in again}
+        results = [r for r in results if r.corner not in more] + [r for c in again for r in more[c]]
+        gates = [yield_gate(r, spec) for r in results]
+    return min(gates, key=_gate_rank), results
 
 
 def worst(results: list[McResult]) -> McResult:
@@ -623,10 +696,17 @@ def ref_parties(refs: tuple[Reference, ...], corner: Corner, samples: int, seed:
                           mismatch_scale * r.mismatch_scale, r.delvto_shift) for r in refs}
 
 
-def _snm(vin: np.ndarray, y1: np.ndarray, y2: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-    """Per sample: the butterfly SNM of curve 1 against mirrored curve 2, and bistability."""
-    res = [butterfly_snm(vin, a, b) for a, b in zip(y1, y2)]
-    return np.array([r[0] for r in res]), np.array([r[1] for r in res], dtype=bool)
+def _snm(vin: np.ndarray, y1: np.ndarray, y2: np.ndarray) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """Per sample: the butterfly SNM of curve 1 against mirrored curve 2, bistability, and the two
+    lobes (samples x 2: the d > 0 lobe, the d < 0 lobe; the SNM is their minimum)."""
+    res = [butterfly_lobes(vin, a, b) for a, b in zip(y1, y2)]
+    lobes = np.array([(r[0], r[1]) for r in res]).reshape(len(res), 2)
+    return lobes.min(axis=1), np.array([r[2] for r in res], dtype=bool), lobes
+
+
+def _lobes(sides: dict[str, tuple]) -> dict[str, np.ndarray]:
+    """Every lobe of every butterfly by name ("high+", "high-", ...): the SNM is their minimum."""
+    return {f"{s}{sign}": v[2][:, k] for s, v in sides.items() for k, sign in enumerate("+-")}
 
 
 def _result(name: str, corner: Corner, temp: float, vdd: float, samples: int, seed: int, cv: Curves,
@@ -716,7 +796,8 @@ def run_corner(netlist: Path, cell: Cell | str, corner: Corner, vdd: float, samp
         ref = {r.side: r.name for r in refs}
         out.append(_result(c.name, corner, temp, vdd, samples, seed, cv, me.netlist, t0, snm=snm, bistable=bist,
                            condition=cond.name, side=side, reference=ref[side],
-                           references=(ref["high"], ref["low"]), snm_sides={s: v[0] for s, v in sides.items()}))
+                           references=(ref["high"], ref["low"]), snm_sides={s: v[0] for s, v in sides.items()},
+                           lobes=_lobes(sides)))
     return out
 
 
@@ -737,10 +818,11 @@ def pair_mc(high: Reference, low: Reference, corner: Corner, vdd: float, samples
     _check_samples(samples)
     temp = corner.temp if temp is None else temp
     _, cv = reference_curves((high, low), corner, vdd, samples, seed, temp, mismatch_scale, trace)
-    snm, bist = _snm(cv.vin, cv.out["yrh"], cv.out["yrl"])
+    pair = _snm(cv.vin, cv.out["yrh"], cv.out["yrl"])
+    snm, bist = pair[0], pair[1]
     return _result(high.name, corner, temp, vdd, samples, seed, cv, high.netlist, t0, snm=snm, bistable=bist,
                    condition="tied", side="pair", reference=low.name, references=(high.name, low.name),
-                   snm_sides={"pair": snm})
+                   snm_sides={"pair": snm}, lobes=_lobes({"pair": pair}))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -892,13 +974,35 @@ def mc_gate(cell_name: str, netlist: Path | None = None, vdd: float | None = Non
     supply, against the references; gated on the worst (corner, condition)."""
     spec, tech = load_spec(), load_tech()
     netlist = netlist or cell_netlist(cell_name)
-    res = run_corners(netlist, cell_name, spec.vdd if vdd is None else vdd, tech.corners,
-                      spec.ci_samples if samples is None else samples, spec.seed, refs=refs)
-    g = yield_gate(worst(res), spec)
-    return StepResult(g.step, g.passed, f"worst of {len(tech.corners)} corners x "
+    vdd = spec.vdd if vdd is None else vdd
+    res = run_corners(netlist, cell_name, vdd, tech.corners, spec.ci_samples if samples is None else samples,
+                      spec.seed, refs=refs)
+    g, res = judge(res, spec, lambda corner: run_corners(netlist, cell_name, vdd, (tech.corner(corner),),
+                                                         spec.bound.fallback_samples, spec.seed, refs=refs))
+    return StepResult(g.step, g.passed, f"{_binding(spec)} of {len(tech.corners)} corners x "
                       f"{len(res) // len(tech.corners)} input condition(s): {g.why}",
                       {**g.data, "corners": {k: r.summary() for k, r in per_corner(res).items()},
-                       "conditions": {f"{r.corner} / {r.condition}": r.summary() for r in res}})
+                       "conditions": {f"{r.corner} / {r.condition}": r.summary() for r in res},
+                       **_bounds(res, spec)})
+
+
+def _bounds(res: list[McResult], spec: Spec) -> dict:
+    """For the bounded estimator: each (corner, condition)'s verdict, and the corners rerun with
+    fallback_samples because a tail check failed."""
+    from .estimate import pct
+    if spec.estimator != "bound":
+        return {}
+    out = {}
+    for r in res:
+        d = yield_gate(r, spec).data
+        out[f"{r.corner} / {r.condition}"] = (f"{d['method']}: P(fail) <= {pct(d['p_upper'])} from n={r.samples}"
+                                               if d["p_upper"] == d["p_upper"] else f"{d['method']}: no bound")
+    return {"bounds": out, "reruns": sorted({r.corner for r in res if r.samples >= spec.bound.fallback_samples})}
+
+
+def _binding(spec: Spec) -> str:
+    """How the gate's verdict was taken, in words."""
+    return "worst" if spec.estimator != "bound" else "every (corner, condition) gated; binding"
 
 
 _PAIR_GATE: dict[tuple, StepResult] = {}
@@ -912,13 +1016,15 @@ def library_gate(cell_name: str) -> StepResult:
     if cell_name in reference_names().values():
         spec, tech = load_spec(), load_tech()
         refs = references()
-        key = tuple(str(r.netlist) for r in refs) + (spec.vdd, spec.ci_samples, spec.seed)
+        key = tuple(str(r.netlist) for r in refs) + (spec.vdd, spec.ci_samples, spec.seed, spec.estimator, spec.bound)
         with _PAIR_LOCK:              # both references ask for the same runs: one at a time, once
             if key not in _PAIR_GATE:
                 res = pair_corners(spec.vdd, tech.corners, spec.ci_samples, spec.seed, refs)
-                g = yield_gate(worst(res), spec)
-                _PAIR_GATE[key] = StepResult(g.step, g.passed, f"worst of {len(res)} corners: {g.why}",
-                                             {**g.data, "corners": {r.corner: r.summary() for r in res}})
+                g, res = judge(res, spec, lambda corner: pair_corners(spec.vdd, (tech.corner(corner),),
+                                                                      spec.bound.fallback_samples, spec.seed, refs))
+                _PAIR_GATE[key] = StepResult(g.step, g.passed, f"{_binding(spec)} of {len(res)} corners: {g.why}",
+                                             {**g.data, "corners": {r.corner: r.summary() for r in res},
+                                              **_bounds(res, spec)})
             return _PAIR_GATE[key]
     return mc_gate(cell_name)
 
@@ -975,7 +1081,7 @@ def full_mc(cell: str, samples: int | None = None, temps: tuple[float, ...] | No
                       label=f"report_{vdd_tag(vdd)}", refs=refs)
     wall = time.monotonic() - t0
     own = [r for r in res if r.temp == tech.corner(r.corner).temp]
-    g = yield_gate(worst(own), spec)
+    g = judge(own, spec)[0]
     n = len(res) * samples
     runs = len(tech.corners) * len(all_t)
     gate = StepResult(g.step, g.passed, g.why, {**g.data, "wall_s": wall, "runs": runs,

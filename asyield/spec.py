@@ -1,6 +1,7 @@
 """The library specification (spec/library.toml): supply, yield target, delay limit, SDC, limits."""
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -14,12 +15,30 @@ from .paths import REPO
 SPEC_PATH = REPO / "spec" / "library.toml"
 
 
+ESTIMATORS = ("point", "bound")
+
+
+@dataclass(frozen=True)
+class BoundSpec:
+    """[yield.bound]: the constants of the bounded estimator (asyield.estimate)."""
+    confidence: float            # one-sided confidence of the bound on P(fail)
+    tail_fraction: float         # the lowest fraction of the SNM samples the tail check fits
+    tail_min_points: int         # fewer tail points than this: no tail check (the fallback)
+    tail_alpha: float            # the tail check's rejection rate for a normal SNM
+    tail_null_draws: int         # normal samples that set the tail check's limit
+    tail_seed: int               # their stream
+    tail_check_below: float      # lobes with mean/sd at or above this are not tail-checked
+    fallback_samples: int        # samples of a corner whose tail check failed (the count bound)
+
+
 @dataclass(frozen=True)
 class Spec:
     library: str
     vdd: float
     vdd_provisional: bool
     yield_target: float
+    estimator: str               # "point" (mean/sd >= snm_sigma) | "bound" (asyield.estimate)
+    bound: BoundSpec
     snm_sigma: float
     max_fail_fraction: float
     ci_samples: int
@@ -52,8 +71,14 @@ def load_spec(path: Path = SPEC_PATH) -> Spec:
                {"datasheet"})
     s, y, d = doc["supply"], doc["yield"], doc["delay"]
     check_keys(path, "supply", s, {"vdd", "provisional"})
-    check_keys(path, "yield", y, {"target", "snm_sigma", "max_fail_fraction", "ci_samples", "full_samples",
-                                  "seed", "sweep_temps", "reference_high", "reference_low"})
+    check_keys(path, "yield", y, {"target", "estimator", "bound", "snm_sigma", "max_fail_fraction", "ci_samples",
+                                  "full_samples", "seed", "sweep_temps", "reference_high", "reference_low"})
+    target = number(path, "yield.target", y["target"])
+    if not target < 0.5:
+        raise InputError(path, "yield.target", f"must be a failure probability below 0.5, found {target!r}")
+    if y["estimator"] not in ESTIMATORS:
+        raise InputError(path, "yield.estimator", f"must be one of {', '.join(map(repr, ESTIMATORS))}, "
+                         f"found {y['estimator']!r}")
     for k in ("reference_high", "reference_low"):
         if not isinstance(y[k], str) or not re.fullmatch(r"[a-z][a-z0-9_]*", y[k]):
             raise InputError(path, f"yield.{k}", f"must be a cell name, found {y[k]!r}")
@@ -67,7 +92,7 @@ def load_spec(path: Path = SPEC_PATH) -> Spec:
     kit_cells = _kit_cells(path, doc.get("datasheet", {"kit": {}}))
     return Spec(library=doc["library"], vdd=number(path, "supply.vdd", s["vdd"]),
                 vdd_provisional=bool(s["provisional"]),
-                yield_target=number(path, "yield.target", y["target"]),
+                yield_target=target, estimator=y["estimator"], bound=_bound(path, y["bound"], target),
                 snm_sigma=number(path, "yield.snm_sigma", y["snm_sigma"]),
                 max_fail_fraction=number(path, "yield.max_fail_fraction", y["max_fail_fraction"], positive=False),
                 ci_samples=int(y["ci_samples"]), full_samples=int(y["full_samples"]), seed=int(y["seed"]),
@@ -76,6 +101,42 @@ def load_spec(path: Path = SPEC_PATH) -> Spec:
                 delay_corner=d["corner"], fo4_max_ns=number(path, "delay.fo4_max_ns", d["fo4_max_ns"]),
                 char=doc["char"], sdc={k: float(v) for k, v in doc["sdc"].items()}, path=path,
                 kit_cells=kit_cells)
+
+
+def _integer(path: Path, entry: str, v: Any, least: int) -> int:
+    if isinstance(v, bool) or not isinstance(v, int) or v < least:
+        raise InputError(path, entry, f"must be an integer >= {least}, found {v!r}")
+    return v
+
+
+def _fraction(path: Path, entry: str, v: Any, lo: float, hi: float) -> float:
+    x = number(path, entry, v)
+    if not lo < x < hi:
+        raise InputError(path, entry, f"must lie strictly between {lo:g} and {hi:g}, found {v!r}")
+    return x
+
+
+def _bound(path: Path, b: Any, target: float) -> BoundSpec:
+    """[yield.bound], checked: fractions in range, counts integers, and enough fallback samples that
+    a corner with no failure can pass the count bound at all."""
+    keys = {"confidence", "tail_fraction", "tail_min_points", "tail_alpha", "tail_null_draws", "tail_seed",
+            "tail_check_below", "fallback_samples"}
+    check_keys(path, "yield.bound", b, keys)
+    out = BoundSpec(confidence=_fraction(path, "yield.bound.confidence", b["confidence"], 0.5, 1.0),
+                    tail_fraction=_fraction(path, "yield.bound.tail_fraction", b["tail_fraction"], 0.0, 0.5),
+                    tail_min_points=_integer(path, "yield.bound.tail_min_points", b["tail_min_points"], 3),
+                    tail_alpha=_fraction(path, "yield.bound.tail_alpha", b["tail_alpha"], 0.0, 0.5),
+                    tail_null_draws=_integer(path, "yield.bound.tail_null_draws", b["tail_null_draws"], 100),
+                    tail_seed=_integer(path, "yield.bound.tail_seed", b["tail_seed"], 0),
+                    tail_check_below=number(path, "yield.bound.tail_check_below", b["tail_check_below"]),
+                    fallback_samples=_integer(path, "yield.bound.fallback_samples", b["fallback_samples"], 2))
+    # the fewest samples whose exact bound with no failure is within the target (asyield.estimate)
+    need = math.ceil(math.log(1.0 - out.confidence) / math.log(1.0 - target))
+    if out.fallback_samples < need:
+        raise InputError(path, "yield.bound.fallback_samples", f"{out.fallback_samples} samples cannot show "
+                         f"P(fail) <= {target:g} at {out.confidence:g} confidence even with no failure "
+                         f"(at least {need} needed)")
+    return out
 
 
 def _kit_cells(path: Path, ds) -> dict[str, str]:

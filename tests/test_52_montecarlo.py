@@ -494,7 +494,11 @@ def test_gate_over_every_corner_names_the_binding_case(netlist, standins):
     assert set(r.data["corners"]) == {k.name for k in TECH.corners}
     assert r.data["samples"] == SPEC.ci_samples and r.data["condition"] == "tied" and r.data["side"] in mc.SIDES
     assert r.data["corner"] in r.data["corners"] and r.data["corner"] in r.why
-    assert r.passed is (r.data["fails"] == 0 and r.data["estimator"] >= SPEC.snm_sigma)
+    if SPEC.estimator == "bound":         # asyield.estimate; tests/test_53_estimator.py
+        assert r.passed is (r.data["p_upper"] <= SPEC.yield_target and (r.data["method"] == "count bound"
+                                                                         or r.data["fails"] == 0))
+    else:
+        assert r.passed is (r.data["fails"] == 0 and r.data["estimator"] >= SPEC.snm_sigma)
 
 
 # ------------------------------------------------------------------ determinism
@@ -526,5 +530,9 @@ def test_cell_library_gate_at_the_supply(signoff, cell):
     print("\n" + str(r) + "\n  " + "\n  ".join(r.data["corners"].values()))
     assert len(r.data["corners"]) == len(TECH.corners)
     assert r.passed, r.why
-    assert r.data["samples"] == SPEC.ci_samples and r.data["fails"] == 0
-    assert r.data["estimator"] >= SPEC.snm_sigma
+    if SPEC.estimator == "bound":         # asyield.estimate: the bound within the target at its confidence
+        assert r.data["p_upper"] <= SPEC.yield_target
+        assert r.data["samples"] in (SPEC.ci_samples, SPEC.bound.fallback_samples)
+    else:
+        assert r.data["samples"] == SPEC.ci_samples and r.data["fails"] == 0
+        assert r.data["estimator"] >= SPEC.snm_sigma
