@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 # Python packages the project imports (installed into the venv, pinned).
 PIP_PKGS := gdstk==1.0.2 numpy==2.4.6 scipy==1.17.1 pytest==9.2.0
 
-.PHONY: lib venv layout size drc extract lvs function delay mcgate mc char views lef datasheet \
+.PHONY: lib venv layout size drc extract lvs function delay mcgate mc estimator char views lef datasheet \
         block xor bench test clean
 
 lib: views
@@ -25,6 +25,11 @@ layout size drc extract lvs function delay mcgate char lef datasheet xor: venv
 # The full Monte Carlo: spec.full_samples per corner and the temperature sweep.
 mc: venv
 	$(PY) -m asyield mc $(CELLS)
+
+# The yield estimator (asyield.estimate) against 10,000-sample plain Monte Carlo of inv_1, nand2_1 and
+# nor2_1 at sf_125C and the supply, and every cell's CI gate under each estimator: reports/estimator.md.
+estimator: venv
+	$(PY) -m asyield.estimator_validation --report
 
 # Every committed view, rebuilt from committed sources (topology, rules, sizing report).
 views: venv

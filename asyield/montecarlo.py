@@ -969,10 +969,11 @@ def per_corner(results: list[McResult]) -> dict[str, McResult]:
 
 
 def mc_gate(cell_name: str, netlist: Path | None = None, vdd: float | None = None,
-            samples: int | None = None, refs: tuple[Reference, ...] | None = None) -> StepResult:
+            samples: int | None = None, refs: tuple[Reference, ...] | None = None,
+            spec: Spec | None = None) -> StepResult:
     """CI gate: spec.ci_samples at every corner of the list and every input condition at the
-    supply, against the references; gated on the worst (corner, condition)."""
-    spec, tech = load_spec(), load_tech()
+    supply, against the references; gated by judge() (spec defaults to the library's)."""
+    spec, tech = spec or load_spec(), load_tech()
     netlist = netlist or cell_netlist(cell_name)
     vdd = spec.vdd if vdd is None else vdd
     res = run_corners(netlist, cell_name, vdd, tech.corners, spec.ci_samples if samples is None else samples,
@@ -1009,12 +1010,13 @@ _PAIR_GATE: dict[tuple, StepResult] = {}
 _PAIR_LOCK = threading.Lock()
 
 
-def library_gate(cell_name: str) -> StepResult:
+def library_gate(cell_name: str, spec: Spec | None = None) -> StepResult:
     """The CI gate of any library cell at its committed size: a reference (nand3_1, nor3_1) by the
     references' rule (the pair, each against the other: one run serves both), any other cell
-    against them."""
+    against them. `spec` defaults to the library's (reports/estimator.md passes another estimator)."""
+    spec = spec or load_spec()
     if cell_name in reference_names().values():
-        spec, tech = load_spec(), load_tech()
+        tech = load_tech()
         refs = references()
         key = tuple(str(r.netlist) for r in refs) + (spec.vdd, spec.ci_samples, spec.seed, spec.estimator, spec.bound)
         with _PAIR_LOCK:              # both references ask for the same runs: one at a time, once
@@ -1026,7 +1028,7 @@ def library_gate(cell_name: str) -> StepResult:
                                              {**g.data, "corners": {r.corner: r.summary() for r in res},
                                               **_bounds(res, spec)})
             return _PAIR_GATE[key]
-    return mc_gate(cell_name)
+    return mc_gate(cell_name, spec=spec)
 
 
 def mc_report(cell: str, samples: int | None = None, temps: tuple[float, ...] | None = None,

@@ -353,3 +353,25 @@ def test_union_of_lobes_covers_what_the_minimum_fit_misses():
     r = dataclasses.replace(result(snm), lobes={"a": a, "b": b})
     g = mc.yield_gate(r, BOUND)
     assert not g.passed and g.data["p_upper"] == pytest.approx(e.p_upper) and set(g.data["lobes"]) == {"a", "b"}
+
+
+def test_validation_counts_coverage_on_disjoint_subsets():
+    """estimator_validation.compare on a synthetic plain run of 10,000 (fixed stream, two normal
+    lobes): disjoint 300-sample subsets (33) and fallback-sized ones (2); the counted rate and the
+    coverage as the report states them."""
+    from asyield import estimator_validation as V
+    rng = np.random.default_rng(15)
+    a, b = (3.2 + rng.standard_normal(10_000)) * 0.006, (3.4 + rng.standard_normal(10_000)) * 0.006
+    snm = np.minimum(a, b)
+    p = V.Plain("inv_1", "sf_125C", 0.5, 1, snm, snm > 0, {"high+": a, "low-": b}, "tied", "high", 0.0)
+    c = V.compare(p)
+    assert c.rate == np.count_nonzero(snm <= 0) / 10_000 and c.rate > 0
+    assert len(c.subsets) == 10_000 // N and len(c.chunks) == 10_000 // CFG.fallback_samples
+    assert all(e.samples == N for e in c.subsets) and all(e.method == "count bound" for e in c.chunks)
+    first = E.estimate({"high+": a[:N], "low-": b[:N]}, snm[:N] <= 0, TARGET, CFG)
+    assert c.subsets[0].p_upper == first.p_upper or (math.isnan(first.p_upper) and math.isnan(c.subsets[0].p_upper))
+    bounded = [e for e in c.subsets if e.method == "normal bound"]
+    assert sum(c.covers(e) for e in bounded) >= 0.9 * len(bounded)      # 95 % bounds, two normal lobes
+    assert c.counted_ci[0] < c.rate < c.counted_ci[1]
+    text = V.report([c], 1.0)
+    assert f"{np.count_nonzero(snm <= 0)}/10000" in text and "| inv_1 | sf_125C |" in text

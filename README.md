@@ -21,6 +21,7 @@ Icarus Verilog on `PATH`:
 | extraction with parasitics (Magic), LVS (netgen) against the topology's CDL | `extract`, `lvs` | `make extract lvs` |
 | function (ngspice vs the Verilog model in Icarus) | `function` | `make function` |
 | Monte Carlo butterfly yield, FO4 delay | `montecarlo`, `delay` | `make mc` |
+| the yield estimator (a bound at a stated confidence) and its validation | `estimate`, `estimator_validation` | `make estimator` |
 | constant-yield sizing (writes `reports/<cell>/sizing.toml`) | `size` | `make size` |
 | characterisation and views (LEF, Liberty, Verilog, CDL, datasheet) | `characterise`, `liberty`, `lef`, `verilog`, `datasheet` | `make views` |
 | the kit cell beside each of ours (name mapping `spec/library.toml [datasheet] kit`), its GDS extraction and its Monte Carlo against the kit's nand3_1/nor3_1 (`*_mm` copies, cached in `build/_kit/`) | `kitcells` | `make views`, `make datasheet` |
@@ -43,7 +44,12 @@ Everything generated goes under `build/` (never committed). `UNMET.md` lists the
   swept alone at each sensitising assignment of the others; at every corner of the list (both skews
   at -40 C and 125 C, tt, ss, ff); the worst (corner, condition) must pass SNM mean / sd >= 3.0 with no
   sample failing (`spec/library.toml`). The references are sized first so that nand3_1 against
-  nor3_1 passes the same gate (`montecarlo.pair_mc`).
+  nor3_1 passes the same gate (`montecarlo.pair_mc`). `spec/library.toml [yield] estimator` selects
+  the estimator: `"point"` (the above, the committed sizes) or `"bound"` (`asyield.estimate`: an upper
+  bound on P(fail) at 95 % confidence from each butterfly lobe's noncentral-t bound where its QQ tail
+  check passes, else 5000 samples and the exact bound on the counted failures; every (corner,
+  condition) gated). `make estimator` validates it against 10,000-sample plain Monte Carlo and
+  measures every cell's gate under both (`reports/estimator.md`).
 - Committed evidence: `reports/<cell>/sizing.toml` (the chosen widths, the binding corner, input
   condition and reference side, and each group's next smaller drawable width with why it fails),
   `reports/<cell>/mc.md` (`make mc`), `reports/bench.md` (`make bench`). `make size` sizes the
