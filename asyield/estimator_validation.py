@@ -133,7 +133,8 @@ def compare(p: Plain) -> Comparison:
         return estimate({k: v[sl] for k, v in p.lobes.items()}, failed[sl], target, cfg)
 
     subs = [slice(j * n, (j + 1) * n) for j in range(p.samples // n)]
-    big = [slice(j * cfg.fallback_samples, (j + 1) * cfg.fallback_samples) for j in range(p.samples // cfg.fallback_samples)]
+    m = cfg.fallback_samples
+    big = [slice(j * m, (j + 1) * m) for j in range(p.samples // m)]
     from scipy import stats
     lo = float(stats.beta.ppf(0.025, p.fails, p.samples - p.fails + 1)) if p.fails else 0.0
     hi = float(stats.beta.ppf(0.975, p.fails + 1, p.samples - p.fails))
@@ -253,7 +254,8 @@ def report(comps: list[Comparison], wall_s: float, probes: dict | None = None, g
         "",
         _summary(comps),
         "",
-        f"| cell | corner | supply | counted failures | counted rate (95 % interval) | CI subset 0: method, bound, covers "
+        f"| cell | corner | supply | counted failures | counted rate (95 % interval) "
+        f"| CI subset 0: method, bound, covers "
         f"| {n}-sample subsets: bound / fallback | bounds covering | bound range (median) | bound within target "
         f"| {cfg.fallback_samples}-sample count bounds | wall s |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|",
