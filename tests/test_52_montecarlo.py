@@ -1,11 +1,11 @@
 """Step g / issue 5 item 4: the Monte Carlo yield judge (butterfly SNM under the kit's local mismatch,
 against the library's references nand3_1 (V_IH side) and nor3_1 (V_IL side)).
 
-STAND-INS. nand3_1 and nor3_1 do not exist in this tree yet, so the tests of the judge's mechanics
-pass explicit stand-in references: inv_1's extracted netlist and cell as both references (and, where
-the references must themselves pass the pair rule, inv_1 with its nfet card widened). The figures
-these tests print are stand-in figures, not the library's. The one test that uses the library's own
-references (test_library_gate_at_the_supply) cannot pass until those cells exist.
+STAND-INS. The tests of the judge's mechanics pass explicit stand-in references, cheap and with
+known properties: inv_1's extracted netlist and cell as both references (and, where the references
+must themselves pass the pair rule, inv_1 with its nfet card widened). The figures these tests print
+are stand-in figures, not the library's. test_cell_library_gate_at_the_supply runs every cell of the
+library against the library's own nand3_1 and nor3_1.
 Runs on the extracted netlist with parasitics (asyield.extract); each ngspice run loads the models once.
 """
 from __future__ import annotations

@@ -5,8 +5,9 @@ while it holds a row. Nothing outside this list may be skipped.
 
 | figure | goal | measured | why |
 |---|---|---|---|
-| supply | fixed by our own minimum-energy sweep of an 11-stage FO4 inverter chain | provisional 0.50 V (spec/library.toml) | the chain bench and the energy sweep are not built yet (issue 6) |
+| supply | fixed by our own minimum-energy sweep of an 11-stage FO4 inverter chain | provisional 0.50 V (spec/library.toml) | the chain bench is built (asyield/chain.py, reports/supply/chain_check.md); the sweep and the choice are not (issue 6) |
 | leakage at ss_n40C | leakage_power per state resolved by simulation | 4e-5 to 4e-4 pW per state for the six cells, below the 1e-3 pW (2e-15 A) that the simulation resolves: the DC operating point of a stack at ss -40 C converges only at gmin 1e-16 S (at 1e-18 ngspice's gmin and source stepping fail for states of nand3_1 and aoi21_1 and it returns its last iterate, which read -2.9 nW), and gmin's own current is of that order (leakage rises 1.1e-16 A with each input held high) | needs a leakage bench with a resolution below 1e-16 A (e.g. a converged 1e-16 solution as the start of a 1e-18 one); the Liberty carries the raw values, the datasheets show them as a bound |
+| yield per gate with confidence | P(fail) <= 0.13 % per gate at 95 % confidence (spec [yield] target) | the gate still uses the point estimate (SNM mean/sd >= 3 over 300 samples, every cell passes); the bound estimator (asyield.estimate, reports/estimator.md) gives 0.18 % (nor2_1) to 1.65 % (aoi21_1) from the same samples at sf_125C, 0.50 V, and 10,000-sample counts there are 0.130 % inv_1, 0.170 % nand2_1, 0.170 % nor2_1 | the cells were sized against the point estimate; switching the gate (spec [yield] estimator = "bound") needs every cell re-sized (issue 6) |
 | block timing cells | repair_design and CTS run in the routed block | skipped (no buffer, clock buffer, tie cell or flip-flop in the library) | those cells do not exist yet |
 | cell width | the fewest sites (kit: inv_1 3, nand2_1 3, nor2_1 3, nand3_1 4, nor3_1 4, a21oi_1 4) | at floor widths one site more than the kit for every multi-input cell (inv_1 3, nand2_1 4, nor2_1 4, nand3_1 5, nor3_1 5, aoi21_1 5); the sized cells are wider (reports/<cell>/sizing.toml, the datasheets) | columns sit on the li1 tracks with the output strap on the track right of the last column, and the lvtn inset from both side edges costs the first and last column their half-pitch |
-| CI time | `.ci/run` ends within 60 minutes on 2 cores with the whole library | not measured on 2 cores; a clean clone on 8 cores here passed 85 % of the suite in 54 minutes (2026-12-17) | test_75's kit benches at ss_n40C need windows of about 0.1 s (the kit's high-Vt pull-ups take milliseconds there), tests/test_20_layout.py plans its widest and refused sizes serially (10.5 min), and tests/test_21 signs off 21 growth sizes; the wide plans want a process pool and the kit benches a shorter stated point |
+| CI time | `.ci/run` under 30 minutes on 2 cores with the six cells (issue 5's goal; the hard limit, 60 minutes, is met) | 33 min 25 s of tests on 2 cores of this machine (a clean clone, `taskset -c 6,7`, 2026-12-17, head 0ccdda8; 1 h 52 min before this issue's CI work); the tests run for one cell (parametrised by cell) took 57 s (nor2_1) to 277 s (inv_1), aoi21_1's 753 s carrying the steps that start every cell at once | the slowest parts: the datasheet benches (tests/test_75, 5.4 min: the kit cells' ss -40 C transients), the layout planner's widest and refused sizes (tests/test_20, about 4.5 min, one refusal exhausting its search for 3 min), the library's Monte Carlo gate (4 min) |
