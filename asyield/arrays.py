@@ -186,12 +186,17 @@ def build_many(arr: Arrangement, ours: Mapping[str, tuple[Path, str]], out_gds: 
         for dep in raw[name].dependencies(True):
             lib.add(dep)
     lib.add(top)
+    return write_gds(lib, out_gds), top.name
+
+
+def write_gds(lib: gdstk.Library, out_gds: Path) -> Path:
+    """Write `lib` via a temporary file and rename (nothing half-written is left behind)."""
     out_gds = Path(out_gds)
     out_gds.parent.mkdir(parents=True, exist_ok=True)
     tmp = out_gds.with_name(f".{out_gds.name}.tmp")
     lib.write_gds(str(tmp))
     tmp.replace(out_gds)
-    return out_gds, top.name
+    return out_gds
 
 
 def _shapes(cell: gdstk.Cell) -> frozenset:

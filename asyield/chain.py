@@ -844,8 +844,8 @@ def write_report(cell: str = CELL, supplies: tuple[float, ...] = REPORT_SUPPLIES
 
 
 def main(argv: list[str] | None = None) -> int:
-    """`python -m asyield chain [--vdd V ...] [--widths n=42,p=42 ...] [--no-wires] [--report]`."""
-    from .errors import NoKit
+    """`python -m asyield chain [--vdd V ...] [--widths n=42,p=42 ...] [--no-wires] [--report]`
+    (asyield.cli.guarded turns its errors into exit codes)."""
     from .paths import kit
     ap = argparse.ArgumentParser(prog="python -m asyield chain", description=(__doc__ or "").split("\n\n")[0])
     ap.add_argument("--cell", default=CELL, help=f"the stage cell (an inverter; default {CELL})")
@@ -858,26 +858,16 @@ def main(argv: list[str] | None = None) -> int:
                     help=f"write {REPORT.relative_to(REPO)}: {', '.join(f'{v:.2f}' for v in REPORT_SUPPLIES)} V at the "
                          "committed, minimum and 2x minimum widths")
     a = ap.parse_args(argv)
-    try:
-        kit()
-        if a.report:
-            print(f"wrote {write_report(a.cell)}")
-            return 0
-        c = chain_cell(a.cell)
-        sets = [parse_widths(x, c) for x in a.widths] if a.widths else [None]
-        vdds = [check_vdd(v) for v in (a.vdd or [0.5])]
-        bench = Bench(wires=not a.no_wires)
-        jobs = [(w, v) for w in sets for v in vdds]
-        with ThreadPoolExecutor(max_workers=workers(len(jobs))) as ex:
-            for ch in ex.map(lambda j: run_chain(j[0], j[1], bench, a.cell), jobs):
-                print("\n".join(figures(ch)))
-    except NoKit as e:
-        print(e, file=sys.stderr)
-        return 3
-    except InputError as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 2
-    except AsyError as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 1
+    kit()
+    if a.report:
+        print(f"wrote {write_report(a.cell)}")
+        return 0
+    c = chain_cell(a.cell)
+    sets = [parse_widths(x, c) for x in a.widths] if a.widths else [None]
+    vdds = [check_vdd(v) for v in (a.vdd or [0.5])]
+    bench = Bench(wires=not a.no_wires)
+    jobs = [(w, v) for w in sets for v in vdds]
+    with ThreadPoolExecutor(max_workers=workers(len(jobs))) as ex:
+        for ch in ex.map(lambda j: run_chain(j[0], j[1], bench, a.cell), jobs):
+            print("\n".join(figures(ch)))
     return 0

@@ -93,38 +93,10 @@ def _timed(fn, cell: str):
 COMMANDS = {"chain": ("chain", "main")}
 
 
-def main(argv: list[str] | None = None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    if argv and argv[0] in COMMANDS:
-        import importlib
-        module, function = COMMANDS[argv[0]]
-        return getattr(importlib.import_module(f"asyield.{module}"), function)(argv[1:])
-    _load_step_modules()
-    ap = argparse.ArgumentParser(prog="asyield", description=__doc__)
-    ap.add_argument("step", choices=sorted(STEPS | LIBRARY_STEPS | COMMANDS))
-    ap.add_argument("cells", nargs="*", help="cells (default: every cell under cells/)")
-    a = ap.parse_args(argv)
-    failed = False
+def guarded(run: Callable[[], int]) -> int:
+    """A command's exit code, its errors said on stderr: no kit 3, bad input 2, a tool or step error 1."""
     try:
-        kit()
-        cells = a.cells or cell_names()
-        for cell in cells:
-            load_cell(cell)
-        if a.step in LIBRARY_STEPS:
-            t0 = time.monotonic()
-            for r in LIBRARY_STEPS[a.step](cells):
-                print(f"library: {r}")
-                failed |= not r.passed
-            print(f"library: {a.step} took {time.monotonic() - t0:.1f} s")
-            return 1 if failed else 0
-        for batch in _batches(a.step, cells):
-            # cells of one batch run side by side (asyield.tools keeps the tool processes to the cores)
-            with ThreadPoolExecutor(max_workers=len(batch)) as ex:
-                for cell, (results, took) in zip(batch, ex.map(lambda c: _timed(STEPS[a.step], c), batch)):
-                    for r in results:
-                        print(f"{cell}: {r}")
-                        failed |= not r.passed
-                    print(f"{cell}: {a.step} took {took:.1f} s")
+        return run()
     except NoKit as e:
         print(e, file=sys.stderr)
         return 3
@@ -134,4 +106,40 @@ def main(argv: list[str] | None = None) -> int:
     except AsyError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] in COMMANDS:
+        import importlib
+        module, function = COMMANDS[argv[0]]
+        return guarded(lambda: getattr(importlib.import_module(f"asyield.{module}"), function)(argv[1:]))
+    _load_step_modules()
+    ap = argparse.ArgumentParser(prog="asyield", description=__doc__)
+    ap.add_argument("step", choices=sorted(STEPS | LIBRARY_STEPS | COMMANDS))
+    ap.add_argument("cells", nargs="*", help="cells (default: every cell under cells/)")
+    return guarded(lambda: _steps(ap.parse_args(argv)))
+
+
+def _steps(a: argparse.Namespace) -> int:
+    failed = False
+    kit()
+    cells = a.cells or cell_names()
+    for cell in cells:
+        load_cell(cell)
+    if a.step in LIBRARY_STEPS:
+        t0 = time.monotonic()
+        for r in LIBRARY_STEPS[a.step](cells):
+            print(f"library: {r}")
+            failed |= not r.passed
+        print(f"library: {a.step} took {time.monotonic() - t0:.1f} s")
+        return 1 if failed else 0
+    for batch in _batches(a.step, cells):
+        # cells of one batch run side by side (asyield.tools keeps the tool processes to the cores)
+        with ThreadPoolExecutor(max_workers=len(batch)) as ex:
+            for cell, (results, took) in zip(batch, ex.map(lambda c: _timed(STEPS[a.step], c), batch)):
+                for r in results:
+                    print(f"{cell}: {r}")
+                    failed |= not r.passed
+                print(f"{cell}: {a.step} took {took:.1f} s")
     return 1 if failed else 0

@@ -228,12 +228,7 @@ def panel_gds(items: Mapping[str, tuple[Path, str]], out_gds: Path) -> tuple[Pat
         bands[key] = (y, y + (y1 - y0))
         y += (y1 - y0) + PANEL_GAP_UM
     lib.add(top)
-    out_gds = Path(out_gds)
-    out_gds.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out_gds.with_name(f".{out_gds.name}.tmp")
-    lib.write_gds(str(tmp))
-    tmp.replace(out_gds)
-    return out_gds, top.name, bands
+    return arrays.write_gds(lib, out_gds), top.name, bands
 
 
 def _lyrdb_items(path: Path) -> list[tuple[str, str, list[float]]]:
