@@ -64,7 +64,7 @@ from typing import Mapping
 
 import numpy as np
 
-from .errors import AsyError, InputError, ToolError
+from .errors import InputError, ToolError
 from .paths import BUILD, REPO, workers, write_atomic
 from .result import StepResult
 from .simulate import OPTIONS, model_lib, run_checked, subckts, template
