@@ -6,10 +6,10 @@ PY    := $(VENV)/bin/python
 CELLS ?= $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/topology.toml))))
 export PDK_ROOT ?= /opt/pdk
 # Python packages the project imports (installed into the venv, pinned).
-PIP_PKGS := gdstk==1.0.2 numpy==2.4.6 scipy==1.17.1 pytest==9.2.0
+PIP_PKGS := gdstk==1.0.2 numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 matplotlib==3.10.8
 
 .PHONY: lib venv layout size drc extract lvs function delay mcgate mc estimator char views lef datasheet \
-        block xor bench chain chain-report test clean
+        block xor bench chain chain-report supply test clean
 
 lib: views
 
@@ -42,14 +42,21 @@ bench: venv
 	$(PY) -m asyield bench $(CELLS)
 
 # The 11-stage FO4 chain of inv_1 (asyield.chain): `make chain VDD=0.45 WIDTHS=n=42,p=42` prints its
-# figures (WIDTHS default: the committed sizing); `make chain-report` writes reports/supply/chain_check.md.
-VDD ?= 0.50
+# figures (VDD default: the library's supply; WIDTHS default: the committed sizing);
+# `make chain-report` writes reports/supply/chain_check.md.
+VDD ?=
 WIDTHS ?=
 chain: venv
-	$(PY) -m asyield chain --vdd $(VDD) $(if $(WIDTHS),--widths $(WIDTHS))
+	$(PY) -m asyield chain $(if $(VDD),--vdd $(VDD)) $(if $(WIDTHS),--widths $(WIDTHS))
 
 chain-report: venv
 	$(PY) -m asyield chain --report
+
+# The supply (asyield.supply): the constant-yield minimum-energy sweep of the chain, 0.30-0.70 V in
+# 25 mV steps, every point sized by the library's search; reports/supply/sweep.{toml,md} and
+# build/supply/sweep.png. Points already run are kept in build/supply/points (FRESH=1 reruns them).
+supply: venv
+	$(PY) -m asyield.supply --report $(if $(FRESH),--fresh)
 
 test: venv
 	$(PY) -m pytest -q --durations=40 tests

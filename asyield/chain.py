@@ -718,7 +718,13 @@ def check_routes(ch: Chain, fo4: Route, lib: Route) -> list[StepResult]:
 # Command line and report
 
 REPORT = REPO / "reports" / "supply" / "chain_check.md"
-REPORT_SUPPLIES = (0.40, 0.50, 0.60)
+REPORT_STEP = 0.10              # the report's supplies: the library's and this far either side
+
+
+def report_supplies() -> tuple[float, ...]:
+    from .spec import load_spec
+    v = load_spec().vdd
+    return (round(v - REPORT_STEP, 3), v, round(v + REPORT_STEP, 3))
 
 
 def figures(ch: Chain) -> list[str]:
@@ -767,11 +773,12 @@ def _machine() -> str:
             f"{len(cpus)} core(s) {','.join(map(str, cpus))}, {workers()} chain(s) at a time")
 
 
-def write_report(cell: str = CELL, supplies: tuple[float, ...] = REPORT_SUPPLIES) -> Path:
+def write_report(cell: str = CELL, supplies: tuple[float, ...] | None = None) -> Path:
     """Run the chain at `supplies` for every width set (width_sets), check each against the FO4
     route and, where the committed Liberty is at that supply, the Liberty route; write REPORT."""
     from .liberty import view_path
     t0 = time.monotonic()
+    supplies = supplies or report_supplies()
     sets = width_sets(cell)
     jobs = [(label, w, v) for label, w in sets for v in supplies]
     corner = load_tech().corner(CORNER)
@@ -849,13 +856,13 @@ def main(argv: list[str] | None = None) -> int:
     from .paths import kit
     ap = argparse.ArgumentParser(prog="python -m asyield chain", description=(__doc__ or "").split("\n\n")[0])
     ap.add_argument("--cell", default=CELL, help=f"the stage cell (an inverter; default {CELL})")
-    ap.add_argument("--vdd", type=float, action="append", help="supply (V); repeat for several (default 0.50)")
+    ap.add_argument("--vdd", type=float, action="append", help="supply (V); repeat for several (default: the library's)")
     ap.add_argument("--widths", action="append",
                     help="group=steps list, e.g. n=42,p=42, or n=0.42um,p=0.42um; repeat for several "
                          "(default: the committed sizing)")
     ap.add_argument("--no-wires", action="store_true", help="join the pins ideally (no wire between stages)")
     ap.add_argument("--report", action="store_true",
-                    help=f"write {REPORT.relative_to(REPO)}: {', '.join(f'{v:.2f}' for v in REPORT_SUPPLIES)} V at the "
+                    help=f"write {REPORT.relative_to(REPO)}: the supply and 0.1 V either side at the "
                          "committed, minimum and 2x minimum widths")
     a = ap.parse_args(argv)
     kit()
@@ -864,7 +871,8 @@ def main(argv: list[str] | None = None) -> int:
         return 0
     c = chain_cell(a.cell)
     sets = [parse_widths(x, c) for x in a.widths] if a.widths else [None]
-    vdds = [check_vdd(v) for v in (a.vdd or [0.5])]
+    from .spec import load_spec
+    vdds = [check_vdd(v) for v in (a.vdd or [load_spec().vdd])]
     bench = Bench(wires=not a.no_wires)
     jobs = [(w, v) for w in sets for v in vdds]
     with ThreadPoolExecutor(max_workers=workers(len(jobs))) as ex:

@@ -180,6 +180,11 @@ def count_bound(fails: int, samples: int, confidence: float) -> CountBound:
     return CountBound(samples, fails, p, confidence)
 
 
+def count_lower(fails: int, samples: int, confidence: float) -> float:
+    """The exact binomial lower bound on the rate from `fails` in `samples` (Clopper-Pearson)."""
+    return 0.0 if fails <= 0 else float(stats.beta.ppf(1.0 - confidence, fails, samples - fails + 1))
+
+
 def zero_fail_samples(target: float, confidence: float) -> int:
     """The fewest samples whose count bound with no failure is at most `target`."""
     return int(math.ceil(math.log(1.0 - confidence) / math.log(1.0 - target)))
@@ -220,7 +225,8 @@ def estimate(lobes: dict[str, np.ndarray], failed: np.ndarray, target: float, cf
     butterflies (a sample fails when any lobe closes, so P(fail) <= the sum over the lobes of
     P(lobe <= 0)). With fallback_samples or more: the count bound. With fewer: where every lobe's
     tail check passes, the sum of the lobes' normal bounds, each at lobe_confidence so that all
-    hold together at cfg.confidence; else a request for fallback_samples (the caller reruns).
+    hold together at cfg.confidence; else, unless the failures counted already put the rate over
+    the target at cfg.confidence (a fail, no rerun), a request for fallback_samples (the caller reruns).
     `failed` marks the samples that fail (SNM <= 0 or one lobe)."""
     xs = {k: np.asarray(v, dtype=float) for k, v in lobes.items()}
     n, k = next(iter(xs.values())).size, int(np.count_nonzero(failed))
@@ -243,6 +249,14 @@ def estimate(lobes: dict[str, np.ndarray], failed: np.ndarray, target: float, cf
                f"{'within' if ok else 'over'} the target {target:.2%} (n >= {cfg.fallback_samples}: counted, "
                f"no normal model); {tail_why}")
         return Estimate("count bound", ok, cb.p_upper, target, n, k, tails, {}, cb, 0, why)
+    if bad and count_lower(k, n, cfg.confidence) > target:
+        # the failures counted already put the rate over the target at the confidence, with no model
+        # of the tail: more samples cannot pass it (the search meets such candidates by the dozen)
+        cb = count_bound(k, n, cfg.confidence)
+        why = (f"count bound (Clopper-Pearson): {k}/{n} failing puts P(fail) >= "
+               f"{pct(count_lower(k, n, cfg.confidence))} at {conf}, over the target {target:.2%} (no rerun: "
+               f"more samples cannot pass it); {tail_why}")
+        return Estimate("count bound", False, cb.p_upper, target, n, k, tails, {}, cb, 0, why)
     if bad:
         why = f"no bound from n={n}: {tail_why}; the count bound needs {cfg.fallback_samples} samples"
         return Estimate("more samples", False, math.nan, target, n, k, tails, {}, None, cfg.fallback_samples, why)

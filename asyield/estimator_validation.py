@@ -186,7 +186,8 @@ def _gates_lines(gates: list[Gate]) -> list[str]:
     lines = ["", "## The committed cells' CI gate under each estimator", "",
              "`montecarlo.library_gate` of every cell at its committed size (reports/<cell>/sizing.toml), at the "
              "spec's supply, 300 samples per corner; the bound reruns a corner with the fallback's samples where a "
-             "tail check failed. The spec still says `estimator = \"point\"`; no cell was re-sized.", "",
+             f"tail check failed. The spec's gate is `estimator = \"{load_spec().estimator}\"`, at which every cell was "
+             "sized.", "",
              "| cell | point: verdict, worst mean/sd | bound: verdict | binding (corner / condition) | method | "
              "bound | corners rerun | wall s (both) |", "|---|---|---|---|---|---|---|---|"]
     for g in gates:

@@ -459,7 +459,10 @@ def judge(results: list[McResult], spec: Spec | None = None,
         return yield_gate(worst(results), spec), results
     gates = [yield_gate(r, spec) for r in results]
     again = sorted({r.corner for r, g in zip(results, gates) if g.data["needs_samples"]})
-    if again and rerun is not None:
+    # a (corner, condition) that fails on its own bound fails the cell whatever a rerun shows: the
+    # reruns (fallback_samples each) are paid only where they can change the verdict
+    decided = any(not g.passed and not g.data["needs_samples"] for g in gates)
+    if again and rerun is not None and not decided:
         more = {c: rerun(c) for c in again}
         results = [r for r in results if r.corner not in more] + [r for c in again for r in more[c]]
         gates = [yield_gate(r, spec) for r in results]

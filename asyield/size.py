@@ -15,18 +15,28 @@ import sys
 import threading
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from .errors import AsyError
 from .paths import REPO, run_dir, write_atomic
 from .spec import Spec, load_spec
-from .tech import Corner, Tech, load_tech
+from .tech import Corner, Tech, load_tech, vdd_tag
 from .topology import Cell, load_cell
 
 REPORTS = REPO / "reports"
 GROW_STEPS = 4          # grid steps per growth move; the shrink phase then refines by one step
+# The search's measure of progress is the binding case's margin, SNM mean - MARGIN_SIGMA x SNM sd
+# (V): it rises as the mean rises and as the spread falls. (Its mean/sd does not serve where the
+# mean is below zero: there a smaller spread makes it more negative, and a search led by it at
+# 0.45 V grew the wrong group.) The search gives up (no passing design) when the margin has not
+# risen by STALL_GAIN x the SNM sd over STALL_ROUNDS growth rounds: near the low end of the supply
+# sweep a cell's SNM against references that only just pass each other stops improving however
+# wide it grows.
+MARGIN_SIGMA = 3.0
+STALL_ROUNDS = 3
+STALL_GAIN = 0.05
 
 
 @dataclass(frozen=True)
@@ -45,8 +55,15 @@ class Evaluation:
     snm_mean: float = float("nan")
     snm_sd: float = float("nan")
     fo4_ns: float = float("nan")     # max(tpLH, tpHL) at the delay corner
+    p_upper: float = float("nan")    # the bound estimator's P(fail) bound at the binding case (nan: point)
+    method: str = ""                 # how the binding case was judged ("point", "normal bound", ...)
     yield_ok: bool = False
     delay_ok: bool = False
+
+    @property
+    def margin(self) -> float:
+        """SNM mean - MARGIN_SIGMA x SNM sd at the binding case (V): the search's measure of progress."""
+        return self.snm_mean - MARGIN_SIGMA * self.snm_sd
 
 
 @dataclass
@@ -89,39 +106,86 @@ def evaluate(cell: Cell, widths: dict[str, int], vdd: float, corners: tuple[Corn
     """Draw, extract with parasitics, and judge one candidate: the butterfly yield gate at the worst
     (corner, input condition) of `corners` against the references (`refs`: montecarlo.Reference
     pair, default the library's nand3_1/nor3_1) and the FO4 limit at the spec's delay corner
-    (`fo4_max_ns` None: the spec's limit; inf: no delay limit, for supplies other than the one the
-    limit is specified at)."""
-    from dataclasses import replace as dc_replace
-
-    from .delay import delay_gate, fo4_delay
+    (`fo4_max_ns`: the limit per series device, None: the spec's; inf: no delay limit). The yield
+    verdict is montecarlo.judge's, by the spec's estimator (the bound one reruns a corner with more
+    samples where a tail check fails)."""
     from .extract import extract
     from .layout import LayoutError, draw
-    from .montecarlo import yield_at, yield_gate
+    from .montecarlo import judge, run_corners
 
     c = cell.with_widths(widths)
-    rd = run_dir(cell.name, "size", tag)
+    rd = run_dir(cell.name, "size", f"{vdd_tag(vdd)}/{tag}")
     try:
         lay = draw(c, tech, rd / f"{spec.cell_name(cell.name)}.gds")
     except LayoutError as e:
         return Evaluation(widths, False, f"not drawable: {e}", drawable=False)
     ext = extract(lay.gds, lay.top, rd / "extract", parasitics=True)
-    mc = yield_at(ext.spice, c, vdd, corners, samples, seed, refs=refs)
-    yg = yield_gate(mc, spec)
-    limit = spec.fo4_limit_ns(c) if fo4_max_ns is None else fo4_max_ns
-    if limit == float("inf"):
-        fo4_ns, delay_ok, dwhy = float("nan"), True, "no delay limit at this supply"
-    elif not yg.passed:
-        # the candidate fails on yield already; its delay decides nothing (and the slow corner's FO4
-        # is the longest simulation of an evaluation)
-        fo4_ns, delay_ok, dwhy = float("nan"), True, "FO4 not measured (the yield gate fails)"
-    else:
-        fo4 = fo4_delay(ext.spice, c, tech.corner(spec.delay_corner), vdd, rd / "delay")
+
+    def runs(ks: tuple[Corner, ...], n: int) -> list:
+        return run_corners(ext.spice, c, vdd, ks, n, seed, refs=refs)
+
+    yg, _ = judge(runs(corners, samples), spec, lambda k: _rerun(("cell", str(ext.spice), k, vdd, seed, refs),
+                                                                 lambda: runs((tech.corner(k),), spec.bound.fallback_samples)))
+    return _judged(widths, yg, samples, [(c, ext.spice)], vdd, spec, tech, rd, fo4_max_ns)
+
+
+# A corner rerun with the fallback samples (the bound estimator, where a tail check failed) is
+# worth keeping: the search judges a candidate at its screen corners and again at every corner.
+_RERUNS: dict[tuple, object] = {}
+_RERUN_LOCK = threading.Lock()
+
+
+def _rerun(key: tuple, run):
+    with _RERUN_LOCK:
+        if key not in _RERUNS:
+            _RERUNS[key] = Future()
+            mine = True
+        else:
+            mine = False
+    f = _RERUNS[key]
+    if mine:
+        try:
+            f.set_result(run())
+        except BaseException as e:      # the waiting threads see the error too
+            f.set_exception(e)
+    return f.result()
+
+
+def _judged(widths: dict[str, int], yg, samples: int, drawn: list, vdd: float, spec: Spec, tech: Tech,
+            rd: Path, fo4_max_ns: float | None) -> Evaluation:
+    """The Evaluation from the yield gate's verdict (montecarlo.judge) and, where it passes, the FO4
+    delay limit of each drawn (cell, netlist) at the spec's delay corner."""
+    from dataclasses import replace as dc_replace
+
+    from .delay import delay_gate, fo4_delay
+    d = yg.data
+    whys, fo4s, delay_ok = [yg.why], [], True
+    for c, net in drawn:
+        limit = spec.fo4_limit_ns(c) if fo4_max_ns is None else fo4_max_ns * _depth(c)
+        if limit == float("inf"):
+            whys.append("no delay limit")
+            continue
+        if not yg.passed:
+            # the candidate fails on yield already; its delay decides nothing (and the slow corner's
+            # FO4 is the longest simulation of an evaluation)
+            whys.append("FO4 not measured (the yield gate fails)")
+            break
+        fo4 = fo4_delay(net, c, tech.corner(spec.delay_corner), vdd, rd / f"delay_{c.name}")
         dg = delay_gate(fo4, dc_replace(spec, fo4_max_ns=limit))
-        fo4_ns, delay_ok, dwhy = fo4.worst_ns, dg.passed, dg.why
-    return Evaluation(widths, yg.passed and delay_ok, f"{yg.why}; {dwhy}", drawable=True, snm_ratio=mc.estimator,
-                      fails=mc.fails, samples=samples, worst_corner=mc.corner, worst_condition=mc.condition,
-                      binding_side=mc.side, binding_reference=mc.reference, snm_mean=mc.mean, snm_sd=mc.sd,
-                      fo4_ns=fo4_ns, yield_ok=yg.passed, delay_ok=delay_ok)
+        fo4s.append(fo4.worst_ns)
+        delay_ok &= dg.passed
+        whys.append(f"{c.name}: {dg.why}" if len(drawn) > 1 else dg.why)
+    return Evaluation(widths, yg.passed and delay_ok, "; ".join(whys), drawable=True,
+                      snm_ratio=d["estimator"], fails=d["fails"], samples=d["samples"], worst_corner=d["corner"],
+                      worst_condition=d["condition"], binding_side=d["side"], binding_reference=d["reference"],
+                      snm_mean=d["mean_v"], snm_sd=d["sd_v"], fo4_ns=max(fo4s) if fo4s else float("nan"),
+                      p_upper=d.get("p_upper", float("nan")), method=d.get("method", "point"),
+                      yield_ok=yg.passed, delay_ok=delay_ok)
+
+
+def _depth(cell: Cell) -> int:
+    from .topology import depth
+    return max(depth(cell.pulldown), depth(cell.pullup))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -214,8 +278,8 @@ def next_smaller(cell: Cell, widths: dict[str, int], group: str, floor: int) -> 
 def _search(floors: dict[str, int], ev, area, grow, smaller, max_evals: int, who: str,
             corners: tuple[Corner, ...], start: dict[str, int] | None = None):
     """Grow from `start` (default the floors) until a candidate passes (each round tries every variable, side by side,
-    and takes the least-area passing move, else the one buying the most SNM margin per unit of gate
-    area), then bring each variable down to its smallest passing drawable width (k-ary search with the
+    and takes the least-area passing move, else the one buying the most SNM margin (Evaluation.margin)
+    per unit of gate area; no passing design once the margin stops improving: STALL_ROUNDS), then bring each variable down to its smallest passing drawable width (k-ary search with the
     others held). ev(widths, tag, corners) -> Evaluation; grow(widths, var, steps) and
     smaller(widths, var) give drawable neighbours (or None, and why). Limits by count (max_evals).
 
@@ -276,7 +340,15 @@ def _search(floors: dict[str, int], ev, area, grow, smaller, max_evals: int, who
         if not ok:
             raise AsyError(f"sizing {who}: the floors are not drawable: {cur.why}")
         cur = min(ok, key=lambda m: area(m.widths))
+    margins: list[float] = []
     while not cur.passed:
+        margins.append(cur.margin)
+        if len(margins) > STALL_ROUNDS and not (max(margins[-STALL_ROUNDS:]) >= margins[-STALL_ROUNDS - 1]
+                                                 + STALL_GAIN * cur.snm_sd):
+            raise AsyError(f"sizing {who}: no passing design: the binding SNM margin (mean - {MARGIN_SIGMA:g} sd) "
+                           f"stopped improving ({' -> '.join(f'{m * 1e3:.2f}' for m in margins[-STALL_ROUNDS - 1:])} "
+                           f"mV over the last {STALL_ROUNDS} growth rounds, less than {STALL_GAIN:g} sd = "
+                           f"{STALL_GAIN * cur.snm_sd * 1e3:.2f} mV) at {cur.widths}: {cur.why}")
         cands = [w for v in cur.widths if (w := grow(cur.widths, v, max(GROW_STEPS, cur.widths[v] // 4)))]
         moves = [m for m in judge_all(cands) if m.drawable]
         if not moves:
@@ -286,7 +358,7 @@ def _search(floors: dict[str, int], ev, area, grow, smaller, max_evals: int, who
             cur = min(passing, key=lambda m: area(m.widths))
         else:
             base = area(cur.widths)
-            cur = max(moves, key=lambda m: (m.snm_ratio - cur.snm_ratio) / max(area(m.widths) - base, 1)
+            cur = max(moves, key=lambda m: (m.margin - cur.margin) / max(area(m.widths) - base, 1)
                       if m.delay_ok or not cur.delay_ok else -1e9)
     for v in list(cur.widths):
         cur = _bisect_down(cur, v, judge, smaller)
@@ -337,11 +409,12 @@ def _bisect_down(cur: Evaluation, v: str, run, smaller, k: int = 4) -> Evaluatio
 
 def search(cell_name: str, vdd: float | None = None, samples: int | None = None, seed: int | None = None,
            corners: tuple[Corner, ...] | None = None, max_evals: int = 80,
-           fo4_max_ns: float | None = None, refs: tuple | None = None) -> SizingResult:
+           fo4_max_ns: float | None = None, refs: tuple | None = None, spec: Spec | None = None) -> SizingResult:
     """Least gate-area drawable widths that pass, locally minimal. Limits by count (max_evals).
-    `refs`: the butterfly references (montecarlo.Reference pair), default the library's."""
+    `refs`: the butterfly references (montecarlo.Reference pair), default the library's; `spec`
+    the library's unless given (the supply sweep passes its own delay limit)."""
     from .montecarlo import reference_names
-    spec, tech = load_spec(), load_tech()
+    spec, tech = spec or load_spec(), load_tech()
     cell = load_cell(cell_name)
     vdd = spec.vdd if vdd is None else vdd
     samples = spec.ci_samples if samples is None else samples
@@ -357,7 +430,8 @@ def search(cell_name: str, vdd: float | None = None, samples: int | None = None,
         return grow_step(cell, w, v, steps) if steps else grow_to_drawable(cell, w, v)
 
     cur, minimality, history = _search(floors, ev, lambda w: gate_area_steps(w, cell), grow,
-                                       lambda w, v: next_smaller(cell, w, v, floors[v]), max_evals, cell_name,
+                                       lambda w, v: next_smaller(cell, w, v, floors[v]), max_evals,
+                                       f"{cell_name} at {vdd:.3f} V",
                                        tuple(corners), start)
     names = {r.side: r.name for r in refs} if refs else reference_names(spec)
     return SizingResult(cell_name, vdd, samples, seed, [c.name for c in corners], cur, minimality, history, names)
@@ -371,43 +445,29 @@ def search(cell_name: str, vdd: float | None = None, samples: int | None = None,
 def evaluate_pair(cells: dict[str, Cell], widths: dict[str, int], vdd: float, corners: tuple[Corner, ...],
                   samples: int, seed: int, spec: Spec, tech: Tech, tag: str,
                   fo4_max_ns: float | None = None) -> Evaluation:
-    """Draw and extract both references at `widths` ("cell.group" keys) and judge the pair."""
-    from dataclasses import replace as dc_replace
-
-    from .delay import delay_gate, fo4_delay
+    """Draw and extract both references at `widths` ("cell.group" keys) and judge the pair (each
+    against the other, montecarlo.judge by the spec's estimator) and each one's FO4 limit."""
     from .extract import extract
     from .layout import LayoutError, draw
-    from .montecarlo import pair_corners, references, worst, yield_gate
+    from .montecarlo import judge, pair_corners, references
 
     names = reference_names_of(cells)
-    nets, sized, whys, fo4s, delay_ok = {}, {}, [], [], True
+    nets, sized = {}, {}
+    rd = run_dir(names["high"], "size", f"{vdd_tag(vdd)}/pair_{tag}")
     for side, name in names.items():
         c = cells[name].with_widths({k.split(".", 1)[1]: v for k, v in widths.items() if k.startswith(name + ".")})
-        rd = run_dir(name, "size", f"pair_{tag}")
         try:
-            lay = draw(c, tech, rd / f"{spec.cell_name(name)}.gds")
+            lay = draw(c, tech, rd / name / f"{spec.cell_name(name)}.gds")
         except LayoutError as e:
             return Evaluation(widths, False, f"not drawable: {e}", drawable=False)
-        nets[side] = extract(lay.gds, lay.top, rd / "extract", parasitics=True).spice
+        nets[side] = extract(lay.gds, lay.top, rd / name / "extract", parasitics=True).spice
         sized[side] = c
     refs = references(nets, sized)
-    mc = worst(pair_corners(vdd, corners, samples, seed, refs))
-    yg = yield_gate(mc, spec)
-    for side, name in names.items():
-        c = sized[side]
-        limit = spec.fo4_limit_ns(c) if fo4_max_ns is None else fo4_max_ns
-        if limit != float("inf") and yg.passed:       # a failing candidate's delay decides nothing
-            f = fo4_delay(nets[side], c, tech.corner(spec.delay_corner), vdd,
-                          run_dir(name, "size", f"pair_{tag}", fresh=False) / "delay")
-            dg = delay_gate(f, dc_replace(spec, fo4_max_ns=limit))
-            fo4s.append(f.worst_ns)
-            delay_ok &= dg.passed
-            whys.append(f"{name}: {dg.why}")
-    return Evaluation(widths, yg.passed and delay_ok, "; ".join([yg.why] + whys), drawable=True,
-                      snm_ratio=mc.estimator, fails=mc.fails, samples=samples, worst_corner=mc.corner,
-                      worst_condition=mc.condition, binding_side=mc.side, binding_reference=mc.reference,
-                      snm_mean=mc.mean, snm_sd=mc.sd, fo4_ns=max(fo4s) if fo4s else float("nan"),
-                      yield_ok=yg.passed, delay_ok=delay_ok)
+    key = ("pair",) + tuple(str(n) for n in nets.values())
+    yg, _ = judge(pair_corners(vdd, corners, samples, seed, refs), spec,
+                  lambda k: _rerun(key + (k, vdd, seed), lambda: pair_corners(vdd, (tech.corner(k),),
+                                                                               spec.bound.fallback_samples, seed, refs)))
+    return _judged(widths, yg, samples, [(sized[s], nets[s]) for s in names], vdd, spec, tech, rd, fo4_max_ns)
 
 
 def reference_names_of(cells: dict[str, Cell]) -> dict[str, str]:
@@ -421,11 +481,11 @@ def reference_names_of(cells: dict[str, Cell]) -> dict[str, str]:
 
 def search_references(vdd: float | None = None, samples: int | None = None, seed: int | None = None,
                       corners: tuple[Corner, ...] | None = None, max_evals: int = 80,
-                      fo4_max_ns: float | None = None) -> tuple[SizingResult, SizingResult]:
+                      fo4_max_ns: float | None = None, spec: Spec | None = None) -> tuple[SizingResult, SizingResult]:
     """Size nand3_1 and nor3_1 together by the references' rule; one SizingResult per cell (same
     evaluation, the widths split by cell)."""
     from .montecarlo import reference_names
-    spec, tech = load_spec(), load_tech()
+    spec, tech = spec or load_spec(), load_tech()
     names = reference_names(spec)
     cells = {n: load_cell(n) for n in names.values()}
     vdd = spec.vdd if vdd is None else vdd
@@ -459,7 +519,8 @@ def search_references(vdd: float | None = None, samples: int | None = None, seed
     def ev(w, tag, ks):
         return evaluate_pair(cells, w, vdd, ks, samples, seed, spec, tech, tag, fo4_max_ns)
 
-    cur, minimality, history = _search(floors, ev, area, grow, smaller, max_evals, "the reference pair",
+    cur, minimality, history = _search(floors, ev, area, grow, smaller, max_evals,
+                                       f"the reference pair at {vdd:.3f} V",
                                        tuple(corners))
     out = []
     for n in cells:
@@ -510,4 +571,8 @@ def report_text(res: SizingResult) -> str:
 
 
 def write_report(res: SizingResult) -> Path:
-    return write_atomic(sizing_report_path(res.cell), report_text(res))
+    return write_report_to(res, sizing_report_path(res.cell))
+
+
+def write_report_to(res: SizingResult, path: Path) -> Path:
+    return write_atomic(path, report_text(res))

@@ -32,6 +32,16 @@ class BoundSpec:
 
 
 @dataclass(frozen=True)
+class SweepSpec:
+    """[supply.sweep]: the minimum-energy sweep that chooses the supply (asyield.supply)."""
+    lo: float                    # V
+    hi: float
+    step: float
+    alphas: tuple[float, ...]    # activities reported
+    alpha: float                 # the activity the supply is chosen at (one of alphas)
+
+
+@dataclass(frozen=True)
 class Spec:
     library: str
     vdd: float
@@ -49,6 +59,8 @@ class Spec:
     reference_low: str           # the V_IL-side butterfly reference (nor3_1)
     delay_corner: str
     fo4_max_ns: float
+    fo4_floor_ratio: float       # the rule behind fo4_max_ns: x inv_1's FO4 at its floors (asyield.supply)
+    sweep: SweepSpec
     char: dict[str, Any]
     sdc: dict[str, float]
     path: Path
@@ -70,7 +82,7 @@ def load_spec(path: Path = SPEC_PATH) -> Spec:
     check_keys(path, "top", doc, {"schema", "library", "kit", "supply", "yield", "delay", "char", "sdc"},
                {"datasheet"})
     s, y, d = doc["supply"], doc["yield"], doc["delay"]
-    check_keys(path, "supply", s, {"vdd", "provisional"})
+    check_keys(path, "supply", s, {"vdd", "provisional", "sweep"})
     check_keys(path, "yield", y, {"target", "estimator", "bound", "snm_sigma", "max_fail_fraction", "ci_samples",
                                   "full_samples", "seed", "sweep_temps", "reference_high", "reference_low"})
     target = number(path, "yield.target", y["target"])
@@ -84,7 +96,7 @@ def load_spec(path: Path = SPEC_PATH) -> Spec:
             raise InputError(path, f"yield.{k}", f"must be a cell name, found {y[k]!r}")
     if y["reference_high"] == y["reference_low"]:
         raise InputError(path, "yield.reference_low", "the two references must be different cells")
-    check_keys(path, "delay", d, {"corner", "fo4_max_ns"})
+    check_keys(path, "delay", d, {"corner", "fo4_max_ns", "fo4_floor_ratio"})
     check_keys(path, "char", doc["char"], {"time_unit", "cap_unit", "slews_ns", "loads_pf",
                                            "max_transition_ns", "max_capacitance_pf"})
     check_keys(path, "sdc", doc["sdc"], {"clock_period_ns", "input_delay_ns", "output_delay_ns",
@@ -99,8 +111,26 @@ def load_spec(path: Path = SPEC_PATH) -> Spec:
                 sweep_temps=tuple(float(t) for t in y["sweep_temps"]),
                 reference_high=y["reference_high"], reference_low=y["reference_low"],
                 delay_corner=d["corner"], fo4_max_ns=number(path, "delay.fo4_max_ns", d["fo4_max_ns"]),
+                fo4_floor_ratio=number(path, "delay.fo4_floor_ratio", d["fo4_floor_ratio"]),
+                sweep=_sweep(path, s["sweep"]),
                 char=doc["char"], sdc={k: float(v) for k, v in doc["sdc"].items()}, path=path,
                 kit_cells=kit_cells)
+
+
+def _sweep(path: Path, sw: Any) -> SweepSpec:
+    """[supply.sweep], checked: a rising range on a positive step, and the chosen alpha among those
+    reported."""
+    check_keys(path, "supply.sweep", sw, {"lo", "hi", "step", "alphas", "alpha"})
+    lo, hi, step = (number(path, f"supply.sweep.{k}", sw[k]) for k in ("lo", "hi", "step"))
+    if not lo < hi or abs((hi - lo) / step - round((hi - lo) / step)) > 1e-6:
+        raise InputError(path, "supply.sweep", f"lo {lo:g} V to hi {hi:g} V must rise by whole steps of {step:g} V")
+    if not isinstance(sw["alphas"], list) or not sw["alphas"]:
+        raise InputError(path, "supply.sweep.alphas", f"must be a list of activities, found {sw['alphas']!r}")
+    alphas = tuple(_fraction(path, "supply.sweep.alphas", a, 0.0, 1.0 + 1e-9) for a in sw["alphas"])
+    alpha = number(path, "supply.sweep.alpha", sw["alpha"])
+    if alpha not in alphas:
+        raise InputError(path, "supply.sweep.alpha", f"{alpha:g} is not one of the alphas {list(alphas)}")
+    return SweepSpec(lo, hi, step, alphas, alpha)
 
 
 def _integer(path: Path, entry: str, v: Any, least: int) -> int:

@@ -52,8 +52,9 @@ class Corner:
 
 
 def vdd_tag(vdd: float) -> str:
-    """0.5 -> '0v50' (the kit grammar)."""
-    return f"{vdd:.2f}".replace(".", "v")
+    """0.5 -> '0v50', 0.425 -> '0v425' (the kit grammar: two decimals, more where the mV need them)."""
+    s = f"{vdd:.3f}"
+    return (s[:-1] if s.endswith("0") else s).replace(".", "v")
 
 
 @dataclass(frozen=True)

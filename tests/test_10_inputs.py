@@ -14,7 +14,7 @@ from asyield.errors import InputError, NoKit
 from asyield.paths import REPO, kit
 from asyield.spec import load_spec
 from asyield.tech import TECH_DIR, load_tech
-from asyield import topology
+from asyield import supply, topology
 from asyield.topology import load_cell
 from asyield.verilog import truth_table
 
@@ -67,7 +67,8 @@ def test_corner_list_pairs_rc_as_spec():
 def test_spec_values():
     s = load_spec()
     assert s.library == "sky130_asy_sc_ulv"
-    assert s.vdd == 0.5 and s.yield_target == 0.0013
+    # the supply the sweep chose (reports/supply/sweep.toml; tests/test_91_supply.py checks the choice)
+    assert s.vdd == supply.load_table()[0]["chosen"] and s.yield_target == 0.0013
     assert s.cell_name("inv_1") == "sky130_asy_sc_ulv__inv_1"
 
 

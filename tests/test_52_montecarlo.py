@@ -29,6 +29,10 @@ from asyield.topology import cell_names, load_cell
 
 CELL = "inv_1"
 SPEC = load_spec()
+# The point estimate (mean/sd >= snm_sigma, no failure): the gate these Monte Carlo mechanics tests
+# were measured with (their stand-in sizes and limits); the library's gate is the bound
+# (spec [yield] estimator, tests/test_53_estimator.py), which the library-gate tests below use.
+POINT = dataclasses.replace(SPEC, estimator="point")
 TECH = load_tech()
 # A supply where the minimum pair fails at the corner with a slow nfet and a fast pfet
 # (tool-facts: 16/300 failures at 0.40 V in the kit's fs section; our corners sf_n40C and sf_125C use it).
@@ -351,7 +355,7 @@ def test_a_weakened_reference_binds(netlist, standins, weak):
           f"low {r.snm_sides['low'].mean() * 1e3:.1f} mV")
     assert r.side == weak
     assert r.snm_sides[weak].mean() < r.snm_sides[other].mean() - 0.01
-    assert mc.SIDE_WHAT[weak] in mc.yield_gate(r, SPEC).why
+    assert mc.SIDE_WHAT[weak] in mc.yield_gate(r, POINT).why
 
 
 def test_a_mismatch_scaled_reference_binds(netlist, standins):
@@ -396,7 +400,7 @@ def test_synthetic_estimator_construction():
 def test_gate_limits(est, fails, passes):
     s = synthetic(est, fails)
     assert s.samples == SPEC.ci_samples
-    g = mc.yield_gate(s, SPEC)
+    g = mc.yield_gate(s, POINT)
     assert g.passed is passes, g.why
     assert f"{s.estimator:.2f}" in g.why and f"{s.fails}/{s.samples}" in g.why
     assert "sf_125C" in g.why and "input condition tied" in g.why and f"V_IL side ({SPEC.reference_low})" in g.why
@@ -405,7 +409,7 @@ def test_gate_limits(est, fails, passes):
 
 @pytest.mark.parametrize("fails,passes", [(3, True), (4, False)])
 def test_gate_count_limit_with_a_nonzero_allowance(fails, passes):
-    spec = dataclasses.replace(SPEC, max_fail_fraction=0.01)       # 3 of 300 allowed
+    spec = dataclasses.replace(POINT, max_fail_fraction=0.01)       # 3 of 300 allowed
     assert mc.yield_gate(synthetic(50.0, fails), spec).passed is passes
 
 
@@ -417,10 +421,10 @@ def test_gate_judges_the_worst_condition_at_the_worst_corner():
     one_fail = synthetic(40.0, fails=1, corner="sf_n40C", condition="A2 (A1=1 B1=0)", side="low")
     w = mc.worst(ok + [low_est])
     assert w is low_est
-    g = mc.yield_gate(w, SPEC)
+    g = mc.yield_gate(w, POINT)
     assert not g.passed and "B1 (A1=0 A2=1)" in g.why and f"V_IH side ({SPEC.reference_high})" in g.why
     assert mc.worst(ok + [low_est, one_fail]) is one_fail
-    assert mc.yield_gate(mc.worst(ok), SPEC).passed
+    assert mc.yield_gate(mc.worst(ok), POINT).passed
 
 
 # ------------------------------------------------------------------ the references' own rule (pair_mc)
@@ -443,7 +447,7 @@ def test_pair_rule_refuses_minimum_references_and_passes_sized_ones(standins, si
     with ThreadPoolExecutor(2) as ex:
         lo, hi = ex.map(lambda j: mc.pair_mc(*j, k, YIELD_VDD, SPEC.ci_samples, SPEC.seed),
                         [standins, sized_standins])
-    g_lo, g_hi = mc.yield_gate(lo, SPEC), mc.yield_gate(hi, SPEC)
+    g_lo, g_hi = mc.yield_gate(lo, POINT), mc.yield_gate(hi, POINT)
     print(f"\nminimum stand-ins: {g_lo}\nsized stand-ins: {g_hi}")
     assert lo.side == "pair" and "reference pair" in g_lo.why
     assert not g_lo.passed and g_hi.passed
@@ -454,7 +458,7 @@ def test_pair_rule_refuses_minimum_references_and_passes_sized_ones(standins, si
 def test_real_gate_fails_at_a_low_supply(netlist, standins):
     k = TECH.corner("sf_125C")
     r = mc.run_mc(netlist, CELL, k, LOW_VDD, SPEC.ci_samples, SPEC.seed, _rd("low_vdd"), refs=standins)
-    g = mc.yield_gate(r, SPEC)
+    g = mc.yield_gate(r, POINT)
     print("\n" + str(g))
     assert not g.passed
     assert r.fails > 0 and r.estimator < SPEC.snm_sigma
@@ -473,13 +477,13 @@ def test_nfet_below_its_yield_size_fails(netlist, sized_standins):
     d = _rd("yield_size")
     good_net = with_width(netlist, NFET, YIELD_N_UM, d / "yield_size.spice")
     good = mc.yield_at(good_net, CELL, YIELD_VDD, TECH.corners, SPEC.ci_samples, SPEC.seed, refs=sized_standins)
-    g = mc.yield_gate(good, SPEC)
+    g = mc.yield_gate(good, POINT)
     print("\nnfet at %.2f um: %s" % (YIELD_N_UM, g))
     assert g.passed, g.why
     bad_net = with_width(netlist, NFET, DAMAGED_N_UM, d / "damaged.spice")
     bad = mc.yield_at(bad_net, CELL, YIELD_VDD, (TECH.corner(good.corner),), SPEC.ci_samples, SPEC.seed,
                       refs=sized_standins)
-    b = mc.yield_gate(bad, SPEC)
+    b = mc.yield_gate(bad, POINT)
     print("nfet forced to %.2f um: %s" % (DAMAGED_N_UM, b))
     assert not b.passed
 

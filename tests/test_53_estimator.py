@@ -25,6 +25,7 @@ from asyield.tech import load_tech
 
 SPEC = load_spec()
 BOUND = dataclasses.replace(SPEC, estimator="bound")      # the gate with the bounded estimator
+POINT = dataclasses.replace(SPEC, estimator="point")      # the point estimate it replaced
 CFG = SPEC.bound
 TARGET = SPEC.yield_target
 N = SPEC.ci_samples
@@ -91,7 +92,7 @@ def test_gate_just_past_the_bound_at_ci_samples(side, factor, passes):
     assert "noncentral t" in g.why and f"n={N}" in g.why and "95% confidence" in g.why
     assert "tail check passed" in g.why and mc.SIDE_WHAT[side] in g.why
     # the point estimate passes both: it cannot tell them apart
-    assert mc.yield_gate(result(with_ratio(k), side=side), SPEC).passed
+    assert mc.yield_gate(result(with_ratio(k), side=side), POINT).passed
 
 
 @pytest.mark.parametrize("rate,passes", [(0.0012, True), (0.0014, False)])
@@ -153,7 +154,7 @@ def test_heavy_tail_the_normal_fit_passes_and_the_gate_must_not():
     assert np.count_nonzero(x <= 0) == 0
     nb = E.normal_bound(x, CFG.confidence)
     assert nb.p_upper < TARGET / 2, "the normal fit alone would pass it"
-    assert mc.yield_gate(result(x), SPEC).passed, "and so does the point estimate"
+    assert mc.yield_gate(result(x), POINT).passed, "and so does the point estimate"
     g = mc.yield_gate(result(x), BOUND)
     assert not g.passed and not g.data["tail_passed"], g.why
     assert g.data["method"] == "more samples" and g.data["needs_samples"] == CFG.fallback_samples
@@ -209,6 +210,29 @@ def heavy_with_fails(fails: int, n: int = CFG.fallback_samples) -> np.ndarray:
     return x
 
 
+@pytest.mark.parametrize("fails,decided", [(2, False), (3, True)])
+def test_counted_failures_decide_a_failing_tail_without_a_rerun(fails, decided):
+    """At the CI's n a tail check that fails asks for more samples, unless the failures already
+    counted put the rate over the target at the confidence (exact lower bound: 0.122 % at 2/300,
+    0.227 % at 3/300): then the case fails with no rerun."""
+    x = heavy_with_fails(fails, N)
+    assert E.count_lower(2, N, CFG.confidence) < TARGET < E.count_lower(3, N, CFG.confidence)
+    e = E.estimate({"snm": x}, x <= 0, TARGET, CFG)
+    assert e.tail is not None and not e.tail.passed
+    assert not e.passed
+    if decided:
+        assert e.method == "count bound" and e.needs_samples == 0 and "no rerun" in e.why, e.why
+    else:
+        assert e.method == "more samples" and e.needs_samples == CFG.fallback_samples, e.why
+
+
+def test_count_lower_bound_is_the_binomial_one():
+    """A second route: the lower bound p_lo at 95 % is where P(X >= k | n, p_lo) = 5 %."""
+    for k in (1, 3, 10):
+        lo = E.count_lower(k, N, CFG.confidence)
+        assert stats.binom.sf(k - 1, N, lo) == pytest.approx(1 - CFG.confidence, rel=1e-6)
+
+
 @pytest.mark.parametrize("fails,passes", [(2, True), (3, False)])
 def test_count_bound_just_past_the_limit(fails, passes):
     """With fallback_samples samples the exact bound is 0.126 % at 2 failures and 0.155 % at 3."""
@@ -248,6 +272,23 @@ def test_judge_reruns_the_corner_whose_tail_check_failed():
     assert not g3.passed and g3.data["method"] == "more samples"
 
 
+def test_judge_reruns_nothing_when_another_case_fails_on_its_own_bound():
+    """A corner that fails on its normal bound decides the cell: the heavy-tailed corner is not
+    rerun (its fallback samples could not change the verdict), and the binding gate is a failure."""
+    def rerun(corner: str):
+        raise AssertionError(f"asked to rerun {corner}")
+    loc, scale = t5_with_rate(0.0018)
+    heavy = result(quantiles(stats.t(5), N, loc, scale), corner="fs_125C")
+    failing = result(with_ratio(3.1), corner="sf_125C")
+    g, _ = mc.judge([result(with_ratio(4.5), corner="tt_025C"), heavy, failing], BOUND, rerun)
+    assert not g.passed, g.why
+    # without the failing corner the heavy one is rerun
+    asked = []
+    mc.judge([result(with_ratio(4.5), corner="tt_025C"), heavy], BOUND,
+             lambda c: asked.append(c) or [result(heavy_with_fails(1), corner=c)])
+    assert asked == ["fs_125C"]
+
+
 def test_judge_reruns_nothing_when_every_tail_passes():
     def rerun(corner: str):
         raise AssertionError(f"asked to rerun {corner}")
@@ -277,7 +318,7 @@ def _spec_with(tmp_path: Path, old: str, new: str) -> Path:
 
 
 @pytest.mark.parametrize("old,new,entry", [
-    ('estimator = "point"', 'estimator = "mean"', "yield.estimator"),
+    ('estimator = "bound"', 'estimator = "mean"', "yield.estimator"),
     ("confidence = 0.95", "confidence = 1.5", "yield.bound.confidence"),
     ("confidence = 0.95", "", "yield.bound"),
     ("tail_fraction = 0.05", "tail_fraction = 0.05\ntail_fractoin = 0.1", "yield.bound"),

@@ -108,7 +108,7 @@ def _synthetic(need: dict[str, int], drawable: set[int] | None = None):
         ok = all(w[v] >= need[v] for v in need)
         ratio = 3.0 + sum(w[v] - need[v] for v in need) / 10
         return Evaluation(dict(w), ok, "synthetic", snm_ratio=ratio, fails=0 if ok else 1, samples=10,
-                          worst_corner=ks[0].name, yield_ok=ok, delay_ok=True)
+                          worst_corner=ks[0].name, snm_mean=0.01 * ratio, snm_sd=0.01, yield_ok=ok, delay_ok=True)
 
     ok_w = (lambda x: True) if drawable is None else (lambda x: x in drawable)
 
@@ -170,3 +170,61 @@ def test_delay_limit_part_of_the_gate():
     loose = evaluate(cell, w, SPEC.vdd, tt, 100, SPEC.seed, SPEC, TECH, "t_loose", fo4_max_ns=fo4 * 1.01)
     assert tight.yield_ok and not tight.delay_ok and not tight.passed
     assert loose.passed, loose.why
+
+
+def test_search_gives_up_when_the_snm_stops_improving():
+    """A judge whose SNM margin saturates (the low end of the supply sweep: a cell against references
+    that only just pass each other) ends the search with 'stopped improving' after STALL_ROUNDS
+    rounds, long before its evaluation limit. Just past the limit: a judge whose margin gains a little
+    less than STALL_GAIN x its SNM sd over STALL_ROUNDS rounds gives up; a little more keeps growing (to the evaluation
+    limit here, as nothing passes)."""
+    from asyield.errors import AsyError
+    from asyield.size import STALL_GAIN, STALL_ROUNDS, Evaluation, _search
+    _, grow, smaller, _ = _synthetic({"n": 10 ** 6})
+
+    def judge(per_round):
+        seen = []                    # one variable: one new candidate per growth round
+
+        def ev(w, tag, ks):
+            seen.append(w["n"])
+            ratio = 2.0 + per_round * len(seen)        # sd 10 mV: the margin gains per_round x sd a round
+            return Evaluation(dict(w), False, "synthetic", snm_ratio=ratio, fails=1, samples=10,
+                              worst_corner=ks[0].name, snm_mean=0.01 * ratio, snm_sd=0.01, yield_ok=False,
+                              delay_ok=True)
+        return ev
+
+    with pytest.raises(AsyError, match="stopped improving"):
+        _search({"n": 42}, judge(0.0), lambda w: w["n"], grow, smaller, 80, "saturated", TECH.corners)
+    with pytest.raises(AsyError, match="stopped improving"):
+        _search({"n": 42}, judge(0.99 * STALL_GAIN / STALL_ROUNDS), lambda w: w["n"], grow, smaller, 80, "slow",
+                TECH.corners)
+    with pytest.raises(AsyError, match="within 30 evaluations"):
+        _search({"n": 42}, judge(1.01 * STALL_GAIN / STALL_ROUNDS), lambda w: w["n"], grow, smaller, 30,
+                "gaining", TECH.corners)
+
+
+def test_growth_follows_the_margin_not_mean_over_sd():
+    """Below zero a smaller spread makes SNM mean/sd more negative although the case is nearer to
+    passing (seen on the reference pair at 0.475 V: widening nand3_1's nfets raised the mean and cut
+    the spread, and mean/sd fell from -0.4 to -2.6). Here growing "a" does that (mean -4.0 -> -3.8 mV,
+    sd 4.0 -> 2.0 mV: mean/sd -1.0 -> -1.9, margin -16.0 -> -9.8 mV) and growing "b" raises the mean
+    a little (-4.0 -> -3.5 mV, sd 4 mV: mean/sd -0.88, margin -15.5 mV): the search must take "a"."""
+    from asyield.errors import AsyError
+    from asyield.size import Evaluation, _search
+    _, grow, smaller, _ = _synthetic({"a": 10 ** 6, "b": 10 ** 6})
+    seen = []
+
+    def ev(w, tag, ks):
+        seen.append(dict(w))
+        mean = -0.004 + 0.00002 * (w["a"] - 42) + 0.00005 * (w["b"] - 42)
+        sd = 0.004 * 42 / (42 + 4.2 * (w["a"] - 42))
+        return Evaluation(dict(w), False, "synthetic", snm_ratio=mean / sd, fails=300, samples=300,
+                          worst_corner=ks[0].name, snm_mean=mean, snm_sd=sd, yield_ok=False, delay_ok=True)
+
+    with pytest.raises(AsyError, match="within 5 evaluations"):
+        _search({"a": 42, "b": 42}, ev, lambda w: w["a"] + w["b"], grow, smaller, 5, "margin", TECH.corners)
+    first = {"a": {"a": 52, "b": 42}, "b": {"a": 42, "b": 52}}
+    assert first["a"] in seen[1:3] and first["b"] in seen[1:3]
+    e_a, e_b = ev(first["a"], "", TECH.corners), ev(first["b"], "", TECH.corners)
+    assert e_a.snm_ratio < e_b.snm_ratio and e_a.margin > e_b.margin      # the two measures disagree
+    assert all(w["a"] > 42 for w in seen[3:5]), seen                       # round 2 grows from "a"

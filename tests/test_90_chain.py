@@ -1,4 +1,4 @@
-"""The chain bench (asyield.chain, issue 6 item 1): inv_1 at its committed size at 0.50 V, every figure
+"""The chain bench (asyield.chain, issue 6 item 1): inv_1 at its committed size at the supply, every figure
 against a second route (T_chain and each stage's delay against asyield.delay's FO4 bench; E_dyn per
 edge, P_leak per state and E_op against the committed Liberty), damaged chains the routes must
 catch, the measurement on synthetic waveforms with known answers, the window retry, and bad input."""
@@ -19,11 +19,13 @@ from asyield import chain as ch
 from asyield.errors import InputError, ToolError
 from asyield.paths import workers
 from asyield.size import sized_cell
+from asyield.spec import load_spec
+from asyield.tech import load_tech
 from asyield.topology import load_cell
 
 REPO = Path(__file__).resolve().parent.parent
 CELL = "inv_1"
-VDD = 0.50
+VDD = load_spec().vdd         # the library's supply: the committed Liberty is at it
 WIDTHS = sized_cell(CELL).widths()
 
 # Damaged benches, each with the checks (by name prefix) that must fail on it.
@@ -153,7 +155,7 @@ def test_leakage_matches_the_liberty_state_by_state(runs):
     """Each stage leaks what the Liberty gives for its input state (stage 1's input is the chain's)."""
     from asyield import liberty
     from asyield.spec import load_spec
-    g = liberty.read_cell(liberty.view_path("tt_025C_0v50"), load_spec().cell_name(CELL))
+    g = liberty.read_cell(liberty.view_path(load_tech().corner("tt_025C").full(VDD)), load_spec().cell_name(CELL))
     leak = {str(x.get("when")).strip('"'): x.num("value") for x in g.sub("leakage_power")}
     for k, (low, high) in enumerate(runs["good"].stage_leak_pw, 1):
         a_low = "!A" if k % 2 else "A"
@@ -311,6 +313,7 @@ def test_parse_widths(text, ok):
 
 
 def test_unknown_or_unfit_cell_and_bad_supply():
+    from asyield import liberty
     with pytest.raises(InputError, match=r"cells/nand9_1/topology.toml: nand9_1: unknown cell"):
         ch.run_chain(None, VDD, cell="nand9_1")
     with pytest.raises(InputError, match=r"cells/nand2_1/topology.toml: function: .*needs an inverter"):
@@ -319,9 +322,9 @@ def test_unknown_or_unfit_cell_and_bad_supply():
         with pytest.raises(InputError, match="--vdd"):
             ch.run_chain(WIDTHS, v)
     with pytest.raises(InputError, match="nom_voltage"):
-        ch.liberty_route(0.6, lib_path=REPO / "views" / "sky130_asy_sc_ulv__tt_025C_0v50.lib")
+        ch.liberty_route(round(VDD + 0.1, 3), lib_path=liberty.view_path(load_tech().corner("tt_025C").full(VDD)))
     with pytest.raises(InputError, match="does not exist"):
-        ch.liberty_route(0.45)
+        ch.liberty_route(round(VDD + 0.013, 3))
 
 
 def test_cli_refuses_bad_widths_with_exit_2(tmp_path):

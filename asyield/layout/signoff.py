@@ -1,7 +1,7 @@
-"""Sign-off of one drawing: the cell between two kit tap cells through Magic full DRC, the kit
+"""Sign-off of drawings: each cell between two kit tap cells through Magic full DRC, the kit
 KLayout deck and our own rule script, then Magic extraction and netgen LVS against the drawn
-netlist (one device per finger, netlist.plan_cdl). Each run in its own clean folder.
-signoff_many does the same for many drawings at once, the two KLayout decks on one panel of them."""
+netlist (one device per finger, netlist.plan_cdl). Each run in its own clean folder; the two
+KLayout decks run once on one panel of every drawing."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -21,32 +21,14 @@ def between_taps(lay: LayoutResult) -> arrays.Arrangement:
                                     arrays.Slot(arrays.TAP, 1 + lay.sites))),))
 
 
-def signoff(cell: Cell, run_dir: Path, tech: Tech | None = None) -> dict[str, StepResult]:
-    """{'drc': ..., 'lvs': ...} for `cell` at its widths, everything under `run_dir` (must be new)."""
-    from ..drc import run_drc
-    from ..extract import extract
-    from ..lvs import lvs
-    from ..paths import write_atomic
-    t = tech or load_tech()
-    run_dir = Path(run_dir)
-    lay = draw(cell, t, run_dir / "cell" / f"{cell.name}.gds")
-    arr = between_taps(lay)
-    gds, top = arrays.build(arr, lay.gds, lay.top, run_dir / "lone" / "lone.gds")
-    res = {"drc": run_drc(gds, top, run_dir / "drc")}
-    net = extract(lay.gds, lay.top, run_dir / "extract", parasitics=False, ports=cell.pins)
-    sch = write_atomic(run_dir / "lvs" / f"{lay.top}.sch.spice", plan_cdl(cell, lay.arrangement, t))
-    res["lvs"] = lvs(net.spice, sch, lay.top, run_dir / "lvs")
-    res["layout"] = lay
-    return res
-
-
 def _draw_job(job: tuple[Cell, Path, Tech]) -> LayoutResult:
     cell, d, t = job
     return draw(cell, t, Path(d) / "cell" / f"{cell.name}.gds")
 
 
 def signoff_many(cells: dict[str, Cell], run_dir: Path, tech: Tech | None = None) -> dict[str, dict[str, StepResult]]:
-    """signoff() of every cell of `cells` (key -> cell at its widths), each under run_dir/<key>/
+    """DRC ({'drc': ...}) and LVS ({'lvs': ...}) and the drawing ({'layout': ...}) of every cell of
+    `cells` (key -> cell at its widths), each between kit taps, under run_dir/<key>/
     (must be new): the drawings in a process pool (the planner is pure Python), the kit deck and our
     own rules once on a panel of every drawing between its taps (drc.klayout_panel), Magic DRC,
     extraction and LVS per drawing in a thread pool. A drawing that fails raises its LayoutError."""
