@@ -32,6 +32,15 @@ class BoundSpec:
 
 
 @dataclass(frozen=True)
+class GlobalSpec:
+    """[yield.global]: the stated global-variation model of `make mc` (asyield.globalmc; not gated)."""
+    center: str                  # kit section the samples are centred on
+    section_sigma: float         # a skew section's shift from the centre is this many sd
+    n_slow: str                  # corner letters (ours, nfet first) of the slow-nfet skew corners
+    n_fast: str                  # ... of the fast-nfet skew corners
+
+
+@dataclass(frozen=True)
 class Spec:
     library: str
     vdd: float
@@ -39,6 +48,7 @@ class Spec:
     yield_target: float
     estimator: str               # "point" (mean/sd >= snm_sigma) | "bound" (asyield.estimate)
     bound: BoundSpec
+    global_model: GlobalSpec
     snm_sigma: float
     max_fail_fraction: float
     ci_samples: int
@@ -72,7 +82,7 @@ def load_spec(path: Path = SPEC_PATH) -> Spec:
     s, y, d = doc["supply"], doc["yield"], doc["delay"]
     check_keys(path, "supply", s, {"vdd", "provisional"})
     check_keys(path, "yield", y, {"target", "estimator", "bound", "snm_sigma", "max_fail_fraction", "ci_samples",
-                                  "full_samples", "seed", "sweep_temps", "reference_high", "reference_low"})
+                                  "full_samples", "seed", "sweep_temps", "reference_high", "reference_low", "global"})
     target = number(path, "yield.target", y["target"])
     if not target < 0.5:
         raise InputError(path, "yield.target", f"must be a failure probability below 0.5, found {target!r}")
@@ -93,6 +103,7 @@ def load_spec(path: Path = SPEC_PATH) -> Spec:
     return Spec(library=doc["library"], vdd=number(path, "supply.vdd", s["vdd"]),
                 vdd_provisional=bool(s["provisional"]),
                 yield_target=target, estimator=y["estimator"], bound=_bound(path, y["bound"], target),
+                global_model=_global(path, y["global"]),
                 snm_sigma=number(path, "yield.snm_sigma", y["snm_sigma"]),
                 max_fail_fraction=number(path, "yield.max_fail_fraction", y["max_fail_fraction"], positive=False),
                 ci_samples=int(y["ci_samples"]), full_samples=int(y["full_samples"]), seed=int(y["seed"]),
@@ -137,6 +148,17 @@ def _bound(path: Path, b: Any, target: float) -> BoundSpec:
                          f"P(fail) <= {target:g} at {out.confidence:g} confidence even with no failure "
                          f"(at least {need} needed)")
     return out
+
+
+def _global(path: Path, g: Any) -> GlobalSpec:
+    """[yield.global], checked: a section name, a positive sigma count, two different skew letters."""
+    check_keys(path, "yield.global", g, {"center", "section_sigma", "n_slow", "n_fast"})
+    for k in ("center", "n_slow", "n_fast"):
+        if not isinstance(g[k], str) or not re.fullmatch(r"[a-z]{2}", g[k]):
+            raise InputError(path, f"yield.global.{k}", f"must be two letters such as \"tt\" or \"sf\", found {g[k]!r}")
+    if g["n_slow"] == g["n_fast"]:
+        raise InputError(path, "yield.global.n_fast", "must differ from n_slow")
+    return GlobalSpec(g["center"], number(path, "yield.global.section_sigma", g["section_sigma"]), g["n_slow"], g["n_fast"])
 
 
 def _kit_cells(path: Path, ds) -> dict[str, str]:
