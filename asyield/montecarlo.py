@@ -39,6 +39,7 @@ from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
+from typing import TYPE_CHECKING
 
 import numpy as np
 
@@ -51,6 +52,9 @@ from .spec import Spec, load_spec
 from .tech import Corner, load_tech, vdd_tag
 from .topology import Cell, load_cell
 from .verilog import Function, parse_function
+
+if TYPE_CHECKING:
+    from .globalmc import GlobalDraw, GlobalResult
 
 STEP = "monte carlo yield"
 # DC sweep of the common input: from 10 % below ground to 10 % above the supply, so that both stable
@@ -559,8 +563,9 @@ class Curves:
 
 
 def party(owner: str, who: str, cell: Cell, netlist: Path, corner: Corner, samples: int, seed: int,
-          scale: float = 1.0, shift: tuple[tuple[str, float], ...] = ()) -> Party:
-    """The devices of one party, their kit sigma at the corner's section and their fixed draws."""
+          scale: float = 1.0, shift: tuple[tuple[str, float], ...] = (), glob: GlobalDraw | None = None) -> Party:
+    """The devices of one party, their kit sigma at the corner's section and their fixed draws; with
+    `glob` (asyield.globalmc, `make mc` only) each sample's global shift is added to every device."""
     netlist = Path(netlist).resolve()
     subckt = load_spec().cell_name(cell.name)
     models = {d.model for d in load_tech().devices.values()}
@@ -570,6 +575,8 @@ def party(owner: str, who: str, cell: Cell, netlist: Path, corner: Corner, sampl
     off = stream(seed, corner.name, who).standard_normal((samples, len(devs))) * sig
     sh = dict(shift)
     off = off + np.array([sh.get(d.model, 0.0) for d in devs])
+    if glob is not None:
+        off = off + glob.offsets(devs, samples)
     return Party(owner, who, cell, netlist, subckt, devs, sig, off)
 
 
@@ -690,10 +697,11 @@ def _check_samples(samples: int) -> None:
 
 
 def ref_parties(refs: tuple[Reference, ...], corner: Corner, samples: int, seed: int,
-                mismatch_scale: float = 1.0) -> dict[str, Party]:
-    """Each reference's draws: from its own stream, the same whatever cell is judged."""
+                mismatch_scale: float = 1.0, glob: GlobalDraw | None = None) -> dict[str, Party]:
+    """Each reference's draws: from its own stream, the same whatever cell is judged (and the die's
+    global draw, shared with the cell, where there is one)."""
     return {r.side: party(r.side, r.stream, r.cell, r.netlist, corner, samples, seed,
-                          mismatch_scale * r.mismatch_scale, r.delvto_shift) for r in refs}
+                          mismatch_scale * r.mismatch_scale, r.delvto_shift, glob) for r in refs}
 
 
 def _snm(vin: np.ndarray, y1: np.ndarray, y2: np.ndarray) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
@@ -730,12 +738,17 @@ def _file_key(p: Path) -> tuple:
 
 
 def reference_curves(refs: tuple[Reference, ...], corner: Corner, vdd: float, samples: int, seed: int,
-                     temp: float, mismatch_scale: float = 1.0, trace: bool = False) -> tuple[dict[str, Party], Curves]:
+                     temp: float, mismatch_scale: float = 1.0, trace: bool = False,
+                     glob: GlobalDraw | None = None) -> tuple[dict[str, Party], Curves]:
     """Both references (inputs tied, each with its own draws) in one session: their parties and curves,
-    computed once per process for each set of arguments (run folder build/<high>/mc/refs_<label>/<corner>)."""
+    computed once per process for each set of arguments (run folder build/<high>/mc/refs_<label>/<corner>).
+    `glob`: the die's global draw, keyed by what it does to the references' own devices, so every cell
+    judged with the same draw shares the session."""
+    gkey = glob.key_for(_ref_devices(refs)) if glob is not None else ""
     key = (tuple((r.side, r.name, tuple(sorted(r.cell.widths().items())), _file_key(r.netlist), r.mismatch_scale,
                   r.delvto_shift) for r in refs),
-           corner.name, corner.section, float(temp), float(vdd), samples, seed, mismatch_scale, trace)
+           corner.name, corner.section, float(temp), float(vdd), samples, seed, mismatch_scale, trace,
+           gkey)
     with _REF_LOCK:
         fut = _REF_CURVES.get(key)
         mine = fut is None
@@ -744,9 +757,10 @@ def reference_curves(refs: tuple[Reference, ...], corner: Corner, vdd: float, sa
     if not mine:
         return fut.result()
     try:
-        rp = ref_parties(refs, corner, samples, seed, mismatch_scale)
+        rp = ref_parties(refs, corner, samples, seed, mismatch_scale, glob)
         copies = [Copy(f"XR{s[0].upper()}", rp[s], tied(rp[s].cell), f"yr{s[0]}") for s in SIDES]
-        label = _label(refs[0].netlist, vdd, samples, seed, f"{_refs_key(refs)}|{temp:g}|{mismatch_scale}|{trace}")
+        label = _label(refs[0].netlist, vdd, samples, seed, f"{_refs_key(refs)}|{temp:g}|{mismatch_scale}|{trace}"
+                       + (f"|{gkey}" if gkey else ""))
         out_dir = run_dir(refs[0].name, "mc", f"refs_{label}/{corner.name}")
         cv = session(copies, corner, vdd, samples, seed, out_dir, temp,
                      f"references {refs[0].name} / {refs[1].name}", trace)
@@ -757,6 +771,11 @@ def reference_curves(refs: tuple[Reference, ...], corner: Corner, vdd: float, sa
             _REF_CURVES.pop(key, None)
         raise
     return rp, cv
+
+
+def _ref_devices(refs: tuple[Reference, ...]) -> tuple[DeviceInstance, ...]:
+    models = {d.model for d in load_tech().devices.values()}
+    return tuple(d for r in refs for d in device_instances(r.netlist, load_spec().cell_name(r.cell.name), models))
 
 
 def _merged(a: Curves, b: Curves) -> Curves:
@@ -770,20 +789,21 @@ def _merged(a: Curves, b: Curves) -> Curves:
 def run_corner(netlist: Path, cell: Cell | str, corner: Corner, vdd: float, samples: int, seed: int,
                out_dir: Path, temp: float | None = None, refs: tuple[Reference, ...] | None = None,
                conds: list[Condition] | None = None, mismatch_scale: float = 1.0,
-               trace: bool = False) -> list[McResult]:
+               trace: bool = False, glob: GlobalDraw | None = None) -> list[McResult]:
     """One ngspice session at one corner: a copy of the cell per input condition (all with the
     cell's one set of draws), judged against each reference's curves (reference_curves: with its own
     draws, one session shared by every cell at the corner); per sample and condition SNM =
     min(butterfly vs the high reference, butterfly vs the low reference). One McResult per
-    condition. mismatch_scale multiplies every sigma (1.0 = the kit)."""
+    condition. mismatch_scale multiplies every sigma (1.0 = the kit). `glob`: the die's global draw
+    (asyield.globalmc), one per sample, applied to the cell and to both references alike."""
     t0 = time.monotonic()
     _check_samples(samples)
     c = _cell(cell)
     refs = refs or references()
     conds = conds or conditions(c)
     temp = corner.temp if temp is None else temp
-    me = party("cell", f"cell:{c.name}", c, netlist, corner, samples, seed, mismatch_scale)
-    _, rcv = reference_curves(refs, corner, vdd, samples, seed, temp, mismatch_scale, trace)
+    me = party("cell", f"cell:{c.name}", c, netlist, corner, samples, seed, mismatch_scale, glob=glob)
+    _, rcv = reference_curves(refs, corner, vdd, samples, seed, temp, mismatch_scale, trace, glob=glob)
     copies = [Copy(f"XC{k}", me, k_, f"yc{k}") for k, k_ in enumerate(conds)]
     cv = _merged(session(copies, corner, vdd, samples, seed, out_dir, temp, f"{c.name} against {refs[0].name} and "
                          f"{refs[1].name}, {len(conds)} input condition(s)", trace), rcv)
@@ -1040,7 +1060,7 @@ def mc_report(cell: str, samples: int | None = None, temps: tuple[float, ...] | 
 
 
 def _report_lines(cell: str, netlist: Path, vdd: float, samples: int, gate: StepResult,
-                  res: list[McResult], own: list[McResult]) -> list[str]:
+                  res: list[McResult], own: list[McResult], glob: GlobalResult | None = None) -> list[str]:
     spec = load_spec()
     refs = res[0].references
     lines = [f"# Monte Carlo yield: {spec.cell_name(cell)}", "",
@@ -1065,13 +1085,18 @@ def _report_lines(cell: str, netlist: Path, vdd: float, samples: int, gate: Step
                      f"{r.mean * 1e3:.1f} | {r.sd * 1e3:.2f} | {r.estimator:.2f} | "
                      f"{r.snm.min() * 1e3:.1f} | {r.fails}/{r.samples} | {r.condition} | "
                      f"{r.side} ({r.reference}) |")
+    if glob is not None:
+        from .globalmc import report_lines
+        lines += report_lines(glob, res)
     return lines
 
 
 def full_mc(cell: str, samples: int | None = None, temps: tuple[float, ...] | None = None,
             netlist: Path | None = None, vdd: float | None = None,
             refs: tuple[Reference, ...] | None = None) -> tuple[Path, StepResult, list[McResult]]:
-    """mc_report's runs: the report path, the gate at each corner's own temperature, every result."""
+    """mc_report's runs: the report path, the gate at each corner's own temperature (its data also
+    carry, under "global", the not-gated global+local counts of asyield.globalmc), every result."""
+    from .globalmc import global_mc
     spec, tech = load_spec(), load_tech()
     samples = spec.full_samples if samples is None else samples
     temps = tuple(spec.sweep_temps if temps is None else temps)
@@ -1082,15 +1107,17 @@ def full_mc(cell: str, samples: int | None = None, temps: tuple[float, ...] | No
     res = run_corners(netlist, cell, vdd, tech.corners, samples, spec.seed, temps=all_t,
                       label=f"report_{vdd_tag(vdd)}", refs=refs)
     wall = time.monotonic() - t0
+    # beside the corners, not gated: global variation sampled with local mismatch, every sweep temperature
+    glob = global_mc(cell, netlist, vdd, samples, temps, refs, label=f"report_{vdd_tag(vdd)}")
     own = [r for r in res if r.temp == tech.corner(r.corner).temp]
     g = judge(own, spec)[0]
     n = len(res) * samples
     runs = len(tech.corners) * len(all_t)
     gate = StepResult(g.step, g.passed, g.why, {**g.data, "wall_s": wall, "runs": runs,
                                                 "samples_per_s": runs * samples / wall, "curves": n,
-                                                "workers": workers(runs)})
+                                                "workers": workers(runs), "global": glob.data()})
     path = REPORTS / cell / "mc.md"
-    write_atomic(path, "\n".join(_report_lines(cell, netlist, vdd, samples, gate, res, own)) + "\n")
+    write_atomic(path, "\n".join(_report_lines(cell, netlist, vdd, samples, gate, res, own, glob)) + "\n")
     return path, gate, res
 
 
@@ -1102,11 +1129,13 @@ def mc_gate_step(cell: str) -> list[StepResult]:
 def mc_step(cell: str) -> list[StepResult]:
     """For `make mc`: the full report (full_samples, every corner x the temperature sweep), and the
     gate at each corner's own temperature from the same runs."""
+    from .globalmc import summary
     path, gate, _ = full_mc(cell)
     d = gate.data
     return [StepResult(f"{STEP} (full)", gate.passed,
                        f"{gate.why}; {d['runs']} runs x {d['samples']} samples in {d['wall_s']:.0f} s on "
-                       f"{d['workers']} workers ({d['samples_per_s']:.0f} samples/s); report {path}", d)]
+                       f"{d['workers']} workers ({d['samples_per_s']:.0f} samples/s); {summary(d['global'])}; "
+                       f"report {path}", d)]
 
 
 def main(argv: list[str] | None = None) -> int:
