@@ -20,7 +20,7 @@ Icarus Verilog on `PATH`:
 | DRC: Magic full, the kit KLayout deck, our own rule script; each cell between kit taps, abutted and in flipped rows (one layout), the library in mixed rows with kit cells (`arrays`) | `drc`, `arrays` | `make drc` |
 | extraction with parasitics (Magic), LVS (netgen) against the topology's CDL | `extract`, `lvs` | `make extract lvs` |
 | function (ngspice vs the Verilog model in Icarus) | `function` | `make function` |
-| Monte Carlo butterfly yield, FO4 delay | `montecarlo`, `delay` | `make mc` |
+| Monte Carlo butterfly yield, FO4 delay; beside the corners (not gated), the failure rate with global variation sampled as well as local mismatch | `montecarlo`, `globalmc`, `delay` | `make mc` |
 | the yield estimator (a bound at a stated confidence) and its validation | `estimate`, `estimator_validation` | `make estimator` |
 | constant-yield sizing (writes `reports/<cell>/sizing.toml`) | `size` | `make size` |
 | characterisation and views (LEF, Liberty, Verilog, CDL, datasheet) | `characterise`, `liberty`, `lef`, `verilog`, `datasheet` | `make views` |
@@ -50,7 +50,12 @@ Everything generated goes under `build/` (never committed). `UNMET.md` lists the
   bound on P(fail) at 95 % confidence from each butterfly lobe's noncentral-t bound where its QQ tail
   check passes, else 5000 samples and the exact bound on the counted failures; every (corner,
   condition) gated). `make estimator` validates it against 10,000-sample plain Monte Carlo and
-  measures every cell's gate under both (`reports/estimator.md`).
+  measures every cell's gate under both (`reports/estimator.md`). `make mc` also counts, per cell
+  and sweep temperature and not gated, the failures with global process variation sampled with the
+  local mismatch (`asyield.globalmc`, `spec/library.toml [yield.global]`): at tt, per sample one
+  z_n and one z_p ~ N(0,1) for the whole die (cell and references alike), each device's delvto moved
+  by z/3 of its own shift in the skew section where it is slow (z > 0) or fast (z < 0), the shifts
+  measured with ngspice at run time and stated in `reports/<cell>/mc.md` with what the model leaves out.
 - Committed evidence: `reports/<cell>/sizing.toml` (the chosen widths, the binding corner, input
   condition and reference side, and each group's next smaller drawable width with why it fails),
   `reports/<cell>/mc.md` (`make mc`), `reports/bench.md` (`make bench`). `make size` sizes the
