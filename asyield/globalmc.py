@@ -491,13 +491,14 @@ def report_lines(g: GlobalResult, corners: list[mc.McResult]) -> list[str]:
               f"the die. The {sig:g}-sigma reading of the skew sections is this project's statement: the kit "
               "gives no sigma for its corners.", "",
               "| temp (C) | global+local fails | rate | SNM mean (mV) | SNM sd (mV) | mean/sd | min (mV) | "
-              "condition | binding side | corners at this temp: worst (fails) |",
+              "condition | binding side | corner table at this temp: worst (fails, mean/sd) |",
               "|---|---|---|---|---|---|---|---|---|---|"]
     for t in g.temps:
         r = g.at(t)
         here = [x for x in corners if x.temp == t]
         cw = mc.worst(here) if here else None
-        beside = f"{cw.corner}: {cw.fails}/{cw.samples}, mean/sd {cw.estimator:.2f}" if cw else "(no corner run)"
+        beside = (f"{cw.corner} (kit section {cw.section}, run at {t:g} C): {cw.fails}/{cw.samples}, mean/sd "
+                  f"{cw.estimator:.2f}" if cw else "(no corner run)")
         lines.append(f"| {t:g} | {r.fails}/{r.samples} | {r.fails / r.samples * 100:.2f} % | {r.mean * 1e3:.1f} | "
                      f"{r.sd * 1e3:.2f} | {r.estimator:.2f} | {r.snm.min() * 1e3:.1f} | {r.condition} | "
                      f"{r.side} ({r.reference}) | {beside} |")

@@ -265,7 +265,10 @@ def test_damage_spec_letters_naming_the_wrong_section_are_refused(run, netlist, 
 # ------------------------------------------------------------------ the report's section and the step's data
 
 def test_report_section_states_the_model_and_is_not_gated(run):
-    lines = gm.report_lines(run, [])
+    # a corner-table result at the same temperature (synthetic: 1 of 10 samples fails), shown beside
+    snm = np.linspace(-0.001, 0.05, 10)
+    corner = mc.McResult(CELL, "sf_125C", "fs", TEMP, SPEC.vdd, 10, SPEC.seed, snm=snm, bistable=snm > 0)
+    lines = gm.report_lines(run, [corner])
     text = "\n".join(lines)
     assert "## Global + local variation (not gated)" in text and "does not enter the gate" in text
     for s in run.shifts.at(TEMP).values():          # every measured shift is stated
@@ -273,6 +276,7 @@ def test_report_section_states_the_model_and_is_not_gated(run):
     r = run.at(TEMP)
     row = [ln for ln in lines if ln.startswith(f"| {TEMP:g} |")]
     assert row == [row[0]] and f"| {r.fails}/{r.samples} |" in row[0]
+    assert row[0].endswith(f"| sf_125C (kit section fs, run at {TEMP:g} C): 1/10, mean/sd {corner.estimator:.2f} |")
     d = run.data()
     assert d["gated"] is False and d["per_temp"][f"{TEMP:g}"]["fails"] == r.fails
     assert d["per_temp"][f"{TEMP:g}"]["rate"] == r.fails / r.samples
