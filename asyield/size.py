@@ -27,13 +27,14 @@ from .topology import Cell, load_cell
 
 REPORTS = REPO / "reports"
 GROW_STEPS = 4          # grid steps per growth move; the shrink phase then refines by one step
-# The search's measure of progress is the binding case's margin, SNM mean - MARGIN_SIGMA x SNM sd
-# (V): it rises as the mean rises and as the spread falls. (Its mean/sd does not serve where the
-# mean is below zero: there a smaller spread makes it more negative, and a search led by it at
-# 0.45 V grew the wrong group.) The search gives up (no passing design) when the margin has not
-# risen by STALL_GAIN x the SNM sd over STALL_ROUNDS growth rounds: near the low end of the supply
-# sweep a cell's SNM against references that only just pass each other stops improving however
-# wide it grows.
+# The search's measure of progress while the yield fails is the binding case's margin, SNM mean -
+# MARGIN_SIGMA x SNM sd (V): it rises as the mean rises and as the spread falls. (SNM mean/sd does
+# not serve where the mean is below zero: there a smaller spread makes it more negative, and a
+# search led by it at 0.45 V grew the wrong group.) Once the yield is met and the delay is not, the
+# measure is the FO4 (the margin says nothing of it). The search gives up (no passing design) when
+# the margin has not risen by STALL_GAIN x the SNM sd (or the FO4 not fallen by STALL_GAIN of
+# itself) over STALL_ROUNDS growth rounds: near the low end of the supply sweep a cell's SNM
+# against references that only just pass each other stops improving however wide it grows.
 MARGIN_SIGMA = 3.0
 STALL_ROUNDS = 3
 STALL_GAIN = 0.05
@@ -340,26 +341,32 @@ def _search(floors: dict[str, int], ev, area, grow, smaller, max_evals: int, who
         if not ok:
             raise AsyError(f"sizing {who}: the floors are not drawable: {cur.why}")
         cur = min(ok, key=lambda m: area(m.widths))
-    margins: list[float] = []
+    track: list[float] = []           # the measure of progress, since the phase began
+    phase = ""
     while not cur.passed:
-        margins.append(cur.margin)
-        if len(margins) > STALL_ROUNDS and not (max(margins[-STALL_ROUNDS:]) >= margins[-STALL_ROUNDS - 1]
-                                                 + STALL_GAIN * cur.snm_sd):
-            raise AsyError(f"sizing {who}: no passing design: the binding SNM margin (mean - {MARGIN_SIGMA:g} sd) "
-                           f"stopped improving ({' -> '.join(f'{m * 1e3:.2f}' for m in margins[-STALL_ROUNDS - 1:])} "
-                           f"mV over the last {STALL_ROUNDS} growth rounds, less than {STALL_GAIN:g} sd = "
-                           f"{STALL_GAIN * cur.snm_sd * 1e3:.2f} mV) at {cur.widths}: {cur.why}")
+        # the phase: the yield (progress: the margin rises) or, once it is met, the delay (the FO4 falls)
+        now = "delay" if cur.yield_ok else "yield"
+        if now != phase:
+            phase, track = now, []
+        track.append(cur.margin if phase == "yield" else -cur.fo4_ns)
+        _stalled(track, cur, phase, who)
         cands = [w for v in cur.widths if (w := grow(cur.widths, v, max(GROW_STEPS, cur.widths[v] // 4)))]
         moves = [m for m in judge_all(cands) if m.drawable]
         if not moves:
             raise AsyError(f"sizing {who}: no drawable growth from {cur.widths}: {cur.why}")
         passing = [m for m in moves if m.passed]
+        base = area(cur.widths)
+        fast = [m for m in moves if m.yield_ok and m.fo4_ns == m.fo4_ns] if phase == "delay" else []
         if passing:
             cur = min(passing, key=lambda m: area(m.widths))
+        elif fast:
+            # the yield is met and the delay is not: the move keeping the yield that cuts the FO4 most
+            # per unit of area (the margin says nothing of the delay)
+            cur = max(fast, key=lambda m: (cur.fo4_ns - m.fo4_ns) / max(area(m.widths) - base, 1))
         else:
-            base = area(cur.widths)
-            cur = max(moves, key=lambda m: (m.margin - cur.margin) / max(area(m.widths) - base, 1)
-                      if m.delay_ok or not cur.delay_ok else -1e9)
+            # the yield fails: the move buying the most margin per unit of area (a move that meets the
+            # yield but not the delay is taken like any other: the delay phase follows)
+            cur = max(moves, key=lambda m: (m.margin - cur.margin) / max(area(m.widths) - base, 1))
     for v in list(cur.widths):
         cur = _bisect_down(cur, v, judge, smaller)
     minimality = {}
@@ -375,6 +382,26 @@ def _search(floors: dict[str, int], ev, area, grow, smaller, max_evals: int, who
                              "why": ("NOT MINIMAL: the next smaller drawable width passes: " if m.passed else
                                      "the next smaller drawable width fails: ") + m.why}
     return cur, minimality, [h for h in history if h is not None]
+
+
+def _stalled(track: list[float], cur: Evaluation, phase: str, who: str) -> None:
+    """No passing design (AsyError) when the phase's measure has not risen enough over the last
+    STALL_ROUNDS growth rounds: the margin by STALL_GAIN x the SNM sd, or the FO4 by STALL_GAIN of
+    itself."""
+    if len(track) <= STALL_ROUNDS:
+        return
+    need = STALL_GAIN * (cur.snm_sd if phase == "yield" else cur.fo4_ns)
+    if max(track[-STALL_ROUNDS:]) >= track[-STALL_ROUNDS - 1] + need:
+        return
+    if phase == "yield":
+        seen = " -> ".join(f"{m * 1e3:.2f}" for m in track[-STALL_ROUNDS - 1:])
+        raise AsyError(f"sizing {who}: no passing design: the binding SNM margin (mean - {MARGIN_SIGMA:g} sd) "
+                       f"stopped improving ({seen} mV over the last {STALL_ROUNDS} growth rounds, less than "
+                       f"{STALL_GAIN:g} sd = {need * 1e3:.2f} mV) at {cur.widths}: {cur.why}")
+    seen = " -> ".join(f"{-f:.0f}" for f in track[-STALL_ROUNDS - 1:])
+    raise AsyError(f"sizing {who}: no passing design: the yield is met but the FO4 stopped falling ({seen} ns "
+                   f"over the last {STALL_ROUNDS} growth rounds, less than {STALL_GAIN:.0%}) at {cur.widths}: "
+                   f"{cur.why}")
 
 
 def _bisect_down(cur: Evaluation, v: str, run, smaller, k: int = 4) -> Evaluation:

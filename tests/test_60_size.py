@@ -228,3 +228,31 @@ def test_growth_follows_the_margin_not_mean_over_sd():
     e_a, e_b = ev(first["a"], "", TECH.corners), ev(first["b"], "", TECH.corners)
     assert e_a.snm_ratio < e_b.snm_ratio and e_a.margin > e_b.margin      # the two measures disagree
     assert all(w["a"] > 42 for w in seen[3:5]), seen                       # round 2 grows from "a"
+
+
+def test_once_the_yield_is_met_growth_follows_the_delay():
+    """A judge where "a" buys the yield and "b" the delay (a wide "a" loads the output: FO4 rises
+    with "a", falls with "b"): once the yield passes and the delay fails, the search grows "b" (the
+    move keeping the yield that cuts the FO4 most) and lands on a passing design; with a "b" that
+    cannot cut the FO4 it gives up with 'FO4 stopped falling'."""
+    from asyield.errors import AsyError
+    from asyield.size import Evaluation, _search
+    _, grow, smaller, _ = _synthetic({"a": 10 ** 6, "b": 10 ** 6})
+
+    def judge(b_helps: bool):
+        def ev(w, tag, ks):
+            mean, sd = 0.0005 * (w["a"] - 42), 0.004
+            y_ok = mean >= 3.3 * sd                               # a >= 69
+            fo4 = 1000.0 * w["a"] / (w["b"] if b_helps else 42)
+            d_ok = fo4 <= 1200.0
+            return Evaluation(dict(w), y_ok and d_ok, "synthetic", snm_ratio=mean / sd, fails=0 if y_ok else 9,
+                              samples=300, worst_corner=ks[0].name, snm_mean=mean, snm_sd=sd,
+                              fo4_ns=fo4 if y_ok else float("nan"), yield_ok=y_ok, delay_ok=d_ok or not y_ok)
+        return ev
+
+    cur, _, _ = _search({"a": 42, "b": 42}, judge(True), lambda w: w["a"] + w["b"], grow, smaller, 80, "delay",
+                        TECH.corners)
+    assert cur.passed and cur.widths["a"] == 69 and cur.widths["b"] * 1.2 >= cur.widths["a"], cur.widths
+    with pytest.raises(AsyError, match="FO4 stopped falling"):
+        _search({"a": 42, "b": 42}, judge(False), lambda w: w["a"] + w["b"], grow, smaller, 80, "no help",
+                TECH.corners)
