@@ -31,9 +31,9 @@ from .tech import load_tech
 
 CELLS = ("inv_1", "nand2_1", "nor2_1")
 REPORT = REPO / "reports" / "estimator.md"
-# How the supply was found: shorter runs below the spec's supply (at 0.45 V 86 to 93 % of samples
-# fail, measured), the counted rate rising as the supply falls.
-PROBE_VDDS = (0.49, 0.495)
+# How the supply was found: shorter runs either side of it, the counted rate rising as the supply
+# falls (offsets from the validation supply, V).
+PROBE_OFFSETS = (-0.02, -0.01, 0.01)
 PROBE_SAMPLES = 1000
 
 
@@ -201,9 +201,9 @@ def _gates_lines(gates: list[Gate]) -> list[str]:
 
 def _probe_lines(probes: dict[float, dict[str, Plain]], main: dict[str, Plain]) -> list[str]:
     lines = ["", "## Finding the supply", "",
-             "Counted failures of the same plain runs at lower supplies (the first samples of each stream):", "",
+             "Counted failures of the same plain runs at supplies either side (the first samples of each stream):", "",
              "| supply | samples | " + " | ".join(main) + " |", "|---|---|" + "---|" * len(main)]
-    for v, res in sorted(probes.items()) + [(next(iter(main.values())).vdd, main)]:
+    for v, res in sorted([*probes.items(), (next(iter(main.values())).vdd, main)], key=lambda x: x[0]):
         n = next(iter(res.values())).samples
         lines.append(f"| {v:.3f} V | {n} | " + " | ".join(f"{res[c].fails}" for c in main) + " |")
     return lines
@@ -317,14 +317,14 @@ def report(comps: list[Comparison], wall_s: float, probes: dict | None = None, g
 
 def run(cells: tuple[str, ...] = CELLS, corner: str = "sf_125C", vdd: float | None = None,
         samples: int = 10000, gates: bool = True) -> Path:
-    """`make estimator`: the plain runs (cached), the probes below the supply, the committed cells'
+    """`make estimator`: the plain runs (cached), the probes either side of the supply, the committed cells'
     gates under both estimators, and reports/estimator.md (written atomically)."""
     t0 = time.monotonic()
     vdd = load_spec().vdd if vdd is None else vdd
     if samples < 10000:
         raise ValueError(f"the validation needs at least 10,000 plain samples, asked for {samples}")
     res = plain_mc(cells, corner, vdd, samples)
-    probes = {v: plain_mc(cells, corner, v, PROBE_SAMPLES) for v in PROBE_VDDS if v < vdd}
+    probes = {round(vdd + d, 3): plain_mc(cells, corner, round(vdd + d, 3), PROBE_SAMPLES) for d in PROBE_OFFSETS}
     comps = [compare(res[c]) for c in cells]
     g = library_gates() if gates else None
     return write_atomic(REPORT, report(comps, time.monotonic() - t0, probes, g))

@@ -11,6 +11,7 @@ each is written into the committed sizing report (reports/<cell>/sizing.toml).
 """
 from __future__ import annotations
 
+import math
 import sys
 import threading
 import time
@@ -63,7 +64,11 @@ class Evaluation:
 
     @property
     def margin(self) -> float:
-        """SNM mean - MARGIN_SIGMA x SNM sd at the binding case (V): the search's measure of progress."""
+        """SNM mean - MARGIN_SIGMA x SNM sd at the binding case (V): the search's measure of progress.
+        -inf where no sample has even a dip where the missing lobe would be (every SNM is the 0.0 of
+        montecarlo.butterfly_lobes): no measure of how far the design is from passing, the worst."""
+        if self.snm_sd == 0 and self.snm_mean <= 0:
+            return -math.inf
         return self.snm_mean - MARGIN_SIGMA * self.snm_sd
 
 
@@ -391,7 +396,8 @@ def _stalled(track: list[float], cur: Evaluation, phase: str, who: str) -> None:
     if len(track) <= STALL_ROUNDS:
         return
     need = STALL_GAIN * (cur.snm_sd if phase == "yield" else cur.fo4_ns)
-    if max(track[-STALL_ROUNDS:]) >= track[-STALL_ROUNDS - 1] + need:
+    best = max(track[-STALL_ROUNDS:])
+    if best > -math.inf and best >= track[-STALL_ROUNDS - 1] + need:
         return
     if phase == "yield":
         seen = " -> ".join(f"{m * 1e3:.2f}" for m in track[-STALL_ROUNDS - 1:])

@@ -256,3 +256,22 @@ def test_once_the_yield_is_met_growth_follows_the_delay():
     with pytest.raises(AsyError, match="FO4 stopped falling"):
         _search({"a": 42, "b": 42}, judge(False), lambda w: w["a"] + w["b"], grow, smaller, 80, "no help",
                 TECH.corners)
+
+
+def test_no_dip_anywhere_is_the_worst_margin():
+    """A case whose every sample has SNM exactly 0.0 (no dip where the missing lobe would be: the
+    curves far from bistable) must rank below any measured failing case, not at 0 (above them);
+    and a search that sees nothing else gives up after STALL_ROUNDS rounds."""
+    from asyield.errors import AsyError
+    from asyield.size import Evaluation, _search
+    flat = Evaluation({"n": 42}, False, "", snm_ratio=float("-inf"), snm_mean=0.0, snm_sd=0.0)
+    near = Evaluation({"n": 42}, False, "", snm_ratio=-0.5, snm_mean=-0.002, snm_sd=0.004)
+    assert flat.margin < near.margin
+    _, grow, smaller, _ = _synthetic({"n": 10 ** 6})
+
+    def ev(w, tag, ks):
+        return Evaluation(dict(w), False, "synthetic", snm_ratio=float("-inf"), fails=300, samples=300,
+                          worst_corner=ks[0].name, snm_mean=0.0, snm_sd=0.0, yield_ok=False, delay_ok=True)
+
+    with pytest.raises(AsyError, match="stopped improving"):
+        _search({"n": 42}, ev, lambda w: w["n"], grow, smaller, 80, "no dip", TECH.corners)
