@@ -26,8 +26,10 @@ layout size drc extract lvs function delay mcgate char lef datasheet xor: venv
 mc: venv
 	$(PY) -m asyield mc $(CELLS)
 
-# The yield estimator (asyield.estimate) against 10,000-sample plain Monte Carlo of inv_1, nand2_1 and
-# nor2_1 at sf_125C and the supply, and every cell's CI gate under each estimator: reports/estimator.md.
+# The yield estimator (asyield.estimate) against 10,000-sample plain Monte Carlo of a fixed population
+# (inv_1, nand2_1 and nor2_1 at the sizes of estimator_validation.POPULATION, sf_125C, 0.50 V, where
+# the counted rates are near the target), and every committed cell's CI gate under each estimator:
+# reports/estimator.md.
 estimator: venv
 	$(PY) -m asyield.estimator_validation --report
 
@@ -56,7 +58,7 @@ chain-report: venv
 # 25 mV steps, every point sized by the library's search; reports/supply/sweep.{toml,md} and
 # build/supply/sweep.png. Points already run are kept in build/supply/points (FRESH=1 reruns them).
 supply: venv
-	$(PY) -m asyield.supply --report $(if $(FRESH),--fresh)
+	$(PY) -m asyield supply --report $(if $(FRESH),--fresh)
 
 test: venv
 	$(PY) -m pytest -q --durations=40 tests

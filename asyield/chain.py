@@ -68,7 +68,7 @@ from .errors import InputError, ToolError
 from .paths import BUILD, REPO, workers, write_atomic
 from .result import StepResult
 from .simulate import OPTIONS, model_lib, run_checked, subckts, template
-from .tech import Corner, Tech, load_tech, vdd_tag
+from .tech import Corner, Tech, load_tech, vdd_tag, volts
 from .topology import Cell, load_cell
 
 CELL = "inv_1"
@@ -733,7 +733,7 @@ def figures(ch: Chain) -> list[str]:
     w = ", ".join(f"{k} {v} steps ({v * tech.width_step:.2f} um)" for k, v in ch.widths.items())
     b = ch.bench
     return [f"{ch.cell} x {b.stages} stages (FO{b.fanout}, {b.shaping} shaping stages) at {ch.corner} "
-            f"{ch.vdd:.2f} V, widths {w}; wires: "
+            f"{volts(ch.vdd)} V, widths {w}; wires: "
             + (f"met1 {ch.wire_um:.2f} um, {ch.wire_ff:.4f} fF per stage" if b.wires else "none"),
             f"T_chain {ch.t_chain_ns:.6g} ns (input rising {ch.t_rise_ns:.6g} ns, falling {ch.t_fall_ns:.6g} ns)",
             f"E_dyn {ch.e_dyn_fj:.6g} fJ per edge (input rising {ch.e_rise_fj:.6g} fJ, falling {ch.e_fall_fj:.6g} fJ; "
@@ -816,7 +816,7 @@ def write_report(cell: str = CELL, supplies: tuple[float, ...] | None = None) ->
               "|---|---|---|---|---|---|" + "---|" * len(ALPHAS) + "---|"]
     for label, ch, _, _ in results:
         ws = "/".join(str(ch.widths[g]) for g in sorted(ch.widths))
-        lines.append(f"| {label} {ws} | {ch.vdd:.2f} | {ch.wire_um:.2f} / {ch.wire_ff:.4f} | "
+        lines.append(f"| {label} {ws} | {volts(ch.vdd)} | {ch.wire_um:.2f} / {ch.wire_ff:.4f} | "
                      f"{ch.t_rise_ns:.1f} / {ch.t_fall_ns:.1f} / {ch.t_chain_ns:.1f} | "
                      f"{ch.e_rise_fj:.4f} / {ch.e_fall_fj:.4f} / {ch.e_dyn_fj:.4f} | "
                      f"{ch.p_low_pw:.4f} / {ch.p_high_pw:.4f} / {ch.p_leak_pw:.4f} | "
@@ -836,10 +836,10 @@ def write_report(cell: str = CELL, supplies: tuple[float, ...] | None = None) ->
             failed += not r.passed
             got, want = r.data.get("got"), r.data.get("want")
             dev = f"{(got - want) / want:+.3%}" if got is not None else r.why
-            lines.append(f"| {ws} | {ch.vdd:.2f} | {r.step} | {'' if got is None else f'{got:.6g}'} | "
+            lines.append(f"| {ws} | {volts(ch.vdd)} | {r.step} | {'' if got is None else f'{got:.6g}'} | "
                          f"{'' if want is None else f'{want:.6g}'} | {dev} | {'pass' if r.passed else 'FAIL'} |")
         if lib:
-            lines.append(f"| {ws} | {ch.vdd:.2f} | T_chain rise / fall, Liberty delays (not a check) | "
+            lines.append(f"| {ws} | {volts(ch.vdd)} | T_chain rise / fall, Liberty delays (not a check) | "
                          f"{ch.t_rise_ns:.1f} / {ch.t_fall_ns:.1f} | {lib.t_ns[0]:.1f} / {lib.t_ns[1]:.1f} | "
                          f"{(lib.t_ns[0] - ch.t_rise_ns) / ch.t_rise_ns:+.1%} / "
                          f"{(lib.t_ns[1] - ch.t_fall_ns) / ch.t_fall_ns:+.1%} | |")

@@ -90,7 +90,7 @@ def _timed(fn, cell: str):
 
 
 # Commands with arguments of their own (not a step over cells): name -> (module, function(argv) -> exit code).
-COMMANDS = {"chain": ("chain", "main")}
+COMMANDS = {"chain": ("chain", "main"), "supply": ("supply", "main")}
 
 
 def guarded(run: Callable[[], int]) -> int:

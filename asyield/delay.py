@@ -13,7 +13,7 @@ from .paths import run_dir as make_run_dir
 from .result import StepResult
 from .simulate import OPTIONS, model_lib, ngspice_errors, run_ngspice, subckts, template
 from .spec import Spec, load_spec
-from .tech import Corner, load_tech
+from .tech import Corner, load_tech, volts
 from .topology import Cell, load_cell
 
 STEP = "fo4 delay"
@@ -146,7 +146,7 @@ def delay_gate(fo4: Fo4, spec: Spec | None = None) -> StepResult:
     if fo4.corner and fo4.corner != spec.delay_corner:
         return StepResult(STEP, False, f"measured at {fo4.corner}; the limit applies at {spec.delay_corner}", data)
     ok = fo4.worst_ns <= spec.fo4_max_ns
-    return StepResult(STEP, ok, f"FO4 at {fo4.corner or spec.delay_corner} {fo4.vdd:.2f} V: tpLH {fo4.tplh_ns:.2f} ns, "
+    return StepResult(STEP, ok, f"FO4 at {fo4.corner or spec.delay_corner} {volts(fo4.vdd)} V: tpLH {fo4.tplh_ns:.2f} ns, "
                       f"tpHL {fo4.tphl_ns:.2f} ns; worst {fo4.worst_ns:.2f} ns "
                       f"{'<=' if ok else '>'} limit {spec.fo4_max_ns:g} ns", data)
 
@@ -164,7 +164,7 @@ def delay_step(cell_name: str, netlist: Path | None = None) -> list[StepResult]:
         if k.liberty and k.name != spec.delay_corner:
             f = fo4_delay(netlist, cell_name, k, spec.vdd)
             out.append(StepResult(f"{STEP} ({k.name}, no limit)", True,
-                                  f"tpLH {f.tplh_ns:.2f} ns, tpHL {f.tphl_ns:.2f} ns at {spec.vdd:.2f} V"))
+                                  f"tpLH {f.tplh_ns:.2f} ns, tpHL {f.tphl_ns:.2f} ns at {volts(spec.vdd)} V"))
     return out
 
 

@@ -1,9 +1,9 @@
 """Issue 6 item 5: the yield estimator (asyield.estimate) against plain Monte Carlo.
 
 At one corner and a supply where the counted failure rate is near the target (tens of failures in
-10,000), each cell is run once with `samples` (>= 10,000) plain Monte Carlo draws against the
-library's references (montecarlo.run_corner: the kit's mismatch on the cell and on both
-references). The counted rate, with its exact binomial (Clopper-Pearson) interval, is the truth
+10,000), each cell of a fixed population (POPULATION) is run once with `samples` (>= 10,000) plain
+Monte Carlo draws against the population's references (montecarlo.run_corner: the kit's mismatch on
+the cell and on both references). The counted rate, with its exact binomial (Clopper-Pearson) interval, is the truth
 the estimator is held to. The estimator is then applied to disjoint subsets of ci_samples draws of
 the same run (the stream gives sample s the same draws whatever the count, so subset 0 is the CI
 gate's own 300 samples): the report counts, per cell, the subsets whose verdict is a bound, those
@@ -30,6 +30,13 @@ from .spec import load_spec
 from .tech import load_tech
 
 CELLS = ("inv_1", "nand2_1", "nor2_1")
+# The population validated: the cells and references at the sizes the point estimate gave them at
+# 0.50 V (issue 5, head 24b14bf), where the counted rates are near the target (13 to 17 failures in
+# 10,000 at sf_125C). The library's own cells, sized by this estimator, fail far less often at their
+# supply; a fixed population keeps `make estimator` the same run whatever the library's sizes.
+POPULATION_VDD = 0.50
+POPULATION = {"inv_1": {"n": 42, "p": 42}, "nand2_1": {"n": 84, "p": 42}, "nor2_1": {"n": 42, "p": 42},
+              "nand3_1": {"n": 141, "p": 42}, "nor3_1": {"n": 42, "p": 43}}
 REPORT = REPO / "reports" / "estimator.md"
 # How the supply was found: shorter runs either side of it, the counted rate rising as the supply
 # falls (offsets from the validation supply, V).
@@ -61,13 +68,36 @@ class Plain:
 
 
 def _cache(cell: str, corner: str, vdd: float, samples: int) -> Path:
-    return BUILD / cell / "mc" / f"validation_{corner}_{round(vdd * 1e3):d}mV_{samples}" / "snm.npz"
+    w = "_".join(f"{k}{v}" for k, v in sorted(POPULATION[cell].items()))
+    return BUILD / cell / "mc" / f"validation_{corner}_{round(vdd * 1e3):d}mV_{samples}_{w}" / "snm.npz"
+
+
+def population_netlist(cell: str) -> Path:
+    """The cell drawn at its POPULATION widths and extracted with parasitics (build/<cell>/validation/)."""
+    from .extract import extract
+    from .layout import draw
+    from .topology import load_cell
+    spec, tech = load_spec(), load_tech()
+    c = load_cell(cell).with_widths(POPULATION[cell])
+    rd = run_dir(cell, "validation", "_".join(f"{k}{v}" for k, v in sorted(POPULATION[cell].items())))
+    lay = draw(c, tech, rd / f"{spec.cell_name(cell)}.gds")
+    return extract(lay.gds, lay.top, rd / "extract", parasitics=True).spice
+
+
+def population_references():
+    """nand3_1 and nor3_1 at their POPULATION widths, as montecarlo.Reference."""
+    from . import montecarlo as mc
+    from .topology import load_cell
+    names = mc.reference_names()
+    return mc.references({s: population_netlist(n) for s, n in names.items()},
+                         {s: load_cell(n).with_widths(POPULATION[n]) for s, n in names.items()})
 
 
 def plain_mc(cells: tuple[str, ...], corner: str, vdd: float, samples: int, seed: int | None = None,
              fresh: bool = False) -> dict[str, Plain]:
-    """`samples` plain Monte Carlo draws of each cell at one corner and supply against the library's
-    references (one reference session serves every cell), cached per (cell, corner, supply, samples)."""
+    """`samples` plain Monte Carlo draws of each cell of the POPULATION at one corner and supply against
+    the population's references (one reference session serves every cell), cached per (cell, corner,
+    supply, samples, widths)."""
     from . import montecarlo as mc
     spec, tech = load_spec(), load_tech()
     seed = spec.seed if seed is None else seed
@@ -86,12 +116,13 @@ def plain_mc(cells: tuple[str, ...], corner: str, vdd: float, samples: int, seed
         todo.append(c)
     if not todo:
         return out
-    refs = mc.references()
+    refs = population_references()
 
     def one(c: str) -> Plain:
         t0 = time.monotonic()
         f = _cache(c, corner, vdd, samples)
-        res = mc.run_corner(mc.cell_netlist(c), c, k, vdd, samples, seed, run_dir(c, "mc", f.parent.name), refs=refs)
+        res = mc.run_corner(population_netlist(c), c, k, vdd, samples, seed, run_dir(c, "mc", f.parent.name),
+                            refs=refs)
         r = mc.worst(res)
         p = Plain(c, corner, vdd, seed, r.snm, r.bistable, r.lobes, r.condition, r.side, time.monotonic() - t0)
         tmp = f.with_name(f".snm.{os.getpid()}.npz")
@@ -238,9 +269,12 @@ def report(comps: list[Comparison], wall_s: float, probes: dict | None = None, g
         f"is shared and counted in the first cells' times); this report's own run {wall_s:.0f} s (plain runs already "
         "in build/ are read back, not re-simulated).",
         f"- Plain Monte Carlo: {p0.samples} samples per cell at {p0.corner} (the corner that binds every cell) "
-        f"against the library's references {spec.reference_high} (V_IH side) and {spec.reference_low} (V_IL side) "
-        f"at their committed sizes, seed {p0.seed}, the kit's mismatch on the cell and both references "
-        "(montecarlo.run_corner, the worst input condition). A sample fails when its SNM is <= 0 or a lobe is "
+        f"against the references {spec.reference_high} (V_IH side) and {spec.reference_low} (V_IL side), seed {p0.seed}. "
+        "The population (asyield.estimator_validation.POPULATION): "
+        + ", ".join(f"{c} {'/'.join(str(w[g]) for g in sorted(w))}" for c, w in POPULATION.items())
+        + " (n/p steps of 0.01 um), the sizes the point estimate gave them at 0.50 V, where their counted rates "
+        "are near the target; the library's cells, sized by the bound, fail far less often at their supply. The "
+        "kit's mismatch on the cell and both references (montecarlo.run_corner, the worst input condition). A sample fails when its SNM is <= 0 or a lobe is "
         "missing.",
         f"- The estimator (asyield.estimate, spec/library.toml [yield.bound]): P(fail) <= the sum over the "
         f"butterflies' lobes (two per reference) of each lobe's one-sided normal bound (noncentral t) at "
@@ -320,7 +354,7 @@ def run(cells: tuple[str, ...] = CELLS, corner: str = "sf_125C", vdd: float | No
     """`make estimator`: the plain runs (cached), the probes either side of the supply, the committed cells'
     gates under both estimators, and reports/estimator.md (written atomically)."""
     t0 = time.monotonic()
-    vdd = load_spec().vdd if vdd is None else vdd
+    vdd = POPULATION_VDD if vdd is None else vdd
     if samples < 10000:
         raise ValueError(f"the validation needs at least 10,000 plain samples, asked for {samples}")
     res = plain_mc(cells, corner, vdd, samples)
@@ -333,7 +367,7 @@ def run(cells: tuple[str, ...] = CELLS, corner: str = "sf_125C", vdd: float | No
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m asyield.estimator_validation", description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="sf_125C")
-    ap.add_argument("--vdd", type=float, help="default: the spec's supply")
+    ap.add_argument("--vdd", type=float, help=f"default: the population's supply, {POPULATION_VDD} V")
     ap.add_argument("--report", action="store_true", help="write reports/estimator.md")
     ap.add_argument("--no-gates", action="store_true", help="leave out the committed cells' gates")
     ap.add_argument("--samples", type=int, default=10000)
@@ -344,7 +378,7 @@ def main(argv: list[str] | None = None) -> int:
     if a.report:
         print(run(tuple(a.cells), a.corner, a.vdd, a.samples, gates=not a.no_gates).read_text())
         return 0
-    res = plain_mc(tuple(a.cells), a.corner, load_spec().vdd if a.vdd is None else a.vdd, a.samples, fresh=a.fresh)
+    res = plain_mc(tuple(a.cells), a.corner, POPULATION_VDD if a.vdd is None else a.vdd, a.samples, fresh=a.fresh)
     for c, p in res.items():
         print(f"{c} {a.corner} {p.vdd:.3f} V: {p.fails}/{p.samples} fail; mean {p.snm.mean() * 1e3:.2f} mV "
               f"sd {p.snm.std(ddof=1) * 1e3:.2f} mV; {p.condition} / {p.side}; {p.wall_s:.0f} s")

@@ -49,7 +49,7 @@ from .montecarlo import butterfly_snm, sweep
 from .paths import BUILD, hd, workers, write_atomic
 from .simulate import OPTIONS, device_instances, model_lib, run_checked, subckts
 from .spec import load_spec
-from .tech import Corner, load_tech
+from .tech import Corner, load_tech, volts
 from .topology import Cell, load_cell
 
 KIT_LIB = "sky130_fd_sc_hd"
@@ -334,7 +334,7 @@ class KitMc:
     def summary(self) -> str:
         w = self.worst
         return (f"{self.kit_cell} against {self.references[0]} (V_IH side) and {self.references[1]} (V_IL side), "
-                f"{self.vdd:.2f} V, worst corner {w.corner} (kit section {w.section}_mm, {w.temp:g} C), "
+                f"{volts(self.vdd)} V, worst corner {w.corner} (kit section {w.section}_mm, {w.temp:g} C), "
                 f"condition {w.condition}: {w.fails}/{w.samples} failures, SNM mean {w.mean * 1e3:.1f} mV, "
                 f"sd {w.sd * 1e3:.2f} mV, mean/sd {w.estimator:.2f}")
 

@@ -372,8 +372,15 @@ def _search(floors: dict[str, int], ev, area, grow, smaller, max_evals: int, who
             # the yield fails: the move buying the most margin per unit of area (a move that meets the
             # yield but not the delay is taken like any other: the delay phase follows)
             cur = max(moves, key=lambda m: (m.margin - cur.margin) / max(area(m.widths) - base, 1))
-    for v in list(cur.widths):
-        cur = _bisect_down(cur, v, judge, smaller)
+    # shrink each variable in turn, and again while any moved: a group brought down can let another
+    # go lower (nand2_1 at 0.475 V: its nfets bisected with the pfets at 52 stopped at 138; the pfets
+    # then went to 42, where 137 passes). Each pass costs evaluations, so max_evals bounds it.
+    while True:
+        before = dict(cur.widths)
+        for v in list(cur.widths):
+            cur = _bisect_down(cur, v, judge, smaller)
+        if cur.widths == before:
+            break
     minimality = {}
     for v in cur.widths:
         w, why = smaller(cur.widths, v)
@@ -405,7 +412,8 @@ def _stalled(track: list[float], cur: Evaluation, phase: str, who: str) -> None:
                        f"stopped improving ({seen} mV over the last {STALL_ROUNDS} growth rounds, less than "
                        f"{STALL_GAIN:g} sd = {need * 1e3:.2f} mV) at {cur.widths}: {cur.why}")
     seen = " -> ".join(f"{-f:.0f}" for f in track[-STALL_ROUNDS - 1:])
-    raise AsyError(f"sizing {who}: no passing design: the yield is met but the FO4 stopped falling ({seen} ns "
+    raise AsyError(f"sizing {who}: no passing design: the yield gate passes where it was judged (at "
+                   f"{cur.worst_corner}) but the FO4 stopped falling ({seen} ns "
                    f"over the last {STALL_ROUNDS} growth rounds, less than {STALL_GAIN:.0%}) at {cur.widths}: "
                    f"{cur.why}")
 

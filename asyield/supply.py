@@ -275,7 +275,7 @@ def check_e_op(row: Figures, got: Figures, vdd: float, rel: float = E_OP_REL) ->
     dev = {a: got.e_op_fj[a] / row.e_op_fj[a] - 1.0 for a in row.e_op_fj}
     worst = max(dev, key=lambda a: abs(dev[a]))
     ok = all(abs(d) <= rel for d in dev.values()) and got.widths == row.widths
-    return StepResult(STEP, ok, f"constant-yield chain at {vdd:.3f} V, widths {got.widths} (table {row.widths}): "
+    return StepResult(STEP, ok, f"chain at {vdd:.3f} V, widths {got.widths} (table {row.widths}): "
                       + ", ".join(f"E_op({a}) {got.e_op_fj[a]:.4f} fJ vs {row.e_op_fj[a]:.4f} ({dev[a]:+.2%})"
                                   for a in row.e_op_fj)
                       + f"; worst {dev[worst]:+.2%} {'within' if ok else 'NOT within'} {rel:.0%}",
@@ -311,7 +311,7 @@ def _inline(d: dict) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m asyield.supply", description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(prog="python -m asyield supply", description=__doc__.splitlines()[0])
     ap.add_argument("--vdd", type=float, nargs="*", help="these supplies only (default: the spec's sweep)")
     ap.add_argument("--fresh", action="store_true", help="rerun points already kept in build/supply/points")
     ap.add_argument("--parallel", type=int, help="points side by side (default: half the CPUs)")

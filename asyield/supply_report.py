@@ -54,7 +54,7 @@ def markdown(points: list[Point], spec: Spec, wall_s: float, cpus: int) -> str:
         "|---" * (11 + 2 * len(al)) + "|"]
     for p in points:
         refs = p.references
-        note = p.why or p.minimum_why or ("" if p.inv else "")
+        note = short(p.why or p.minimum_why)
         lines.append(" | ".join(
             [f"| {p.vdd:.3f}", f"{p.fo4_floor_ns / 1e3:.1f} / {p.fo4_limit_ns / 1e3:.1f}" if p.fo4_floor_ns == p.fo4_floor_ns
              else "-", _w(refs.get("nand3_1", {})), _w(refs.get("nor3_1", {})), _w(p.inv)]
@@ -66,16 +66,64 @@ def markdown(points: list[Point], spec: Spec, wall_s: float, cpus: int) -> str:
         for chain, _ in CHAINS:
             p = v_opt(points, a, chain)
             e = e_op_of(getattr(p, chain), a)
-            cells.append(f"{p.vdd:.3f}, {e:.4f}" if math.isfinite(e) else "none")
+            end = " (the end of the sweep)" if p.vdd in (points[0].vdd, points[-1].vdd) else ""
+            cells.append(f"{p.vdd:.3f}{end}, {e:.4f}" if math.isfinite(e) else "none")
         lines.append(f"| {a:g} | " + " | ".join(cells) + " |")
     lines += ["", "## The choice", "",
               f"The supply is V_opt of the constant-yield chain at alpha = {sw.alpha:g}: **{chosen.vdd:.3f} V** "
               f"(spec/library.toml [supply] vdd). {CELL} there: n/p {_w(chosen.inv)}; the references: nand3_1 "
               f"{_w(chosen.references.get('nand3_1', {}))}, nor3_1 {_w(chosen.references.get('nor3_1', {}))}.", ""]
+    lines += [ALPHA_WHY, "", "Where each sized point binds (corner / input condition / side: the bound on "
+              "P(fail)), and what it took:", ""]
     lines += [f"- {p.vdd:.3f} V: references bind at {p.ref_binding}; {CELL} binds at {p.inv_binding}; "
               f"{p.ref_evaluations} + {p.inv_evaluations} evaluations, {p.seconds / 60:.0f} min"
               for p in points if p.inv]
+    lines += ["", "## Where no size passes", ""]
+    lines += [f"- {p.vdd:.3f} V: {p.why or p.minimum_why}" for p in points if not p.inv]
+    lines += ["", "## The references' rule at the low end", "", low_end(points)]
     return "\n".join(lines) + "\n"
+
+
+# Why the supply is chosen at this alpha (spec [supply.sweep] alpha; the table's other alphas beside it).
+ALPHA_WHY = (
+    "Why alpha = 0.5. The thesis (3.1, Table 3.1) bounds the activity a library must serve by a 90 nm "
+    "processor core's node statistics: 98 % of its nodes switch with alpha below 0.5. V_opt falls as alpha "
+    "rises (dynamic energy weighs more against leakage), so the bound gives the lowest supply the library "
+    "should serve; the thesis then sets its minimum V_DD 30 mV below that V_opt as a design margin. We take "
+    "the same bound, alpha = 0.5, and no margin in V: the library is sized to the yield at every gating "
+    "corner with a 95 % confidence bound, which is its margin, and the table shows below which supply no "
+    "size passes at all.")
+
+
+def low_end(points: list[Point]) -> str:
+    """Whether the inverter's search stalled against references that only just pass each other at the
+    lowest supply where the references were sized, in words, from the table."""
+    sized = [p for p in points if p.references]
+    if not sized:
+        return "No supply of the sweep has sized references."
+    p = min(sized, key=lambda p: p.vdd)
+    if not p.inv:
+        return (f"At {p.vdd:.3f} V, the lowest supply where the references pass their rule, {CELL}'s search found "
+                f"no passing size: {p.why}. The references' rule would need a margin there.")
+    return (f"At {p.vdd:.3f} V, the lowest supply where the references pass their rule (binding {p.ref_binding}), "
+            f"{CELL}'s search passed at n/p {_w(p.inv)} steps after {p.inv_evaluations} evaluations (binding "
+            f"{p.inv_binding}): its SNM against them did not stop improving, so the references' rule needs no "
+            "margin at the sweep's low end. Below it the references were not sized (the previous section says why, point by point).")
+
+
+def short(why: str) -> str:
+    """A table cell's note from a point's reason (the whole reason is in the section below the table)."""
+    if not why:
+        return ""
+    who = "references" if why.startswith("the references") else CELL if why.startswith(CELL) else "chain"
+    for words, what in (("FO4 stopped falling", "the delay limit (the yield met where judged, the FO4 over the "
+                                                "limit and not falling)"),
+                        ("stopped improving", "the SNM margin stopped improving"),
+                        ("evaluations", "no passing size within the evaluation limit"),
+                        ("no drawable growth", "no drawable growth")):
+        if words in why:
+            return f"{who}: no size: {what}"
+    return f"{who}: {why[:80]}"
 
 
 def plot(points: list[Point], spec: Spec, path: Path = PLOT) -> Path:

@@ -51,10 +51,15 @@ class Corner:
         return f"{self.name}_{vdd_tag(vdd)}"
 
 
+def volts(v: float) -> str:
+    """A supply in words: 0.5 -> '0.50', 0.475 -> '0.475' (two decimals, more where the mV need them)."""
+    s = f"{v:.3f}"
+    return s[:-1] if s.endswith("0") else s
+
+
 def vdd_tag(vdd: float) -> str:
     """0.5 -> '0v50', 0.425 -> '0v425' (the kit grammar: two decimals, more where the mV need them)."""
-    s = f"{vdd:.3f}"
-    return (s[:-1] if s.endswith("0") else s).replace(".", "v")
+    return volts(vdd).replace(".", "v")
 
 
 @dataclass(frozen=True)

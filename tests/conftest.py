@@ -81,3 +81,29 @@ def pytest_runtest_protocol(item, nextitem):
     if log:
         with open(log, "a") as f:
             f.write(f"{item.nodeid}\t{time.monotonic() - t0:.1f}\t{_cpu() - c0:.1f}\n")
+
+
+# --------------------------------------------------------------------------- UNMET.md
+# The one list of figures not yet met (UNMET.md): a test may skip only what a row there names.
+
+def unmet_rows() -> dict[str, str]:
+    """UNMET.md's table: figure -> its whole row."""
+    rows = {}
+    for line in (REPO / "UNMET.md").read_text().splitlines():
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if line.startswith("| ") and len(cells) >= 4 and cells[0] not in ("figure", "---"):
+            rows[cells[0]] = line
+    return rows
+
+
+def skip_if_unmet(figure: str) -> None:
+    """Skip, naming the UNMET.md row, when `figure` is a row there; otherwise do nothing (the test runs)."""
+    row = unmet_rows().get(figure)
+    if row is not None:
+        pytest.skip(f"UNMET.md: {figure}")
+
+
+@pytest.fixture
+def unmet():
+    """skip_if_unmet, for a test to call with the figure it measures."""
+    return skip_if_unmet

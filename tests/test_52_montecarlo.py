@@ -526,9 +526,10 @@ def test_device_paths_found_in_the_netlist(netlist):
 # ------------------------------------------------------------------ the library's gate (its own references)
 
 @pytest.mark.parametrize("cell", cell_names())
-def test_cell_library_gate_at_the_supply(signoff, cell):
+def test_cell_library_gate_at_the_supply(signoff, cell, unmet):
     """The CI gate as the library runs it, for every cell at its committed size: against the
     library's nand3_1 and nor3_1 at every corner (the references: each against the other)."""
+    unmet(f"{cell} at the supply")
     signoff.register("mc gate", mc.library_gate)
     r = signoff.get("mc gate", cell)
     print("\n" + str(r) + "\n  " + "\n  ".join(r.data["corners"].values()))

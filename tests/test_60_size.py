@@ -23,7 +23,8 @@ def _report(cell: str) -> dict:
 
 
 @pytest.mark.parametrize("cell", cell_names())
-def test_cell_report_is_for_the_spec(cell):
+def test_cell_report_is_for_the_spec(cell, unmet):
+    unmet(f"{cell} at the supply")
     r = _report(cell)
     assert r["vdd"] == SPEC.vdd and r["samples"] >= SPEC.ci_samples and r["seed"] == SPEC.seed
     assert r["corners"] == [c.name for c in TECH.corners]
@@ -40,9 +41,10 @@ def test_cell_report_is_for_the_spec(cell):
 
 
 @pytest.mark.parametrize("cell", cell_names())
-def test_cell_committed_size_is_what_the_layout_gives(signoff, cell):
+def test_cell_committed_size_is_what_the_layout_gives(signoff, cell, unmet):
     """The committed figures are those of the committed layout: the CI gate re-run on it gives the
     same worst SNM mean/sd (same draws, same extraction)."""
+    unmet(f"{cell} at the supply")
     signoff.register("mc gate", mc.library_gate)
     g = signoff.get("mc gate", cell)
     assert g.passed, g.why
@@ -74,9 +76,11 @@ def _shrink(cell: str) -> dict[str, tuple[dict, object]]:
 
 
 @pytest.mark.parametrize("cell", cell_names())
-def test_cell_is_locally_minimal(signoff, cell):
+def test_cell_is_locally_minimal(signoff, cell, unmet):
     """Every group one drawable step smaller fails (a stack forced below its yield size fails the gate),
     or no drawable width lies below it (the floor, or the gap between finger counts)."""
+    unmet(f"{cell} at the supply")
+    unmet(f"{cell} locally minimal")
     signoff.register("minimality", _shrink)
     r = _report(cell)
     for key, (m, e) in signoff.get("minimality", cell).items():
@@ -275,3 +279,22 @@ def test_no_dip_anywhere_is_the_worst_margin():
 
     with pytest.raises(AsyError, match="stopped improving"):
         _search({"n": 42}, ev, lambda w: w["n"], grow, smaller, 80, "no dip", TECH.corners)
+
+
+def test_shrinking_repeats_until_no_group_moves():
+    """A judge where "a" may go lower only once "b" is down (a >= 60 + (b - 42)): one pass of
+    shrinking from (80, 60) leaves "a" at 78; the repeated pass lands on (60, 42), which is locally
+    minimal (59 and 41 fail or are below the floor)."""
+    from asyield.size import Evaluation, _search
+    _, grow, smaller, _ = _synthetic({"a": 10 ** 6, "b": 10 ** 6})
+
+    def ev(w, tag, ks):
+        ok = w["a"] >= 60 + (w["b"] - 42) and w["b"] >= 42
+        return Evaluation(dict(w), ok, "synthetic", snm_ratio=4.0 if ok else 2.0, fails=0 if ok else 9, samples=300,
+                          worst_corner=ks[0].name, snm_mean=0.01, snm_sd=0.0025 if ok else 0.005, yield_ok=ok,
+                          delay_ok=True)
+
+    cur, mini, _ = _search({"a": 42, "b": 42}, ev, lambda w: w["a"] + w["b"], grow, smaller, 200, "two-pass",
+                           TECH.corners, start={"a": 80, "b": 60})
+    assert cur.widths == {"a": 60, "b": 42}, cur.widths
+    assert not mini["a"]["passed"] and not mini["b"]["drawable"]

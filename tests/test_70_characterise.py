@@ -13,7 +13,7 @@ from asyield import liberty as L
 from asyield.errors import AsyError, InputError, ToolError
 from asyield.extract import extracted
 from asyield.spec import SPEC_PATH, load_spec
-from asyield.tech import load_tech
+from asyield.tech import load_tech, vdd_tag
 from asyield.topology import load_cell
 
 
@@ -31,7 +31,7 @@ def test_liberty_corners_follow_the_corner_list_and_spec():
     for c in conds:
         assert c.slews_ns == tuple(load_spec().char["slews_ns"][c.corner.name])
         assert c.loads_pf == tuple(load_spec().char["loads_pf"])
-        assert c.name == f"{c.corner.name}_0v50" and c.vdd == load_spec().vdd
+        assert c.name == f"{c.corner.name}_{vdd_tag(load_spec().vdd)}" and c.vdd == load_spec().vdd
 
 
 def test_bad_index_ranges_name_file_and_entry(tmp_path):
@@ -68,7 +68,8 @@ def test_decks_are_complete():
     assert "%{" not in dc and f" {cond.corner.section}\n" in dc.splitlines()[1] + "\n"
     assert f".temp {cond.corner.temp:g}" in dc and "gmin=1e-18" in dc
     assert re.findall(r'echo "STATE (\S+) (.*)"', dc) == [("A", "leak=$&leak out=$&out")]
-    assert "Vin_a a 0 dc 0.5\n" in dc and "Xdut a 0 0 vpwr vpwr y sky130_asy_sc_ulv__inv_1" in dc
+    v = cond.vdd
+    assert f"Vin_a a 0 dc {v:g}\n" in dc and "Xdut a 0 0 vpwr vpwr y sky130_asy_sc_ulv__inv_1" in dc
     drv = C.dc_deck(_dut(), cond, {"A": False}, "drive", C.DC_OPTIONS[-1])
     assert "Vin_a a 0 dc 0\n" in drv and "Xdrv a 0 0 vpwr vpwr yforce sky130_asy_sc_ulv__inv_1" in drv
     assert re.findall(r'echo "STATE (\S+) (.*)"', drv) == [("!A", "drive=$&drive")] and "gmin=1e-16" in drv
@@ -78,9 +79,9 @@ def test_decks_are_complete():
     assert f"alter cload = {cond.loads_pf[2] * 1e-12:.9g}" in tr
     ramp = cond.slews_ns[1] * 1e-9 / 0.6
     td = ramp * 0.05 + 1e-10
-    assert f"[ 0 0 {td:.9g} 0 {td + ramp:.9g} 0.5 {td + ramp * 1.001:.9g} 0.5" in tr
-    assert "meas tran tout when v(y)=0.25 fall=1" in tr and "meas tran tin when v(a)=0.25 rise=1" in tr
-    assert "meas tran tlo when v(y)=0.1 fall=1" in tr and "meas tran thi when v(y)=0.4 fall=1" in tr
+    assert f"[ 0 0 {td:.9g} 0 {td + ramp:.9g} {v:g} {td + ramp * 1.001:.9g} {v:g}" in tr
+    assert f"meas tran tout when v(y)={v / 2:g} fall=1" in tr and f"meas tran tin when v(a)={v / 2:g} rise=1" in tr
+    assert f"meas tran tlo when v(y)={0.2 * v:g} fall=1" in tr and f"meas tran thi when v(y)={0.8 * v:g} fall=1" in tr
 
 
 def test_arcs_and_sense_come_from_the_function():

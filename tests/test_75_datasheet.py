@@ -28,7 +28,7 @@ from asyield.paths import BUILD, hd
 from asyield.simulate import fet_library
 from asyield.size import sized_cell
 from asyield.spec import SPEC_PATH, load_spec
-from asyield.tech import load_tech
+from asyield.tech import load_tech, volts
 from asyield.topology import cell_names, load_cell
 
 from bench import logic
@@ -173,7 +173,7 @@ def test_rows_are_exactly_the_benchs(cell):
 @pytest.mark.parametrize("cell", CELLS)
 def test_stated_point_supply_and_mapping(cell):
     text = _text(cell)
-    assert f"Supply {SPEC.vdd:.2f} V" in text
+    assert f"Supply {volts(SPEC.vdd)} V" in text
     assert f"input transition {SPEC.sdc['input_transition_ns']:g} ns and load {SPEC.sdc['output_load_pf'] * 1e3:g} fF" in text
     doc = load_toml(SPEC_PATH, "asyield.spec/1")
     want = doc.get("datasheet", {}).get("kit", {}).get(cell, cell)

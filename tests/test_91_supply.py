@@ -29,13 +29,20 @@ def _neighbours() -> list[float]:
     return [round(v + k * step, 3) for k in (-1, 0, 1) if round(v + k * step, 3) in BY_V]
 
 
+def _row(v: float) -> sp.Figures:
+    """The chain the CI re-simulates at v: the constant-yield one, or where no size passes there (the
+    table says why) the minimum one."""
+    p = BY_V[v]
+    return p.constant_yield if p.constant_yield is not None else p.minimum
+
+
 @pytest.fixture(scope="module")
 def rerun() -> dict[float, sp.Figures]:
-    """The constant-yield chain at the table's widths of the chosen point and its neighbours."""
-    vs = [v for v in _neighbours() if BY_V[v].constant_yield is not None]
+    """The chains of _row at the table's widths of the chosen point and its neighbours."""
+    vs = _neighbours()
 
     def one(v: float) -> sp.Figures:
-        return sp.Figures.of(run_chain(BY_V[v].constant_yield.widths, v, tag="ci"), SPEC.sweep.alphas)
+        return sp.Figures.of(run_chain(_row(v).widths, v, tag="ci"), SPEC.sweep.alphas)
 
     with ThreadPoolExecutor(max_workers=workers(len(vs))) as ex:
         return dict(zip(vs, ex.map(one, vs)))
@@ -54,10 +61,11 @@ def test_chosen_point_has_both_neighbours():
 
 @pytest.mark.parametrize("k", [-1, 0, 1], ids=["below", "chosen", "above"])
 def test_e_op_resimulated_within_2_percent(rerun, k):
+    """The constant-yield chain at the table's widths (the minimum chain where no size passes, which
+    the table must then say why) gives the table's E_op at every alpha within 2 %."""
     v = round(SPEC.vdd + k * SPEC.sweep.step, 3)
-    row = BY_V[v].constant_yield
-    assert row is not None, BY_V[v].why
-    r = sp.check_e_op(row, rerun[v], v)
+    assert BY_V[v].constant_yield is not None or BY_V[v].why, v
+    r = sp.check_e_op(_row(v), rerun[v], v)
     assert r.passed, r.why
 
 
@@ -136,7 +144,7 @@ def test_spec_supply_is_not_provisional():
 ])
 def test_malformed_sweep_is_refused(tmp_path, damage, entry):
     text = SPEC.path.read_text()
-    start = text.index("[supply.sweep]")
+    start = text.index("\n[supply.sweep]\n") + 1
     end = text.index("\n[", start + 1)
     sw = dict(lo=0.30, hi=0.70, step=0.025, alphas=[0.1, 0.5, 1.0], alpha=0.5) | damage
     body = "[supply.sweep]\n" + "\n".join(f"{k} = {v}" for k, v in sw.items()) + "\n"

@@ -29,12 +29,13 @@ Icarus Verilog on `PATH`:
 | kit XOR | `xor` | `make xor` |
 | step times | `bench` | `make bench` |
 | the 11-stage FO4 chain of inv_1 at any supply and widths: T_chain, E_dyn, P_leak, E_op(alpha) (issue 6; checked against the FO4 bench and the Liberty) | `chain` | `make chain`, `make chain-report` |
+| the supply: the constant-yield minimum-energy sweep of the chain (0.30-0.70 V, every point sized by the library's own search; `reports/supply/sweep.{toml,md}`, plot `build/supply/sweep.png`) | `supply`, `supply_report` | `make supply` |
 
 Everything generated goes under `build/` (never committed). `UNMET.md` lists the figures not yet met.
 
 ## Conventions
 - Names follow the kit's grammar: `sky130_asy_sc_ulv__<cell>_<drive>`, corners `<process>_<temp>_<supply>`
-  (`tt_025C_0v50`). The process letters say what a corner does to *our* devices, nfet first:
+  (`tt_025C_0v475`: the supply keeps its mV where two decimals would drop them). The process letters say what a corner does to *our* devices, nfet first:
   `sf_125C` is slow nfet_01v8_lvt, fast pfet_01v8, at 125 C, which is the kit's model section `fs`
   (`tech/sky130A/corners.toml`; `tests/test_15_corners.py` measures it).
 - Devices: `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8` only, widths on a 0.01 um
@@ -43,13 +44,14 @@ Everything generated goes under `build/` (never committed). `UNMET.md` lists the
   each cell's VTC against the mirrored VTC of the library's `nand3_1` (V_IH side) and `nor3_1` (V_IL
   side), the smaller SNM counting; inputs tied and, for a cell not symmetric in its inputs, each input
   swept alone at each sensitising assignment of the others; at every corner of the list (both skews
-  at -40 C and 125 C, tt, ss, ff); the worst (corner, condition) must pass SNM mean / sd >= 3.0 with no
-  sample failing (`spec/library.toml`). The references are sized first so that nand3_1 against
-  nor3_1 passes the same gate (`montecarlo.pair_mc`). `spec/library.toml [yield] estimator` selects
-  the estimator: `"point"` (the above, the committed sizes) or `"bound"` (`asyield.estimate`: an upper
-  bound on P(fail) at 95 % confidence from each butterfly lobe's noncentral-t bound where its QQ tail
-  check passes, else 5000 samples and the exact bound on the counted failures; every (corner,
-  condition) gated). `make estimator` validates it against 10,000-sample plain Monte Carlo and
+  at -40 C and 125 C, tt, ss, ff), every (corner, condition) must pass `spec/library.toml [yield]`'s
+  estimator, `"bound"` (`asyield.estimate`): an upper bound on P(fail) at 95 % confidence within the
+  0.13 % target, from each butterfly lobe's noncentral-t bound where its QQ tail check passes, else
+  5000 samples and the exact bound on the counted failures (a case whose 300 samples already count
+  enough failures to exceed the target at that confidence fails without the rerun). The references
+  are sized first so that nand3_1 against nor3_1 passes the same gate (`montecarlo.pair_mc`).
+  `"point"` (SNM mean / sd >= 3.0 with no sample failing) is the estimate it replaced, kept for the
+  comparison. `make estimator` validates the bound against 10,000-sample plain Monte Carlo and
   measures every cell's gate under both (`reports/estimator.md`). `make mc` also counts, per cell
   and sweep temperature and not gated, the failures with global process variation sampled with the
   local mismatch (`asyield.globalmc`, `spec/library.toml [yield.global]`): at tt, per sample one
