@@ -91,7 +91,7 @@ def test_arcs_and_sense_come_from_the_function():
     assert C._arcs(buf) == [("A", "Y", "positive_unate", {})]
     tr = C.tran_deck(replace(_dut(), cell=buf), C.liberty_corners()[0], "A", {}, "rise",
                      [C.Point(0, "rise", 0, 0, 1e-6, 1e-9)])
-    assert "when v(y)=0.25 rise=1" in tr                   # a buffer's output follows its input
+    assert f"when v(y)={C.liberty_corners()[0].vdd / 2:g} rise=1" in tr      # a buffer's output follows its input
     nand = replace(inv, function="Y = !(A & B)", inputs=("A", "B"))
     assert C._arcs(nand) == [("A", "Y", "negative_unate", {"B": True}), ("B", "Y", "negative_unate", {"A": True})]
     xor = replace(inv, function="Y = A ^ B", inputs=("A", "B"))
