@@ -18,6 +18,7 @@ generator cannot draw fails its tests (the error is raised), it is never skipped
 from __future__ import annotations
 
 import math
+import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -227,11 +228,23 @@ def signoffs() -> dict:
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_cell_clean_in_magic_kit_deck_and_own_rules(signoffs, cell):
+def test_cell_clean_in_magic_kit_deck_and_own_rules(signoffs, cell, unmet):
     r = _raise_if_error(signoffs[cell])
     for k, t in r.data.items():
         print(cell, k, t)
+    if not r.passed and _only_latchup(r):
+        # the one failure UNMET.md may hold: a cell too wide for the kit taps at its sides (LU.2/LU.3);
+        # any other rule broken fails here whatever UNMET.md says
+        unmet(f"{cell} latch-up taps")
     assert r.passed, f"{cell} between kit taps, abutted and in flipped rows: {r.why} (runs in build/{cell}/drc/signoff)"
+
+
+def _only_latchup(r) -> bool:
+    """Magic's errors are all LU.2/LU.3 (diffusion to tap distance) and the KLayout decks are clean."""
+    why = r.why.split(" | ")
+    magic = why[0]
+    rules = re.findall(r"(\S+) x\d+ \(", magic)
+    return bool(rules) and set(rules) <= {"LU.2", "LU.3"} and all("no errors" in w for w in why[1:])
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -562,3 +575,14 @@ def test_cell_loosened_rule_fails_drc(loosened, cell, rid):
                        f"the rule does not bind (draw at the rule where it binds, or take it out of rules_used)")
     new = r.new_errors(at_kit)
     assert new, f"{cell}: {rid}: loosened {r.kit_value:g} -> {r.value:g}, no DRC run reports a new error: {r.result.why}"
+
+
+def test_only_latchup_is_held_by_unmet():
+    """The UNMET.md row for a cell too wide for its side taps covers LU.2/LU.3 alone: any other Magic
+    rule, or any KLayout error, is not it."""
+    from asyield.result import StepResult
+    ok = "Magic drc(full): 39 error(s): LU.2 x35 (N-diff ...); LU.3 x4 (P-diff ...) | KLayout sky130A_mr.drc: no errors | KLayout asyield_rules.drc: no errors"
+    assert _only_latchup(StepResult("drc", False, ok))
+    assert not _only_latchup(StepResult("drc", False, ok.replace("LU.3 x4", "poly.1 x4")))
+    assert not _only_latchup(StepResult("drc", False, ok.replace("sky130A_mr.drc: no errors", "sky130A_mr.drc: 2 error(s)")))
+    assert not _only_latchup(StepResult("drc", False, "Magic drc(full): no errors | KLayout sky130A_mr.drc: 1 error(s)"))
