@@ -47,6 +47,16 @@ def _rd(tag: str) -> Path:
 
 
 @pytest.fixture(scope="module")
+def netlist() -> Path:
+    """inv_1 at its floors (42/42 steps), drawn and extracted with parasitics: the size these mechanics
+    tests and their stand-ins were measured with (the committed inv_1 was that size until issue 6
+    re-sized it at 0.475 V)."""
+    from asyield.chain import chain_cell, prepare
+    c = chain_cell(CELL)
+    return prepare(c, {g.name: g.floor_steps for g in c.groups}).netlist
+
+
+@pytest.fixture(scope="module")
 def standins(netlist) -> tuple[mc.Reference, mc.Reference]:
     """STAND-INS for nand3_1 / nor3_1 (not in the library yet): inv_1's extracted netlist and cell as
     both references, each with its own draws. They test the judge's mechanics, not the library."""

@@ -31,7 +31,10 @@ def test_cell_report_is_for_the_spec(cell, unmet):
     assert r["chosen"]["passed"] is True and r["chosen"]["yield_ok"] and r["chosen"]["delay_ok"]
     assert sized_cell(cell).widths() == r["chosen"]["widths"]
     # the search started where the topology file says (its width_steps; the floors unless stated)
-    assert r.get("start", load_cell(cell).widths()) == load_cell(cell).widths()
+    start = r.get("start", load_cell(cell).widths())
+    if cell in REFS.values():           # the pair's search: its start holds both cells ("cell.group" keys)
+        start = start[cell]
+    assert start == load_cell(cell).widths()
     assert r["chosen"]["fo4_ns"] <= SPEC.fo4_limit_ns(load_cell(cell))
     if cell in REFS.values():
         assert r["chosen"]["binding_side"] == "pair"          # the references' rule: each against the other
