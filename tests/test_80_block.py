@@ -129,7 +129,8 @@ def test_liberty_limits_match_spec(corner):
     the spec's (smaller where the cell's transition reaches max_transition sooner: test_71 checks the
     value against the tables and the bench)."""
     doc = _spec_doc()
-    vdd = f"{doc['supply']['vdd']:.2f}".replace(".", "v")
+    mv = f"{doc['supply']['vdd']:.3f}"           # the kit grammar: two decimals, three where the mV need them
+    vdd = (mv[:-1] if mv.endswith("0") else mv).replace(".", "v")
     lib = REPO / "views" / f"{doc['library']}__{corner}_{vdd}.lib"
     assert lib.exists(), f"{lib} missing"
     text = lib.read_text()
