@@ -51,7 +51,7 @@ from .errors import AsyError, InputError, ToolError
 from .paths import workers, REPO, run_dir, write_atomic
 from .simulate import OPTIONS, model_lib, run_ngspice
 from .spec import Spec, load_spec
-from .tech import Corner, load_tech
+from .tech import Corner, load_tech, volts
 from .topology import Cell
 from .verilog import parse_function, sensitizing, timing_sense
 
@@ -479,7 +479,7 @@ def characterise(d: Dut, conds: list[Conditions], step: str = STEP, folder_cell:
         if faults[c.name] and not faults_ok:
             x = faults[c.name][0]
             raise ToolError(f"{d.subckt} at {c.name}, inputs {x.state or 'none'}: output {x.level_v:.4f} V, "
-                            f"the function gives {x.want_v:.2f} V")
+                            f"the function gives {volts(x.want_v)} V")
         leak[c.name] = {st: r["leak"] * c.vdd * 1e12 for st, r in rows.items()}
         drive[c.name] = {st: r["drive"] * 1e9 for st, r in rows.items()}
 

@@ -178,7 +178,7 @@ def fault_note(column: str, ch: CornerChar, cell: Cell) -> str:
     """The line under the table for a column that reads NOT_FUNCTIONING: the cell, the corner, each
     failing input state with its DC output and the function's level, the criterion."""
     states = "; ".join(f"inputs {state_text(_state_of(f.state, cell))}: output {f.level_v:.4f} V, "
-                       f"the function gives {f.want_v:.2f} V" for f in ch.faults)
+                       f"the function gives {volts(f.want_v)} V" for f in ch.faults)
     return (f"- `{NOT_FUNCTIONING}` in column {column}: {ch.subckt} does not function at {ch.name} (kit model "
             f"section {ch.section}, {ch.temp:g} C): its DC output is more than {LEVEL_FRACTION * 100:g} % of VDD "
             f"({LEVEL_FRACTION * ch.vdd * 1e3:g} mV) from the level its function gives at {states}. Its delays, "

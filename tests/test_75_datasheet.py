@@ -347,7 +347,7 @@ def _words(state: str) -> str:
 
 def _note(col: str, subckt: str, cond, states: dict[str, tuple[float, float]]) -> str:
     """A note under the table in the datasheet's wording: the cell does not function in `col`."""
-    at = "; ".join(f"inputs {_words(st)}: output {y:.4f} V, the function gives {w:.2f} V" for st, (y, w) in states.items())
+    at = "; ".join(f"inputs {_words(st)}: output {y:.4f} V, the function gives {volts(w)} V" for st, (y, w) in states.items())
     return (f"- `n/f` in column {col}: {subckt} does not function at {cond.name} (kit model section "
             f"{cond.corner.section}, {cond.corner.temp:g} C): its DC output is more than 5 % of VDD "
             f"({cond.vdd * 50:g} mV) from the level its function gives at {at}. Its delays, output transitions, "
