@@ -274,11 +274,31 @@ def lone(w: int) -> Arrangement:
 
 
 def abutment(w: int) -> Arrangement:
-    """Five copies in one row: N N M M N (edges R|L, R|R, R|L of the mirrored pair, L|L), between taps."""
-    orient = (False, False, True, True, False)
-    slots = [Slot(TAP, 0)] + [Slot(CELL, 1 + k * w, m) for k, m in enumerate(orient)] + [Slot(TAP, 1 + 5 * w)]
+    """Five copies in one row: N N M M N (edges R|L, R|R, R|L of the mirrored pair, L|L), between taps.
+    Where five copies pass TAP_RUN sites (a placer puts a tap column at least that often), the row is
+    cut into runs between tap columns, each run starting with the copy that ended the one before, so
+    every abutting pair of the five is still abutted once."""
+    row, x, tap_w = [], 0, kit_sites(TAP)
+    for run in _abutment_runs((False, False, True, True, False), w):
+        row.append(Slot(TAP, x))
+        x += tap_w
+        for m in run:
+            row.append(Slot(CELL, x, m))
+            x += w
+    row.append(Slot(TAP, x))
     return Arrangement("abutment", "five copies abutted in one row, mirrored copies included (edges R|L, R|R, "
-                                   "L|L), between kit taps", ((0, tuple(slots)),))
+                                   "L|L), between kit taps", ((0, tuple(row)),))
+
+
+def _abutment_runs(orient: tuple[bool, ...], w: int, tap_run: int = TAP_RUN) -> list[list[bool]]:
+    """`orient` cut into runs of at most tap_run sites (at least two copies each: one abutment),
+    consecutive runs sharing their boundary copy."""
+    runs = [[orient[0]]]
+    for m in orient[1:]:
+        if len(runs[-1]) >= 2 and (len(runs[-1]) + 1) * w > tap_run:
+            runs.append([runs[-1][-1]])
+        runs[-1].append(m)
+    return runs
 
 
 def flipped_rows(w: int) -> Arrangement:

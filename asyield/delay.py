@@ -26,6 +26,13 @@ K_WINDOW = 20             # fine window per edge = K_WINDOW x (tpLH + tpHL) of t
 K_STEP = 200              # fine max step = (tpLH + tpHL) / K_STEP, about 1 % of a delay
                           # (measured at tt_025C: within 0.02 % of a 0.1 ns max step)
 SETTLED = 0.10            # the DUT output must be within 10 % of VDD of its rail before the next edge
+# Where the operating point does not converge (gmin and source stepping fail: seen at ss_n40C 0.475 V
+# for aoi21_1 with its pfets in four fingers, 252/210/102/204 steps, at gmin up to 1e-13), ngspice
+# starts the transient from a mid-rail state and the first output edge never crosses. The run is
+# then repeated once with a 1e15 ohm shunt from every node to ground (0.5 fA at the supply, against
+# switching currents near 0.1 nA): the same deck converges, and on aoi21_1 at 168/126/51/102, whose
+# point converges either way, the shunt moved tpLH and tpHL by 0.13 % (the fine step is 0.5 %).
+SHUNT = ".options rshunt=1e15"
 
 
 @dataclass(frozen=True)
@@ -38,6 +45,7 @@ class Fo4:
     slew_out_ns: tuple[float, float] = (float("nan"), float("nan"))   # DUT output 10-90 % (rise, fall)
     window_ns: float = float("nan")       # the fine window per edge
     netlist: str = ""
+    shunted: bool = False                 # run with SHUNT (the operating point failed without it)
 
     @property
     def worst_ns(self) -> float:
@@ -62,8 +70,9 @@ def _ports(netlist: Path, subckt: str, cell: Cell, a: str, y: str) -> str:
 
 
 def _run(netlist: Path, c: Cell, corner: Corner, vdd: float, run_dir: Path, coarse_ns: float,
-         wire_f: float = 0.0) -> dict[str, float] | None:
-    """One session; None when the coarse window was too short for an edge to cross VDD/2."""
+         wire_f: float = 0.0, shunt: bool = False) -> dict[str, float] | None:
+    """One session; None when the coarse window was too short for an edge to cross VDD/2.
+    `shunt`: with SHUNT (where the operating point failed without it)."""
     subckt = load_spec().cell_name(c.name)
     if subckt.lower() not in subckts(netlist):
         raise InputError(netlist, subckt, "no such .subckt in the netlist")
@@ -76,7 +85,8 @@ def _run(netlist: Path, c: Cell, corner: Corner, vdd: float, run_dir: Path, coar
     deck = template("fo4.spice").substitute(
         cell=subckt, corner=corner.name, section=corner.section, temp=f"{corner.temp:g}", vdd=f"{vdd:g}",
         edge_ns=f"{EDGE_NS:g}", coarse_ns=f"{coarse_ns:g}", k_window=K_WINDOW, k_step=K_STEP,
-        lib=model_lib(corner.section), netlist=Path(netlist).resolve(), options=OPTIONS,
+        lib=model_lib(corner.section), netlist=Path(netlist).resolve(),
+        options=OPTIONS + ("\n" + SHUNT if shunt else ""),
         t1=f"{t1:.12g}", t1e=f"{t1 + edge:.12g}", t2=f"{t2:.12g}", t2e=f"{t2 + edge:.12g}", subckt=subckt,
         tstep=f"{win / COARSE_STEPS:.4g}", tstop=f"{t2 + win:.12g}", tmax=f"{win / COARSE_STEPS:.4g}",
         half=f"{vdd / 2:g}", v10=f"{0.1 * vdd:g}", v90=f"{0.9 * vdd:g}", wires=_wires(wire_f), **p)
@@ -101,6 +111,11 @@ def _run(netlist: Path, c: Cell, corner: Corner, vdd: float, run_dir: Path, coar
     return vals
 
 
+def op_failed(out: Path) -> bool:
+    """The session's operating point did not converge (ngspice fell back to its transient op)."""
+    return "source stepping failed" in out.read_text(errors="replace")
+
+
 def _wires(wire_f: float) -> str:
     """A lumped wire capacitor on each driven net (b, a, y), or none: pins joined ideally."""
     if wire_f < 0 or not wire_f < 1e-9:
@@ -118,9 +133,13 @@ def fo4_delay(netlist: Path, cell: Cell | str, corner: Corner | str, vdd: float,
     c = _cell(cell)
     k = corner if isinstance(corner, Corner) else load_tech().corner(corner)
     run_dir = run_dir or make_run_dir(c.name, "delay", k.full(vdd))
-    coarse = COARSE_NS
-    for _ in range(COARSE_TRIES):
-        v = _run(Path(netlist), c, k, vdd, run_dir, coarse, wire_f)
+    coarse, shunt, tries = COARSE_NS, False, 0
+    while tries < COARSE_TRIES:
+        v = _run(Path(netlist), c, k, vdd, run_dir, coarse, wire_f, shunt)
+        if not shunt and op_failed(run_dir / "fo4.out"):
+            shunt = True            # the same window again, with the shunt (once)
+            continue
+        tries += 1
         if v is not None:
             break
         coarse *= COARSE_GROWTH
@@ -136,7 +155,7 @@ def fo4_delay(netlist: Path, cell: Cell | str, corner: Corner | str, vdd: float,
     return Fo4(v["tplh"] * ns, v["tphl"] * ns, k.name, vdd,
                (v.get("slew_a_rise", float("nan")) * ns, v.get("slew_a_fall", float("nan")) * ns),
                (v.get("slew_y_rise", float("nan")) * ns, v.get("slew_y_fall", float("nan")) * ns),
-               v["fine_t2"] * ns, str(netlist))
+               v["fine_t2"] * ns, str(netlist), shunt)
 
 
 def delay_gate(fo4: Fo4, spec: Spec | None = None) -> StepResult:

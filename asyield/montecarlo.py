@@ -327,6 +327,47 @@ def references(netlists: dict[str, Path] | None = None, cells: dict[str, Cell | 
     return tuple(Reference(s, _cell(cells[s]), Path(netlists[s]).resolve()) for s in SIDES)  # type: ignore[return-value]
 
 
+def drawn_netlist(name: str, widths: dict[str, int], step: str, label: str) -> Path:
+    """Cell `name` drawn at `widths` and extracted with parasitics, in build/<name>/<step>/<label>/."""
+    from .extract import extract
+    from .layout import draw
+    spec, tech = load_spec(), load_tech()
+    rd = run_dir(name, step, label)
+    lay = draw(_cell(name).with_widths(widths), tech, rd / f"{spec.cell_name(name)}.gds")
+    return extract(lay.gds, lay.top, rd / "extract", parasitics=True).spice
+
+
+def references_drawn(widths: dict[str, dict[str, int]], step: str, label: str,
+                     spec: Spec | None = None) -> tuple[Reference, Reference]:
+    """The references drawn at `widths` (reference name -> group widths) and extracted (drawn_netlist):
+    the supply sweep's references at a point, the estimator validation's population."""
+    names = reference_names(spec)
+    return references({s: drawn_netlist(n, widths[n], step, label) for s, n in names.items()},
+                      {s: _cell(n).with_widths(widths[n]) for s, n in names.items()}, spec)
+
+
+# A corner rerun with the fallback samples (the bound estimator, where a tail check failed) is worth
+# keeping per netlist: the sizing search judges a candidate at its screen corners and again at every
+# corner, and a pair's rerun serves both cells' candidates.
+_RERUNS: dict[tuple, Future] = {}
+_RERUN_LOCK = threading.Lock()
+
+
+def rerun_once(key: tuple, run: Callable[[], list]) -> list:
+    """run() once per key (threads asking for a key being run wait for it); its result after."""
+    with _RERUN_LOCK:
+        mine = key not in _RERUNS
+        if mine:
+            _RERUNS[key] = Future()
+    f = _RERUNS[key]
+    if mine:
+        try:
+            f.set_result(run())
+        except BaseException as e:      # the waiting threads see the error too
+            f.set_exception(e)
+    return f.result()
+
+
 # ---------------------------------------------------------------------------------------------
 # Results and the gate.
 
@@ -744,7 +785,7 @@ def reference_curves(refs: tuple[Reference, ...], corner: Corner, vdd: float, sa
                      temp: float, mismatch_scale: float = 1.0, trace: bool = False,
                      glob: GlobalDraw | None = None) -> tuple[dict[str, Party], Curves]:
     """Both references (inputs tied, each with its own draws) in one session: their parties and curves,
-    computed once per process for each set of arguments (run folder build/<high>/mc/refs_<label>/<corner>).
+    computed once per process for each set of arguments (run folder build/<high>/mc/refs_<label>/<corner>_p<pid>).
     `glob`: the die's global draw, keyed by what it does to the references' own devices, so every cell
     judged with the same draw shares the session."""
     gkey = glob.key_for(_ref_devices(refs)) if glob is not None else ""
@@ -764,7 +805,9 @@ def reference_curves(refs: tuple[Reference, ...], corner: Corner, vdd: float, sa
         copies = [Copy(f"XR{s[0].upper()}", rp[s], tied(rp[s].cell), f"yr{s[0]}") for s in SIDES]
         label = _label(refs[0].netlist, vdd, samples, seed, f"{_refs_key(refs)}|{temp:g}|{mismatch_scale}|{trace}"
                        + (f"|{gkey}" if gkey else ""))
-        out_dir = run_dir(refs[0].name, "mc", f"refs_{label}/{corner.name}")
+        # the process id in the folder: processes judging cells against the same references at once
+        # (a sizing beside a test run) would otherwise share one session's folder
+        out_dir = run_dir(refs[0].name, "mc", f"refs_{label}/{corner.name}_p{os.getpid()}")
         cv = session(copies, corner, vdd, samples, seed, out_dir, temp,
                      f"references {refs[0].name} / {refs[1].name}", trace)
         fut.set_result((rp, cv))

@@ -16,7 +16,7 @@ import sys
 import threading
 import time
 import tomllib
-from concurrent.futures import Future, ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -117,7 +117,7 @@ def evaluate(cell: Cell, widths: dict[str, int], vdd: float, corners: tuple[Corn
     samples where a tail check fails)."""
     from .extract import extract
     from .layout import LayoutError, draw
-    from .montecarlo import judge, run_corners
+    from .montecarlo import judge, rerun_once, run_corners
 
     c = cell.with_widths(widths)
     rd = run_dir(cell.name, "size", f"{vdd_tag(vdd)}/{tag}")
@@ -130,31 +130,9 @@ def evaluate(cell: Cell, widths: dict[str, int], vdd: float, corners: tuple[Corn
     def runs(ks: tuple[Corner, ...], n: int) -> list:
         return run_corners(ext.spice, c, vdd, ks, n, seed, refs=refs)
 
-    yg, _ = judge(runs(corners, samples), spec, lambda k: _rerun(("cell", str(ext.spice), k, vdd, seed, refs),
+    yg, _ = judge(runs(corners, samples), spec, lambda k: rerun_once(("cell", str(ext.spice), k, vdd, seed, refs),
                                                                  lambda: runs((tech.corner(k),), spec.bound.fallback_samples)))
     return _judged(widths, yg, samples, [(c, ext.spice)], vdd, spec, tech, rd, fo4_max_ns)
-
-
-# A corner rerun with the fallback samples (the bound estimator, where a tail check failed) is
-# worth keeping: the search judges a candidate at its screen corners and again at every corner.
-_RERUNS: dict[tuple, object] = {}
-_RERUN_LOCK = threading.Lock()
-
-
-def _rerun(key: tuple, run):
-    with _RERUN_LOCK:
-        if key not in _RERUNS:
-            _RERUNS[key] = Future()
-            mine = True
-        else:
-            mine = False
-    f = _RERUNS[key]
-    if mine:
-        try:
-            f.set_result(run())
-        except BaseException as e:      # the waiting threads see the error too
-            f.set_exception(e)
-    return f.result()
 
 
 def _judged(widths: dict[str, int], yg, samples: int, drawn: list, vdd: float, spec: Spec, tech: Tech,
@@ -378,7 +356,7 @@ def _search(floors: dict[str, int], ev, area, grow, smaller, max_evals: int, who
     while True:
         before = dict(cur.widths)
         for v in list(cur.widths):
-            cur = _bisect_down(cur, v, judge, smaller)
+            cur = _bisect_down(cur, v, judge, smaller, floors[v])
         if cur.widths == before:
             break
     minimality = {}
@@ -418,33 +396,38 @@ def _stalled(track: list[float], cur: Evaluation, phase: str, who: str) -> None:
                    f"{cur.why}")
 
 
-def _bisect_down(cur: Evaluation, v: str, run, smaller, k: int = 4) -> Evaluation:
+def _bisect_down(cur: Evaluation, v: str, run, smaller, floor: int, k: int = 4) -> Evaluation:
     """The smallest passing drawable width of `v` below cur (others held): a k-ary search over the
-    drawable widths down to the floor, k candidates judged side by side per step (passing is taken
-    as monotonic in width there)."""
-    ladder = []
-    w = cur.widths
-    while True:
-        w, _ = smaller(w, v)
-        if w is None:
-            break
-        ladder.append(w)
-    lo, hi = 0, len(ladder)           # ladder[i] descending; passing ones form a prefix [0, lo)
+    widths from `floor` up, k candidates judged side by side per step (passing is taken as monotonic
+    in width there). A probe at width x is the largest drawable width at or below x (smaller()), found
+    when probed: the planner takes seconds per width at a wide cell, and walking every width from
+    the top to the floor first took the aoi21_1 search minutes per variable."""
     best = cur
-    while lo < hi:
-        idx = sorted({lo + (hi - lo) * (j + 1) // (k + 1) for j in range(k)} | {lo}) if hi - lo > k else \
-            list(range(lo, hi))
-        with ThreadPoolExecutor(max_workers=len(idx)) as ex:
-            res = dict(zip(idx, ex.map(lambda i: run(ladder[i]), idx)))
-        passing = [i for i in idx if res[i].passed]
-        failing = [i for i in idx if not res[i].passed]
+    lo, hi = floor - 1, cur.widths[v]     # widths <= lo fail or do not draw; hi passes
+    while hi - lo > 1:
+        xs = sorted({lo + (hi - lo) * (j + 1) // (k + 1) for j in range(k)} - {lo, hi}) if hi - lo > k + 1 else \
+            list(range(lo + 1, hi))
+        probes: dict[int, dict[str, int]] = {}
+        for x in xs:
+            w, _ = smaller({**cur.widths, v: x + 1}, v)
+            if w is not None and w[v] > lo:
+                probes[x] = w
+        none_below = [x for x in xs if x not in probes]
+        if none_below:                     # nothing drawable in (lo, x]
+            lo = max(none_below)
+        todo = sorted({p[v]: p for x, p in probes.items() if x > lo}.items())
+        if not todo:
+            continue
+        with ThreadPoolExecutor(max_workers=len(todo)) as ex:
+            res = dict(zip([w for w, _ in todo], ex.map(lambda t: run(t[1]), todo)))
+        passing = [w for w in res if res[w].passed]
         if passing:
-            best = res[max(passing)]
-            lo = max(passing) + 1
-        if failing:
-            hi = min([i for i in failing if i >= lo], default=hi)
-        if not passing and failing:
-            hi = min(failing)
+            hi = min(passing)
+            best = res[hi]
+        # a failing probe at drawable width d from x: (d, x] does not draw, so lo moves to x
+        failed_x = [x for x, p in probes.items() if p[v] in res and not res[p[v]].passed and p[v] < hi]
+        if failed_x:
+            lo = max(lo, max(failed_x))
     return best
 
 
@@ -506,7 +489,7 @@ def evaluate_pair(cells: dict[str, Cell], widths: dict[str, int], vdd: float, co
     refs = references(nets, sized)
     key = ("pair",) + tuple(str(n) for n in nets.values())
     yg, _ = judge(pair_corners(vdd, corners, samples, seed, refs), spec,
-                  lambda k: _rerun(key + (k, vdd, seed), lambda: pair_corners(vdd, (tech.corner(k),),
+                  lambda k: rerun_once(key + (k, vdd, seed), lambda: pair_corners(vdd, (tech.corner(k),),
                                                                                spec.bound.fallback_samples, seed, refs)))
     return _judged(widths, yg, samples, [(sized[s], nets[s]) for s in names], vdd, spec, tech, rd, fo4_max_ns)
 

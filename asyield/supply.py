@@ -112,28 +112,11 @@ def _binding(e) -> str:
     return f"{e.worst_corner} / {e.worst_condition} / {e.binding_side} ({e.binding_reference}): {p}"
 
 
-def reference_models(vdd: float, widths: dict[str, dict[str, int]]):
-    """The references drawn at `widths` and extracted, as montecarlo.Reference (side -> cell)."""
-    from .extract import extract
-    from .layout import draw
-    from .montecarlo import reference_names, references
-    from .paths import run_dir
-    from .topology import load_cell
-    spec, tech = load_spec(), load_tech()
-    nets, cells = {}, {}
-    for side, name in reference_names(spec).items():
-        c = load_cell(name).with_widths(widths[name])
-        rd = run_dir(name, "supply", f"{vdd_tag(vdd)}/sized")
-        lay = draw(c, tech, rd / f"{spec.cell_name(name)}.gds")
-        nets[side] = extract(lay.gds, lay.top, rd / "extract", parasitics=True).spice
-        cells[side] = c
-    return references(nets, cells)
-
-
 def run_point(vdd: float) -> Point:
     """One supply: the delay limit, the references' sizing, inv_1's sizing against them, and both
     chains. Searches that find no passing size end the constant-yield half with their reason."""
     from .chain import chain_cell, run_chain
+    from .montecarlo import references_drawn
     from .size import search, search_references, write_report_to
     t0 = time.monotonic()
     spec = load_spec()
@@ -158,7 +141,8 @@ def run_point(vdd: float) -> Point:
     pt.references = {r.cell: dict(r.chosen.widths) for r in refs}
     pt.ref_binding, pt.ref_evaluations = _binding(refs[0].chosen), len(refs[0].history)
     try:
-        inv = search(CELL, vdd=vdd, max_evals=MAX_EVALS, refs=reference_models(vdd, pt.references), spec=sp)
+        refs_here = references_drawn(pt.references, "supply", f"{vdd_tag(vdd)}/sized")
+        inv = search(CELL, vdd=vdd, max_evals=MAX_EVALS, refs=refs_here, spec=sp)
     except AsyError as e:
         pt.why = f"inv_1 against the references sized here: {e}"
         pt.seconds = time.monotonic() - t0

@@ -18,7 +18,6 @@ generator cannot draw fails its tests (the error is raised), it is never skipped
 from __future__ import annotations
 
 import math
-import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -145,15 +144,20 @@ def _check_placer_structure(w: int) -> None:
     (r, lone), = arrays.lone(w).rows
     assert [s.master for s in lone] == [arrays.TAP, arrays.CELL, arrays.TAP]
     assert lone[1].site == arrays.kit_sites(arrays.TAP) and lone[2].site == lone[1].site + w
-    # >= 5 copies abutted, edges R|L, R|R and L|L among them, between taps
+    # >= 5 copies abutted, edges R|L, R|R and L|L among them, between taps (tap columns cut the row
+    # where five copies pass TAP_RUN sites, each run at least one abutment)
     (_, ab), = arrays.abutment(w).rows
     assert ab[0].master == ab[-1].master == arrays.TAP
-    cells = ab[1:-1]
-    assert len(cells) >= 5 and all(s.master == arrays.CELL for s in cells)
-    assert all(b.site == a.site + w for a, b in zip(ab[:-1], ab[1:]) if a.master == arrays.CELL)
-    edges = {arrays.abutting_edges(a, b) for a, b in zip(cells, cells[1:])}
+    assert {s.master for s in ab} == {arrays.TAP, arrays.CELL}
+    cells = [s for s in ab if s.master == arrays.CELL]
+    assert len(cells) >= 5
+    assert all(b.site == a.site + (w if a.master == arrays.CELL else arrays.kit_sites(arrays.TAP))
+               for a, b in zip(ab[:-1], ab[1:]))
+    edges = {arrays.abutting_edges(a, b) for a, b in zip(ab, ab[1:]) if a.master == b.master == arrays.CELL}
     C = arrays.CELL
     assert {((C, "L"), (C, "R")), ((C, "R"), (C, "R")), ((C, "L"), (C, "L"))} <= edges
+    taps = [s.site for s in ab if s.master == arrays.TAP]
+    assert max(b - a for a, b in zip(taps, taps[1:])) <= max(arrays.TAP_RUN, 2 * w) + 1
     # flipped rows: 1 shares VPWR with 0, -1 shares VGND with 0; taps and fills
     fr = arrays.flipped_rows(w)
     rows = dict(fr.rows)
@@ -183,9 +187,10 @@ def _check_placer_structure(w: int) -> None:
         assert max(b - a for a, b in zip(taps, taps[1:])) <= max(arrays.TAP_RUN, 2 * w + 2) + 1
 
 
-@pytest.mark.parametrize("w", range(1, 13))
+@pytest.mark.parametrize("w", [*range(1, 25), 41])
 def test_arrangements_are_what_a_placer_builds(w):
-    """For every width a cell of the library can have (no drawing needed)."""
+    """For every width a cell of the library has or may soon have (nand3_1 at 0.475 V is 20 sites),
+    and one wider than a run between taps (no drawing needed)."""
     _check_placer_structure(w)
     comb = arrays.combined(w)
     assert sum(len(s) for _, s in comb.rows) == sum(len(s) for a in arrays.arrangements(w) for _, s in a.rows)
@@ -228,23 +233,11 @@ def signoffs() -> dict:
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_cell_clean_in_magic_kit_deck_and_own_rules(signoffs, cell, unmet):
+def test_cell_clean_in_magic_kit_deck_and_own_rules(signoffs, cell):
     r = _raise_if_error(signoffs[cell])
     for k, t in r.data.items():
         print(cell, k, t)
-    if not r.passed and _only_latchup(r):
-        # the one failure UNMET.md may hold: a cell too wide for the kit taps at its sides (LU.2/LU.3);
-        # any other rule broken fails here whatever UNMET.md says
-        unmet(f"{cell} latch-up taps")
     assert r.passed, f"{cell} between kit taps, abutted and in flipped rows: {r.why} (runs in build/{cell}/drc/signoff)"
-
-
-def _only_latchup(r) -> bool:
-    """Magic's errors are all LU.2/LU.3 (diffusion to tap distance) and the KLayout decks are clean."""
-    why = r.why.split(" | ")
-    magic = why[0]
-    rules = re.findall(r"(\S+) x\d+ \(", magic)
-    return bool(rules) and set(rules) <= {"LU.2", "LU.3"} and all("no errors" in w for w in why[1:])
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -577,12 +570,3 @@ def test_cell_loosened_rule_fails_drc(loosened, cell, rid):
     assert new, f"{cell}: {rid}: loosened {r.kit_value:g} -> {r.value:g}, no DRC run reports a new error: {r.result.why}"
 
 
-def test_only_latchup_is_held_by_unmet():
-    """The UNMET.md row for a cell too wide for its side taps covers LU.2/LU.3 alone: any other Magic
-    rule, or any KLayout error, is not it."""
-    from asyield.result import StepResult
-    ok = "Magic drc(full): 39 error(s): LU.2 x35 (N-diff ...); LU.3 x4 (P-diff ...) | KLayout sky130A_mr.drc: no errors | KLayout asyield_rules.drc: no errors"
-    assert _only_latchup(StepResult("drc", False, ok))
-    assert not _only_latchup(StepResult("drc", False, ok.replace("LU.3 x4", "poly.1 x4")))
-    assert not _only_latchup(StepResult("drc", False, ok.replace("sky130A_mr.drc: no errors", "sky130A_mr.drc: 2 error(s)")))
-    assert not _only_latchup(StepResult("drc", False, "Magic drc(full): no errors | KLayout sky130A_mr.drc: 1 error(s)"))

@@ -80,3 +80,34 @@ def test_gate_refuses_another_corner():
     other = next(k.name for k in TECH.corners if k.name != SPEC.delay_corner)
     g = dl.delay_gate(dl.Fo4(1.0, 1.0, other, SPEC.vdd), SPEC)
     assert not g.passed and SPEC.delay_corner in g.why
+
+
+def test_a_failed_operating_point_is_rerun_once_with_the_shunt(netlist, monkeypatch, measured):
+    """Where ngspice's operating point fails (gmin and source stepping), fo4_delay repeats the run once
+    with delay.SHUNT, says so in the result, and the shunt itself moves the delays by far less than the
+    fine step's 0.5 % would matter (inv_1 at tt, whose point converges either way). A run that converged
+    is not repeated."""
+    k = TECH.corner("tt_025C")
+    plain = measured["tt_025C"]
+    assert not plain.shunted
+    seen = []
+    real = dl.op_failed
+
+    def first_fails(out):
+        seen.append(real(out))
+        return len(seen) == 1          # the first session's point "failed"
+
+    monkeypatch.setattr(dl, "op_failed", first_fails)
+    f = dl.fo4_delay(netlist, CELL, k, SPEC.vdd, run_dir(CELL, "delay", "test/shunted"))
+    assert f.shunted and len(seen) == 1 and not seen[0]      # asked once; the real point had converged
+    deck = (run_dir(CELL, "delay", "test/shunted", fresh=False) / "fo4.spice").read_text()
+    assert dl.SHUNT in deck
+    assert f.tplh_ns == pytest.approx(plain.tplh_ns, rel=0.005) and f.tphl_ns == pytest.approx(plain.tphl_ns, rel=0.005)
+
+
+def test_op_failure_is_read_from_ngspice_words(tmp_path):
+    out = tmp_path / "fo4.out"
+    out.write_text("Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n")
+    assert dl.op_failed(out)
+    out.write_text("Note: Starting source stepping\nNote: Transient op finished successfully\n")
+    assert not dl.op_failed(out)

@@ -176,6 +176,7 @@ ALTER_SAMPLES = 300
 SIGMA_TOL = 0.12                  # per-device offset sd vs the kit's sigma: 4 standard errors at n=600
 SNM_SD_TOL = 0.20                 # SNM sd ratio: 3.4 standard errors of a ratio of two n=300 sds
 SNM_MEAN_SE = 4.0                 # SNM means within 4 standard errors of their difference
+FAIL_SE = 3.0                     # failure counts within 3 sd of their difference (Poisson)
 
 
 def disagreements(alt: mc.McResult, ref: mc.MmReference) -> list[str]:
@@ -191,6 +192,12 @@ def disagreements(alt: mc.McResult, ref: mc.MmReference) -> list[str]:
             out.append(f"{model}: *_mm offset sd / alter sigma = {ratio:.3f}")
         if abs(off.mean()) > 4 * off.std(ddof=1) / math.sqrt(off.size):
             out.append(f"{model}: *_mm offsets have mean {off.mean() * 1e3:.2f} mV (base not the corner's?)")
+    # Failures are rare at either corner (inv_1 at its floors, 0.475 V) and their SNM is signed (a
+    # missing lobe's gap below zero), so they stay in the distributions compared above and below;
+    # their counts must agree as two Poisson counts do (a method that breaks the butterfly fails many).
+    fa, fr = alt.fails, int(np.count_nonzero((ref.snm <= 0) | ~ref.bistable))
+    if abs(fa - fr) > FAIL_SE * math.sqrt(max(fa + fr, 1)):
+        out.append(f"failures: alter {fa} vs *_mm {fr} of {ref.snm.size}")
     r = alt.sd / ref.snm.std(ddof=1)
     if abs(r - 1) > SNM_SD_TOL:
         out.append(f"SNM sd ratio alter/*_mm = {r:.3f}")
@@ -227,7 +234,7 @@ def alter_vs_mm(netlist, standins, request):
 def test_alter_method_matches_the_kits_mm_copies(alter_vs_mm):
     res, ref = alter_vs_mm
     alt = res["alter x1.000"]
-    assert ref.snm.size == MM_COPIES * len(MM_SEEDS) and ref.bistable.all()
+    assert ref.snm.size == MM_COPIES * len(MM_SEEDS) and np.isfinite(ref.snm).all()
     assert disagreements(alt, ref) == []
     print(f"\nalter: {alt.summary()}\n*_mm : SNM mean {ref.snm.mean() * 1e3:.1f} mV, sd "
           f"{ref.snm.std(ddof=1) * 1e3:.1f} mV over {ref.snm.size} copies; offset sd "
@@ -240,6 +247,21 @@ def test_the_comparison_catches_a_sqrt2_error_in_sigma(alter_vs_mm, scale):
     res, ref = alter_vs_mm
     found = disagreements(res[f"alter {scale}"], ref)
     assert any("offset sd" in f for f in found) and any("SNM sd" in f for f in found), found
+
+
+def test_the_comparison_catches_a_failure_count_just_past_its_limit(alter_vs_mm):
+    """The failure counts' check at its edge: the alter side with its failures forced to the largest
+    count within FAIL_SE sd of the *_mm count agrees, one more disagrees."""
+    res, ref = alter_vs_mm
+    alt = res["alter x1.000"]
+    fr = int(np.count_nonzero((ref.snm <= 0) | ~ref.bistable))
+    edge = next(n for n in range(fr, alt.samples + 1) if n - fr > FAIL_SE * math.sqrt(max(n + fr, 1)))
+
+    def forced(n: int) -> mc.McResult:
+        return dataclasses.replace(alt, bistable=np.arange(alt.samples) >= n, snm=np.abs(alt.snm))
+
+    assert not any(f.startswith("failures") for f in disagreements(forced(edge - 1), ref))
+    assert any(f.startswith("failures") for f in disagreements(forced(edge), ref))
 
 
 # ------------------------------------------------------------------ input conditions (no ngspice)

@@ -301,3 +301,24 @@ def test_shrinking_repeats_until_no_group_moves():
                            TECH.corners, start={"a": 80, "b": 60})
     assert cur.widths == {"a": 60, "b": 42}, cur.widths
     assert not mini["a"]["passed"] and not mini["b"]["drawable"]
+
+
+def test_shrinking_asks_the_planner_only_for_the_widths_it_probes():
+    """The k-ary shrink finds the least passing width from a wide start with a few calls of smaller()
+    (each one the layout planner: seconds at a wide cell), not one per width down to the floor; a
+    finger gap below the answer still lands on the least passing drawable width."""
+    from asyield.size import _search
+    for drawable, expect in ((None, 86), (set(range(42, 52)) | set(range(84, 401, 2)), 86),
+                             (set(range(42, 52)) | set(range(90, 401)), 90)):
+        ev, grow, smaller0, _ = _synthetic({"n": 86}, drawable)
+        asked = []
+
+        def smaller(w, v, s0=smaller0):
+            asked.append(w[v])
+            return s0(w, v)
+
+        cur, mini, _ = _search({"n": 42}, ev, lambda w: w["n"], grow, smaller, 80, "lazy", TECH.corners,
+                               start={"n": 400})
+        assert cur.widths == {"n": expect}, (drawable is None, cur.widths)
+        assert len(asked) < 40, len(asked)
+        assert not mini["n"]["passed"]

@@ -12,4 +12,3 @@ while it holds a row. Nothing outside this list may be skipped.
 | supply sweep at 0.425 V | every point of the 0.30-0.70 V sweep sized to the yield (or shown to have no size) by the library's search | 16 of 17 points ended by the search (reports/supply/sweep.md); at 0.425 V the references' search was stopped by hand after 53 evaluations with the yield not met (best SNM mean/sd 2.75 at its screen corner sf_125C, nand3_1 408/42, nor3_1 42/208 steps, 2/300 failing) | proposing its next growth round took the layout planner (asyield.layout.plan, pure Python) over 50 minutes at those widths; the points either side: 0.45 V has no size (the delay limit), so 0.425 V with its still higher nfet-to-pfet ratio is expected to have none, but that is not shown |
 | aoi21_1 at the supply | aoi21_1 re-sized at 0.475 V by the bound estimator against the references sized there (issue 6) | not re-sized: the committed aoi21_1 is its 0.50 V size from the point estimate (reports/aoi21_1/sizing.toml, n_a/n_b/p_a/p_b 86/49/51/102), whose gate at 0.475 V fails (bound 20.7 % at sf_125C, input A2 with A1=1 B1=0; reports/estimator.md); its search at 0.475 V ran 25 evaluations in 70 min without a passing design (yield met at 168/126/51/102 with FO4 89.7 us against the limit of 66.3 us; the candidates that widen the pfets lose the yield) and was stopped; its gate tests are skipped (tests/test_52, tests/test_60) | the search ran out of the session; whether a size meets both the yield and the delay limit at 0.475 V is not known |
 | nand2_1 locally minimal | every group one drawable step smaller fails (tests/test_60) | nand2_1 at 0.475 V is 138/42; 137/42 passes (reports/nand2_1/sizing.toml, minimality n) | the search shrank its nfets with the pfets at 52, then the pfets to 42, and did not shrink the nfets again; asyield.size now repeats the shrinking until no group moves (tests/test_60), but nand2_1 was not re-sized with it in the session |
-| nand3_1 latch-up taps | every cell DRC-clean between the kit's tap cells (Magic full, both KLayout decks) | nand3_1 at its 0.475 V size (264/51 steps) is clean in both KLayout decks but Magic reports LU.2 x35 and LU.3 x4 (diffusion more than 15 um from a tap) between the kit taps at its sides (tests/test_30; any other rule broken still fails the test) | the layout generator draws no tap inside a cell; a cell this wide needs a tap within it (or the rows a tap column within 15 um), which the generator does not do yet; found by CI after the re-size |
