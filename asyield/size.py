@@ -340,15 +340,20 @@ def _search(floors: dict[str, int], ev, area, grow, smaller, max_evals: int, who
         passing = [m for m in moves if m.passed]
         base = area(cur.widths)
         fast = [m for m in moves if m.yield_ok and m.fo4_ns == m.fo4_ns] if phase == "delay" else []
+        met = [m for m in moves if m.yield_ok] if phase == "yield" else []
         if passing:
             cur = min(passing, key=lambda m: area(m.widths))
+        elif met:
+            # the yield is met by some move: the least-area one, and the delay phase follows (a move
+            # still failing the yield, however much margin it buys per area, is not nearer a size:
+            # aoi21_1 at 0.475 V grew n_b past a move meeting the yield and stalled on the margin)
+            cur = min(met, key=lambda m: area(m.widths))
         elif fast:
             # the yield is met and the delay is not: the move keeping the yield that cuts the FO4 most
             # per unit of area (the margin says nothing of the delay)
             cur = max(fast, key=lambda m: (cur.fo4_ns - m.fo4_ns) / max(area(m.widths) - base, 1))
         else:
-            # the yield fails: the move buying the most margin per unit of area (a move that meets the
-            # yield but not the delay is taken like any other: the delay phase follows)
+            # the yield fails at every move: the one buying the most margin per unit of area
             cur = max(moves, key=lambda m: (m.margin - cur.margin) / max(area(m.widths) - base, 1))
     # shrink each variable in turn, and again while any moved: a group brought down can let another
     # go lower (nand2_1 at 0.475 V: its nfets bisected with the pfets at 52 stopped at 138; the pfets

@@ -265,6 +265,35 @@ def test_once_the_yield_is_met_growth_follows_the_delay():
                 TECH.corners)
 
 
+def test_a_move_meeting_the_yield_is_taken_over_more_margin_per_area():
+    """aoi21_1 at 0.475 V: from a size failing the yield, growing "a" met the yield (the delay not)
+    while growing "b" bought more margin per area and still failed; the search took "b" and stalled on
+    the margin. Here "a" meets the yield at 52 and "b" buys more margin per step (10 mV vs 6) without
+    ever meeting it: round 1 must take "a" (then the delay phase grows "c", which cuts the FO4)."""
+    from asyield.size import Evaluation, _search
+    _, grow, smaller, _ = _synthetic({"a": 10 ** 6, "b": 10 ** 6, "c": 10 ** 6})
+    seen = []
+
+    def ev(w, tag, ks):
+        seen.append(dict(w))
+        sd = 0.004
+        y_ok = w["a"] >= 52
+        mean = (3.5 * sd if y_ok else 2.0 * sd) + 0.001 * (w["b"] - 42)
+        # "b" alone never meets it (as where the counted failures decide)
+        fo4 = 1000.0 * 42 / w["c"]
+        d_ok = fo4 <= 800.0                                       # c >= 53
+        return Evaluation(dict(w), y_ok and d_ok, "synthetic", snm_ratio=mean / sd, fails=0 if y_ok else 9,
+                          samples=300, worst_corner=ks[0].name, snm_mean=mean, snm_sd=sd,
+                          fo4_ns=fo4 if y_ok else float("nan"), yield_ok=y_ok, delay_ok=d_ok or not y_ok)
+
+    cur, _, _ = _search({"a": 42, "b": 42, "c": 42}, ev, lambda w: w["a"] + w["b"] + w["c"], grow, smaller, 80,
+                        "yield met", TECH.corners)
+    assert cur.passed and cur.widths == {"a": 52, "b": 42, "c": 53}, cur.widths
+    round1 = seen[1:4]
+    assert {"a": 52, "b": 42, "c": 42} in round1 and {"a": 42, "b": 52, "c": 42} in round1
+    assert all(w["a"] >= 52 for w in seen[4:7]), seen               # round 2 grows from "a"
+
+
 def test_no_dip_anywhere_is_the_worst_margin():
     """A case whose every sample has SNM exactly 0.0 (no dip where the missing lobe would be: the
     curves far from bistable) must rank below any measured failing case, not at 0 (above them);
