@@ -11,4 +11,3 @@ while it holds a row. Nothing outside this list may be skipped.
 | CI time | `.ci/run` under 30 minutes on 2 cores with the six cells (issue 5's goal; the 60-minute limit is met) | not measured for the issue-6 head: the two clean-clone runs of head bd6d29a started at 20:42 (6 cores, taskset -c 2-7; 2 cores, taskset -c 0,1) shared their cores with other runs and the 6-core one took 3340 s of tests (55 min 40 s; 13 failed, all since fixed or held by a row here, 834 passed, 5 skipped); issue 5's runs: 28 min 17 s and 32 min 30 s on 2 cores | the re-sized cells are wider and slower at 0.475 V (the ss_n40C benches and the minimality evaluations of nand3_1 at 264/51 run longer), and the bound estimator's gates add the references' and cells' reruns where a tail check fails |
 | supply sweep at 0.425 V | every point of the 0.30-0.70 V sweep sized to the yield (or shown to have no size) by the library's search | 16 of 17 points ended by the search (reports/supply/sweep.md); at 0.425 V the references' search was stopped by hand after 53 evaluations with the yield not met (best SNM mean/sd 2.75 at its screen corner sf_125C, nand3_1 408/42, nor3_1 42/208 steps, 2/300 failing) | proposing its next growth round took the layout planner (asyield.layout.plan, pure Python) over 50 minutes at those widths; the points either side: 0.45 V has no size (the delay limit), so 0.425 V with its still higher nfet-to-pfet ratio is expected to have none, but that is not shown |
 | aoi21_1 at the supply | aoi21_1 re-sized at 0.475 V by the bound estimator against the references sized there (issue 6) | not re-sized: the committed aoi21_1 is its 0.50 V size from the point estimate (reports/aoi21_1/sizing.toml, n_a/n_b/p_a/p_b 86/49/51/102), whose gate at 0.475 V fails (bound 20.7 % at sf_125C, input A2 with A1=1 B1=0; reports/estimator.md); its search at 0.475 V ran 25 evaluations in 70 min without a passing design (yield met at 168/126/51/102 with FO4 89.7 us against the limit of 66.3 us; the candidates that widen the pfets lose the yield) and was stopped; its gate tests are skipped (tests/test_52, tests/test_60) | the search ran out of the session; whether a size meets both the yield and the delay limit at 0.475 V is not known |
-| nand2_1 locally minimal | every group one drawable step smaller fails (tests/test_60) | nand2_1 at 0.475 V is 138/42; 137/42 passes (reports/nand2_1/sizing.toml, minimality n) | the search shrank its nfets with the pfets at 52, then the pfets to 42, and did not shrink the nfets again; asyield.size now repeats the shrinking until no group moves (tests/test_60), but nand2_1 was not re-sized with it in the session |
