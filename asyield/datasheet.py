@@ -123,6 +123,16 @@ def rows(ch: CornerChar, cell: Cell) -> list[Row]:
     return out
 
 
+
+def _gate_words(chosen: dict) -> str:
+    """The yield gate the sizing passed, in the spec's terms (point: mean/sd and no failure; bound:
+    the upper bound on P(fail) at the stated confidence against the target)."""
+    spec = load_spec()
+    if spec.estimator == "point" or "p_upper" not in chosen:
+        return f"gate: mean/sd >= {spec.snm_sigma:g} and no failure"
+    return (f"gate: P(fail) <= {chosen['p_upper'] * 100:.3f} % at {spec.bound.confidence:.0%} confidence "
+            f"({chosen.get('method', 'bound')}), within the target {spec.yield_target * 100:g} %")
+
 def mc_summary(cell_name: str) -> list[str]:
     """Lines on Monte Carlo yield from the committed reports, or 'not yet measured'."""
     out = []
@@ -140,7 +150,7 @@ def mc_summary(cell_name: str) -> list[str]:
         out.append(f"- Sizing ({sz.relative_to(REPO)}): widths {c.get('widths')}, worst corner {c['worst_corner']}: "
                    f"{c['fails']} failures in {c['samples']} samples (seed {doc.get('seed')}), "
                    f"SNM mean {c['snm_mean'] * 1e3:.1f} mV, sd {c['snm_sd'] * 1e3:.2f} mV, "
-                   f"mean/sd {c['snm_mean'] / c['snm_sd']:.2f} (gate: >= {load_spec().snm_sigma:g} and no failure).")
+                   f"mean/sd {c['snm_mean'] / c['snm_sd']:.2f} ({_gate_words(c)}).")
     mc = REPORTS / cell_name / "mc.md"
     if mc.exists():
         rows = [r for r in mc.read_text().splitlines() if r.startswith("| ") and "| yes |" in r]

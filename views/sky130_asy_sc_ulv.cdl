@@ -21,14 +21,14 @@ XMP_A_1 VPWR A Y VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=1 m=1
 
 .SUBCKT sky130_asy_sc_ulv__nand2_1 A B VGND VNB VPB VPWR Y
 *.PININFO A:I B:I VGND:I VNB:I VPB:I VPWR:I Y:O
-XMN_B_1 VGND B sn1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.15 mult=1 m=1
+XMN_B_1 VGND B sn1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 mult=1 m=1
 XMP_B_1 VPWR B Y VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=1 m=1
-XMN_B_2 sn1 B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.15 mult=1 m=1
-XMN_B_3 VGND B sn1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.15 mult=1 m=1
-XMN_A_1 sn1 A Y VNB sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.15 mult=1 m=1
-XMN_A_2 Y A sn1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.15 mult=1 m=1
+XMN_B_2 sn1 B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 mult=1 m=1
+XMN_B_3 VGND B sn1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 mult=1 m=1
+XMN_A_1 sn1 A Y VNB sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 mult=1 m=1
+XMN_A_2 Y A sn1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 mult=1 m=1
 XMP_A_1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=1 m=1
-XMN_A_3 sn1 A Y VNB sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.15 mult=1 m=1
+XMN_A_3 sn1 A Y VNB sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 mult=1 m=1
 .ENDS sky130_asy_sc_ulv__nand2_1
 
 .SUBCKT sky130_asy_sc_ulv__nand3_1 A B C VGND VNB VPB VPWR Y

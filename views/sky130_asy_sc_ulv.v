@@ -114,8 +114,8 @@ module sky130_asy_sc_ulv__nand2_1 (
     assign Y = ~((A & B));
 `endif
     specify
-        (A => Y) = (257.293, 163.238);  // (rise, fall) ns, negative_unate
-        (B => Y) = (284.527, 185.077);  // (rise, fall) ns, negative_unate
+        (A => Y) = (256.096, 166.242);  // (rise, fall) ns, negative_unate
+        (B => Y) = (282.097, 188.283);  // (rise, fall) ns, negative_unate
     endspecify
 endmodule
 `endcelldefine

@@ -42,7 +42,7 @@ Supply 0.475 V. Each figure at input transition 165 ns and load 5 fF (the spec's
 
 Ours:
 
-- Sizing (reports/aoi21_1/sizing.toml): widths {'n_a': 86, 'n_b': 49, 'p_a': 51, 'p_b': 102}, worst corner sf_125C: 0 failures in 300 samples (seed 1), SNM mean 20.0 mV, sd 6.49 mV, mean/sd 3.09 (gate: >= 3 and no failure).
+- Sizing (reports/aoi21_1/sizing.toml): widths {'n_a': 86, 'n_b': 49, 'p_a': 51, 'p_b': 102}, worst corner sf_125C: 0 failures in 300 samples (seed 1), SNM mean 20.0 mV, sd 6.49 mV, mean/sd 3.09 (gate: mean/sd >= 3 and no failure).
 
 The kit's:
 

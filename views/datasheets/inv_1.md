@@ -22,7 +22,7 @@ Supply 0.475 V. Each figure at input transition 165 ns and load 5 fF (the spec's
 
 Ours:
 
-- Sizing (reports/inv_1/sizing.toml): widths {'n': 51, 'p': 42}, worst corner sf_125C: 0 failures in 300 samples (seed 1), SNM mean 20.8 mV, sd 4.76 mV, mean/sd 4.36 (gate: >= 3 and no failure).
+- Sizing (reports/inv_1/sizing.toml): widths {'n': 51, 'p': 42}, worst corner sf_125C: 0 failures in 300 samples (seed 1), SNM mean 20.8 mV, sd 4.76 mV, mean/sd 4.36 (gate: P(fail) <= 0.101 % at 95% confidence (normal bound), within the target 0.13 %).
 
 The kit's:
 

@@ -7,31 +7,31 @@ Supply 0.475 V. Each figure at input transition 165 ns and load 5 fF (the spec's
 | figure | unit | ours tt_025C_0v475 | sky130_fd_sc_hd__nand2_1 tt_025C_0v475 | ours ss_n40C_0v475 | sky130_fd_sc_hd__nand2_1 ss_n40C_0v475 |
 |---|---|---|---|---|---|
 | area | um2 | 10.01 | 3.754 | 10.01 | 3.754 |
-| delay A->Y (B=1), output rising (cell_rise) | ns | 257.2 | 2326 | 2.199e+04 | 9.713e+06 |
-| delay A->Y (B=1), output falling (cell_fall) | ns | 163.2 | 924.9 | 8141 | 4.912e+04 |
-| output rise transition A->Y (B=1) (20-80 %) | ns | 195.3 | 3022 | 2.654e+04 | 1.299e+07 |
-| output fall transition A->Y (B=1) (20-80 %) | ns | 75 | 1002 | 9327 | 5.91e+04 |
-| input capacitance A, rising | fF | 2.371 | 1.825 | 2.202 | 1.805 |
-| input capacitance A, falling | fF | 2.371 | 1.825 | 2.202 | 1.805 |
-| energy per output cycle A->Y (B=1) (cell + load) | fJ | 1.765 | 1.627 | 1.799 | 1.629 |
-| delay B->Y (A=1), output rising (cell_rise) | ns | 284.5 | 2475 | 2.451e+04 | 1.061e+07 |
-| delay B->Y (A=1), output falling (cell_fall) | ns | 185.2 | 976.2 | 8747 | 4.985e+04 |
-| output rise transition B->Y (A=1) (20-80 %) | ns | 214.1 | 3148 | 2.811e+04 | 1.375e+07 |
-| output fall transition B->Y (A=1) (20-80 %) | ns | 74.03 | 1002 | 9327 | 5.91e+04 |
-| input capacitance B, rising | fF | 2.277 | 1.763 | 2.061 | 1.716 |
-| input capacitance B, falling | fF | 2.173 | 1.723 | 1.974 | 1.713 |
-| energy per output cycle B->Y (A=1) (cell + load) | fJ | 1.992 | 1.706 | 1.943 | 1.724 |
-| leakage, A = 0, B = 0 | pW | 0.1225 | 0.003461 | < 0.001 | < 0.001 |
-| leakage, A = 0, B = 1 | pW | 0.3433 | 0.01153 | < 0.001 | < 0.001 |
-| leakage, A = 1, B = 0 | pW | 0.3068 | 0.009578 | < 0.001 | < 0.001 |
+| delay A->Y (B=1), output rising (cell_rise) | ns | 256 | 2326 | 2.18e+04 | 9.713e+06 |
+| delay A->Y (B=1), output falling (cell_fall) | ns | 166.2 | 924.9 | 8952 | 4.912e+04 |
+| output rise transition A->Y (B=1) (20-80 %) | ns | 194.3 | 3022 | 2.64e+04 | 1.299e+07 |
+| output fall transition A->Y (B=1) (20-80 %) | ns | 78.39 | 1002 | 1.029e+04 | 5.91e+04 |
+| input capacitance A, rising | fF | 2.308 | 1.825 | 2.143 | 1.805 |
+| input capacitance A, falling | fF | 2.308 | 1.825 | 2.143 | 1.805 |
+| energy per output cycle A->Y (B=1) (cell + load) | fJ | 1.754 | 1.627 | 1.787 | 1.629 |
+| delay B->Y (A=1), output rising (cell_rise) | ns | 282 | 2475 | 2.418e+04 | 1.061e+07 |
+| delay B->Y (A=1), output falling (cell_fall) | ns | 188.4 | 976.2 | 9587 | 4.985e+04 |
+| output rise transition B->Y (A=1) (20-80 %) | ns | 212.4 | 3148 | 2.788e+04 | 1.375e+07 |
+| output fall transition B->Y (A=1) (20-80 %) | ns | 77.69 | 1002 | 1.029e+04 | 5.91e+04 |
+| input capacitance B, rising | fF | 2.216 | 1.763 | 2.004 | 1.716 |
+| input capacitance B, falling | fF | 2.116 | 1.723 | 1.922 | 1.713 |
+| energy per output cycle B->Y (A=1) (cell + load) | fJ | 1.971 | 1.706 | 1.922 | 1.724 |
+| leakage, A = 0, B = 0 | pW | 0.1183 | 0.003461 | < 0.001 | < 0.001 |
+| leakage, A = 0, B = 1 | pW | 0.3292 | 0.01153 | < 0.001 | < 0.001 |
+| leakage, A = 1, B = 0 | pW | 0.2944 | 0.009578 | < 0.001 | < 0.001 |
 | leakage, A = 1, B = 1 | pW | 2.648 | 0.0012 | < 0.001 | < 0.001 |
-| leakage, mean of the states | pW | 0.8553 | 0.006442 | < 0.001 | < 0.001 |
+| leakage, mean of the states | pW | 0.8476 | 0.006442 | < 0.001 | < 0.001 |
 
 ## Yield
 
 Ours:
 
-- Sizing (reports/nand2_1/sizing.toml): widths {'n': 138, 'p': 42}, worst corner sf_125C: 0 failures in 300 samples (seed 1), SNM mean 21.0 mV, sd 4.59 mV, mean/sd 4.57 (gate: >= 3 and no failure).
+- Sizing (reports/nand2_1/sizing.toml): widths {'n': 132, 'p': 42}, worst corner sf_125C: 0 failures in 300 samples (seed 1), SNM mean 20.4 mV, sd 4.70 mV, mean/sd 4.34 (gate: P(fail) <= 0.108 % at 95% confidence (normal bound), within the target 0.13 %).
 
 The kit's:
 
@@ -39,7 +39,7 @@ The kit's:
 
 ## How
 
-- Ours: Magic extraction with parasitics (asyield.extract) (`build/nand2_1/extract/pex/sky130_asy_sc_ulv__nand2_1.pex.spice`), devices sky130_fd_pr__nfet_01v8_lvt W 1.38 um (n), sky130_fd_pr__pfet_01v8 W 0.42 um (p).
+- Ours: Magic extraction with parasitics (asyield.extract) (`build/nand2_1/extract/pex/sky130_asy_sc_ulv__nand2_1.pex.spice`), devices sky130_fd_pr__nfet_01v8_lvt W 1.32 um (n), sky130_fd_pr__pfet_01v8 W 0.42 um (p).
 - Kit: Magic extraction with parasitics of the kit's sky130_fd_sc_hd__nand2_1 layout. The kit's SPICE/CDL netlists carry AD/AS/PD/PS = 0 (ngspice would then give every junction a fixed 1e-14 A); the extraction gives the kit cell real junction areas and wiring parasitics, as ours has. Its area is the kit Liberty's.
 - Our Monte Carlo lines are the committed reports' (reports/<cell>/sizing.toml, mc.md), judged as those reports state; the kit cell's are computed here, against the kit's own references.
 - Kit Monte Carlo: the kit cell and the references are the kit GDS extractions; the kit's models (nfet_01v8, pfet_01v8_hvt) carry mismatch the delvto-alter method cannot take, so each sample is its own instance in the kit's `<section>_mm` deck; failures are SNM <= 0 or a butterfly without two lobes; per sample the smaller SNM of the two butterflies counts, per corner the worst input condition, over corners the most failures then the lowest SNM mean/sd.

@@ -42,7 +42,7 @@ Supply 0.475 V. Each figure at input transition 165 ns and load 5 fF (the spec's
 
 Ours:
 
-- Sizing (reports/nand3_1/sizing.toml): widths {'n': 264, 'p': 51}, worst corner sf_125C: 0 failures in 300 samples (seed 1), SNM mean 17.7 mV, sd 4.93 mV, mean/sd 3.59 (gate: >= 3 and no failure).
+- Sizing (reports/nand3_1/sizing.toml): widths {'n': 264, 'p': 51}, worst corner sf_125C: 0 failures in 300 samples (seed 1), SNM mean 17.7 mV, sd 4.93 mV, mean/sd 3.59 (gate: P(fail) <= 0.052 % at 95% confidence (normal bound), within the target 0.13 %).
 
 The kit's:
 

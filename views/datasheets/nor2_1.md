@@ -31,7 +31,7 @@ Supply 0.475 V. Each figure at input transition 165 ns and load 5 fF (the spec's
 
 Ours:
 
-- Sizing (reports/nor2_1/sizing.toml): widths {'n': 42, 'p': 42}, worst corner sf_125C: 0 failures in 300 samples (seed 1), SNM mean 19.2 mV, sd 4.88 mV, mean/sd 3.93 (gate: >= 3 and no failure).
+- Sizing (reports/nor2_1/sizing.toml): widths {'n': 42, 'p': 42}, worst corner sf_125C: 0 failures in 300 samples (seed 1), SNM mean 19.2 mV, sd 4.88 mV, mean/sd 3.93 (gate: P(fail) <= 0.019 % at 95% confidence (normal bound), within the target 0.13 %).
 
 The kit's:
 
