@@ -8,6 +8,6 @@ while it holds a row. Nothing outside this list may be skipped.
 | leakage at ss_n40C | leakage_power per state resolved by simulation | -7e-5 to 4.6e-4 pW per state for the six cells at 0.475 V (4e-5 to 4e-4 at 0.50 V), below the 1e-3 pW (2e-15 A) that the simulation resolves: the DC operating point of a stack at ss -40 C converges only at gmin 1e-16 S (at 1e-18 ngspice's gmin and source stepping fail for states of nand3_1 and aoi21_1 and it returns its last iterate, which read -2.9 nW), and gmin's own current is of that order (leakage rises 1.1e-16 A with each input held high) | needs a leakage bench with a resolution below 1e-16 A (e.g. a converged 1e-16 solution as the start of a 1e-18 one); the Liberty carries the raw values, the datasheets show them as a bound |
 | block timing cells | repair_design and CTS run in the routed block | skipped (no buffer, clock buffer, tie cell or flip-flop in the library) | those cells do not exist yet |
 | cell width | the fewest sites (kit: inv_1 3, nand2_1 3, nor2_1 3, nand3_1 4, nor3_1 4, a21oi_1 4) | at floor widths one site more than the kit for every multi-input cell (inv_1 3, nand2_1 4, nor2_1 4, nand3_1 5, nor3_1 5, aoi21_1 5); the sized cells are wider (reports/<cell>/sizing.toml, the datasheets) | columns sit on the li1 tracks with the output strap on the track right of the last column, and the lvtn inset from both side edges costs the first and last column their half-pitch |
-| CI time | `.ci/run` under 30 minutes on 2 cores with the six cells (issue 5's goal; the 60-minute limit is met) | not measured for the issue-6 head: the two clean-clone runs of head bd6d29a started at 20:42 (6 cores, taskset -c 2-7; 2 cores, taskset -c 0,1) shared their cores with other runs and the 6-core one took 3340 s of tests (55 min 40 s; 13 failed, all since fixed or held by a row here, 834 passed, 5 skipped); issue 5's runs: 28 min 17 s and 32 min 30 s on 2 cores | the re-sized cells are wider and slower at 0.475 V (the ss_n40C benches and the minimality evaluations of nand3_1 at 264/51 run longer), and the bound estimator's gates add the references' and cells' reruns where a tail check fails |
+| CI time | `.ci/run` under 30 minutes on 2 cores with the six cells (issue 5's goal; the 60-minute limit is met) | the clean-clone `.ci/run` of e4aa114 (env -i, empty HOME, taskset -c 0,1, beside a sizing run on the other 6 cores for its first 27 minutes): 44 min 10 s of tests (867 passed, 4 skipped), 44 min 26 s in all; the project's landing CI of ab60f4f: 2581 s of tests, 2622 s in all; issue 5's runs: 28 min 17 s and 32 min 30 s on 2 cores | the re-sized cells are wider and slower at 0.475 V: the planner's widest refusals (test_20, 245 s), nand2_1's and inv_1's minimality evaluations (171 s, 105 s), the library gate's reference sessions at 7 corners (155 s) and nand3_1's LVS and benches |
 | supply sweep at 0.425 V | every point of the 0.30-0.70 V sweep sized to the yield (or shown to have no size) by the library's search | 16 of 17 points ended by the search (reports/supply/sweep.md); at 0.425 V the references' search was stopped by hand after 53 evaluations with the yield not met (best SNM mean/sd 2.75 at its screen corner sf_125C, nand3_1 408/42, nor3_1 42/208 steps, 2/300 failing) | proposing its next growth round took the layout planner (asyield.layout.plan, pure Python) over 50 minutes at those widths; the points either side: 0.45 V has no size (the delay limit), so 0.425 V with its still higher nfet-to-pfet ratio is expected to have none, but that is not shown |
-| aoi21_1 at the supply | aoi21_1 re-sized at 0.475 V by the bound estimator against the references sized there (issue 6) | not re-sized: the committed aoi21_1 is its 0.50 V size from the point estimate (reports/aoi21_1/sizing.toml, n_a/n_b/p_a/p_b 86/49/51/102), whose gate at 0.475 V fails (bound 20.7 % at sf_125C, input A2 with A1=1 B1=0; reports/estimator.md); its search at 0.475 V ran 25 evaluations in 70 min without a passing design (yield met at 168/126/51/102 with FO4 89.7 us against the limit of 66.3 us; the candidates that widen the pfets lose the yield) and was stopped; its gate tests are skipped (tests/test_52, tests/test_60) | the search ran out of the session; whether a size meets both the yield and the delay limit at 0.475 V is not known |
+| aoi21_1 at the supply | aoi21_1 re-sized at 0.475 V by the bound estimator against the references sized there (issue 6) | no size: `make size CELLS=aoi21_1` at 0.475 V ends "no passing design: the yield gate passes where it was judged (at sf_125C) but the FO4 stopped falling" after 41 evaluations (98 min on 6 cores). The fastest candidate that meets the yield at sf_125C is n_a/n_b/p_a/p_b 168/126/63/162 steps, FO4 68.7 us at ss_n40C against the limit of 66.3 us (2 series devices x 33.17 us); its tpHL is the slower edge. Widening p_b further loses the yield on the B1 conditions (204: bound 0.38 %), p_a's next drawable width (84, two fingers) loses it on A1/A2, and wider nfets load the FO4 (210/126/63/162: 80.4 us). The committed aoi21_1 is still its 0.50 V size from the point estimate (86/49/51/102), whose gate at 0.475 V fails (bound 20.7 % at sf_125C, A2 with A1=1 B1=0); its gate tests are skipped (tests/test_52, tests/test_60) | at 0.475 V the candidates meeting the yield have n_a about 2.7x p_a, and the tied-input FO4 of a 2-stack with all six gates as load then misses the per-device limit by 4 %; a decision for the spec: the supply one step up (0.50 V, where the references and inv_1 are sized), a delay limit per input arc for complex gates, or aoi21_1 left out at this supply |
