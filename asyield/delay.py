@@ -29,9 +29,9 @@ SETTLED = 0.10            # the DUT output must be within 10 % of VDD of its rai
 # Where the operating point does not converge (gmin and source stepping fail: seen at ss_n40C 0.475 V
 # for aoi21_1 with its pfets in four fingers, 252/210/102/204 steps, at gmin up to 1e-13), ngspice
 # starts the transient from a mid-rail state and the first output edge never crosses. The run is
-# then repeated once with a 1e15 ohm shunt from every node to ground (0.5 fA at the supply, against
-# switching currents near 0.1 nA): the same deck converges, and on aoi21_1 at 168/126/51/102, whose
-# point converges either way, the shunt moved tpLH and tpHL by 0.13 % (the fine step is 0.5 %).
+# then repeated once with a 1e15 ohm shunt from every node to ground (0.5 fA at the supply): the same
+# deck converges, and on aoi21_1 at 168/126/51/102, whose point converges either way, the shunt moved
+# tpLH and tpHL by 0.13 % (the fine step is 0.5 % of a delay; gmin 1e-12 instead moved tpLH 1.6 %).
 SHUNT = ".options rshunt=1e15"
 
 
