@@ -31,7 +31,7 @@ SETTLED = 0.10            # the DUT output must be within 10 % of VDD of its rai
 # starts the transient from a mid-rail state and the first output edge never crosses. The run is
 # then repeated once with a 1e15 ohm shunt from every node to ground (0.5 fA at the supply): the same
 # deck converges, and on aoi21_1 at 168/126/51/102, whose point converges either way, the shunt moved
-# tpLH and tpHL by 0.13 % (the fine step is 0.5 % of a delay; gmin 1e-12 instead moved tpLH 1.6 %).
+# tpLH and tpHL by 0.13 % (the fine step is about 1 % of a delay; gmin 1e-12 instead moved tpLH 1.6 %).
 SHUNT = ".options rshunt=1e15"
 
 

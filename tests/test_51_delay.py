@@ -84,9 +84,9 @@ def test_gate_refuses_another_corner():
 
 def test_a_failed_operating_point_is_rerun_once_with_the_shunt(netlist, monkeypatch, measured):
     """Where ngspice's operating point fails (gmin and source stepping), fo4_delay repeats the run once
-    with delay.SHUNT, says so in the result, and the shunt itself moves the delays by far less than the
-    fine step's 0.5 % would matter (inv_1 at tt, whose point converges either way). A run that converged
-    is not repeated."""
+    with delay.SHUNT and says so in the result; the shunt itself moves the delays by less than 0.5 %
+    (half the fine step; inv_1 at tt, whose point converges either way). A run that converged is not
+    repeated."""
     k = TECH.corner("tt_025C")
     plain = measured["tt_025C"]
     assert not plain.shunted
