@@ -123,7 +123,6 @@ def rows(ch: CornerChar, cell: Cell) -> list[Row]:
     return out
 
 
-
 def _gate_words(chosen: dict) -> str:
     """The yield gate the sizing passed, in the spec's terms (point: mean/sd and no failure; bound:
     the upper bound on P(fail) at the stated confidence against the target)."""
@@ -132,6 +131,7 @@ def _gate_words(chosen: dict) -> str:
         return f"gate: mean/sd >= {spec.snm_sigma:g} and no failure"
     return (f"gate: P(fail) <= {chosen['p_upper'] * 100:.3f} % at {spec.bound.confidence:.0%} confidence "
             f"({chosen.get('method', 'bound')}), within the target {spec.yield_target * 100:g} %")
+
 
 def mc_summary(cell_name: str) -> list[str]:
     """Lines on Monte Carlo yield from the committed reports, or 'not yet measured'."""

@@ -72,23 +72,16 @@ def _cache(cell: str, corner: str, vdd: float, samples: int) -> Path:
     return BUILD / cell / "mc" / f"validation_{corner}_{round(vdd * 1e3):d}mV_{samples}_{w}" / "snm.npz"
 
 
-def _label(widths: dict[str, int]) -> str:
-    return "_".join(f"{k}{v}" for k, v in sorted(widths.items()))
-
-
 def population_netlist(cell: str) -> Path:
     """The cell drawn at its POPULATION widths and extracted with parasitics (build/<cell>/validation/)."""
     from .montecarlo import drawn_netlist
-    return drawn_netlist(cell, POPULATION[cell], "validation", _label(POPULATION[cell]))
+    return drawn_netlist(cell, POPULATION[cell], "validation")
 
 
 def population_references():
     """nand3_1 and nor3_1 at their POPULATION widths, as montecarlo.Reference."""
-    from .montecarlo import reference_names, references
-    from .topology import load_cell
-    names = reference_names()
-    return references({s: population_netlist(n) for s, n in names.items()},
-                      {s: load_cell(n).with_widths(POPULATION[n]) for s, n in names.items()})
+    from .montecarlo import references_drawn
+    return references_drawn(POPULATION, "validation")
 
 
 def plain_mc(cells: tuple[str, ...], corner: str, vdd: float, samples: int, seed: int | None = None,

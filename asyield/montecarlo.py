@@ -327,17 +327,18 @@ def references(netlists: dict[str, Path] | None = None, cells: dict[str, Cell | 
     return tuple(Reference(s, _cell(cells[s]), Path(netlists[s]).resolve()) for s in SIDES)  # type: ignore[return-value]
 
 
-def drawn_netlist(name: str, widths: dict[str, int], step: str, label: str) -> Path:
-    """Cell `name` drawn at `widths` and extracted with parasitics, in build/<name>/<step>/<label>/."""
+def drawn_netlist(name: str, widths: dict[str, int], step: str, label: str | None = None) -> Path:
+    """Cell `name` drawn at `widths` and extracted with parasitics, in build/<name>/<step>/<label>/
+    (label default: the widths, e.g. n141_p42)."""
     from .extract import extract
     from .layout import draw
     spec, tech = load_spec(), load_tech()
-    rd = run_dir(name, step, label)
+    rd = run_dir(name, step, label or "_".join(f"{k}{v}" for k, v in sorted(widths.items())))
     lay = draw(_cell(name).with_widths(widths), tech, rd / f"{spec.cell_name(name)}.gds")
     return extract(lay.gds, lay.top, rd / "extract", parasitics=True).spice
 
 
-def references_drawn(widths: dict[str, dict[str, int]], step: str, label: str,
+def references_drawn(widths: dict[str, dict[str, int]], step: str, label: str | None = None,
                      spec: Spec | None = None) -> tuple[Reference, Reference]:
     """The references drawn at `widths` (reference name -> group widths) and extracted (drawn_netlist):
     the supply sweep's references at a point, the estimator validation's population."""
